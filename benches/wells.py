@@ -1,0 +1,96 @@
+#!/usr/bin/env python3
+# Held-out check of the well models at one corner
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "src"))
+
+import numpy as np  # noqa: E402
+
+import gatebiasnet  # noqa: E402
+from gatebiasnet.wells import cells, fit, measure, model  # noqa: E402
+
+BINS = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0)
+
+
+def histogram(ratios):
+    """Text histogram of normalised errors, with a last bin for misses."""
+    ratios = np.asarray(ratios, dtype=float)
+    edges = list(BINS) + [np.inf]
+    counts, _ = np.histogram(ratios, bins=edges)
+    scale = max(1, int(np.ceil(counts.max() / 50))) if counts.size else 1
+    lines = []
+    for low, high, count in zip(edges, edges[1:], counts):
+        label = f"{low:.1f}-{high:.1f}" if np.isfinite(high) else f"> {low:.1f}"
+        lines.append(f"  {label:>9} {count:5d} {'#' * int(np.ceil(count / scale))}")
+    return lines
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_DIR", "SIGNOFF_VDD",
+             "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"wells bench: {', '.join(missing)} not set; signoff runs this bench")
+    return {name: os.environ[name] for name in names}
+
+
+def main():
+    if len(sys.argv) != 2:
+        raise SystemExit("usage: benches/wells.py CELL")
+    if Path(gatebiasnet.__file__).resolve().parents[2] != ROOT:
+        raise SystemExit(f"wells bench: imported {gatebiasnet.__file__}, not this tree's package")
+    env = environment()
+    cell = sys.argv[1]
+    temp = float(env["SIGNOFF_TEMP"])
+    folder = Path(env["SIGNOFF_DIR"])
+
+    # judge the models just built, the wells that passed the fit
+    built = cells.load(cells.build_json(cell))
+    judged = {well: entry for well, entry in built["wells"].items() if entry["status"] == "pass"}
+    if not judged:
+        raise SystemExit(f"wells bench: {built['cell']} has no well model to judge")
+
+    # simulate the held-out points of this corner
+    print(f"[wells bench] {built['cell']} at {env['SIGNOFF_CORNER']}: simulating held-out points",
+          flush=True)
+    rows = measure.run_session(cell, temp, measure.held_points(temp), folder / "ngspice",
+                               models=f'.include "{env["SIGNOFF_HEADER"]}"',
+                               netlist=env["SIGNOFF_NETLIST"],
+                               vdd=float(env["SIGNOFF_VDD"]))
+
+    # compare every state's element and the state mean
+    classes = {"current": ([], []), "capacitance": ([], [])}
+    figures = {}
+    for well, entry in sorted(judged.items()):
+        for state, element_entry in entry["elements"].items():
+            element = model.Element.from_dict(element_entry["parameters"])
+            data = fit.well_data(rows, well, None if state == "mean" else state,
+                                 purposes=("held", "single"))
+            judged_points = fit.judge(element, data)
+            for name, ratios_key, labels in (("current", "current_ratios", data.current_labels),
+                                             ("capacitance", "capacitance_ratios", data.cap_labels)):
+                ratios = judged_points[ratios_key]
+                classes[name][0].extend(ratios)
+                classes[name][1].extend(f"{well}-well, {label}" for label in labels)
+                key = f"{well}well_{name}_excess"
+                figures[key] = max(figures.get(key, 0.0), float(np.max(ratios)))
+
+    log = [f"{built['cell']} at {env['SIGNOFF_CORNER']} ({temp:g} C), wells judged: "
+           f"{', '.join(sorted(judged))}"]
+    for name, (ratios, labels) in classes.items():
+        value, where = model.worst(ratios, labels)
+        figures[f"{name}_excess"] = value
+        log.append(f"{name}: worst {value:.3f} of the allowance at {where}, {len(ratios)} points")
+        log += histogram(ratios)
+    (folder / "run.log").write_text("\n".join(log) + "\n")
+    print("\n".join(log))
+    for key in sorted(figures):
+        print(f"{key} = {figures[key]:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

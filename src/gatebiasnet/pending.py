@@ -1,0 +1,82 @@
+# The list of unmet figures
+import json
+import re
+from pathlib import Path
+
+CONFIGURATIONS = ("wells", "island", "libs")
+ACCURACY_CHECKS = ("arcs", "reference", "spec")
+KEY = re.compile(r"^[A-Za-z0-9_.*/:+-]+$")
+
+
+class PendingError(RuntimeError):
+    pass
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise PendingError(f"{path} is missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        parts = line.split(None, 1)
+        if len(parts) < 2 or not KEY.match(parts[0]):
+            raise PendingError(f"{path}:{number}: not a row of key and reason: {line!r}")
+        rows.append((number, parts[0], parts[1].strip()))
+    return rows
+
+
+def accuracy_row(key):
+    fields = key.split(":")
+    if len(fields) < 2:
+        return False
+    name = fields[0].split("-")[0]
+    return name in CONFIGURATIONS and fields[1] in ACCURACY_CHECKS
+
+
+def missed_wells(build):
+    """Wells whose fitted model misses its class bound, from the built cell files."""
+    misses = {}
+    for path in sorted(Path(build).glob("*.json")):
+        data = json.loads(path.read_text())
+        for well, entry in data.get("wells", {}).items():
+            if entry.get("status") not in ("pass", "miss"):
+                raise PendingError(f"{path}: {well}-well has no pass or miss status")
+            worst = max(entry["held_current_excess"], entry["held_capacitance_excess"])
+            misses[f"miss:wells:{data['cell']}:{well}-well"] = (entry["status"], worst)
+    return misses
+
+
+def check(path, build=None):
+    """Problems with the list; an empty result means it can stand."""
+    problems = []
+    rows = read(path)
+    keys = {}
+    for number, key, reason in rows:
+        if len(reason.split()) < 3:
+            problems.append(f"line {number}: {key} needs a reason of three words or more")
+        if key in keys:
+            problems.append(f"line {number}: {key} is listed twice")
+        keys[key] = reason
+        if accuracy_row(key) and not reason.startswith("tool:"):
+            problems.append(f"line {number}: {key} is an accuracy check, which may not stand "
+                            f"on the list")
+
+    if build is not None:
+        for key, (status, worst) in missed_wells(build).items():
+            if status == "miss":
+                if key not in keys:
+                    problems.append(f"{key} misses its class bound ({worst:.2f}) but is not listed")
+                elif f"{worst:.2f}" not in keys[key]:
+                    problems.append(f"{key} is listed without its measured worst error {worst:.2f}")
+            elif key in keys:
+                problems.append(f"{key} is listed but passes ({worst:.2f}); remove the row")
+    return problems
+
+
+def printout(path):
+    rows = read(path)
+    lines = [f"signoff/pending: {len(rows)} rows not met or not built"]
+    lines += [f"  {key}  {reason}" for _, key, reason in rows]
+    return "\n".join(lines)

@@ -1,0 +1,41 @@
+# Cells in scope and their files
+import json
+from pathlib import Path
+
+from gatebiasnet.kit import get_kit
+
+CELLS = ("buf_8", "nor3_4")
+VIEW = "plain"
+ROOT = Path(__file__).resolve().parents[3]
+BUILD = ROOT / "build" / "wells" / VIEW
+MODELS = ROOT / "models" / "wells" / VIEW
+
+
+class ModelFileError(RuntimeError):
+    pass
+
+
+def build_json(cell):
+    return BUILD / f"{get_kit().full_name(cell)}.json"
+
+
+def build_csv(cell):
+    return BUILD / f"{get_kit().full_name(cell)}.csv"
+
+
+def model_json(cell):
+    return MODELS / f"{get_kit().full_name(cell)}.json"
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ModelFileError(f"model file {path} is missing; run `make` first")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ModelFileError(f"model file {path} is not valid JSON: {error}") from None
+    for key in ("cell", "view", "wells", "states"):
+        if key not in data:
+            raise ModelFileError(f"model file {path} has no '{key}'")
+    return data

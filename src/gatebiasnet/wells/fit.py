@@ -1,0 +1,292 @@
+# Well element fit
+import math
+from dataclasses import dataclass, field
+
+import lmfit
+import numpy as np
+
+from gatebiasnet.wells.model import (Element, ModelError, cap_allowance, current_allowance,
+                                     excess, worst)
+
+WELLS = ("n", "p")
+MAX_EVALUATIONS = 20000
+
+GUARD_TEMPS = (-40.0, 0.0, 25.0, 85.0, 125.0)
+GUARD_VJ = 0.3
+
+# the last stage minimises the sum of ratio**POWER, which comes close to the worst ratio
+POWER = 8
+
+BOUNDS = {
+    "log_IS": (-22, -6),
+    "N": (0.8, 3.0),
+    "RS": (0.0, 1e4),
+    "log_CJO": (-18, -11),
+    "VJ": (0.1, 3.0),
+    "M": (0.02, 0.98),
+    "FC": (0.05, 0.95),
+    "EG": (0.0, 3.0),
+    "XTI": (-40.0, 40.0),
+    "CTA": (-0.01, 0.01),
+    "TPB": (-0.01, 0.01),
+    "C0_fF": (0.0, 1000.0),
+    "TC0": (-0.01, 0.01),
+    "log_IR": (-18, -8),
+    "EA": (0.0, 2.0),
+    "VR": (0.05, 1e3),
+}
+
+
+class FitError(RuntimeError):
+    pass
+
+
+@dataclass
+class WellData:
+    """Forward current and terminal capacitance of one well, in that well's FBB."""
+
+    current_v: np.ndarray
+    current_t: np.ndarray
+    current: np.ndarray
+    cap_v: np.ndarray
+    cap_t: np.ndarray
+    cap: np.ndarray
+    current_labels: list = field(default_factory=list)
+    cap_labels: list = field(default_factory=list)
+
+    def check(self, what):
+        if self.current.size < 4 or self.cap.size < 4:
+            raise FitError(f"{what}: too few points to fit ({self.current.size} currents, "
+                           f"{self.cap.size} capacitances)")
+        for name in ("current", "cap"):
+            if not np.all(np.isfinite(getattr(self, name))):
+                raise FitError(f"{what}: a measured {name} is not finite")
+
+
+def forward(row, well):
+    """Forward current of one well from the pin currents (positive into the cell)."""
+    return -row["i_vpb"] if well == "n" else row["i_vnb"]
+
+
+def well_data(rows, well, state=None, purposes=("fit",), both_wells=True):
+    """Points of one well and state (None: the mean over states)."""
+    def keep(row):
+        if row["purpose"] not in purposes:
+            return False
+        if state is not None and row["state"] != state:
+            return False
+        if both_wells and row["purpose"] != "single" and row["fbb_n"] != row["fbb_p"]:
+            return False
+        return True
+
+    currents = {}
+    caps = {}
+    for row in rows:
+        if not keep(row):
+            continue
+        fbb = row["fbb_n"] if well == "n" else row["fbb_p"]
+        key = (row["temp"], row["fbb_n"], row["fbb_p"])
+        if row["kind"] == "dc":
+            if row["purpose"] == "single" and fbb == 0:
+                continue
+            currents.setdefault(key, []).append((fbb, forward(row, well), row["state"]))
+        elif row["kind"] == "cap" and row["well"] == well:
+            caps.setdefault(key, []).append((fbb, row["c"], row["state"]))
+
+    def arrays(table):
+        keys = sorted(table)
+        v = np.array([table[k][0][0] for k in keys])
+        t = np.array([k[0] for k in keys])
+        y = np.array([np.mean([entry[1] for entry in table[k]]) for k in keys])
+        labels = [f"{'mean' if state is None else 'state ' + state}, {k[0]:g} C, "
+                  f"FBB n={k[1]:g} p={k[2]:g} V" for k in keys]
+        return v, t, y, labels
+
+    cv, ct, cy, clabels = arrays(currents)
+    kv, kt, ky, klabels = arrays(caps)
+    return WellData(cv, ct, cy, kv, kt, ky, clabels, klabels)
+
+
+def element_from(params):
+    values = {name: params[name].value for name in params
+              if not name.startswith("log_") and not name.endswith("_fF")}
+    for name in ("IS", "CJO", "IR"):
+        values[name] = 10 ** params["log_" + name].value
+    values["C0"] = params["C0_fF"].value * 1e-15
+    return Element(**values)
+
+
+CURRENT_PARAMS = ("log_IS", "N", "RS", "EG", "XTI", "log_IR", "EA", "VR")
+CAP_PARAMS = ("log_CJO", "VJ", "M", "FC", "CTA", "TPB", "C0_fF", "TC0")
+
+
+def residuals(params, data, classes=("current", "cap")):
+    element = element_from(params)
+    parts = []
+    for temp in np.unique(np.concatenate([data.current_t, data.cap_t])):
+        pick = data.current_t == temp
+        if "current" in classes and pick.any():
+            model = element.current(data.current_v[pick], temp)
+            parts.append((model - data.current[pick]) / current_allowance(data.current[pick]))
+        pick = data.cap_t == temp
+        if "cap" in classes and pick.any():
+            model = element.capacitance(data.cap_v[pick], temp)
+            parts.append((model - data.cap[pick]) / cap_allowance(data.cap[pick]))
+    # keep VJ and CJO sane at every temperature of the range, not only at the fitted ones
+    element_low = []
+    for temp in GUARD_TEMPS:
+        p = element.at(temp)
+        element_low.append(max(0.0, GUARD_VJ - p["VJ"]) * 100)
+        element_low.append(max(0.0, -p["CJO"]) * 1e17)
+    parts.append(np.array(element_low))
+    result = np.concatenate(parts)
+    if not np.all(np.isfinite(result)):
+        return np.full_like(result, 1e6)
+    return result
+
+
+def start(data):
+    """Starting values from the data: slope at mid bias, zero-bias leakage, zero-bias capacitance."""
+    nominal = np.abs(data.current_t - 25) == np.min(np.abs(data.current_t - 25))
+    v = data.current_v[nominal]
+    i = data.current[nominal]
+    mid = (v > 0.25) & (v < 0.42) & (i > 0)
+    n = 1.2
+    log_is = -13.0
+    if mid.sum() >= 2:
+        slope = np.polyfit(v[mid], np.log(i[mid]), 1)
+        vt = 0.025693
+        n = float(np.clip(1 / (slope[0] * vt), 0.9, 2.9))
+        log_is = float(np.clip(slope[1] / math.log(10), -21, -7))
+    zero = np.abs(v) < 1e-9
+    leak = -float(i[zero][0]) if zero.any() else 1e-13
+    c_zero = float(np.median(data.cap[np.abs(data.cap_v) < 0.11]))
+    return {
+        "log_IS": log_is, "N": n, "RS": 20.0, "log_CJO": math.log10(max(0.5 * c_zero, 1e-17)),
+        "VJ": 0.7, "M": 0.4, "FC": 0.5, "EG": 0.1, "XTI": 0.0, "CTA": 0.0, "TPB": 0.0,
+        "C0_fF": 0.5 * c_zero * 1e15, "TC0": 0.0, "log_IR": math.log10(min(max(leak, 1e-17), 1e-9)),
+        "EA": 0.05, "VR": 1.0,
+    }
+
+
+def make_params(values):
+    params = lmfit.Parameters()
+    for name, (low, high) in BOUNDS.items():
+        params.add(name, value=float(np.clip(values[name], low, high)), min=low, max=high)
+    return params
+
+
+def stage(params, data, names, classes, power=2):
+    for name in params:
+        params[name].vary = name in names
+
+    def objective(values):
+        ratios = residuals(values, data, classes)
+        return np.sign(ratios) * np.abs(ratios) ** (power / 2)
+
+    result = lmfit.minimize(objective, params, method="least_squares", max_nfev=MAX_EVALUATIONS)
+    fitted = result.params
+    for name in fitted:
+        fitted[name].vary = True
+    return fitted
+
+
+def fit_well(data, what="well"):
+    """Fit one element: current first, then capacitance, then both together, since RS enters both."""
+    data.check(what)
+    current = stage(make_params(start(data)), data, CURRENT_PARAMS, ("current",))
+    best = None
+    for vj in (0.4, 0.8, 1.5):
+        for m in (0.2, 0.5, 0.8):
+            for share in (0.3, 0.7):
+                params = current.copy()
+                c_zero = float(np.median(data.cap[np.abs(data.cap_v) < 0.11]))
+                params["VJ"].value = vj
+                params["M"].value = m
+                params["log_CJO"].value = math.log10(share * c_zero)
+                params["C0_fF"].value = (1 - share) * c_zero * 1e15
+                params = stage(params, data, CAP_PARAMS, ("cap",))
+                score = float(np.max(np.abs(residuals(params, data, ("cap",)))))
+                if best is None or score < best[0]:
+                    best = (score, params)
+    params = stage(best[1], data, CURRENT_PARAMS + CAP_PARAMS, ("current", "cap"))
+    params = stage(params, data, CURRENT_PARAMS + CAP_PARAMS, ("current", "cap"), power=POWER)
+    try:
+        element = element_from(params)
+        element.validate()
+    except ModelError as error:
+        raise FitError(f"{what}: fitted element is not valid: {error}") from None
+    return element
+
+
+def judge(element, data):
+    """Worst normalised error per class, with the point where it occurs."""
+    current_model = np.concatenate([element.current(data.current_v[data.current_t == t], t)
+                                    for t in np.unique(data.current_t)])
+    order = np.concatenate([np.flatnonzero(data.current_t == t) for t in np.unique(data.current_t)])
+    current_ratio = excess(current_model, data.current[order], current_allowance)
+    cap_model = np.concatenate([element.capacitance(data.cap_v[data.cap_t == t], t)
+                                for t in np.unique(data.cap_t)])
+    cap_order = np.concatenate([np.flatnonzero(data.cap_t == t) for t in np.unique(data.cap_t)])
+    cap_ratio = excess(cap_model, data.cap[cap_order], cap_allowance)
+    current_worst = worst(current_ratio, [data.current_labels[k] for k in order])
+    cap_worst = worst(cap_ratio, [data.cap_labels[k] for k in cap_order])
+    return {
+        "current_excess": current_worst[0], "current_worst_at": current_worst[1],
+        "capacitance_excess": cap_worst[0], "capacitance_worst_at": cap_worst[1],
+        "current_ratios": current_ratio, "capacitance_ratios": cap_ratio,
+    }
+
+
+# Whole cell
+def judge_held(element, rows, well, state):
+    data = well_data(rows, well, state, purposes=("held", "single"))
+    if data.current.size == 0 or data.cap.size == 0:
+        raise FitError(f"well {well}, state {state or 'mean'}: no held-out points to judge")
+    return summary(judge(element, data))
+
+
+def summary(judged):
+    return {key: value for key, value in judged.items() if not key.endswith("_ratios")}
+
+
+def fit_one(job):
+    rows, well, state, cell = job
+    what = f"{cell} {well}-well, {'state ' + state if state else 'state mean'}"
+    data = well_data(rows, well, state)
+    element = fit_well(data, what)
+    return {
+        "parameters": element.to_dict(),
+        "fit": summary(judge(element, data)),
+        "held": judge_held(element, rows, well, state),
+    }
+
+
+def fit_cell(cell, rows, state_list, workers=None):
+    """Every state's element and the state mean, for both wells; a well passes only whole."""
+    from concurrent.futures import ProcessPoolExecutor
+    import os
+
+    jobs = [(rows, well, state, cell) for well in WELLS for state in list(state_list) + [None]]
+    workers = workers or int(os.environ.get("GATEBIASNET_JOBS", 0)) or os.cpu_count() or 1
+    if workers > 1:
+        with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as executor:
+            results = list(executor.map(fit_one, jobs))
+    else:
+        results = [fit_one(job) for job in jobs]
+
+    wells = {}
+    for (_, well, state, _), result in zip(jobs, results):
+        entry = wells.setdefault(well, {"elements": {}})
+        entry["elements"][state or "mean"] = result
+    for well, entry in wells.items():
+        names = list(entry["elements"])
+        held = [entry["elements"][name]["held"] for name in names]
+        worst_current = worst([h["current_excess"] for h in held],
+                              [h["current_worst_at"] for h in held])
+        worst_cap = worst([h["capacitance_excess"] for h in held],
+                          [h["capacitance_worst_at"] for h in held])
+        entry["held_current_excess"], entry["held_current_worst_at"] = worst_current
+        entry["held_capacitance_excess"], entry["held_capacitance_worst_at"] = worst_cap
+        entry["status"] = "pass" if worst_current[0] <= 1 and worst_cap[0] <= 1 else "miss"
+    return wells

@@ -1,0 +1,243 @@
+# Well current and capacitance measurement
+import csv
+import itertools
+from dataclasses import dataclass
+from pathlib import Path
+
+from gatebiasnet import spice
+from gatebiasnet.kit import POWER_PINS, get_kit
+
+FIT_TEMPS = (-40.0, 25.0, 125.0)
+HELD_TEMPS = (0.0, 85.0)
+FBB_MAX = 0.55
+CURRENT_STEP = 0.025
+CAP_STEP = 0.05
+SINGLE_WELL = (0.25, 0.55)
+CAP_DV = 0.01
+RAMP = 2e-9
+RAMP_START = 0.1e-9
+RAMP_STEP = 20e-12
+AC_FREQUENCY = 1e6
+WELLS = ("n", "p")
+SOURCES = {"n": "vnw", "p": "vpw"}
+
+ROW_FIELDS = ["purpose", "kind", "state", "temp", "well", "fbb_n", "fbb_p",
+              "i_vpb", "i_vnb", "c"]
+
+
+class MeasurementError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    kind: str
+    fbb_n: float
+    fbb_p: float
+    well: str = ""
+    purpose: str = "fit"
+
+    @property
+    def fbb(self):
+        return self.fbb_n if self.well == "n" else self.fbb_p
+
+    def key(self, state):
+        return (self.kind, state, self.well, f"{self.fbb_n:.4f}", f"{self.fbb_p:.4f}")
+
+
+def steps(step, start=0.0, stop=FBB_MAX):
+    count = round((stop - start) / step)
+    return [round(start + index * step, 6) for index in range(count + 1)]
+
+
+def midpoints(step):
+    grid = steps(step)
+    return [round((a + b) / 2, 6) for a, b in zip(grid, grid[1:])]
+
+
+def fit_points(temp):
+    if temp not in FIT_TEMPS:
+        return []
+    points = [Point("dc", v, v) for v in steps(CURRENT_STEP)]
+    points += [Point("cap", v, v, well) for well in WELLS for v in steps(CAP_STEP)]
+    return points
+
+
+def held_points(temp):
+    """Points never used by the fit: bias midpoints, the two held temperatures, single wells."""
+    if temp in FIT_TEMPS:
+        currents = midpoints(CURRENT_STEP)
+        caps = midpoints(CAP_STEP)
+    else:
+        currents = steps(CURRENT_STEP / 2)
+        caps = steps(CAP_STEP / 2)
+    points = [Point("dc", v, v, purpose="held") for v in currents]
+    points += [Point("cap", v, v, well, purpose="held") for well in WELLS for v in caps]
+
+    # one well at a time, the other at zero FBB
+    for v in SINGLE_WELL:
+        points.append(Point("dc", v, 0.0, purpose="single"))
+        points.append(Point("dc", 0.0, v, purpose="single"))
+        points.append(Point("cap", v, 0.0, "n", purpose="single"))
+        points.append(Point("cap", 0.0, v, "p", purpose="single"))
+    return points
+
+
+def states(inputs):
+    """Every input vector, as a string of 0 and 1 in input order."""
+    return ["".join(bits) for bits in itertools.product("01", repeat=len(inputs))]
+
+
+def fragment(cell, kit, vdd=1.8):
+    inputs = kit.inputs(cell)
+    ports = kit.ports(cell)
+    sources = "\n".join(f"v_{pin} {pin} 0 dc 0" for pin in inputs)
+    return spice.render_template("bias.inc", vdd=vdd, input_sources=sources,
+                                 ports=" ".join(ports), cell=kit.full_name(cell))
+
+
+def state_step(inputs, state, vdd=1.8):
+    lines = [f"* input state {state}"]
+    lines += [f"alter v_{pin} dc = {vdd if bit == '1' else 0}" for pin, bit in zip(inputs, state)]
+    return "\n".join(lines)
+
+
+def point_step(point, state):
+    if point.kind == "dc":
+        return spice.render_template("dc_point.ctl", state=state, fbb_n=point.fbb_n,
+                                     fbb_p=point.fbb_p)
+    held = "p" if point.well == "n" else "n"
+    fbb_held = point.fbb_p if point.well == "n" else point.fbb_n
+    if point.kind == "ac":
+        return spice.render_template("ac_point.ctl", state=state, well=point.well,
+                                     fbb_n=point.fbb_n, fbb_p=point.fbb_p,
+                                     source=SOURCES[point.well], frequency=AC_FREQUENCY)
+    return spice.render_template(
+        "cap_point.ctl", state=state, well=point.well, fbb_n=point.fbb_n, fbb_p=point.fbb_p,
+        source=SOURCES[point.well], held=SOURCES[held], fbb_held=fbb_held,
+        low=round(point.fbb - CAP_DV / 2, 6), high=round(point.fbb + CAP_DV / 2, 6),
+        t_start=RAMP_START, t_top=RAMP_START + RAMP, t_end=RAMP_START + 2 * RAMP,
+        step=RAMP_STEP)
+
+
+def session_deck(cell, kit, temp, points, state_list, models, netlist, fragment_path, vdd=1.8):
+    inputs = kit.inputs(cell)
+    lines = []
+    for state in state_list:
+        lines.append(state_step(inputs, state, vdd))
+        lines += [point_step(point, state) for point in points]
+    return spice.render_template("wells.sp", cell=kit.full_name(cell), temp=temp, models=models,
+                                 netlist=netlist, fragment=fragment_path,
+                                 steps="\n".join(lines))
+
+
+def run_session(cell, temp, points, folder, kit=None, models=None, netlist=None, state_list=None,
+                vdd=1.8):
+    """One ngspice session: the models load once, then every state and point is run."""
+    kit = kit or get_kit()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if netlist is None:
+        netlist = folder / "cell.spice"
+        netlist.write_text(kit.subckt(cell))
+    fragment_path = folder / "bias.inc"
+    fragment_path.write_text(fragment(cell, kit, vdd))
+    state_list = state_list or states(kit.inputs(cell))
+    deck = session_deck(cell, kit, temp, points, state_list, models or kit.models_line(),
+                        Path(netlist).resolve(), fragment_path.name, vdd)
+    try:
+        output = spice.run_ngspice(deck, folder, name="wells")
+    except spice.SimulationError as error:
+        raise MeasurementError(f"{cell} at {temp} C: {error}") from None
+    return collect(cell, temp, points, state_list, output)
+
+
+def collect(cell, temp, points, state_list, output):
+    records = {}
+    for record in spice.parse_records(output):
+        kind = record["kind"]
+        keys = record["keys"]
+        if kind == "dc" and len(keys) == 3:
+            key = ("dc", keys[0], "", f"{float(keys[1]):.4f}", f"{float(keys[2]):.4f}")
+        elif kind in ("cap", "ac") and len(keys) == 4:
+            key = (kind, keys[0], keys[1], f"{float(keys[2]):.4f}", f"{float(keys[3]):.4f}")
+        else:
+            raise MeasurementError(f"{cell} at {temp} C: unreadable record @{kind} {' '.join(keys)}")
+        if key in records:
+            raise MeasurementError(f"{cell} at {temp} C: record {key} printed twice")
+        records[key] = record["values"]
+
+    expected = {"dc": ("i_vpb", "i_vnb"), "cap": ("q_up", "q_down"), "ac": ("c_ac",)}
+    rows = []
+    for state in state_list:
+        for point in points:
+            values = records.pop(point.key(state), None)
+            where = (f"{cell}, state {state}, {point.kind} at FBB n={point.fbb_n} "
+                     f"p={point.fbb_p} V, {temp} C")
+            if values is None:
+                raise MeasurementError(f"{where}: no result in the ngspice output")
+            missing = [name for name in expected[point.kind] if name not in values]
+            if missing:
+                raise MeasurementError(f"{where}: {', '.join(missing)} missing from the output")
+            row = {"purpose": point.purpose, "kind": point.kind, "state": state, "temp": temp,
+                   "well": point.well, "fbb_n": point.fbb_n, "fbb_p": point.fbb_p,
+                   "i_vpb": "", "i_vnb": "", "c": ""}
+            if point.kind == "dc":
+                row["i_vpb"] = values["i_vpb"]
+                row["i_vnb"] = values["i_vnb"]
+            elif point.kind == "cap":
+                # forward charge is -integ i(source), so C = -(q_up - q_down) / (2 dV)
+                row["c"] = -(values["q_up"] - values["q_down"]) / (2 * CAP_DV)
+            else:
+                row["c"] = values["c_ac"]
+            rows.append(row)
+    if records:
+        raise MeasurementError(f"{cell} at {temp} C: unexpected records {sorted(records)[:3]}")
+    return rows
+
+
+def characterise(cell, folder, temps=FIT_TEMPS + HELD_TEMPS, kit=None, models=None,
+                 netlist=None, held=True):
+    """All fit and held-out points of one cell, one session per temperature in a pool."""
+    kit = kit or get_kit()
+    folder = Path(folder)
+
+    def job(temp):
+        points = fit_points(temp) + (held_points(temp) if held else [])
+        return run_session(cell, temp, points, folder / f"t{temp:+.0f}", kit=kit,
+                           models=models, netlist=netlist)
+
+    rows = []
+    for part in spice.pool_map(job, temps):
+        rows += part
+    return rows
+
+
+def write_rows(rows, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=ROW_FIELDS)
+        writer.writeheader()
+        writer.writerows(rows)
+
+
+def read_rows(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"measurement file {path} is missing")
+    rows = []
+    with path.open() as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != ROW_FIELDS:
+            raise MeasurementError(f"{path}: columns {reader.fieldnames} are not {ROW_FIELDS}")
+        for number, row in enumerate(reader, 2):
+            try:
+                for name in ("temp", "fbb_n", "fbb_p"):
+                    row[name] = float(row[name])
+                for name in ("i_vpb", "i_vnb", "c"):
+                    row[name] = float(row[name]) if row[name] != "" else None
+            except ValueError:
+                raise MeasurementError(f"{path}:{number}: unreadable row") from None
+            rows.append(row)
+    return rows
