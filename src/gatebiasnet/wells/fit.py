@@ -290,3 +290,27 @@ def fit_cell(cell, rows, state_list, workers=None):
         entry["held_capacitance_excess"], entry["held_capacitance_worst_at"] = worst_cap
         entry["status"] = "pass" if worst_current[0] <= 1 and worst_cap[0] <= 1 else "miss"
     return wells
+
+
+def errors_at(wells, rows, temp, biases):
+    """Worst normalised error over a well's elements at a few biases of one temperature."""
+    table = {}
+    for well, entry in sorted(wells.items()):
+        for bias in biases:
+            worst_pair = {"current": None, "capacitance": None}
+            for state, element_entry in entry["elements"].items():
+                element = Element.from_dict(element_entry["parameters"])
+                data = well_data(rows, well, None if state == "mean" else state,
+                                 purposes=("fit", "held"))
+                for name, v, t, y, model_of, allowance in (
+                        ("current", data.current_v, data.current_t, data.current,
+                         element.current, current_allowance),
+                        ("capacitance", data.cap_v, data.cap_t, data.cap,
+                         element.capacitance, cap_allowance)):
+                    pick = (np.abs(v - bias) < 1e-9) & (t == temp)
+                    if pick.any():
+                        ratio = float(np.max(excess(model_of(v[pick], temp), y[pick], allowance)))
+                        if worst_pair[name] is None or ratio > worst_pair[name]:
+                            worst_pair[name] = ratio
+            table[(well, bias)] = worst_pair
+    return table

@@ -1,0 +1,36 @@
+# gatebiasnet
+PYTHON ?= python3
+VENV := .venv
+BIN := $(CURDIR)/$(VENV)/bin
+
+# Yosys's ABC hangs when TMPDIR is long
+export TMPDIR := /tmp
+export PATH := $(BIN):$(PATH)
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
+
+.PHONY: all venv models check test signoff pending
+
+all: models
+
+venv: $(BIN)/gatebiasnet
+
+$(BIN)/gatebiasnet: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --no-cache-dir -e '.[test]'
+	touch $@
+
+models: venv
+	$(BIN)/gatebiasnet wells
+
+test: venv
+	$(BIN)/python -m pytest tests
+
+signoff: venv
+	$(BIN)/gatebiasnet precheck-swap --cell buf_8 --fbb 0.55 --temp 25
+	signoff run signoff/wells.toml | tee build/signoff-wells.out
+	tail -n 1 build/signoff-wells.out | grep -q '^SIGNOFF PASS'
+
+pending: venv
+	$(BIN)/gatebiasnet pending --models
+
+check: models test signoff pending

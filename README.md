@@ -1,0 +1,70 @@
+# gatebiasnet
+
+gatebiasnet treats a forward-body-bias (FBB) island as an interconnect problem. The bias generator drives the n-well and p-well nets, and every cell on the island loads them with a junction whose current changes sign at low bias and grows exponentially with FBB, and whose capacitance grows with FBB. The project measures those loads for sky130_fd_sc_hd cells in ngspice and fits each well with a SPICE junction element, so that an island can later be solved as an RC tree with nonlinear loads.
+
+This release covers the well-load models of sky130_fd_sc_hd__buf_8 and sky130_fd_sc_hd__nor3_4 on the kit's plain netlists. Everything else of the specification is listed in `signoff/pending`.
+
+## Setting up
+
+You need Python 3.11 or newer with its venv module, GNU make, ngspice 45 on PATH, the sky130A kit under `$PDK_ROOT`, and the installed `signoff` command. The project's sign-off is `signoff`, and only a run whose last line is `SIGNOFF PASS` is signed off.
+
+```
+make          # characterise and fit the well loads of the cells in scope
+make check    # the same, then the tests, the sign-off run and the check of signoff/pending
+```
+
+`make` creates a venv in `.venv` and installs these Python packages from PyPI: numpy, scipy, lmfit, networkx, liberty-parser, matplotlib and pytest. Each is served under its own name, so no substitute is used. `.ci/run` installs the system packages it needs and calls `make check`.
+
+## The well-load models
+
+Each cell is placed in a testbench with its own sources on VPWR, VGND, VPB, VNB and on every input. Each well source holds that well's FBB, so the n-well sits at VPWR minus its FBB and the p-well at VGND plus its FBB. The pin currents are recorded in SPICE's terminal convention (positive into the cell), and the model works with each well's forward current, which is the negative VPB current and the positive VNB current.
+
+| quantity | fit points | held-out points |
+|---|---|---|
+| FBB, current | 0 to 0.55 V in 25 mV steps | the 12.5 mV midpoints |
+| FBB, capacitance | 0 to 0.55 V in 50 mV steps | the 25 mV midpoints |
+| temperature | -40, 25 and 125 C | 0 and 85 C at every bias |
+| single well | none | each well alone at 0.25 and 0.55 V, the other at 0 V |
+| input state | every vector | every vector |
+
+Decks set `gmin=1e-15`, `abstol=1e-15` and `reltol=1e-5`, because ngspice's default gmin puts about 1.8 pA on every reverse-biased junction. The capacitance is taken by charge difference. The well is ramped up and down by 10 mV across the same 4 ns window, and C = (Q_up - Q_down) / (2 dV), so that the conduction charge cancels. One ngspice session per cell and temperature loads the models once and loops over states and points. Sessions run in a pool of `nproc` workers, single-threaded, each in its own folder under `build/wells/plain/runs/`.
+
+Each well and input state gets one element, and a state-averaged element is fitted for island work. The element is a SPICE diode with series resistance RS and depletion capacitance behind it, a bias-free capacitor C0 at the terminal, and a reverse-leakage branch IR (1 - V / VR). IS follows SPICE's diode law (EG, XTI), CJO and VJ follow the linear law (CTA, TPB) and C0 a linear coefficient TC0, all with TNOM at 25 C, and IR follows an Arrhenius law (EA). Current and terminal capacitance are fitted together, first by least squares and then by a sum of eighth powers of the normalised errors, which comes close to the worst error that the acceptance check measures.
+
+| class | bound at every held-out point |
+|---|---|
+| well current | 5% of abs(I) + 1 pA |
+| well capacitance | 5% of C + 0.05 fF |
+
+A well passes only when every state's element and the state mean hold the bound at every held-out point. A well that misses is left out of `models/wells/plain/` and stands in `signoff/pending` with its worst error. `build/wells/plain/CELL.json` holds every fitted well with its fit and held-out errors, and `models/wells/plain/CELL.json` is the committed copy of the wells that pass, written by `gatebiasnet wells`.
+
+## Results
+
+These figures are the held-out worst errors printed by `make` (`gatebiasnet wells`) on this machine, as a fraction of the allowance.
+
+| cell | well | current | capacitance | status |
+|---|---|---|---|---|
+| buf_8 | p-well | 0.22 | 0.73 | in models/ |
+| buf_8 | n-well | 1.30 | 1.54 | misses, listed |
+| nor3_4 | p-well | 0.36 | 0.46 | in models/ |
+| nor3_4 | n-well | 5.07 | 4.08 | misses, listed |
+
+Two n-well effects are not followed by one junction element. The buf_8 n-well capacitance falls from 10.9 fF at 0.40 V to 8.1 fF at 0.525 V at -40 C, more steeply than the series resistance that the current needs can explain. The nor3_4 n-well in states with stacked PMOS devices off has floating nodes, and its effective emission coefficient rises from about 1.26 at 25 C to about 1.41 at 125 C.
+
+## Sign-off
+
+`signoff run signoff/wells.toml` re-simulates the held-out points of each corner (-40, 0, 25, 85 and 125 C) from the netlist and header that signoff supplies, with the same deck templates, and `benches/wells.py` prints `current_excess` and `capacitance_excess` per cell. The spec rows hold both at 1 or less. The bench writes the worst point and a text histogram of the normalised errors to `run.log` in its folder under `build/signoff/wells/`.
+
+The swapped-wells fault (`tests/faults/swap_wells.patch`) trades the two well sources in the bias fragment, and the buf_8 current row must fail under it. `gatebiasnet precheck-swap` shows first that the two wells of buf_8 differ in forward-current magnitude by more than twice the allowance in every state at 0.55 V and 25 C, so that the catch does not rest on a sign or a rail.
+
+## Layout
+
+| path | contents |
+|---|---|
+| `decks/` | the bias fragment and the DC, charge-difference and AC deck templates |
+| `src/gatebiasnet/` | kit access, ngspice runs, well measurement, element and fit |
+| `benches/wells.py` | the held-out bench that signoff runs |
+| `signoff/` | the sign-off configuration, its locked limits and the list of unmet figures |
+| `models/wells/plain/` | fitted elements of the wells that pass (generated) |
+| `tests/` | pytest suite, `faults/` with the planted bugs |
+| `doc/design_review.rst` | the project's review table |
