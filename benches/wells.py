@@ -16,14 +16,16 @@ BINS = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0)
 
 
 def histogram(ratios):
-    """Text histogram of normalised errors, with a last bin for misses."""
+    """Text histogram of normalised errors; each bin holds its upper edge, so 1.0 still passes."""
     ratios = np.asarray(ratios, dtype=float)
-    edges = list(BINS) + [np.inf]
-    counts, _ = np.histogram(ratios, bins=edges)
-    scale = max(1, int(np.ceil(counts.max() / 50))) if counts.size else 1
+    counts = np.bincount(np.digitize(ratios, BINS[1:], right=True), minlength=len(BINS))
+    scale = max(1, int(np.ceil(counts.max() / 50))) if ratios.size else 1
     lines = []
-    for low, high, count in zip(edges, edges[1:], counts):
-        label = f"{low:.1f}-{high:.1f}" if np.isfinite(high) else f"> {low:.1f}"
+    for index, count in enumerate(counts):
+        if index < len(BINS) - 1:
+            label = f"{BINS[index]:.1f}-{BINS[index + 1]:.1f}"
+        else:
+            label = f"> {BINS[-1]:.1f}"
         lines.append(f"  {label:>9} {count:5d} {'#' * int(np.ceil(count / scale))}")
     return lines
 

@@ -64,12 +64,12 @@ Cases of the plan's review
      - moderate
      - ngspice's default gmin of 1e-12 S puts 1.8 pA on every reverse-biased junction.
      - The session deck sets ``gmin=1e-15``, ``abstol=1e-15`` and ``reltol=1e-5``.
-     - ``tests/test_spice.py`` checks that the rendered deck holds the options.
+     - ``tests/test_spice.py`` checks that the rendered session deck holds the options.
    * - R3
      - moderate
      - At 0.55 V the conduction charge in the window is hundreds of times the displacement charge of a 10 mV step.
      - Up and down ramps of 2 ns each over the same window, C = (Q_up - Q_down) / (2 dV).
-     - ``tests/test_crosscheck.py`` compares it with the AC capacitance at -40 C and 0.55 V on buf_8 within 2%.
+     - ``tests/test_capacitance.py`` compares it with the AC capacitance at -40 C and 0.55 V on buf_8 within 2%.
    * - R4
      - serious
      - Yosys's ABC stops with an error on a library of the six specified cells.
@@ -79,7 +79,7 @@ Cases of the plan's review
      - minor
      - Magic writes the .ext beside the .mag it reads, which is under $PDK_ROOT.
      - The .mag is to be copied into the run folder first. Measurement of the plain view writes only into its run folder.
-     - ``tests/test_kit.py`` checks that no kit file changes during a measurement. The extraction itself is pending as ``unbuilt:wells:extracted``.
+     - ``tests/test_pdk.py`` checks that no kit file changes during a measurement. The extraction itself is pending as ``unbuilt:wells:extracted``.
 
 Cases of the second review
 --------------------------
@@ -135,4 +135,4 @@ Cases found while building
      - minor
      - At 125 C and 0 V the AC capacitance of the buf_8 n-well (9.16 fF) lies 8% above the charge-difference value (8.46 fF, 8.51 fF with 20 ns ramps), while the two agree within 1% at every other point tried. The window from -5 to +5 mV crosses zero bias, where the kit's body charge bends.
      - None needed for the models, which are fitted and judged on charge difference. The AC cross-check is taken at -40 C and 0.55 V, where conduction is largest.
-     - ``tests/test_crosscheck.py``.
+     - ``tests/test_capacitance.py``.

@@ -68,7 +68,7 @@ def check(path, build=None):
             if status == "miss":
                 if key not in keys:
                     problems.append(f"{key} misses its class bound ({worst:.2f}) but is not listed")
-                elif f"{worst:.2f}" not in keys[key]:
+                elif not re.search(rf"(?<![\d.]){re.escape(f'{worst:.2f}')}(?!\d)", keys[key]):
                     problems.append(f"{key} is listed without its measured worst error {worst:.2f}")
             elif key in keys:
                 problems.append(f"{key} is listed but passes ({worst:.2f}); remove the row")

@@ -1,0 +1,36 @@
+# Shared fixtures
+from pathlib import Path
+
+import pytest
+
+from gatebiasnet.kit import get_kit
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+@pytest.fixture(scope="session")
+def root():
+    return ROOT
+
+
+@pytest.fixture(scope="session")
+def cases():
+    return CASES
+
+
+@pytest.fixture(scope="session")
+def kit():
+    return get_kit("sky130hd")
+
+
+@pytest.fixture
+def reference_values():
+    """A plausible well element, close to what the fit gives for buf_8."""
+    return {
+        "IS": 1.4e-13, "N": 1.26, "RS": 40.0,
+        "CJO": 3e-15, "VJ": 0.6, "M": 0.3, "FC": 0.5,
+        "EG": 0.0, "XTI": 0.0, "CTA": 0.0, "TPB": 0.0,
+        "C0": 6e-15, "TC0": -1e-3,
+        "IR": 5e-12, "EA": 0.0, "VR": 0.7,
+    }

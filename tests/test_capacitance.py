@@ -1,0 +1,16 @@
+# Capacitance cross-check
+import pytest
+
+from gatebiasnet.wells import measure
+
+
+def test_charge_difference_matches_ac(tmp_path, kit):
+    print("[test] capacitance: buf_8 n-well, state 0, -40 C, 0.55 V (one ngspice run)")
+    points = [measure.Point("cap", 0.55, 0.55, "n"), measure.Point("ac", 0.55, 0.55, "n")]
+    rows = measure.run_session("buf_8", -40.0, points, tmp_path, kit=kit, state_list=["0"])
+    charge, ac = (row["c"] for row in rows)
+    print(f"[test]   charge difference {charge * 1e15:.4f} fF, AC {ac * 1e15:.4f} fF, "
+          f"{charge / ac - 1:+.3%}")
+    assert [row["kind"] for row in rows] == ["cap", "ac"]
+    assert charge > 0
+    assert charge == pytest.approx(ac, rel=0.02)

@@ -1,0 +1,95 @@
+# Measurement points and output collection
+import pytest
+
+from gatebiasnet.wells import measure
+from gatebiasnet.wells.measure import MeasurementError, Point
+
+POINTS = [Point("dc", 0.55, 0.55), Point("cap", 0.55, 0.55, "n")]
+CAP_BLOCK = "@cap 0 n 0.55 0.55\nq_up = -8.320000000000e-17\nq_down = 8.320000000000e-17\n"
+
+
+@pytest.fixture
+def output(cases):
+    return (cases / "two_points.out").read_text()
+
+
+def collect(text):
+    return measure.collect("sky130_fd_sc_hd__buf_8", 25.0, POINTS, ["0"], text)
+
+
+def test_complete_output(output):
+    print("[test] measure: a complete output gives one row per point")
+    rows = collect(output)
+    assert [row["kind"] for row in rows] == ["dc", "cap"]
+    assert rows[0]["i_vpb"] == -3.524e-06 and rows[0]["i_vnb"] == 2.944e-06
+    assert rows[1]["c"] == pytest.approx(8.32e-15, rel=1e-9)
+    assert rows[1]["well"] == "n" and rows[1]["state"] == "0"
+
+
+def test_missing_point(output):
+    print("[test] measure: a point without a record is named")
+    with pytest.raises(MeasurementError) as caught:
+        collect(output.replace(CAP_BLOCK, ""))
+    message = str(caught.value)
+    print(f"[test]   {message}")
+    assert "sky130_fd_sc_hd__buf_8" in message
+    assert "state 0" in message
+    assert "cap at FBB n=0.55 p=0.55 V" in message
+
+
+def test_record_printed_twice(output):
+    print("[test] measure: a record printed twice is refused")
+    with pytest.raises(MeasurementError, match="printed twice"):
+        collect(output + CAP_BLOCK)
+
+
+def test_record_missing_a_value(output):
+    print("[test] measure: a record without q_down is refused")
+    with pytest.raises(MeasurementError, match="q_down missing"):
+        collect(output.replace("q_down = 8.320000000000e-17\n", ""))
+
+
+def test_unexpected_record(output):
+    print("[test] measure: an extra record is refused")
+    extra = "@dc 0 0.25 0.25\ni_vpb = -1e-09\ni_vnb = 1e-09\n"
+    with pytest.raises(MeasurementError, match="unexpected records"):
+        collect(output + extra)
+
+
+def count(points, kind, purpose):
+    return sum(1 for p in points if p.kind == kind and p.purpose == purpose)
+
+
+@pytest.mark.parametrize("temp", measure.FIT_TEMPS)
+def test_fit_point_counts(temp):
+    points = measure.fit_points(temp)
+    print(f"[test] measure: fit points at {temp:g} C")
+    assert count(points, "dc", "fit") == 23
+    assert count(points, "cap", "fit") == 24
+    assert len(points) == 47
+
+
+@pytest.mark.parametrize("temp", measure.HELD_TEMPS)
+def test_no_fit_points_at_held_temperatures(temp):
+    print(f"[test] measure: no fit points at {temp:g} C")
+    assert measure.fit_points(temp) == []
+
+
+@pytest.mark.parametrize("temp, dc, cap", [(25.0, 22, 22), (-40.0, 22, 22), (125.0, 22, 22),
+                                           (0.0, 45, 46), (85.0, 45, 46)])
+def test_held_point_counts(temp, dc, cap):
+    points = measure.held_points(temp)
+    print(f"[test] measure: held-out points at {temp:g} C")
+    assert count(points, "dc", "held") == dc
+    assert count(points, "cap", "held") == cap
+    assert count(points, "dc", "single") == 4
+    assert count(points, "cap", "single") == 4
+
+
+@pytest.mark.parametrize("temp", measure.FIT_TEMPS)
+def test_held_points_avoid_fit_points(temp):
+    print(f"[test] measure: held-out and fit points differ at {temp:g} C")
+    fit_keys = {p.key("0") for p in measure.fit_points(temp)}
+    held_keys = [p.key("0") for p in measure.held_points(temp)]
+    assert len(set(held_keys)) == len(held_keys)
+    assert not fit_keys & set(held_keys)

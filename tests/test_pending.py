@@ -1,0 +1,114 @@
+# The pending list
+import shutil
+
+import pytest
+
+from gatebiasnet import pending
+from gatebiasnet.pending import PendingError
+
+N_WELL = "miss:wells:sky130_fd_sc_hd__buf_8:n-well"
+P_WELL = "miss:wells:sky130_fd_sc_hd__buf_8:p-well"
+
+
+def listing(tmp_path, *rows):
+    path = tmp_path / "pending"
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+@pytest.fixture
+def build(tmp_path, cases):
+    folder = tmp_path / "build"
+    folder.mkdir()
+    shutil.copy(cases / "buf_8_wells.json", folder / "sky130_fd_sc_hd__buf_8.json")
+    return folder
+
+
+def test_valid_list(cases):
+    print("[test] pending: a valid list has no problems")
+    assert pending.check(cases / "pending_valid") == []
+    assert len(pending.read(cases / "pending_valid")) == 3
+
+
+def test_accuracy_row_needs_a_tool_reason(tmp_path):
+    print("[test] pending: an accuracy row stands only for a tool reason")
+    problems = pending.check(listing(tmp_path, "wells:spec:buf_8_current  some reason here"))
+    print(f"[test]   {problems}")
+    assert len(problems) == 1 and "accuracy check" in problems[0]
+    assert pending.check(listing(tmp_path, "wells:spec:buf_8_current  tool: ngspice aborts here")) == []
+
+
+def test_short_reason(tmp_path):
+    print("[test] pending: a reason of two words is refused")
+    problems = pending.check(listing(tmp_path, "unbuilt:wells:inv_1  not characterised"))
+    assert len(problems) == 1 and "three words" in problems[0]
+
+
+def test_row_listed_twice(tmp_path):
+    print("[test] pending: a row listed twice is refused")
+    row = "unbuilt:wells:inv_1  not characterised yet"
+    problems = pending.check(listing(tmp_path, row, row))
+    assert len(problems) == 1 and "listed twice" in problems[0]
+
+
+def test_missing_file(tmp_path):
+    print("[test] pending: a missing list is refused")
+    with pytest.raises(PendingError, match="is missing"):
+        pending.check(tmp_path / "pending")
+
+
+@pytest.mark.parametrize("line", ["unbuilt:wells:inv_1", "unbuilt|wells  not characterised yet"])
+def test_garbled_line(tmp_path, line):
+    print(f"[test] pending: {line!r} is not a row")
+    with pytest.raises(PendingError, match=r"pending:1: not a row"):
+        pending.check(listing(tmp_path, line))
+
+
+def test_missed_well_not_listed(tmp_path, build):
+    print("[test] pending: a missed well must be listed")
+    problems = pending.check(listing(tmp_path, "unbuilt:wells:inv_1  not characterised yet"),
+                             build=build)
+    print(f"[test]   {problems}")
+    assert problems == [f"{N_WELL} misses its class bound (1.54) but is not listed"]
+
+
+def test_missed_well_listed_without_its_figure(tmp_path, build):
+    print("[test] pending: a missed well is listed with its worst error")
+    problems = pending.check(listing(tmp_path, f"{N_WELL}  misses its class bound"), build=build)
+    assert problems == [f"{N_WELL} is listed without its measured worst error 1.54"]
+
+
+def test_missed_well_listed_with_its_figure(tmp_path, build):
+    print("[test] pending: a missed well listed with 1.54 stands")
+    path = listing(tmp_path, f"{N_WELL}  misses its class bound, worst 1.54")
+    assert pending.check(path, build=build) == []
+
+
+def test_longer_figure_is_not_the_figure(tmp_path, build):
+    print("[test] pending: 11.54 does not stand for 1.54")
+    path = listing(tmp_path, f"{N_WELL}  misses its class bound, worst 11.54")
+    problems = pending.check(path, build=build)
+    assert problems == [f"{N_WELL} is listed without its measured worst error 1.54"]
+
+
+def test_passing_well_listed(tmp_path, build):
+    print("[test] pending: a listed well that passes is stale")
+    path = listing(tmp_path, f"{N_WELL}  misses its class bound, worst 1.54",
+                   f"{P_WELL}  misses its class bound, worst 0.73")
+    problems = pending.check(path, build=build)
+    print(f"[test]   {problems}")
+    assert problems == [f"{P_WELL} is listed but passes (0.73); remove the row"]
+
+
+def test_well_without_status(tmp_path, build):
+    print("[test] pending: a built well without a status is refused")
+    path = build / "sky130_fd_sc_hd__buf_8.json"
+    path.write_text(path.read_text().replace('"status": "pass", ', ""))
+    with pytest.raises(PendingError, match="p-well has no pass or miss status"):
+        pending.check(listing(tmp_path, f"{N_WELL}  misses its bound, worst 1.54"), build=build)
+
+
+def test_signoff_list(root):
+    print("[test] pending: signoff/pending stands")
+    problems = pending.check(root / "signoff" / "pending")
+    assert problems == []
