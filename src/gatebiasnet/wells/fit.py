@@ -27,11 +27,18 @@ BOUNDS = {
     "FC": (0.05, 0.95),
     "EG": (0.0, 3.0),
     "XTI": (-40.0, 40.0),
+    "TT_ps": (0.0, 1000.0),
+    "log_IS2": (-22, -6),
+    "N2": (0.8, 3.0),
+    "RS2": (0.0, 1e4),
+    "EG2": (0.0, 3.0),
+    "XTI2": (-40.0, 40.0),
     "CTA": (-0.01, 0.01),
     "TPB": (-0.01, 0.01),
     "C0_fF": (0.0, 1000.0),
     "TC0": (-0.01, 0.01),
     "log_IR": (-18, -8),
+    "tied": (0.0, 1.0),
     "EA": (0.0, 2.0),
     "VR": (0.05, 1e3),
 }
@@ -109,15 +116,20 @@ def well_data(rows, well, state=None, purposes=("fit",), both_wells=True):
 
 def element_from(params):
     values = {name: params[name].value for name in params
-              if not name.startswith("log_") and not name.endswith("_fF")}
-    for name in ("IS", "CJO", "IR"):
+              if not name.startswith("log_") and not name.endswith(("_fF", "_ps"))}
+    for name in ("IS", "IS2", "CJO", "IR"):
         values[name] = 10 ** params["log_" + name].value
     values["C0"] = params["C0_fF"].value * 1e-15
+    values["TT"] = params["TT_ps"].value * 1e-12
+    if values.pop("tied") > 0.5:
+        for name in ("N", "EG", "XTI"):
+            values[name + "2"] = values[name]
     return Element(**values)
 
 
 CURRENT_PARAMS = ("log_IS", "N", "RS", "EG", "XTI", "log_IR", "EA", "VR")
-CAP_PARAMS = ("log_CJO", "VJ", "M", "FC", "CTA", "TPB", "C0_fF", "TC0")
+SECOND_PARAMS = ("log_IS2", "N2", "RS2", "EG2", "XTI2")
+CAP_PARAMS = ("log_CJO", "VJ", "M", "FC", "CTA", "TPB", "C0_fF", "TC0", "TT_ps")
 
 
 def residuals(params, data, classes=("current", "cap")):
@@ -162,10 +174,12 @@ def start(data):
     leak = -float(i[zero][0]) if zero.any() else 1e-13
     c_zero = float(np.median(data.cap[np.abs(data.cap_v) < 0.11]))
     return {
-        "log_IS": log_is, "N": n, "RS": 20.0, "log_CJO": math.log10(max(0.5 * c_zero, 1e-17)),
+        "log_IS": log_is, "N": n, "RS": 20.0, "TT_ps": 0.0,
+        "log_IS2": BOUNDS["log_IS2"][0], "N2": n, "RS2": 0.0, "EG2": 0.1, "XTI2": 0.0,
+        "log_CJO": math.log10(max(0.5 * c_zero, 1e-17)),
         "VJ": 0.7, "M": 0.4, "FC": 0.5, "EG": 0.1, "XTI": 0.0, "CTA": 0.0, "TPB": 0.0,
         "C0_fF": 0.5 * c_zero * 1e15, "TC0": 0.0, "log_IR": math.log10(min(max(leak, 1e-17), 1e-9)),
-        "EA": 0.05, "VR": 1.0,
+        "EA": 0.05, "VR": 1.0, "tied": 0.0,
     }
 
 
@@ -184,33 +198,84 @@ def stage(params, data, names, classes, power=2):
         ratios = residuals(values, data, classes)
         return np.sign(ratios) * np.abs(ratios) ** (power / 2)
 
-    result = lmfit.minimize(objective, params, method="least_squares", max_nfev=MAX_EVALUATIONS)
+    result = lmfit.minimize(objective, params, method="least_squares", max_nfev=MAX_EVALUATIONS,
+                            calc_covar=False)
     fitted = result.params
     for name in fitted:
         fitted[name].vary = True
     return fitted
 
 
+def roles(current, data):
+    """Roles for the second diode, simplest first.
+
+    tied: a weak copy of the main diode (same N, EG, XTI) behind its own resistance RS2,
+    which carries the depletion charge, so the capacitance rolls off where the main current
+    grows, apart from the RS that the current needs. shunt: the same with its own law.
+    split: a diode of its own law for conduction that one emission coefficient cannot follow.
+    """
+    tied = current.copy()
+    tied["log_IS2"].value = current["log_IS"].value - 1
+    tied["log_IS"].value = current["log_IS"].value - math.log10(1.1)
+    for name in ("N", "EG", "XTI"):
+        tied[name + "2"].value = current[name].value
+    tied["RS2"].value = 1000.0
+    tied["tied"].value = 1.0
+    yield "tied", tied, CAP_PARAMS + ("RS2",), CURRENT_PARAMS + ("log_IS2", "RS2") + CAP_PARAMS
+
+    shunt = tied.copy()
+    shunt["tied"].value = 0.0
+    yield "shunt", shunt, CAP_PARAMS + ("RS2",), CURRENT_PARAMS + SECOND_PARAMS + CAP_PARAMS
+
+    split = current.copy()
+    split["N2"].value = min(current["N"].value + 0.3, BOUNDS["N2"][1])
+    split["EG2"].value = current["EG"].value + 0.3
+    split["XTI2"].value = current["XTI"].value
+    split["log_IS2"].value = current["log_IS"].value
+    split["RS2"].value = current["RS"].value
+    split = stage(split, data, CURRENT_PARAMS + SECOND_PARAMS, ("current",))
+    yield "split", split, CAP_PARAMS, CURRENT_PARAMS + SECOND_PARAMS + CAP_PARAMS
+
+
+CAP_STARTS = ((0.8, 0.5, 0.5), (0.4, 0.2, 0.3), (1.5, 0.8, 0.7))
+
+# a role is taken once its worst ratio on the fit points is this far inside the bound
+ENOUGH = 0.8
+
+
+def fit_role(params, data, cap_names, names):
+    c_zero = float(np.median(data.cap[np.abs(data.cap_v) < 0.11]))
+    best = None
+    for vj, m, share in CAP_STARTS:
+        trial = params.copy()
+        trial["VJ"].value = vj
+        trial["M"].value = m
+        trial["log_CJO"].value = math.log10(share * c_zero)
+        trial["C0_fF"].value = (1 - share) * c_zero * 1e15
+        trial = stage(trial, data, cap_names, ("cap",))
+        score = float(np.max(np.abs(residuals(trial, data, ("cap",)))))
+        if best is None or score < best[0]:
+            best = (score, trial)
+    trial = stage(best[1], data, names, ("current", "cap"))
+    trial = stage(trial, data, names, ("current", "cap"), power=POWER)
+    return float(np.max(np.abs(residuals(trial, data)))), trial
+
+
 def fit_well(data, what="well"):
-    """Fit one element: current first, then capacitance, then both together, since RS enters both."""
+    """Fit one element: current first, then capacitance, then both together, since RS enters both.
+
+    Roles are tried from the simplest, and the first that holds ENOUGH on the fit points is
+    taken, because the freer roles follow the fit temperatures but stray between them.
+    """
     data.check(what)
     current = stage(make_params(start(data)), data, CURRENT_PARAMS, ("current",))
-    best = None
-    for vj in (0.4, 0.8, 1.5):
-        for m in (0.2, 0.5, 0.8):
-            for share in (0.3, 0.7):
-                params = current.copy()
-                c_zero = float(np.median(data.cap[np.abs(data.cap_v) < 0.11]))
-                params["VJ"].value = vj
-                params["M"].value = m
-                params["log_CJO"].value = math.log10(share * c_zero)
-                params["C0_fF"].value = (1 - share) * c_zero * 1e15
-                params = stage(params, data, CAP_PARAMS, ("cap",))
-                score = float(np.max(np.abs(residuals(params, data, ("cap",)))))
-                if best is None or score < best[0]:
-                    best = (score, params)
-    params = stage(best[1], data, CURRENT_PARAMS + CAP_PARAMS, ("current", "cap"))
-    params = stage(params, data, CURRENT_PARAMS + CAP_PARAMS, ("current", "cap"), power=POWER)
+    candidates = []
+    for role, params, cap_names, names in roles(current, data):
+        score, params = fit_role(params, data, cap_names, names)
+        candidates.append((score, role, params))
+        if score <= ENOUGH:
+            break
+    score, role, params = min(candidates, key=lambda entry: entry[0])
     try:
         element = element_from(params)
         element.validate()

@@ -102,6 +102,16 @@ def state_step(inputs, state, vdd=1.8):
     return "\n".join(lines)
 
 
+def cap_window(fbb):
+    """Ramp limits around one bias, kept on the forward side of zero.
+
+    The kit's body charge steps at zero bias (buf_8 n-well at 25 C: 9.44 fF just below,
+    8.15 fF just above), so a window centred on 0 V would average the two sides.
+    """
+    low = max(0.0, fbb - CAP_DV / 2)
+    return round(low, 6), round(low + CAP_DV, 6)
+
+
 def point_step(point, state):
     if point.kind == "dc":
         return spice.render_template("dc_point.ctl", state=state, fbb_n=point.fbb_n,
@@ -112,10 +122,10 @@ def point_step(point, state):
         return spice.render_template("ac_point.ctl", state=state, well=point.well,
                                      fbb_n=point.fbb_n, fbb_p=point.fbb_p,
                                      source=SOURCES[point.well], frequency=AC_FREQUENCY)
+    low, high = cap_window(point.fbb)
     return spice.render_template(
         "cap_point.ctl", state=state, well=point.well, fbb_n=point.fbb_n, fbb_p=point.fbb_p,
-        source=SOURCES[point.well], held=SOURCES[held], fbb_held=fbb_held,
-        low=round(point.fbb - CAP_DV / 2, 6), high=round(point.fbb + CAP_DV / 2, 6),
+        source=SOURCES[point.well], held=SOURCES[held], fbb_held=fbb_held, low=low, high=high,
         t_start=RAMP_START, t_top=RAMP_START + RAMP, t_end=RAMP_START + 2 * RAMP,
         step=RAMP_STEP)
 

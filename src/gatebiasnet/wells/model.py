@@ -25,12 +25,16 @@ class ModelError(ValueError):
 
 @dataclass
 class Element:
-    """Diode with series resistance, a bias-free capacitor and a reverse-leakage branch.
+    """Two diodes in parallel, a bias-free capacitor and a reverse-leakage branch.
 
     V is the well's FBB and every current is the forward current, so both wells share it.
-    IS follows SPICE's diode law (EG, XTI). CJO and VJ follow SPICE's linear law (tlevc=1:
-    CTA, TPB) and C0 a linear coefficient TC0, because the plain view's well capacitance
-    falls with temperature, which the default law (tlevc=0) cannot give.
+    The main diode (IS, N, RS, EG, XTI) carries most of the conduction and the diffusion
+    charge TT. The second diode (IS2, N2, RS2, EG2, XTI2) carries the depletion charge
+    (CJO, VJ, M, FC), so that its own series resistance sets where the well capacitance
+    rolls off, apart from the RS that the current needs. IS follows SPICE's diode law.
+    CJO and VJ follow SPICE's linear law (tlevc=1: CTA, TPB) and C0 a linear coefficient
+    TC0, because the plain view's well capacitance falls with temperature, which the
+    default law (tlevc=0) cannot give.
     """
 
     IS: float
@@ -42,6 +46,12 @@ class Element:
     FC: float
     EG: float
     XTI: float
+    TT: float
+    IS2: float
+    N2: float
+    RS2: float
+    EG2: float
+    XTI2: float
     CTA: float
     TPB: float
     C0: float
@@ -75,6 +85,8 @@ class Element:
     def validate(self):
         if self.IS <= 0 or self.N <= 0 or self.RS < 0 or self.VR <= 0 or self.IR < 0:
             raise ModelError("IS, N and VR must be positive, RS and IR not negative")
+        if self.IS2 <= 0 or self.N2 <= 0 or self.RS2 < 0 or self.TT < 0:
+            raise ModelError("IS2 and N2 must be positive, RS2 and TT not negative")
         if not 0 < self.M < 1 or not 0 < self.FC < 1 or self.VJ <= 0 or self.CJO < 0:
             raise ModelError("M and FC must lie in (0, 1), VJ positive and CJO not negative")
 
@@ -84,14 +96,15 @@ class Element:
         kelvin = temp + CELSIUS_TO_KELVIN
         nominal = TNOM + CELSIUS_TO_KELVIN
         delta = temp - TNOM
-        nvt = self.N * K_OVER_Q * kelvin
-        ratio = kelvin / nominal
-        saturation = self.IS * math.exp((ratio - 1) * self.EG / nvt) * ratio ** (self.XTI / self.N)
         leakage = self.IR * math.exp(-self.EA / K_OVER_Q * (1 / kelvin - 1 / nominal))
         return {
-            "IS": saturation,
+            "IS": saturation(self.IS, self.N, self.EG, self.XTI, kelvin),
             "N": self.N,
             "RS": self.RS,
+            "TT": self.TT,
+            "IS2": saturation(self.IS2, self.N2, self.EG2, self.XTI2, kelvin),
+            "N2": self.N2,
+            "RS2": self.RS2,
             "CJO": self.CJO * (1 + self.CTA * delta),
             "VJ": self.VJ - self.TPB * delta,
             "M": self.M,
@@ -102,30 +115,43 @@ class Element:
             "VT": K_OVER_Q * kelvin,
         }
 
-    def junction(self, fbb, temp):
-        """Junction voltage and diode current through RS."""
+    def junctions(self, fbb, temp):
+        """Junction voltage, current and conductance of the main and the second diode."""
         p = self.at(temp)
         v = np.asarray(fbb, dtype=float)
-        nvt = p["N"] * p["VT"]
-        if p["RS"] == 0:
-            diode = p["IS"] * np.expm1(v / nvt)
-            return v, diode, p
-        scale = p["IS"] * p["RS"] / nvt
-        omega = wrightomega(np.log(scale) + (v + p["IS"] * p["RS"]) / nvt).real
-        diode = omega * nvt / p["RS"] - p["IS"]
-        return v - diode * p["RS"], diode, p
+        main = branch(v, p["IS"], p["N"] * p["VT"], p["RS"])
+        second = branch(v, p["IS2"], p["N2"] * p["VT"], p["RS2"])
+        return main, second, p
 
     def current(self, fbb, temp):
         v = np.asarray(fbb, dtype=float)
-        _, diode, p = self.junction(v, temp)
-        return diode - p["IR"] * (1 - v / p["VR"])
+        main, second, p = self.junctions(v, temp)
+        return main[1] + second[1] - p["IR"] * (1 - v / p["VR"])
 
     def capacitance(self, fbb, temp):
-        """Terminal capacitance: the junction's seen through RS, plus C0."""
-        vj, _, p = self.junction(fbb, temp)
-        nvt = p["N"] * p["VT"]
-        conductance = p["IS"] / nvt * np.exp(vj / nvt)
-        return depletion(vj, p) / (1 + p["RS"] * conductance) ** 2 + p["C0"]
+        """Terminal capacitance: each diode's charge seen through its own RS, plus C0."""
+        main, second, p = self.junctions(fbb, temp)
+        diffusion = p["TT"] * main[2] / (1 + p["RS"] * main[2]) ** 2
+        junction = depletion(second[0], p) / (1 + p["RS2"] * second[2]) ** 2
+        return diffusion + junction + p["C0"]
+
+
+def saturation(current, emission, gap, exponent, kelvin):
+    """SPICE's IS at one temperature."""
+    ratio = kelvin / (TNOM + CELSIUS_TO_KELVIN)
+    nvt = emission * K_OVER_Q * kelvin
+    return current * math.exp((ratio - 1) * gap / nvt) * ratio ** (exponent / emission)
+
+
+def branch(v, saturation_current, nvt, resistance):
+    """Junction voltage, current and conductance of a diode behind its series resistance."""
+    if resistance == 0:
+        diode = saturation_current * np.expm1(v / nvt)
+        return v, diode, (diode + saturation_current) / nvt
+    scale = saturation_current * resistance / nvt
+    omega = wrightomega(np.log(scale) + (v + saturation_current * resistance) / nvt).real
+    diode = omega * nvt / resistance - saturation_current
+    return v - diode * resistance, diode, (diode + saturation_current) / nvt
 
 
 def depletion(vj, p):

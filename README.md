@@ -27,9 +27,18 @@ Each cell is placed in a testbench with its own sources on VPWR, VGND, VPB, VNB 
 | single well | none | each well alone at 0.25 and 0.55 V, the other at 0 V |
 | input state | every vector | every vector |
 
-Decks set `gmin=1e-15`, `abstol=1e-15` and `reltol=1e-5`, because ngspice's default gmin puts about 1.8 pA on every reverse-biased junction. The capacitance is taken by charge difference. The well is ramped up and down by 10 mV across the same 4 ns window, and C = (Q_up - Q_down) / (2 dV), so that the conduction charge cancels. One ngspice session per cell and temperature loads the models once and loops over states and points. Sessions run in a pool of `nproc` workers, single-threaded, each in its own folder under `build/wells/plain/runs/`.
+Decks set `gmin=1e-15`, `abstol=1e-15` and `reltol=1e-5`, because ngspice's default gmin puts about 1.8 pA on every reverse-biased junction. The capacitance is taken by charge difference. The well is ramped up and down by 10 mV across the same 4 ns window, and C = (Q_up - Q_down) / (2 dV), so that the conduction charge cancels. At 0 V the window runs from 0 to 10 mV rather than from -5 to +5 mV, because the kit's body charge steps at zero bias (on the buf_8 n-well at 25 C, 9.44 fF just below and 8.15 fF just above) and a centred window would average the two sides. One ngspice session per cell and temperature loads the models once and loops over states and points. Sessions run in a pool of `nproc` workers, single-threaded, each in its own folder under `build/wells/plain/runs/`.
 
-Each well and input state gets one element, and a state-averaged element is fitted for island work. The element is a SPICE diode with series resistance RS and depletion capacitance behind it, a bias-free capacitor C0 at the terminal, and a reverse-leakage branch IR (1 - V / VR). IS follows SPICE's diode law (EG, XTI), CJO and VJ follow the linear law (CTA, TPB) and C0 a linear coefficient TC0, all with TNOM at 25 C, and IR follows an Arrhenius law (EA). Current and terminal capacitance are fitted together, first by least squares and then by a sum of eighth powers of the normalised errors, which comes close to the worst error that the acceptance check measures.
+Each well and input state gets one element, and a state-averaged element is fitted for island work. The element is built from ngspice's own parts between the well node and its rail:
+
+| part | parameters | role |
+|---|---|---|
+| main diode | IS, N, RS, EG, XTI, TT | the forward conduction and its series resistance |
+| second diode | IS2, N2, RS2, EG2, XTI2, CJO, VJ, M, FC, CTA, TPB | the depletion charge behind its own resistance |
+| capacitor | C0, TC0 | the bias-free capacitance |
+| leakage | IR, EA, VR | I_r = IR (1 - V / VR), opposite to the forward current |
+
+IS and IS2 follow SPICE's diode law with TNOM at 25 C. CJO and VJ follow the linear law (tlevc=1), C0 a linear coefficient and IR an Arrhenius law. The terminal capacitance is TT g1 / (1 + RS g1)^2 + Cj(Vj2) / (1 + RS2 g2)^2 + C0, where g1 and g2 are the two junction conductances. The second diode lets the well capacitance roll off where the conduction grows, which the plain view shows at -40 C and 0 C above 0.45 V, without forcing the RS that the current needs. The fit tries the second diode in three roles, simplest first: tied to the main diode's N, EG and XTI, with its own law, and as a conduction path of its own. It takes the first role whose worst normalised error on the fit points is 0.8 or less, because the freer roles follow the three fit temperatures but stray between them. Current and terminal capacitance are fitted together, first by least squares and then by a sum of eighth powers of the normalised errors, which comes close to the worst error that the acceptance check measures.
 
 | class | bound at every held-out point |
 |---|---|
