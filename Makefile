@@ -6,7 +6,6 @@ BIN := $(CURDIR)/$(VENV)/bin
 # Yosys's ABC hangs when TMPDIR is long
 export TMPDIR := /tmp
 export PATH := $(BIN):$(PATH)
-export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
 .PHONY: all venv models check test signoff pending
 

@@ -23,8 +23,8 @@ Cases of the plan's review
    * - D2
      - serious
      - Without series resistance the plain view's n-well at -40 C misses its bound near 0.55 V, and its capacitance falls above 0.45 V.
-     - RS per well, fitted with the current and the terminal capacitance C/(1 + RS G)^2 + C0 together. The current now holds (buf_8 n-well 0.85 of the allowance or less in state 1), but the capacitance drop at -40 C and 0 C is steeper than that form can follow, so the buf_8 n-well still misses (worst 1.54).
-     - ``gatebiasnet wells`` prints the -40 C errors at 0.425, 0.525 and 0.5375 V for both wells. The miss is listed as ``miss:wells:sky130_fd_sc_hd__buf_8:n-well``.
+     - RS on the main diode, fitted with the current and the terminal capacitance together. The capacitance drop is steeper than C/(1 + RS G)^2 with the RS that the current needs (case B2), so the depletion charge sits on a second diode behind its own resistance RS2. Both buf_8 wells pass (n-well worst 0.16 of the current allowance and 0.50 of the capacitance allowance).
+     - ``gatebiasnet wells`` prints the -40 C errors at 0.425, 0.525 and 0.5375 V for both wells (buf_8 n-well 0.14, 0.17 and 0.07 on current, 0.10 and 0.33 on capacitance). The signoff spec rows judge every held-out point.
    * - D3
      - serious
      - With the companion conductance dropped, the faulted solver converges only while rho = R sum(G) v / (N V_T) stays below 1, so most 0.5 V trees end on the Newton limit and the catch would be a solver error.
@@ -118,21 +118,31 @@ Cases found while building
      - covered by
    * - B1
      - moderate
-     - SPICE's default temperature law makes CJO rise and VJ fall with temperature, but the plain view's well capacitance falls with temperature at every bias (buf_8 n-well at 0 V: 9.06, 8.78 and 8.49 fF at -40, 25 and 125 C). A linear VJ law left free also made the held-out 85 C capacitance run away (150 times the allowance), because VJ(T) reached the bias.
-     - CJO and VJ follow the linear law (tlevc=1: CTA, TPB) and C0 a linear TC0. The fit holds VJ above 0.3 V at -40, 0, 25, 85 and 125 C.
+     - SPICE's default temperature law makes CJO rise and VJ fall with temperature, but the plain view's well capacitance falls with temperature at every bias (buf_8 n-well at 0.3 V: 10.21, 9.68 and 9.22 fF at -40, 25 and 125 C). A linear VJ law left free also made the held-out 85 C capacitance run away (150 times the allowance), because VJ(T) reached the bias.
+     - CJO and VJ follow the linear law (tlevc=1: CTA, TPB) and C0 a linear TC0. The fit holds VJ above 0.3 V and CJO positive at -40 and 125 C, which bounds both over the range because the law is linear.
      - The held-out points at 0 and 85 C in every bench run.
    * - B2
      - serious
-     - The buf_8 n-well capacitance at -40 C drops from 10.9 fF at 0.40 V to 8.1 fF at 0.525 V and rises to 8.3 fF at 0.55 V (AC analysis from 1e5 to 1e9 Hz agrees, and the p-well bias does not move it). The drop is steeper than C/(1 + RS G)^2 with the RS that the current needs.
-     - None yet. The n-well is left out of ``models/`` with its worst error.
-     - ``miss:wells:sky130_fd_sc_hd__buf_8:n-well``.
+     - The buf_8 n-well capacitance at -40 C drops from 10.9 fF at 0.40 V to 8.1 fF at 0.525 V and rises to 8.3 fF at 0.55 V (AC analysis from 1e5 to 1e9 Hz agrees, and the p-well bias does not move it). One diode gave a worst of 1.54 on held-out points, because the drop is steeper than C/(1 + RS G)^2 with the RS that the current needs.
+     - The depletion charge sits on a second diode behind its own resistance RS2, so it rolls off where the second diode conducts. The second diode is first tied to the main diode's N, EG and XTI. The form was chosen after the held-out misses of the one-diode element were seen, and the held-out points still never enter the fit.
+     - The spec rows of ``signoff/wells.toml`` (buf_8 worst 0.16 and 0.50).
    * - B3
      - serious
-     - In the nor3_4 states that turn off the PMOS stack, floating internal nodes make the n-well's effective emission coefficient rise from about 1.26 at 25 C to about 1.41 at 125 C, which one diode cannot follow (worst 5.07 at 85 C).
-     - None yet. The n-well is left out of ``models/`` with its worst error.
+     - In the nor3_4 states that turn off the PMOS stack (101, 110, 111), floating internal nodes add conduction that is 50% of the n-well current at 125 C and 0.3 V and below the allowance at -40 and 25 C. The three fit temperatures then set its temperature law at 125 C alone, and the fitted element strays at 85 C (worst 9.43 at 0.55 V in state 101).
+     - None within the specified fit grid. The n-well is left out of ``models/`` with its worst error. A fit temperature between 25 and 125 C would pin the law, which is a change of the specification.
      - ``miss:wells:sky130_fd_sc_hd__nor3_4:n-well``.
    * - B4
      - minor
-     - At 125 C and 0 V the AC capacitance of the buf_8 n-well (9.16 fF) lies 8% above the charge-difference value (8.46 fF, 8.51 fF with 20 ns ramps), while the two agree within 1% at every other point tried. The window from -5 to +5 mV crosses zero bias, where the kit's body charge bends.
-     - None needed for the models, which are fitted and judged on charge difference. The AC cross-check is taken at -40 C and 0.55 V, where conduction is largest.
+     - At 125 C and 0 V the AC capacitance of the buf_8 n-well (9.16 fF) lies 8% above the charge-difference value with a window centred on 0 V (8.46 fF), while the two agree within 1% at every other point tried. The cause is case B5.
+     - The charge-difference window no longer crosses zero bias (case B5). The AC cross-check is taken at -40 C and 0.55 V, where conduction is largest.
      - ``tests/test_capacitance.py``.
+   * - B5
+     - moderate
+     - The kit's body charge steps at zero bias. On the buf_8 n-well at 25 C the AC capacitance is 9.44 fF at -1 mV and 8.15 fF at +1 mV, so a charge-difference window from -5 to +5 mV reports the average (8.78 fF), about 0.6 fF above the forward-bias curve, and no smooth element can pass both that point and the 25 mV midpoint.
+     - At 0 V the window runs from 0 to 10 mV, inside the specified FBB range. Every other window stays centred.
+     - ``src/gatebiasnet/wells/measure.py`` (``cap_window``), used by the fit runs and by the signoff bench alike.
+   * - B6
+     - moderate
+     - A second diode with its own N, EG and XTI can trade places with the main diode and reach the XTI bound of 40, which follows the three fit temperatures but strays between them.
+     - The roles are tried simplest first (tied, own law, own conduction path), and the first whose worst error on the fit points is 0.8 or less is taken.
+     - The held-out points at 0 and 85 C in every bench run.

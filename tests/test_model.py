@@ -44,28 +44,18 @@ def test_allowances_are_pinned():
     assert model.CAP_ABS == 0.05e-15
 
 
-@pytest.mark.parametrize("measured, inside, past", [
-    (1e-6, 1.0499e-6, 1.0501e-6),
-    (1e-6, 0.9501e-6, 0.9499e-6),
-    (0.0, 0.99e-12, 1.01e-12),
+@pytest.mark.parametrize("allowance, measured, inside, past", [
+    (model.current_allowance, 1e-6, 1.0499e-6, 1.0501e-6),
+    (model.current_allowance, 1e-6, 0.9501e-6, 0.9499e-6),
+    (model.current_allowance, 0.0, 0.99e-12, 1.01e-12),
+    (model.cap_allowance, 10e-15, 10.549e-15, 10.551e-15),
+    (model.cap_allowance, 10e-15, 9.451e-15, 9.449e-15),
+    (model.cap_allowance, 0.0, 0.049e-15, 0.051e-15),
 ])
-def test_current_excess_at_the_bound(measured, inside, past):
-    print(f"[test] model: current bound around {measured:g} A")
-    ratio_inside = model.excess([inside], [measured], model.current_allowance)[0]
-    ratio_past = model.excess([past], [measured], model.current_allowance)[0]
-    print(f"[test]   ratios {ratio_inside:.5f} and {ratio_past:.5f}")
-    assert ratio_inside <= 1 < ratio_past
-
-
-@pytest.mark.parametrize("measured, inside, past", [
-    (10e-15, 10.549e-15, 10.551e-15),
-    (10e-15, 9.451e-15, 9.449e-15),
-    (0.0, 0.049e-15, 0.051e-15),
-])
-def test_capacitance_excess_at_the_bound(measured, inside, past):
-    print(f"[test] model: capacitance bound around {measured:g} F")
-    ratio_inside = model.excess([inside], [measured], model.cap_allowance)[0]
-    ratio_past = model.excess([past], [measured], model.cap_allowance)[0]
+def test_excess_at_the_bound(allowance, measured, inside, past):
+    print(f"[test] model: {allowance.__name__} around {measured:g}")
+    ratio_inside = model.excess([inside], [measured], allowance)[0]
+    ratio_past = model.excess([past], [measured], allowance)[0]
     print(f"[test]   ratios {ratio_inside:.5f} and {ratio_past:.5f}")
     assert ratio_inside <= 1 < ratio_past
 

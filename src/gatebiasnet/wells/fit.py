@@ -11,7 +11,8 @@ from gatebiasnet.wells.model import (Element, ModelError, cap_allowance, current
 WELLS = ("n", "p")
 MAX_EVALUATIONS = 20000
 
-GUARD_TEMPS = (-40.0, 0.0, 25.0, 85.0, 125.0)
+# VJ and CJO are linear in temperature, so the ends of the range bound them
+GUARD_TEMPS = (-40.0, 125.0)
 GUARD_VJ = 0.3
 
 # the last stage minimises the sum of ratio**POWER, which comes close to the worst ratio
@@ -144,7 +145,7 @@ def residuals(params, data, classes=("current", "cap")):
         if "cap" in classes and pick.any():
             model = element.capacitance(data.cap_v[pick], temp)
             parts.append((model - data.cap[pick]) / cap_allowance(data.cap[pick]))
-    # keep VJ and CJO sane at every temperature of the range, not only at the fitted ones
+    # keep VJ and CJO sane over the whole temperature range
     element_low = []
     for temp in GUARD_TEMPS:
         p = element.at(temp)
@@ -322,6 +323,8 @@ def fit_one(job):
     element = fit_well(data, what)
     return {
         "parameters": element.to_dict(),
+        "fit_points": {"current": int(data.current.size), "capacitance": int(data.cap.size),
+                       "temps": sorted({float(t) for t in data.current_t})},
         "fit": summary(judge(element, data)),
         "held": judge_held(element, rows, well, state),
     }

@@ -1,0 +1,50 @@
+# Measurement and model files
+import pytest
+
+from gatebiasnet.wells import cells, measure
+
+
+def test_missing_model_file(tmp_path):
+    print("[test] files: a missing model file is refused")
+    with pytest.raises(cells.ModelFileError, match="missing"):
+        cells.load(tmp_path / "sky130_fd_sc_hd__buf_8.json")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("{not json", "not valid JSON"),
+    ('{"cell": "sky130_fd_sc_hd__buf_8", "view": "plain", "states": ["0", "1"]}', "no 'wells'"),
+])
+def test_garbled_model_file(tmp_path, text, message):
+    print(f"[test] files: a model file fails with {message!r}")
+    path = tmp_path / "model.json"
+    path.write_text(text)
+    with pytest.raises(cells.ModelFileError, match=message):
+        cells.load(path)
+
+
+def test_measurement_file_round_trip(tmp_path):
+    print("[test] files: measurement rows survive a write and a read")
+    rows = [{"purpose": "fit", "kind": "dc", "state": "0", "temp": 25.0, "well": "",
+             "fbb_n": 0.1, "fbb_p": 0.1, "i_vpb": -1.5e-12, "i_vnb": 2.5e-12, "c": ""}]
+    path = tmp_path / "rows.csv"
+    measure.write_rows(rows, path)
+    back = measure.read_rows(path)
+    assert back[0]["i_vpb"] == -1.5e-12 and back[0]["c"] is None
+
+
+@pytest.mark.parametrize("text, message", [
+    ("purpose,kind\nfit,dc\n", "columns"),
+    (",".join(measure.ROW_FIELDS) + "\nfit,dc,0,warm,,0.1,0.1,1e-12,1e-12,\n", "unreadable"),
+])
+def test_garbled_measurement_file(tmp_path, text, message):
+    print(f"[test] files: a measurement file fails with {message!r}")
+    path = tmp_path / "rows.csv"
+    path.write_text(text)
+    with pytest.raises(measure.MeasurementError, match=message):
+        measure.read_rows(path)
+
+
+def test_missing_measurement_file(tmp_path):
+    print("[test] files: a missing measurement file is refused")
+    with pytest.raises(measure.MeasurementError, match="missing"):
+        measure.read_rows(tmp_path / "none.csv")

@@ -13,7 +13,7 @@ make          # characterise and fit the well loads of the cells in scope
 make check    # the same, then the tests, the sign-off run and the check of signoff/pending
 ```
 
-`make` creates a venv in `.venv` and installs these Python packages from PyPI: numpy, scipy, lmfit, networkx, liberty-parser, matplotlib and pytest. Each is served under its own name, so no substitute is used. `.ci/run` installs the system packages it needs and calls `make check`.
+`make` creates a venv in `.venv` and installs the Python packages that the code imports from PyPI: numpy, scipy, lmfit, liberty-parser and pytest. Each is served under its own name, so no substitute is used. networkx (island trees) and matplotlib (report plots) are also served under their own names and are added to `pyproject.toml` with the parts that import them. `.ci/run` installs the system packages it needs and calls `make check`.
 
 ## The well-load models
 
@@ -49,16 +49,16 @@ A well passes only when every state's element and the state mean hold the bound 
 
 ## Results
 
-These figures are the held-out worst errors printed by `make` (`gatebiasnet wells`) on this machine, as a fraction of the allowance.
+The figures below are the held-out worst errors, as a fraction of the allowance, printed by `make` (`gatebiasnet wells`) in the run that wrote the committed `models/wells/plain/`. The signoff bench re-simulates the same points at each corner and printed the same worst values in its `run.log`.
 
 | cell | well | current | capacitance | status |
 |---|---|---|---|---|
-| buf_8 | p-well | 0.22 | 0.73 | in models/ |
-| buf_8 | n-well | 1.30 | 1.54 | misses, listed |
-| nor3_4 | p-well | 0.36 | 0.46 | in models/ |
-| nor3_4 | n-well | 5.07 | 4.08 | misses, listed |
+| buf_8 | n-well | 0.16 | 0.50 | in models/ |
+| buf_8 | p-well | 0.11 | 0.21 | in models/ |
+| nor3_4 | n-well | 9.43 | 1.04 | misses, listed |
+| nor3_4 | p-well | 0.28 | 0.46 | in models/ |
 
-Two n-well effects are not followed by one junction element. The buf_8 n-well capacitance falls from 10.9 fF at 0.40 V to 8.1 fF at 0.525 V at -40 C, more steeply than the series resistance that the current needs can explain. The nor3_4 n-well in states with stacked PMOS devices off has floating nodes, and its effective emission coefficient rises from about 1.26 at 25 C to about 1.41 at 125 C.
+The nor3_4 n-well misses in the states that turn the PMOS stack off (101, 110 and 111 worst, at 85 C). Floating nodes in the stack add a conduction path that shows at 125 C and is below the allowance at -40 and 25 C, so the three fit temperatures determine its temperature law at one temperature alone, and the fitted element strays at 85 C.
 
 ## Sign-off
 
