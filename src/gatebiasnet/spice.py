@@ -87,10 +87,15 @@ def tail(text, lines=8):
     return "\n".join(text.strip().splitlines()[-lines:])
 
 
+def worker_count():
+    """Workers for a pool: GATEBIASNET_JOBS, else the cores this process may run on (nproc)."""
+    return int(os.environ.get("GATEBIASNET_JOBS", 0)) or len(os.sched_getaffinity(0)) or 1
+
+
 def pool_map(function, jobs, workers=None):
     """Run jobs in a pool of nproc threads, each of which starts one ngspice process."""
     jobs = list(jobs)
-    workers = workers or int(os.environ.get("GATEBIASNET_JOBS", 0)) or os.cpu_count() or 1
+    workers = workers or worker_count()
     if workers == 1 or len(jobs) <= 1:
         return [function(job) for job in jobs]
     with ThreadPoolExecutor(max_workers=min(workers, len(jobs))) as executor:

@@ -1,10 +1,12 @@
 # Well element fit
 import math
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 
 import lmfit
 import numpy as np
 
+from gatebiasnet.spice import worker_count
 from gatebiasnet.wells.model import (Element, ModelError, cap_allowance, current_allowance,
                                      excess, worst)
 
@@ -332,11 +334,8 @@ def fit_one(job):
 
 def fit_cell(cell, rows, state_list, workers=None):
     """Every state's element and the state mean, for both wells; a well passes only whole."""
-    from concurrent.futures import ProcessPoolExecutor
-    import os
-
     jobs = [(rows, well, state, cell) for well in WELLS for state in list(state_list) + [None]]
-    workers = workers or int(os.environ.get("GATEBIASNET_JOBS", 0)) or os.cpu_count() or 1
+    workers = workers or worker_count()
     if workers > 1:
         with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as executor:
             results = list(executor.map(fit_one, jobs))
