@@ -118,12 +118,12 @@ Cases found while building
      - covered by
    * - B1
      - moderate
-     - SPICE's default temperature law makes CJO rise and VJ fall with temperature, but the plain view's well capacitance falls with temperature at every bias (buf_8 n-well at 0.3 V: 10.21, 9.68 and 9.22 fF at -40, 25 and 125 C). A linear VJ law left free also made the held-out 85 C capacitance run away (150 times the allowance), because VJ(T) reached the bias.
+     - SPICE's default temperature law makes CJO rise and VJ fall with temperature, but the plain view's well capacitance falls with temperature at every bias (buf_8 n-well at 0.3 V: 10.21, 9.68 and 9.22 fF at -40, 25 and 125 C, in ``build/wells/plain/`` from ``make``). A linear VJ law left free also made the held-out 85 C capacitance run away (150 times the allowance, in a one-off fit of the first element that no committed run repeats), because VJ(T) reached the bias.
      - CJO and VJ follow the linear law (tlevc=1: CTA, TPB) and C0 a linear TC0. The fit holds VJ above 0.3 V and CJO positive at -40 and 125 C, which bounds both over the range because the law is linear.
      - The held-out points at 0 and 85 C in every bench run.
    * - B2
      - serious
-     - The buf_8 n-well capacitance at -40 C drops from 10.9 fF at 0.40 V to 8.1 fF at 0.525 V and rises to 8.3 fF at 0.55 V (AC analysis from 1e5 to 1e9 Hz agrees, and the p-well bias does not move it). One diode gave a worst of 1.54 on held-out points, because the drop is steeper than C/(1 + RS G)^2 with the RS that the current needs.
+     - The buf_8 n-well capacitance at -40 C drops from 10.9 fF at 0.40 V to 8.1 fF at 0.525 V and rises to 8.3 fF at 0.55 V (measured by ``make``). A one-off AC sweep from 1e5 to 1e9 Hz agreed and showed that the p-well bias does not move it. One diode gave a worst of 1.54 on held-out points in the first ``make`` run, because the drop is steeper than C/(1 + RS G)^2 with the RS that the current needs.
      - The depletion charge sits on a second diode behind its own resistance RS2, so it rolls off where the second diode conducts. The second diode is first tied to the main diode's N, EG and XTI. The form was chosen after the held-out misses of the one-diode element were seen, and the held-out points still never enter the fit.
      - The spec rows of ``signoff/wells.toml`` (buf_8 worst 0.16 and 0.50).
    * - B3
@@ -133,14 +133,14 @@ Cases found while building
      - ``miss:wells:sky130_fd_sc_hd__nor3_4:n-well``.
    * - B4
      - minor
-     - At 125 C and 0 V the AC capacitance of the buf_8 n-well (9.16 fF) lies 8% above the charge-difference value with a window centred on 0 V (8.46 fF), while the two agree within 1% at every other point tried. The cause is case B5.
+     - In one-off ngspice runs made before the window change, the AC capacitance of the buf_8 n-well at 125 C and 0 V (9.16 fF) lay 8% above the charge-difference value with a window centred on 0 V (8.46 fF), while the two agreed within 1% at the eleven other points tried. The cause is case B5.
      - The charge-difference window no longer crosses zero bias (case B5). The AC cross-check is taken at -40 C and 0.55 V, where conduction is largest.
      - ``tests/test_capacitance.py``.
    * - B5
      - moderate
      - The kit's body charge steps at zero bias. On the buf_8 n-well at 25 C the AC capacitance is 9.44 fF at -1 mV and 8.15 fF at +1 mV, so a charge-difference window from -5 to +5 mV reports the average (8.78 fF), about 0.6 fF above the forward-bias curve, and no smooth element can pass both that point and the 25 mV midpoint.
      - At 0 V the window runs from 0 to 10 mV, inside the specified FBB range. Every other window stays centred.
-     - ``src/gatebiasnet/wells/measure.py`` (``cap_window``), used by the fit runs and by the signoff bench alike.
+     - ``tests/test_capacitance.py`` measures the step (9.443 fF below, 8.153 fF above), and ``tests/test_measure.py`` checks the window at and just past 0 V. The fit runs and the signoff bench share ``cap_window``.
    * - B6
      - moderate
      - A second diode with its own N, EG and XTI can trade places with the main diode and reach the XTI bound of 40, which follows the three fit temperatures but strays between them.

@@ -14,3 +14,12 @@ def test_charge_difference_matches_ac(tmp_path, kit):
     assert [row["kind"] for row in rows] == ["cap", "ac"]
     assert charge > 0
     assert charge == pytest.approx(ac, rel=0.02)
+
+
+def test_body_charge_steps_at_zero_bias(tmp_path):
+    print("[test] capacitance: buf_8 n-well AC capacitance at -1 mV and +1 mV, 25 C")
+    points = [measure.Point("ac", -0.001, -0.001, "n"), measure.Point("ac", 0.001, 0.001, "n")]
+    rows = measure.run_session("buf_8", 25.0, points, tmp_path / "step", state_list=["0"])
+    below, above = (row["c"] for row in rows)
+    print(f"[test]   {below * 1e15:.3f} fF below, {above * 1e15:.3f} fF above")
+    assert below > 1.1 * above

@@ -93,3 +93,15 @@ def test_held_points_avoid_fit_points(temp):
     held_keys = [p.key("0") for p in measure.held_points(temp)]
     assert len(set(held_keys)) == len(held_keys)
     assert not fit_keys & set(held_keys)
+
+
+@pytest.mark.parametrize("fbb, window", [
+    (0.0, (0.0, 0.01)),
+    (0.004, (0.0, 0.01)),
+    (0.005, (0.0, 0.01)),
+    (0.006, (0.001, 0.011)),
+    (0.55, (0.545, 0.555)),
+])
+def test_cap_window_stays_forward(fbb, window):
+    print(f"[test] measure: capacitance window at {fbb} V is {window}")
+    assert measure.cap_window(fbb) == pytest.approx(window)

@@ -364,7 +364,7 @@ def errors_at(wells, rows, temp, biases):
     table = {}
     for well, entry in sorted(wells.items()):
         for bias in biases:
-            worst_pair = {"current": None, "capacitance": None}
+            ratios = {"current": [], "capacitance": []}
             for state, element_entry in entry["elements"].items():
                 element = Element.from_dict(element_entry["parameters"])
                 data = well_data(rows, well, None if state == "mean" else state,
@@ -376,8 +376,7 @@ def errors_at(wells, rows, temp, biases):
                          element.capacitance, cap_allowance)):
                     pick = (np.abs(v - bias) < 1e-9) & (t == temp)
                     if pick.any():
-                        ratio = float(np.max(excess(model_of(v[pick], temp), y[pick], allowance)))
-                        if worst_pair[name] is None or ratio > worst_pair[name]:
-                            worst_pair[name] = ratio
-            table[(well, bias)] = worst_pair
+                        ratios[name].extend(excess(model_of(v[pick], temp), y[pick], allowance))
+            table[(well, bias)] = {name: worst(values, [name] * len(values))[0] if values else None
+                                   for name, values in ratios.items()}
     return table
