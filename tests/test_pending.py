@@ -88,7 +88,39 @@ def test_longer_figure_is_not_the_figure(tmp_path, build):
     print("[test] pending: 11.54 does not stand for 1.54")
     path = listing(tmp_path, f"{N_WELL}  misses its class bound, worst 11.54")
     problems = pending.check(path, build=build)
-    assert problems == [f"{N_WELL} is listed without its measured worst error 1.54"]
+    assert problems == [f"{N_WELL} is listed with worst 11.54, more than 5% from the measured 1.54"]
+
+
+@pytest.mark.parametrize("listed, stands", [
+    ("1.61", True), ("1.62", False),
+    ("1.47", True), ("1.46", False),
+])
+def test_listed_figure_within_five_percent(tmp_path, build, listed, stands):
+    print(f"[test] pending: worst {listed} {'stands' if stands else 'does not stand'} "
+          f"for the measured 1.54")
+    path = listing(tmp_path, f"{N_WELL}  misses its class bound, worst {listed} at 0 C")
+    problems = pending.check(path, build=build)
+    print(f"[test]   {problems}")
+    if stands:
+        assert problems == []
+    else:
+        assert problems == [f"{N_WELL} is listed with worst {listed}, more than 5% from the "
+                            f"measured 1.54"]
+
+
+@pytest.mark.parametrize("listed, measured, stands", [
+    (9.43, 9.41, True), (9.43, 9.95, False), (9.41, 9.43, True), (9.95, 9.43, False),
+])
+def test_worst_spread(listed, measured, stands):
+    print(f"[test] pending: listed {listed} against measured {measured}")
+    assert pending.worst_matches(listed, measured) is stands
+
+
+def test_first_worst_is_the_listed_one():
+    print("[test] pending: the figure after the first 'worst' is the listed one")
+    assert pending.listed_worst("misses, worst 9.43 (current, state 101), worst 1.01 else") == 9.43
+    assert pending.listed_worst("misses at 85 C, 0.55 V") is None
+    assert pending.listed_worst("worst 9.43.1 garbled") is None
 
 
 def test_passing_well_listed(tmp_path, build):

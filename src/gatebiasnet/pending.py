@@ -7,6 +7,10 @@ CONFIGURATIONS = ("wells", "island", "libs")
 ACCURACY_CHECKS = ("arcs", "reference", "spec")
 KEY = re.compile(r"^[A-Za-z0-9_.*/:+-]+$")
 
+# the worst error a row quotes, and how far it may lie from the measured one
+LISTED_WORST = re.compile(r"\bworst (\d+(?:\.\d+)?)(?![\d.])")
+WORST_SPREAD = 0.05
+
 
 class PendingError(RuntimeError):
     pass
@@ -48,6 +52,17 @@ def missed_wells(build):
     return misses
 
 
+def listed_worst(reason):
+    """The figure after the first 'worst' in a reason, or None."""
+    match = LISTED_WORST.search(reason)
+    return float(match.group(1)) if match else None
+
+
+def worst_matches(listed, measured):
+    """A listed worst error stands for the measured one within 5% of the measured."""
+    return listed is not None and abs(listed - measured) <= WORST_SPREAD * measured
+
+
 def check(path, build=None):
     """Problems with the list; an empty result means it can stand."""
     problems = []
@@ -68,8 +83,11 @@ def check(path, build=None):
             if status == "miss":
                 if key not in keys:
                     problems.append(f"{key} misses its class bound ({worst:.2f}) but is not listed")
-                elif not re.search(rf"(?<![\d.]){re.escape(f'{worst:.2f}')}(?!\d)", keys[key]):
+                elif listed_worst(keys[key]) is None:
                     problems.append(f"{key} is listed without its measured worst error {worst:.2f}")
+                elif not worst_matches(listed_worst(keys[key]), worst):
+                    problems.append(f"{key} is listed with worst {listed_worst(keys[key]):g}, "
+                                    f"more than 5% from the measured {worst:.2f}")
             elif key in keys:
                 problems.append(f"{key} is listed but passes ({worst:.2f}); remove the row")
     return problems
