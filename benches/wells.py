@@ -40,8 +40,8 @@ def environment():
 
 
 def main():
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: benches/wells.py CELL")
+    if len(sys.argv) not in (2, 3):
+        raise SystemExit("usage: benches/wells.py CELL [MODEL_FILE]")
     if Path(gatebiasnet.__file__).resolve().parents[2] != ROOT:
         raise SystemExit(f"wells bench: imported {gatebiasnet.__file__}, not this tree's package")
     env = environment()
@@ -49,8 +49,8 @@ def main():
     temp = float(env["SIGNOFF_TEMP"])
     folder = Path(env["SIGNOFF_DIR"])
 
-    # judge the models just built, the wells that passed the fit
-    built = cells.load(cells.build_json(cell))
+    # judge the wells that passed the fit, by default in the models just built
+    built = cells.load(sys.argv[2] if len(sys.argv) == 3 else cells.build_json(cell))
     judged = {well: entry for well, entry in built["wells"].items() if entry["status"] == "pass"}
     if not judged:
         raise SystemExit(f"wells bench: {built['cell']} has no well model to judge")

@@ -105,3 +105,12 @@ def test_held_points_avoid_fit_points(temp):
 def test_cap_window_stays_forward(fbb, window):
     print(f"[test] measure: capacitance window at {fbb} V is {window}")
     assert measure.cap_window(fbb) == pytest.approx(window)
+
+
+def test_state_drives_its_own_levels():
+    print("[test] measure: state 10 drives A to VDD and B to 0 V")
+    lines = measure.state_step(["A", "B"], "10", vdd=1.8).splitlines()
+    print("\n".join(f"[test]   {line}" for line in lines))
+    assert lines[1:] == ["alter v_A dc = 1.8", "alter v_B dc = 0"]
+    lines = measure.state_step(["A", "B"], "01", vdd=1.8).splitlines()
+    assert lines[1:] == ["alter v_A dc = 0", "alter v_B dc = 1.8"]

@@ -76,3 +76,9 @@ def test_session_deck_sets_leakage_options(kit):
                                 kit.models_line(), "cell.spice", "bias.inc")
     options = [line for line in deck.splitlines() if line.startswith(".option")]
     assert options == [".option gmin=1e-15 abstol=1e-15 reltol=1e-5"]
+
+
+@pytest.mark.parametrize("jobs", [[], [3], [3, 1, 2]])
+def test_pool_map_keeps_order(jobs):
+    print(f"[test] spice: pool of 4 over {jobs}")
+    assert spice.pool_map(lambda value: value * 10, jobs, workers=4) == [value * 10 for value in jobs]

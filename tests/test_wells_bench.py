@@ -1,10 +1,14 @@
 # Held-out bench
 import importlib.util
+import json
 import os
+import shutil
 import subprocess
 import sys
 
 import pytest
+
+MODEL = "models/wells/plain/sky130_fd_sc_hd__buf_8.json"
 
 
 @pytest.fixture(scope="module")
@@ -42,3 +46,58 @@ def test_histogram_counts_one_as_a_pass(bench):
     print("\n".join(lines))
     assert lines[-1].split()[:3] == [">", "1.0", "0"]
     assert lines[-2].split()[:2] == ["0.9-1.0", "1"]
+
+
+def run_bench(root, kit, folder, n_status):
+    """buf_8 at 25 C with its committed p-well and an n-well whose main diode is 100 times too strong."""
+    folder.mkdir()
+    model = json.loads((root / MODEL).read_text())
+    model["wells"]["n"]["status"] = n_status
+    for element in model["wells"]["n"]["elements"].values():
+        element["parameters"]["IS"] *= 100
+    (folder / "model.json").write_text(json.dumps(model))
+    (folder / "header.spice").write_text(f"* corner header\n{kit.models_line()}\n.temp 25\n")
+    (folder / "cell.spice").write_text(kit.subckt("buf_8"))
+    env = dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"),
+               SIGNOFF_NETLIST=str(folder / "cell.spice"), SIGNOFF_TEMP="25",
+               SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.8", SIGNOFF_CORNER="tt_025C")
+    result = subprocess.run([sys.executable, str(root / "benches" / "wells.py"), "buf_8",
+                             str(folder / "model.json")], cwd=root, env=env, capture_output=True,
+                            text=True, timeout=600)
+    print(result.stdout[-1500:], result.stderr[-1500:])
+    assert result.returncode == 0
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name] = float(value)
+    return figures
+
+
+def test_bench_judges_passing_wells_only(root, kit, tmp_path):
+    print("[test] bench: a well whose status is miss is not judged")
+    figures = run_bench(root, kit, tmp_path / "miss", "miss")
+    assert set(figures) == {"current_excess", "capacitance_excess", "pwell_current_excess",
+                            "pwell_capacitance_excess"}
+    assert figures["current_excess"] == figures["pwell_current_excess"] <= 1
+    assert "wells judged: p\n" in (tmp_path / "miss" / "run.log").read_text()
+
+
+def test_bench_catches_a_wrong_element(root, kit, tmp_path):
+    print("[test] bench: the same n-well marked as passing fails the current class")
+    figures = run_bench(root, kit, tmp_path / "pass", "pass")
+    print(f"[test]   {figures}")
+    assert figures["nwell_current_excess"] > 10
+    assert figures["current_excess"] == figures["nwell_current_excess"]
+
+
+def test_bench_refuses_another_package(root, tmp_path):
+    print("[test] bench: a gatebiasnet imported from another tree stops the bench")
+    shutil.copytree(root / "src" / "gatebiasnet", tmp_path / "gatebiasnet")
+    (tmp_path / "sitecustomize.py").write_text("import gatebiasnet.wells.cells\n")
+    env = dict(os.environ, PYTHONPATH=str(tmp_path))
+    result = subprocess.run([sys.executable, str(root / "benches" / "wells.py"), "buf_8"],
+                            cwd=root, env=env, capture_output=True, text=True, timeout=60)
+    print(f"[test]   exit {result.returncode}: {result.stderr.strip()}")
+    assert result.returncode != 0
+    assert "not this tree's package" in result.stderr
