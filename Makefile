@@ -7,7 +7,7 @@ BIN := $(CURDIR)/$(VENV)/bin
 export TMPDIR := /tmp
 export PATH := $(BIN):$(PATH)
 
-.PHONY: all venv models check test signoff pending
+.PHONY: all venv models rebuild check test signoff pending
 
 all: models
 
@@ -18,8 +18,15 @@ $(BIN)/gatebiasnet: pyproject.toml
 	$(BIN)/pip install --no-cache-dir -e '.[test]'
 	touch $@
 
+# characterise, fit and write models/
 models: venv
 	$(BIN)/gatebiasnet wells
+	$(BIN)/gatebiasnet publish
+
+# characterise and fit again, and hold the result to the committed models/
+rebuild: venv
+	$(BIN)/gatebiasnet wells
+	$(BIN)/gatebiasnet compare
 
 test: venv
 	$(BIN)/python -m pytest tests
@@ -32,4 +39,4 @@ signoff: venv
 pending: venv
 	$(BIN)/gatebiasnet pending --models
 
-check: models test signoff pending
+check: rebuild test signoff pending

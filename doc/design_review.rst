@@ -23,8 +23,8 @@ Cases of the plan's review
    * - D2
      - serious
      - Without series resistance the plain view's n-well at -40 C misses its bound near 0.55 V, and its capacitance falls above 0.45 V.
-     - RS on the main diode, fitted with the current and the terminal capacitance together. The capacitance drop is steeper than C/(1 + RS G)^2 with the RS that the current needs (case B2), so the depletion charge sits on a second diode behind its own resistance RS2. Both buf_8 wells pass (n-well worst 0.16 of the current allowance and 0.50 of the capacitance allowance).
-     - ``gatebiasnet wells`` prints the -40 C errors at 0.425, 0.525 and 0.5375 V for both wells (buf_8 n-well 0.14, 0.17 and 0.07 on current, 0.10 and 0.33 on capacitance). The signoff spec rows judge every held-out point.
+     - RS on the main diode, fitted with the current and the terminal capacitance together. The capacitance drop is steeper than C/(1 + RS G)^2 with the RS that the current needs (case B2), so the depletion charge sits on a second diode behind its own resistance RS2. Both buf_8 wells pass (n-well worst 0.08 of the current allowance and 0.41 of the capacitance allowance, in the ``make`` run that wrote ``models/``).
+     - ``gatebiasnet wells`` prints the -40 C errors at 0.425, 0.525 and 0.5375 V for both wells (buf_8 n-well 0.01, 0.01 and 0.03 on current, 0.06 and 0.41 on capacitance, in the same run). The signoff spec rows judge every held-out point.
    * - D3
      - serious
      - With the companion conductance dropped, the faulted solver converges only while rho = R sum(G) v / (N V_T) stays below 1, so most 0.5 V trees end on the Newton limit and the catch would be a solver error.
@@ -101,8 +101,8 @@ Cases of the second review
    * - S2
      - serious
      - The plan allowed a class bound up to twice as wide with a measured reason, and the locked wells limits hold no class bound, so a wider bound would pass unseen.
-     - The project has no wider bound. 5% + 1 pA and 5% + 0.05 fF hold for every cell, and a well that misses is left out and listed. The limits file under the lock is outside the project, so it still holds no bound.
-     - ``tests/test_model.py`` pins the four constants, and the spec rows of ``signoff/wells.toml`` hold every excess at 1.
+     - The project has no wider bound. 5% + 1 pA and 5% + 0.05 fF hold for every cell, and a well that misses is left out and listed. The locked wells limits now hold the four bounds as spec rows on the bench ``wells_bounds``, which prints the constants that every cell bench judges with and runs whether or not a cell has a model.
+     - The four locked rows in ``signoff/wells.toml``. ``tests/test_wells_bounds.py`` shows that the printed figures follow the constants, and ``tests/test_model.py`` pins them.
 
 Cases found while building
 --------------------------
@@ -125,11 +125,11 @@ Cases found while building
      - serious
      - The buf_8 n-well capacitance at -40 C drops from 10.9 fF at 0.40 V to 8.1 fF at 0.525 V and rises to 8.3 fF at 0.55 V (measured by ``make``). A one-off AC sweep from 1e5 to 1e9 Hz agreed and showed that the p-well bias does not move it. One diode gave a worst of 1.54 on held-out points in the first ``make`` run, because the drop is steeper than C/(1 + RS G)^2 with the RS that the current needs.
      - The depletion charge sits on a second diode behind its own resistance RS2, so it rolls off where the second diode conducts. The second diode is first tied to the main diode's N, EG and XTI. The form was chosen after the held-out misses of the one-diode element were seen, and the held-out points still never enter the fit.
-     - The spec rows of ``signoff/wells.toml`` (buf_8 worst 0.16 and 0.50).
+     - The spec rows of ``signoff/wells.toml`` (buf_8 worst 0.08 and 0.41 in the ``make`` run that wrote ``models/``).
    * - B3
      - serious
-     - In the nor3_4 states that turn off the PMOS stack (101, 110, 111), floating internal nodes add conduction that is 50% of the n-well current at 125 C and 0.3 V and below the allowance at -40 and 25 C. The three fit temperatures then set its temperature law at 125 C alone, and the fitted element strays at 85 C (worst 9.43 at 0.55 V in state 101).
-     - None within the specified fit grid. The n-well is left out of ``models/`` with its worst error. A fit temperature between 25 and 125 C would pin the law, which is a change of the specification.
+     - In the nor3_4 states that turn off the PMOS stack (101, 110, 111), floating internal nodes add conduction that is 50% of the n-well current at 125 C and 0.3 V and below the allowance at -40 and 25 C. The three fit temperatures then set its temperature law at 125 C alone, and the fitted element strays at 85 C (worst 10.29 at 0.55 V in state 110, in the ``make`` run that wrote ``models/``).
+     - The plan's split of the well current by conduction path is the fix and is not built yet. Until then the n-well is left out of ``models/`` with its worst error.
      - ``miss:wells:sky130_fd_sc_hd__nor3_4:n-well``.
    * - B4
      - minor
@@ -144,5 +144,48 @@ Cases found while building
    * - B6
      - moderate
      - A second diode with its own N, EG and XTI can trade places with the main diode and reach the XTI bound of 40, which follows the three fit temperatures but strays between them.
-     - The roles are tried simplest first (tied, own law, own conduction path), and the first whose worst error on the fit points is 0.8 or less is taken.
+     - The roles are tried simplest first (tied, own law, own conduction path), and the first whose worst error on the fit points is 0.8 or less is taken. A role choice that another host could decide the other way leaves the element unsettled (case B7), and a freer role that does not converge is dropped (case B9).
      - The held-out points at 0 and 85 C in every bench run.
+   * - B7
+     - serious
+     - The role threshold of 0.8 can be decided either way by a last-digit difference. In probe runs of this session the nor3_4 n-well scored 0.8185 in state 011, and in state 111 a freer role scored 0.7991 under the default numeric kernels and 0.7948 under numpy's baseline kernels with OpenBLAS on its Sandybridge core.
+     - A score within 0.01 of 0.8, or two lowest scores within 0.01 of each other, leaves the element unsettled. An unsettled element keeps its well out of ``models/``, and the well is listed with the state and the reason.
+     - ``tests/test_fit.py`` (role choice on both sides of the band and in both orders, well status with an unsettled element). nor3_4's n-well state 111 in ``miss:wells:sky130_fd_sc_hd__nor3_4:n-well``.
+   * - B8
+     - moderate
+     - The capacitance start was chosen by its score before the joint stage, so two nearly equal starts led to different optima. nor3_4's p-well in state 010, whose data match states 001 and 100, fitted to 0.135 and 0.261 of the allowance on the fit points under the default numeric kernels and to 0.324 and 0.182 under numpy's baseline kernels with OpenBLAS on its Sandybridge core, in two probe runs of this session that differed in nothing else. The two elements lay 0.22 of the allowance apart at -40 C and 0.525 V.
+     - Every start is carried through the joint stage and the lowest cost is kept.
+     - The two-kernel run of case H1, in which states 001, 010 and 100 give the same element.
+   * - B9
+     - moderate
+     - In the shunt role the two diodes trade temperature laws (EG down and XTI up on one, the reverse on the other) while the cost keeps falling, and trust-region-reflective steps towards the bounds of 40 never meet the tolerance (nor3_4 n-well, state 011, over 100000 evaluations). The same crawl held EG above its old lower bound of 0 in the tied role of state 010.
+     - A freer role whose fit does not meet its tolerance is dropped, named in the cell's build file, and the tied role must settle. EG, EG2 and EA may be negative on the plain view, so no bound lies inside their optimum.
+     - ``tests/test_fit.py`` (a dropped shunt role, a tied role that must converge, the evaluation limit as an error).
+
+Cases found at the first review of the project
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - H1
+     - serious
+     - On a clean clone on another host (AMD EPYC, no AVX-512) ``make`` rebuilt both committed models with every parameter moved in its sixth digit, buf_8's n-well held-out current came out 0.144 against the committed 0.164, and CI failed because the pending row quoted 9.43 where the rebuild measured 9.41. On this host the old fit gave buf_8's n-well in state 0 a held-out current of 0.108 under the default kernels and 0.044 under numpy's AVX2 kernels with OpenBLAS on its Sandybridge core (probe runs of this session). The cause: the joint stage ended on its limit of 20000 evaluations, so its end point depended on the path. The eighth-power stage weighed small residuals by their sixth power and left the optimum flat. M and VJ ran along a valley to M's bound, RS2 traded against IS2, and the bound of 0 on EG and EA lay inside the optimum.
+     - Every stage is least squares with steps scaled by the Jacobian and ends on its tolerance, and its evaluation limit is an error. The eighth-power stage is gone. M is held at 0.98, and weak anchors hold the other valleys. Every capacitance start runs through the joint stage (case B8), and role choices near a threshold are refused (case B7). The numeric packages are pinned. The pending check accepts a listed worst error within 5% of the measured one.
+     - ``make check`` runs ``gatebiasnet compare`` (every fit and held-out point within 0.05 of the allowance, tested in ``tests/test_compare.py``). ``tests/test_fit_kernels.py`` fits buf_8 in state 0 under two kernel sets and holds them within 0.01. ``tests/test_pending.py`` covers the 5% rule. In a run of this session, ``gatebiasnet fit --build`` under numpy's baseline kernels with OpenBLAS on its Sandybridge core and four threads gave every settled element of both cells within 1.4e-4 of the allowance of the ``make`` run that wrote ``models/``, with the same roles and statuses.
+   * - V5
+     - moderate
+     - A well near its bound passes on one host and misses on another (nor3_4 states at 1.01 and 1.04 in the first build), and locked bound rows on a cell's bench would fail when that cell has no model.
+     - A well enters ``models/`` only at 0.95 or less. The locked bound rows sit on the bench ``wells_bounds``, which always runs.
+     - ``tests/test_fit.py`` (well status at 0.95 and just past it), the four locked rows.
+   * - M1
+     - moderate
+     - Of 24 single-line mutants of the well code drawn at random, nine survived the tests, two of them equivalent: input levels inverted in ``measure.state_step``, the non-finite check of ``fit.WellData`` removed, ``fit.well_data`` taking the other well's FBB, the last fit stage's exponent squared, the cell bench judging wells that miss and its import guard removed, and ``spice.pool_map`` entering its pool with no job.
+     - A test for each. The exponent mutant no longer applies, because the eighth-power stage is gone (case H1).
+     - ``tests/test_measure.py``, ``tests/test_well_data.py``, ``tests/test_wells_bench.py`` and ``tests/test_spice.py``. Each mutant was applied again to a copy of the tree in a one-off run of this session and failed its test.

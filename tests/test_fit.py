@@ -40,7 +40,9 @@ def test_fit_recovers_a_known_element(reference_values):
     assert data.current.size == 69 and data.cap.size == 36
 
     # fit and judge on the same points
-    fitted = fit.fit_well(data, "synthetic")
+    fitted, detail = fit.fit_well(data, "synthetic")
+    print(f"[test]   role {detail}")
+    assert detail["role"] == "tied" and detail["dropped"] == {}
     judged = fit.judge(fitted, data)
     n_error = abs(fitted.N / truth.N - 1)
     rs_error = abs(fitted.RS / truth.RS - 1)
@@ -62,3 +64,92 @@ def test_too_few_points(reference_values):
                        data.cap_v[:3], data.cap_t[:3], data.cap[:3])
     with pytest.raises(fit.FitError, match="too few points"):
         fit.fit_well(few, "sparse")
+
+
+@pytest.mark.parametrize("scores, index", [
+    ([0.5], 0), ([0.7, 0.5], 0), ([0.9, 0.7], 1), ([0.789], 0),
+    ([1.2, 1.5, 1.0], 2), ([1.5, 1.2], 1), ([1.2, 1.5], 0), ([0.9, 0.811], 1),
+])
+def test_role_choice(scores, index):
+    print(f"[test] fit: scores {scores} choose role {index}")
+    assert fit.choose(scores) == index
+
+
+@pytest.mark.parametrize("scores", [[0.791], [0.809], [0.9, 0.805], [1.2, 1.205], [1.205, 1.2]])
+def test_undecided_role_choice(scores):
+    print(f"[test] fit: scores {scores} leave the role undecided")
+    with pytest.raises(fit.FitError, match="undecided"):
+        fit.choose(scores)
+
+
+def test_evaluation_limit_is_an_error(reference_values, monkeypatch):
+    print("[test] fit: a stage that reaches its evaluation limit fails")
+    data = synthetic(Element.from_dict(reference_values))
+    monkeypatch.setattr(fit, "EVALUATION_LIMIT", 5)
+    with pytest.raises(fit.FitError, match="stopped after .* evaluations without meeting"):
+        fit.fit_well(data, "limited")
+
+
+def fake_roles(monkeypatch, outcomes):
+    """Roles whose fits give the listed scores, or fail where the outcome is None."""
+    def roles(current, data, what):
+        return [(name, lambda: (current, (), ())) for name in outcomes]
+
+    def fit_role(params, data, cap_names, names, what):
+        score = outcomes[fake_roles.order.pop(0)]
+        if score is None:
+            raise fit.UnsettledFit("stopped after 100000 evaluations")
+        return score, params
+
+    fake_roles.order = list(outcomes)
+    monkeypatch.setattr(fit, "roles", roles)
+    monkeypatch.setattr(fit, "fit_role", fit_role)
+
+
+def test_freer_role_that_fails_is_dropped(reference_values, monkeypatch):
+    print("[test] fit: a shunt role that does not converge is dropped and named")
+    data = synthetic(Element.from_dict(reference_values))
+    fake_roles(monkeypatch, {"tied": 0.9, "shunt": None, "split": 0.85})
+    _, detail = fit.fit_well(data, "dropping")
+    print(f"[test]   {detail}")
+    assert detail["role"] == "split"
+    assert detail["scores"] == {"tied": 0.9, "split": 0.85}
+    assert list(detail["dropped"]) == ["shunt"]
+
+
+def test_tied_role_must_converge(reference_values, monkeypatch):
+    print("[test] fit: a tied role that does not converge stops the fit")
+    data = synthetic(Element.from_dict(reference_values))
+    fake_roles(monkeypatch, {"tied": None, "shunt": 0.5, "split": 0.4})
+    with pytest.raises(fit.FitError, match="100000 evaluations"):
+        fit.fit_well(data, "tied fails")
+
+
+def settled(current, capacitance):
+    held = {"current_excess": current, "current_worst_at": f"current {current}",
+            "capacitance_excess": capacitance, "capacitance_worst_at": f"capacitance {capacitance}"}
+    return {"parameters": {}, "held": held}
+
+
+@pytest.mark.parametrize("results, status, worst", [
+    ({"0": settled(0.2, 0.95), "1": settled(0.3, 0.1), "mean": settled(0.1, 0.2)}, "pass", 0.95),
+    ({"0": settled(0.2, 0.951), "1": settled(0.3, 0.1), "mean": settled(0.1, 0.2)}, "miss", 0.951),
+    ({"0": settled(0.96, 0.1), "1": settled(0.3, 0.1), "mean": settled(0.1, 0.2)}, "miss", 0.96),
+    ({"0": settled(0.2, 0.3), "1": {"unsettled": "undecided"}, "mean": settled(0.1, 0.2)}, "miss",
+     0.3),
+])
+def test_well_status(monkeypatch, results, status, worst):
+    print(f"[test] fit: a well whose elements give {results} is a {status}")
+    monkeypatch.setattr(fit, "fit_one", lambda job: results[job[2] or "mean"])
+    wells = fit.fit_cell("cell", [], ["0", "1"], workers=1)
+    for entry in wells.values():
+        assert entry["status"] == status
+        assert max(entry["held_current_excess"], entry["held_capacitance_excess"]) == worst
+        assert entry["unsettled"] == ({"1": "undecided"} if "unsettled" in results["1"] else {})
+
+
+def test_well_with_no_settled_element(monkeypatch):
+    print("[test] fit: a well with no settled element stops the fit")
+    monkeypatch.setattr(fit, "fit_one", lambda job: {"unsettled": "undecided"})
+    with pytest.raises(fit.FitError, match="no element could be settled, undecided"):
+        fit.fit_cell("cell", [], ["0"], workers=1)

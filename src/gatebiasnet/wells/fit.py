@@ -11,30 +11,57 @@ from gatebiasnet.wells.model import (Element, ModelError, cap_allowance, current
                                      excess, worst)
 
 WELLS = ("n", "p")
-MAX_EVALUATIONS = 20000
+
+# every stage ends on its tolerance; reaching the evaluation limit first is an error
+TOLERANCE = 1e-10
+EVALUATION_LIMIT = 100000
 
 # VJ and CJO are linear in temperature, so the ends of the range bound them
 GUARD_TEMPS = (-40.0, 125.0)
 GUARD_VJ = 0.3
 
-# the last stage minimises the sum of ratio**POWER, which comes close to the worst ratio
-POWER = 8
+# Every fit with a free grading coefficient ran M to its upper bound, where M and VJ trade
+# along a valley towards an exponential law and the optimum is not unique, so M is held.
+GRADING = 0.98
 
+# Weak anchors, value and scale, on the parameters that trade against each other along valleys
+# (CJO against C0 and their temperature coefficients, RS2 against IS2), so that the optimum is
+# unique. At ANCHOR_WEIGHT a parameter one scale from its anchor costs as much as a point
+# 0.03 of its allowance off.
+ANCHORS = {
+    "VJ": (0.8, 1.0),
+    "FC": (0.5, 0.5),
+    "CTA": (0.0, 0.01),
+    "TPB": (0.0, 0.01),
+    "TC0": (0.0, 0.01),
+    "TT_ps": (0.0, 100.0),
+    "RS2": (1000.0, 3000.0),
+    "EG2": (0.0, 1.0),
+    "XTI2": (0.0, 10.0),
+}
+CJO_SHARE = (0.5, 0.5)
+ANCHOR_WEIGHT = 0.03
+
+# a well enters models/ only this far inside its bound, so that a rebuild elsewhere stays inside
+ENTRY = 0.95
+
+# The plain view's junction current falls with temperature, so EG and EA are fitting
+# parameters that may go negative. A bound inside the optimum slows the fit to a crawl.
 BOUNDS = {
     "log_IS": (-22, -6),
     "N": (0.8, 3.0),
     "RS": (0.0, 1e4),
     "log_CJO": (-18, -11),
     "VJ": (0.1, 3.0),
-    "M": (0.02, 0.98),
+    "M": (0.02, GRADING),
     "FC": (0.05, 0.95),
-    "EG": (0.0, 3.0),
+    "EG": (-3.0, 3.0),
     "XTI": (-40.0, 40.0),
     "TT_ps": (0.0, 1000.0),
     "log_IS2": (-22, -6),
     "N2": (0.8, 3.0),
     "RS2": (0.0, 1e4),
-    "EG2": (0.0, 3.0),
+    "EG2": (-3.0, 3.0),
     "XTI2": (-40.0, 40.0),
     "CTA": (-0.01, 0.01),
     "TPB": (-0.01, 0.01),
@@ -42,13 +69,17 @@ BOUNDS = {
     "TC0": (-0.01, 0.01),
     "log_IR": (-18, -8),
     "tied": (0.0, 1.0),
-    "EA": (0.0, 2.0),
+    "EA": (-2.0, 2.0),
     "VR": (0.05, 1e3),
 }
 
 
 class FitError(RuntimeError):
     pass
+
+
+class UnsettledFit(FitError):
+    """A fit that did not meet its tolerance, or whose role choice is undecided."""
 
 
 @dataclass
@@ -132,10 +163,21 @@ def element_from(params):
 
 CURRENT_PARAMS = ("log_IS", "N", "RS", "EG", "XTI", "log_IR", "EA", "VR")
 SECOND_PARAMS = ("log_IS2", "N2", "RS2", "EG2", "XTI2")
-CAP_PARAMS = ("log_CJO", "VJ", "M", "FC", "CTA", "TPB", "C0_fF", "TC0", "TT_ps")
+CAP_PARAMS = ("log_CJO", "VJ", "FC", "CTA", "TPB", "C0_fF", "TC0", "TT_ps")
 
 
-def residuals(params, data, classes=("current", "cap")):
+def anchors(params):
+    """Anchor terms of the varying parameters and of the depletion share of the zero-bias C."""
+    terms = [ANCHOR_WEIGHT * (params[name].value - value) / scale
+             for name, (value, scale) in ANCHORS.items() if params[name].vary]
+    if params["log_CJO"].vary or params["C0_fF"].vary:
+        cjo = 10 ** params["log_CJO"].value * 1e15
+        share = cjo / (cjo + params["C0_fF"].value)
+        terms.append(ANCHOR_WEIGHT * (share - CJO_SHARE[0]) / CJO_SHARE[1])
+    return np.array(terms)
+
+
+def residuals(params, data, classes=("current", "cap"), anchored=False):
     element = element_from(params)
     parts = []
     for temp in np.unique(np.concatenate([data.current_t, data.cap_t])):
@@ -154,6 +196,8 @@ def residuals(params, data, classes=("current", "cap")):
         element_low.append(max(0.0, GUARD_VJ - p["VJ"]) * 100)
         element_low.append(max(0.0, -p["CJO"]) * 1e17)
     parts.append(np.array(element_low))
+    if anchored:
+        parts.append(anchors(params))
     result = np.concatenate(parts)
     if not np.all(np.isfinite(result)):
         return np.full_like(result, 1e6)
@@ -180,7 +224,7 @@ def start(data):
         "log_IS": log_is, "N": n, "RS": 20.0, "TT_ps": 0.0,
         "log_IS2": BOUNDS["log_IS2"][0], "N2": n, "RS2": 0.0, "EG2": 0.1, "XTI2": 0.0,
         "log_CJO": math.log10(max(0.5 * c_zero, 1e-17)),
-        "VJ": 0.7, "M": 0.4, "FC": 0.5, "EG": 0.1, "XTI": 0.0, "CTA": 0.0, "TPB": 0.0,
+        "VJ": 0.7, "M": GRADING, "FC": 0.5, "EG": 0.1, "XTI": 0.0, "CTA": 0.0, "TPB": 0.0,
         "C0_fF": 0.5 * c_zero * 1e15, "TC0": 0.0, "log_IR": math.log10(min(max(leak, 1e-17), 1e-9)),
         "EA": 0.05, "VR": 1.0, "tied": 0.0,
     }
@@ -193,98 +237,144 @@ def make_params(values):
     return params
 
 
-def stage(params, data, names, classes, power=2):
+def stage(params, data, names, classes, what="well"):
+    """Least squares over the named parameters, with steps scaled by the Jacobian."""
     for name in params:
         params[name].vary = name in names
-
-    def objective(values):
-        ratios = residuals(values, data, classes)
-        return np.sign(ratios) * np.abs(ratios) ** (power / 2)
-
-    result = lmfit.minimize(objective, params, method="least_squares", max_nfev=MAX_EVALUATIONS,
-                            calc_covar=False)
+    minimizer = lmfit.Minimizer(residuals, params, fcn_args=(data, classes, True),
+                                calc_covar=False)
+    result = minimizer.least_squares(max_nfev=EVALUATION_LIMIT, x_scale="jac", ftol=TOLERANCE,
+                                     xtol=TOLERANCE, gtol=TOLERANCE)
+    if not result.success or result.nfev >= EVALUATION_LIMIT:
+        raise UnsettledFit(f"{what}: the fit of {len(names)} parameters stopped after "
+                           f"{result.nfev} evaluations without meeting its tolerance "
+                           f"({result.message})")
     fitted = result.params
     for name in fitted:
         fitted[name].vary = True
-    return fitted
+    return fitted, float(np.sum(result.residual ** 2))
 
 
-def roles(current, data):
-    """Roles for the second diode, simplest first.
+def roles(current, data, what="well"):
+    """Roles for the second diode, simplest first, each as a name and a function that sets it up.
 
     tied: a weak copy of the main diode (same N, EG, XTI) behind its own resistance RS2,
     which carries the depletion charge, so the capacitance rolls off where the main current
     grows, apart from the RS that the current needs. shunt: the same with its own law.
     split: a diode of its own law for conduction that one emission coefficient cannot follow.
     """
-    tied = current.copy()
-    tied["log_IS2"].value = current["log_IS"].value - 1
-    tied["log_IS"].value = current["log_IS"].value - math.log10(1.1)
-    for name in ("N", "EG", "XTI"):
-        tied[name + "2"].value = current[name].value
-    tied["RS2"].value = 1000.0
-    tied["tied"].value = 1.0
-    yield "tied", tied, CAP_PARAMS + ("RS2",), CURRENT_PARAMS + ("log_IS2", "RS2") + CAP_PARAMS
+    def tied():
+        params = current.copy()
+        params["log_IS2"].value = current["log_IS"].value - 1
+        params["log_IS"].value = current["log_IS"].value - math.log10(1.1)
+        for name in ("N", "EG", "XTI"):
+            params[name + "2"].value = current[name].value
+        params["RS2"].value = 1000.0
+        params["tied"].value = 1.0
+        return params, CAP_PARAMS + ("RS2",), CURRENT_PARAMS + ("log_IS2", "RS2") + CAP_PARAMS
 
-    shunt = tied.copy()
-    shunt["tied"].value = 0.0
-    yield "shunt", shunt, CAP_PARAMS + ("RS2",), CURRENT_PARAMS + SECOND_PARAMS + CAP_PARAMS
+    def shunt():
+        params = tied()[0]
+        params["tied"].value = 0.0
+        return params, CAP_PARAMS + ("RS2",), CURRENT_PARAMS + SECOND_PARAMS + CAP_PARAMS
 
-    split = current.copy()
-    split["N2"].value = min(current["N"].value + 0.3, BOUNDS["N2"][1])
-    split["EG2"].value = current["EG"].value + 0.3
-    split["XTI2"].value = current["XTI"].value
-    split["log_IS2"].value = current["log_IS"].value
-    split["RS2"].value = current["RS"].value
-    split = stage(split, data, CURRENT_PARAMS + SECOND_PARAMS, ("current",))
-    yield "split", split, CAP_PARAMS, CURRENT_PARAMS + SECOND_PARAMS + CAP_PARAMS
+    def split():
+        params = current.copy()
+        params["N2"].value = min(current["N"].value + 0.3, BOUNDS["N2"][1])
+        params["EG2"].value = current["EG"].value + 0.3
+        params["XTI2"].value = current["XTI"].value
+        params["log_IS2"].value = current["log_IS"].value
+        params["RS2"].value = current["RS"].value
+        params, _ = stage(params, data, CURRENT_PARAMS + SECOND_PARAMS, ("current",), what)
+        return params, CAP_PARAMS, CURRENT_PARAMS + SECOND_PARAMS + CAP_PARAMS
+
+    return (("tied", tied), ("shunt", shunt), ("split", split))
 
 
-CAP_STARTS = ((0.8, 0.5, 0.5), (0.4, 0.2, 0.3), (1.5, 0.8, 0.7))
+CAP_STARTS = ((0.8, 0.5), (0.4, 0.3), (1.5, 0.7))
 
 # a role is taken once its worst ratio on the fit points is this far inside the bound
 ENOUGH = 0.8
 
+# a score this close to ENOUGH could fall on either side on another host
+UNDECIDED = 0.01
 
-def fit_role(params, data, cap_names, names):
+
+def fit_role(params, data, cap_names, names, what="well"):
+    """Each capacitance start, then both classes together; the lowest cost is kept."""
     c_zero = float(np.median(data.cap[np.abs(data.cap_v) < 0.11]))
     best = None
-    for vj, m, share in CAP_STARTS:
+    for vj, share in CAP_STARTS:
         trial = params.copy()
         trial["VJ"].value = vj
-        trial["M"].value = m
         trial["log_CJO"].value = math.log10(share * c_zero)
         trial["C0_fF"].value = (1 - share) * c_zero * 1e15
-        trial = stage(trial, data, cap_names, ("cap",))
-        score = float(np.max(np.abs(residuals(trial, data, ("cap",)))))
-        if best is None or score < best[0]:
-            best = (score, trial)
-    trial = stage(best[1], data, names, ("current", "cap"))
-    trial = stage(trial, data, names, ("current", "cap"), power=POWER)
-    return float(np.max(np.abs(residuals(trial, data)))), trial
+        trial, _ = stage(trial, data, cap_names, ("cap",), what)
+        trial, cost = stage(trial, data, names, ("current", "cap"), what)
+        if best is None or cost < best[0]:
+            best = (cost, trial)
+    return float(np.max(np.abs(residuals(best[1], data)))), best[1]
+
+
+def choose(scores):
+    """Index of the first role whose score holds ENOUGH, else of the lowest score.
+
+    A score within UNDECIDED of ENOUGH, or two lowest scores within UNDECIDED of each other,
+    could be chosen the other way on another host, so neither is decided here.
+    """
+    for index, score in enumerate(scores):
+        if abs(score - ENOUGH) < UNDECIDED:
+            raise UnsettledFit(f"role choice undecided: score {score:.4f} lies within "
+                               f"{UNDECIDED:g} of {ENOUGH:g}")
+        if score <= ENOUGH:
+            return index
+    order = np.argsort(scores)
+    if len(scores) > 1 and scores[order[1]] - scores[order[0]] < UNDECIDED:
+        raise UnsettledFit(f"role choice undecided: the two lowest scores "
+                           f"{scores[order[0]]:.4f} and {scores[order[1]]:.4f} lie within "
+                           f"{UNDECIDED:g} of each other")
+    return int(order[0])
 
 
 def fit_well(data, what="well"):
     """Fit one element: current first, then capacitance, then both together, since RS enters both.
 
     Roles are tried from the simplest, and the first that holds ENOUGH on the fit points is
-    taken, because the freer roles follow the fit temperatures but stray between them.
+    taken, because the freer roles follow the fit temperatures but stray between them. A freer
+    role whose fit does not meet its tolerance is dropped with its reason, because its diodes
+    trade temperature laws along a valley that ends on the bounds. The tied role must converge.
+    Returns the element and the role, the scores and the dropped roles.
     """
     data.check(what)
-    current = stage(make_params(start(data)), data, CURRENT_PARAMS, ("current",))
-    candidates = []
-    for role, params, cap_names, names in roles(current, data):
-        score, params = fit_role(params, data, cap_names, names)
-        candidates.append((score, role, params))
+    current, _ = stage(make_params(start(data)), data, CURRENT_PARAMS, ("current",), what)
+    names = []
+    scores = []
+    fitted = []
+    dropped = {}
+    for role, setup in roles(current, data, what):
+        try:
+            params, cap_names, fit_names = setup()
+            score, params = fit_role(params, data, cap_names, fit_names, what)
+        except UnsettledFit as error:
+            if role == "tied":
+                raise
+            dropped[role] = str(error)
+            continue
+        names.append(role)
+        scores.append(score)
+        fitted.append(params)
         if score <= ENOUGH:
             break
-    score, role, params = min(candidates, key=lambda entry: entry[0])
     try:
-        element = element_from(params)
+        index = choose(scores)
+        element = element_from(fitted[index])
         element.validate()
+    except UnsettledFit as error:
+        raise UnsettledFit(f"{what}: {error}") from None
     except ModelError as error:
         raise FitError(f"{what}: fitted element is not valid: {error}") from None
-    return element
+    detail = {"role": names[index], "scores": dict(zip(names, scores)), "dropped": dropped}
+    return element, detail
 
 
 def judge(element, data):
@@ -319,14 +409,20 @@ def summary(judged):
 
 
 def fit_one(job):
+    """One element, or the reason it could not be settled, which keeps its well out of models/."""
     rows, well, state, cell = job
     what = f"{cell} {well}-well, {'state ' + state if state else 'state mean'}"
     data = well_data(rows, well, state)
-    element = fit_well(data, what)
+    points = {"current": int(data.current.size), "capacitance": int(data.cap.size),
+              "temps": sorted({float(t) for t in data.current_t})}
+    try:
+        element, detail = fit_well(data, what)
+    except UnsettledFit as error:
+        return {"unsettled": str(error), "fit_points": points}
     return {
         "parameters": element.to_dict(),
-        "fit_points": {"current": int(data.current.size), "capacitance": int(data.cap.size),
-                       "temps": sorted({float(t) for t in data.current_t})},
+        "role": detail,
+        "fit_points": points,
         "fit": summary(judge(element, data)),
         "held": judge_held(element, rows, well, state),
     }
@@ -347,15 +443,21 @@ def fit_cell(cell, rows, state_list, workers=None):
         entry = wells.setdefault(well, {"elements": {}})
         entry["elements"][state or "mean"] = result
     for well, entry in wells.items():
-        names = list(entry["elements"])
-        held = [entry["elements"][name]["held"] for name in names]
+        held = [element["held"] for element in entry["elements"].values() if "held" in element]
+        unsettled = {name: element["unsettled"] for name, element in entry["elements"].items()
+                     if "unsettled" in element}
+        if not held:
+            raise FitError(f"{cell} {well}-well: no element could be settled, "
+                           f"{next(iter(unsettled.values()))}")
         worst_current = worst([h["current_excess"] for h in held],
                               [h["current_worst_at"] for h in held])
         worst_cap = worst([h["capacitance_excess"] for h in held],
                           [h["capacitance_worst_at"] for h in held])
         entry["held_current_excess"], entry["held_current_worst_at"] = worst_current
         entry["held_capacitance_excess"], entry["held_capacitance_worst_at"] = worst_cap
-        entry["status"] = "pass" if worst_current[0] <= 1 and worst_cap[0] <= 1 else "miss"
+        entry["unsettled"] = unsettled
+        passes = max(worst_current[0], worst_cap[0]) <= ENTRY and not unsettled
+        entry["status"] = "pass" if passes else "miss"
     return wells
 
 
@@ -366,6 +468,8 @@ def errors_at(wells, rows, temp, biases):
         for bias in biases:
             ratios = {"current": [], "capacitance": []}
             for state, element_entry in entry["elements"].items():
+                if "parameters" not in element_entry:
+                    continue
                 element = Element.from_dict(element_entry["parameters"])
                 data = well_data(rows, well, None if state == "mean" else state,
                                  purposes=("fit", "held"))

@@ -9,11 +9,21 @@ This release covers the well-load models of sky130_fd_sc_hd__buf_8 and sky130_fd
 You need Python 3.11 or newer with its venv module, GNU make, ngspice 45 on PATH, the sky130A kit under `$PDK_ROOT`, and the installed `signoff` command. The project's sign-off is `signoff`, and only a run whose last line is `SIGNOFF PASS` is signed off.
 
 ```
-make          # characterise and fit the well loads of the cells in scope
-make check    # the same, then the tests, the sign-off run and the check of signoff/pending
+make          # characterise, fit and write models/ for the cells in scope
+make check    # characterise and fit again, compare with models/, then the tests, the sign-off run and the check of signoff/pending
 ```
 
-`make` creates a venv in `.venv` and installs the Python packages that the code imports from PyPI: numpy, scipy, lmfit, liberty-parser and pytest. Each is served under its own name, so no substitute is used. networkx (island trees) and matplotlib (report plots) are also served under their own names and are added to `pyproject.toml` with the parts that import them. `.ci/run` installs the system packages it needs and calls `make check`.
+`make` creates a venv in `.venv` and installs the Python packages that the code imports from PyPI: numpy, scipy, lmfit, liberty-parser and pytest. Each is served under its own name, so no substitute is used, and each is pinned to one version in `pyproject.toml`, so that a rebuild on another host fits with the same code. networkx (island trees) and matplotlib (report plots) are also served under their own names and are added to `pyproject.toml` with the parts that import them. `.ci/run` installs the system packages it needs and calls `make check`.
+
+The `gatebiasnet` command has one subcommand per step.
+
+| command | reads | writes |
+|---|---|---|
+| `gatebiasnet wells [CELL ...]` | the kit | `build/wells/plain/CELL.csv` (measured points) and `CELL.json` (every fitted well) |
+| `gatebiasnet fit [CELL ...] [--build DIR]` | `build/wells/plain/CELL.csv` | `DIR/CELL.json`, a fit without new ngspice runs |
+| `gatebiasnet publish [CELL ...]` | `build/wells/plain/CELL.json` | `models/wells/plain/CELL.json`, the wells that pass |
+| `gatebiasnet compare [CELL ...] [--build DIR]` | `DIR/CELL.json`, `models/wells/plain/CELL.json` | nothing; fails where a rebuilt model moved |
+| `gatebiasnet pending --models` | `signoff/pending`, `build/wells/plain/` | nothing; fails where the list and the build disagree |
 
 ## The well-load models
 
@@ -38,31 +48,49 @@ Each well and input state gets one element, and a state-averaged element is fitt
 | capacitor | C0, TC0 | the bias-free capacitance |
 | leakage | IR, EA, VR | I_r = IR (1 - V / VR), opposite to the forward current |
 
-IS and IS2 follow SPICE's diode law with TNOM at 25 C. CJO and VJ follow the linear law (tlevc=1), C0 a linear coefficient and IR an Arrhenius law. The terminal capacitance is TT g1 / (1 + RS g1)^2 + Cj(Vj2) / (1 + RS2 g2)^2 + C0, where g1 and g2 are the two junction conductances. The second diode lets the well capacitance roll off where the conduction grows, which the plain view shows at -40 C and 0 C above 0.45 V, without forcing the RS that the current needs. The fit tries the second diode in three roles, simplest first: tied to the main diode's N, EG and XTI, with its own law, and as a conduction path of its own. It takes the first role whose worst normalised error on the fit points is 0.8 or less, because the freer roles follow the three fit temperatures but stray between them. Current and terminal capacitance are fitted together, first by least squares and then by a sum of eighth powers of the normalised errors, which comes close to the worst error that the acceptance check measures.
+IS and IS2 follow SPICE's diode law with TNOM at 25 C. CJO and VJ follow the linear law (tlevc=1), C0 a linear coefficient and IR an Arrhenius law. The terminal capacitance is TT g1 / (1 + RS g1)^2 + Cj(Vj2) / (1 + RS2 g2)^2 + C0, where g1 and g2 are the two junction conductances. The second diode lets the well capacitance roll off where the conduction grows, which the plain view shows at -40 C and 0 C above 0.45 V, without forcing the RS that the current needs. On the plain view EG and EA are fitting parameters and may be negative, because the junction current falls with temperature.
+
+### Fit
+
+Current and terminal capacitance are fitted together by least squares, with every residual scaled by its class bound, so the fit minimises the quantity that the acceptance check measures. Every stage takes steps scaled by the Jacobian and ends when its tolerance (1e-10, relative) is met. A stage that reaches 100000 evaluations first is unsettled, never a result. The fit is built so that its optimum is unique.
+
+- The grading coefficient M is held at 0.98. Left free, it ran to its upper bound in every element, where M and VJ trade along a valley towards an exponential law.
+- Weak anchors hold the parameters that trade against each other along valleys (CJO against C0 and their temperature coefficients, RS2 against IS2, FC, TT and the second diode's own temperature law). A parameter one anchor scale away costs as much as a point 0.03 of its allowance off.
+- The capacitance parameters start from three points, each start is carried through the joint stage, and the lowest cost is kept.
+
+The fit tries the second diode in three roles, simplest first: tied to the main diode's N, EG and XTI, with its own law, and as a conduction path of its own. It takes the first role whose worst normalised error on the fit points is 0.8 or less, because the freer roles follow the three fit temperatures but stray between them. A score within 0.01 of 0.8, or two lowest scores within 0.01 of each other, would be decided the other way on a host whose numeric kernels differ, so the element is left unsettled. A freer role whose fit does not meet its tolerance is dropped, and the tied role must settle. `build/wells/plain/CELL.json` records the role, the scores and the dropped roles of every element.
 
 | class | bound at every held-out point |
 |---|---|
 | well current | 5% of abs(I) + 1 pA |
 | well capacitance | 5% of C + 0.05 fF |
 
-A well passes only when every state's element and the state mean hold the bound at every held-out point. A well that misses is left out of `models/wells/plain/` and stands in `signoff/pending` with its worst error. `build/wells/plain/CELL.json` holds every fitted well with its fit and held-out errors, and `models/wells/plain/CELL.json` is the committed copy of the wells that pass, written by `gatebiasnet wells`.
+A well passes only when every state's element and the state mean settle and hold 0.95 of the bound at every held-out point, so that a rebuild on another host cannot carry it past 1. A well that misses is left out of `models/wells/plain/` and stands in `signoff/pending` with its worst error, which `gatebiasnet pending --models` accepts within 5% of the measured one. `build/wells/plain/CELL.json` holds every fitted well with its fit and held-out errors, and `models/wells/plain/CELL.json` is the committed copy of the wells that pass, written by `gatebiasnet publish`.
+
+### Rebuilds on another host
+
+numpy's vector kernels and OpenBLAS's kernels differ between processors, so a rebuild does not give the same parameter digits. It must give the same model. `make check` rebuilds every cell in scope and `gatebiasnet compare` evaluates the rebuilt and the committed element of every well and state at every fit and held-out point. It fails when a current or capacitance moved by more than 0.05 of its allowance, or when a well passes in one and not in the other, and it names the cell, well, state and point. `tests/test_fit_kernels.py` fits both wells of buf_8 in state 0 under the default kernels and under numpy's baseline kernels with OpenBLAS on its Sandybridge core and four threads, and holds the two within 0.01 of the allowance.
 
 ## Results
 
-The figures below are the held-out worst errors, as a fraction of the allowance, printed by `make` (`gatebiasnet wells`) in the run that wrote the committed `models/wells/plain/`. The signoff bench re-simulates the same points at each corner and printed the same worst values in its `run.log`.
+The figures below are the held-out worst errors, as a fraction of the allowance, printed by `make` (`gatebiasnet wells`) in the run that wrote the committed `models/wells/plain/`. `signoff run signoff/wells.toml` re-simulated the same points at each corner and printed the same worst values for the cells' passing wells.
 
 | cell | well | current | capacitance | status |
 |---|---|---|---|---|
-| buf_8 | n-well | 0.16 | 0.50 | in models/ |
-| buf_8 | p-well | 0.11 | 0.21 | in models/ |
-| nor3_4 | n-well | 9.43 | 1.04 | misses, listed |
-| nor3_4 | p-well | 0.28 | 0.46 | in models/ |
+| buf_8 | n-well | 0.08 | 0.41 | in models/ |
+| buf_8 | p-well | 0.11 | 0.19 | in models/ |
+| nor3_4 | n-well | 10.29 | 1.23 | misses, listed |
+| nor3_4 | p-well | 0.35 | 0.58 | in models/ |
 
-The nor3_4 n-well misses in the states that turn the PMOS stack off (101, 110 and 111 worst, at 85 C). Floating nodes in the stack add a conduction path that shows at 125 C and is below the allowance at -40 and 25 C, so the three fit temperatures determine its temperature law at one temperature alone, and the fitted element strays at 85 C.
+The nor3_4 n-well misses in the states that turn the PMOS stack off (110 worst, then 101, at 85 C). Floating nodes in the stack add a conduction path that shows at 125 C and is below the allowance at -40 and 25 C, so the three fit temperatures determine its temperature law at one temperature alone, and the fitted element strays at 85 C. Its state 111 is not settled, because its role score lies within 0.01 of the 0.8 threshold.
+
+Both cells were also fitted from the same measurements under numpy's baseline kernels with OpenBLAS on its Sandybridge core and four threads (`gatebiasnet fit --build DIR` with NPY_DISABLE_CPU_FEATURES="X86_V4 X86_V3", OPENBLAS_CORETYPE=Sandybridge and OPENBLAS_NUM_THREADS=4). Every settled element of both wells of both cells lay within 1.4e-4 of the allowance of the committed one at every fit and held-out point, and every role and status was the same.
 
 ## Sign-off
 
-`signoff run signoff/wells.toml` re-simulates the held-out points of each corner (-40, 0, 25, 85 and 125 C) from the netlist and header that signoff supplies, with the same deck templates, and `benches/wells.py` prints `current_excess` and `capacitance_excess` per cell. The spec rows hold both at 1 or less. The bench writes the worst point and a text histogram of the normalised errors to `run.log` in its folder under `build/signoff/wells/`.
+`signoff run signoff/wells.toml` re-simulates the held-out points of each corner (-40, 0, 25, 85 and 125 C) from the netlist and header that signoff supplies, with the same deck templates, and `benches/wells.py` prints `current_excess` and `capacitance_excess` per cell for the wells that passed. The spec rows hold both at 1 or less. The bench writes the worst point and a text histogram of the normalised errors to `run.log` in its folder under `build/signoff/wells/`. A model file other than the cell's build file can be given as the bench's second argument.
+
+The locked limits hold the class bounds as four spec rows on the bench `wells_bounds` (`benches/wells_bounds.py`). It prints `current_bound_pct`, `current_floor_pa`, `capacitance_bound_pct` and `capacitance_floor_af` from the constants in `src/gatebiasnet/wells/model.py` that every cell bench judges with, and it runs whether or not a cell has a model. The locked rows hold them at 5, 1, 5 and 50.
 
 The swapped-wells fault (`tests/faults/swap_wells.patch`) trades the two well sources in the bias fragment, and the buf_8 current row must fail under it. `gatebiasnet precheck-swap` shows first that the two wells of buf_8 differ in forward-current magnitude by more than twice the allowance in every state at 0.55 V and 25 C, so that the catch does not rest on a sign or a rail.
 
@@ -71,9 +99,9 @@ The swapped-wells fault (`tests/faults/swap_wells.patch`) trades the two well so
 | path | contents |
 |---|---|
 | `decks/` | the bias fragment and the DC, charge-difference and AC deck templates |
-| `src/gatebiasnet/` | kit access, ngspice runs, well measurement, element and fit |
-| `benches/wells.py` | the held-out bench that signoff runs |
+| `src/gatebiasnet/` | kit access, ngspice runs, well measurement, element, fit and the comparison of rebuilds |
+| `benches/` | the held-out bench of each cell and the class-bound bench, which signoff runs |
 | `signoff/` | the sign-off configuration, its locked limits and the list of unmet figures |
 | `models/wells/plain/` | fitted elements of the wells that pass (generated) |
-| `tests/` | pytest suite, `faults/` with the planted bugs |
+| `tests/` | pytest suite, `cases/` with its inputs, `faults/` with the planted bugs |
 | `doc/design_review.rst` | the project's review table |

@@ -1,0 +1,10 @@
+# Test cases
+
+These inputs belong to the tests of this project.
+
+| file | contents | origin |
+|---|---|---|
+| `buf_8_state0.csv` | every fit and held-out point of buf_8 in state 0, as `gatebiasnet wells` measured them | `make_buf_8_state0.py`, run after `make` |
+| `buf_8_wells.json` | a cell file with a missed n-well (1.54) and a passing p-well, for the pending check | fixed text |
+| `pending_valid` | a list of unmet figures that the pending check accepts | fixed text |
+| `two_points.out` | ngspice output of one DC and one charge-difference point | fixed text |
