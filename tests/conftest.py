@@ -1,4 +1,5 @@
 # Shared fixtures
+import importlib.util
 from pathlib import Path
 
 import pytest
@@ -17,6 +18,14 @@ def root():
 @pytest.fixture(scope="session")
 def cases():
     return CASES
+
+
+def load_bench(name):
+    """A bench script of benches/ as a module."""
+    spec = importlib.util.spec_from_file_location(f"bench_{name}", ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 @pytest.fixture(scope="session")

@@ -1,5 +1,4 @@
 # Held-out bench
-import importlib.util
 import json
 import os
 import shutil
@@ -7,16 +6,14 @@ import subprocess
 import sys
 
 import pytest
+from conftest import load_bench
 
 MODEL = "models/wells/plain/sky130_fd_sc_hd__buf_8.json"
 
 
 @pytest.fixture(scope="module")
-def bench(root):
-    spec = importlib.util.spec_from_file_location("wells_bench", root / "benches" / "wells.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+def bench():
+    return load_bench("wells")
 
 
 def test_histogram_ends(bench):

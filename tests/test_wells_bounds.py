@@ -1,19 +1,16 @@
 # Class-bound bench
-import importlib.util
 import subprocess
 import sys
 
 import pytest
+from conftest import load_bench
 
 from gatebiasnet.wells import model
 
 
 @pytest.fixture(scope="module")
-def bench(root):
-    spec = importlib.util.spec_from_file_location("wells_bounds", root / "benches" / "wells_bounds.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+def bench():
+    return load_bench("wells_bounds")
 
 
 def test_printed_bounds(root):
