@@ -7,7 +7,7 @@ BIN := $(CURDIR)/$(VENV)/bin
 export TMPDIR := /tmp
 export PATH := $(BIN):$(PATH)
 
-.PHONY: all venv models rebuild check test signoff pending
+.PHONY: all venv models rebuild report check test signoff pending
 
 all: models
 
@@ -18,15 +18,20 @@ $(BIN)/gatebiasnet: pyproject.toml
 	$(BIN)/pip install --no-cache-dir -e '.[test]'
 	touch $@
 
-# characterise, fit and write models/
+# characterise, fit and write models/ and the well-load report
 models: venv
 	$(BIN)/gatebiasnet wells
 	$(BIN)/gatebiasnet publish
+	$(BIN)/gatebiasnet report
 
 # characterise and fit again, and hold the result to the committed models/
 rebuild: venv
 	$(BIN)/gatebiasnet wells
 	$(BIN)/gatebiasnet compare
+
+# write the report from the rebuilt measurements and hold the committed one to it
+report: venv
+	$(BIN)/gatebiasnet report --out build/reports/wells_report.md --against doc/wells_report.md
 
 test: venv
 	$(BIN)/python -m pytest tests
@@ -39,4 +44,4 @@ signoff: venv
 pending: venv
 	$(BIN)/gatebiasnet pending --models
 
-check: rebuild test signoff pending
+check: rebuild report test signoff pending

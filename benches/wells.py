@@ -11,23 +11,7 @@ import numpy as np  # noqa: E402
 
 import gatebiasnet  # noqa: E402
 from gatebiasnet.wells import cells, fit, measure, model  # noqa: E402
-
-BINS = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0)
-
-
-def histogram(ratios):
-    """Text histogram of normalised errors; each bin holds its upper edge, so 1.0 still passes."""
-    ratios = np.asarray(ratios, dtype=float)
-    counts = np.bincount(np.digitize(ratios, BINS[1:], right=True), minlength=len(BINS))
-    scale = max(1, int(np.ceil(counts.max() / 50))) if ratios.size else 1
-    lines = []
-    for index, count in enumerate(counts):
-        if index < len(BINS) - 1:
-            label = f"{BINS[index]:.1f}-{BINS[index + 1]:.1f}"
-        else:
-            label = f"> {BINS[-1]:.1f}"
-        lines.append(f"  {label:>9} {count:5d} {'#' * int(np.ceil(count / scale))}")
-    return lines
+from gatebiasnet.wells.report import histogram  # noqa: E402
 
 
 def environment():

@@ -43,8 +43,8 @@ Cases of the plan's review
    * - D6
      - moderate
      - Growth to 0.55 V measured from the minimum of abs(I), which is zero at the sign change, depends on the grid.
-     - Growth is to be taken from abs(I(0 V)) on the fitted element.
-     - Pending: ``unbuilt:report:wells``.
+     - Growth is taken from abs(I(0 V)), or from the 1e-15 A resolution where that is larger, and the report names which. The current figures come from the measured points rather than the fitted element, because the fit weighs nothing below its 1 pA floor and an element can cross zero where the measured current never does (the committed nor3_4 p-well elements cross at 1.68 mV in state 001 and 0.26 mV in state 011 at 25 C, where the measured current keeps its sign, case B10). The sign change is interpolated between the measured points that bracket it.
+     - ``tests/test_figures.py`` halves the grid on the buf_8 and nor3_4 test cases and holds every move under 5 mV and 0.1 decade. ``gatebiasnet report`` refuses a larger move and prints the largest (2.78 mV on buf_8 and 1.90 mV on nor3_4 in the ``make`` run that wrote ``doc/wells_report.md``).
    * - D7
      - moderate
      - A swap in the instance forward-biases both wells by 1.3 V and is caught on any cell, and signed pin currents always differ.
@@ -58,8 +58,8 @@ Cases of the plan's review
    * - R1
      - serious
      - The plain netlists carry no junction areas, so BSIM4 gives every junction 1e-14 A and the forward current falls with temperature.
-     - Both views are to be characterised. The plain view is the default and is built.
-     - Pending: ``unbuilt:wells:extracted`` and ``unbuilt:report:wells``.
+     - Both views are to be characterised. The plain view is the default and is built. The well-load report states the cause and gives the measured forward current of every reported well at 0.55 V and -40, 25 and 125 C. The default of 1e-14 A belongs to BSIM4 version 4.5, which the kit's bins select (4.7 and later give zero), so a change of version would fail the hand calculation.
+     - ``tests/test_crosscheck.py`` and the report's cross-check table: buf_8 in state 1 at 25 C and 0.55 V against 19 n-well junctions with NJS 1.2556 (-1.38%) and 14 p-well junctions with NJS 1.2928 (-0.15%), within 5%. A doubled count misses by -50.7% and a swapped well by +118.6%. The two-view table is pending as ``unbuilt:wells:extracted``.
    * - R2
      - moderate
      - ngspice's default gmin of 1e-12 S puts 1.8 pA on every reverse-biased junction.
@@ -69,7 +69,7 @@ Cases of the plan's review
      - moderate
      - At 0.55 V the conduction charge in the window is hundreds of times the displacement charge of a 10 mV step.
      - Up and down ramps of 2 ns each over the same window, C = (Q_up - Q_down) / (2 dV).
-     - ``tests/test_capacitance.py`` compares it with the AC capacitance at -40 C and 0.55 V on buf_8 within 2%.
+     - ``gatebiasnet report`` and ``tests/test_capacitance.py`` compare it with the AC capacitance of the buf_8 n-well in state 0 at -40 C and 0.55 V within 2% (8.320 fF against 8.331 fF, -0.13%, in the ``make`` run that wrote ``doc/wells_report.md``).
    * - R4
      - serious
      - Yosys's ABC stops with an error on a library of the six specified cells.
@@ -161,6 +161,21 @@ Cases found while building
      - In the shunt role the two diodes trade temperature laws (EG down and XTI up on one, the reverse on the other) while the cost keeps falling, and trust-region-reflective steps towards the bounds of 40 never meet the tolerance (nor3_4 n-well, state 011, over 100000 evaluations). The same crawl held EG above its old lower bound of 0 in the tied role of state 010.
      - A freer role whose fit does not meet its tolerance is dropped, named in the cell's build file, and the tied role must settle. EG, EG2 and EA may be negative on the plain view, so no bound lies inside their optimum.
      - ``tests/test_fit.py`` (a dropped shunt role, a tied role that must converge, the evaluation limit as an error).
+   * - B10
+     - moderate
+     - nor3_4's p-well current at 0 V is -7.7e-21 A in state 001 and of the same order in every state but 000, far below the resolution of the measurement. Growth counted from it would read about 14.7 decades at 25 C, a figure of the solver's tolerance rather than of the cell.
+     - Growth is counted from the 1e-15 A resolution where abs(I(0 V)) lies below it, and the report marks it "(from resolution)". A current that keeps its sign above the resolution is reported as "no crossing in 0 to 0.55 V".
+     - ``tests/test_figures.py`` (growth names its base, a measured state with no crossing, an exact zero on a grid point).
+   * - B11
+     - minor
+     - ngspice stores a ``meas`` result with seven significant digits, whatever ``numdgt`` holds. On the buf_8 n-well at -40 C and 0.55 V the two ramp charges are -6.013381e-13 and -6.011723e-13 C (ngspice log of the ``make`` run), so the capacitance has a resolution of about 5e-18 F, 0.06% of its value.
+     - None in this release. The resolution is about 1% of the capacitance allowance at the worst point, and the AC cross-check agrees within 0.13% there.
+     - The AC cross-check of case R3.
+   * - B12
+     - moderate
+     - A committed report can fall out of step with the models and measurements that a rebuild gives, and nothing would show it.
+     - ``make check`` writes the report again from the rebuilt measurements and the committed models, and holds the committed one to it. The text must match, and every number must lie within two units of its last printed digit or 1% of its value, whichever is larger, so that a histogram count or a last digit can move on another host.
+     - ``tests/test_report.py`` (moves inside and just past the tolerance in both orders, changed text, a lost line) and the ``report`` target of ``make check``.
 
 Cases found at the first review of the project
 ----------------------------------------------

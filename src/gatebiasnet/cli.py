@@ -142,6 +142,54 @@ def pending_command(args):
     return 1 if problems else 0
 
 
+def report_command(args):
+    from gatebiasnet.wells import crosscheck, report
+    cells_data, results = report.build()
+    for cell in cells_data:
+        volts, decades = results[cell.name]["halving"]
+        print(f"[report] {cell.name}: wells {', '.join(sorted(cell.wells))}, halving the grid "
+              f"moves a figure by {volts * 1e3:.2f} mV, {decades:.3f} decades", flush=True)
+
+    # run both cross-checks, each at its one point
+    folder = Path(args.plots) / "crosscheck"
+    checks = {"ac": crosscheck.ac_capacitance(folder / "ac"),
+              "hand": crosscheck.hand_forward(folder / "hand")}
+    print(f"[report] AC against charge difference: {checks['ac']['difference']:+.2%}", flush=True)
+    for hand in checks["hand"]:
+        print(f"[report] hand calculation, {hand['well']}-well: {hand['difference']:+.2%}",
+              flush=True)
+
+    for cell in cells_data:
+        for path in report.plot_cell(cell, args.plots):
+            print(f"[report] wrote {path}", flush=True)
+    listed = report.listed_wells()
+    text = report.render(cells_data, results, checks, listed,
+                         display(Path(args.plots)))
+    report.write(args.out, text)
+    print(f"[report] wrote {args.out}", flush=True)
+    if not args.against:
+        return 0
+
+    # hold the committed report to this one
+    committed = Path(args.against)
+    if not committed.is_file():
+        raise report.ReportError(f"{committed} is missing")
+    problems = report.compare_text(committed.read_text(), text)
+    for problem in problems[:20]:
+        print(f"[report] {committed.name}, {problem}", file=sys.stderr)
+    print(f"[report] {committed} against this run: "
+          f"{'differs' if problems else 'the same within the tolerance'}", flush=True)
+    return 1 if problems else 0
+
+
+def display(path):
+    """A path relative to the tree where it lies inside it."""
+    try:
+        return str(path.resolve().relative_to(cells.ROOT))
+    except ValueError:
+        return str(path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gatebiasnet")
     parser.add_argument("--kit", default="sky130hd")
@@ -181,6 +229,14 @@ def main(argv=None):
     pending_parser.add_argument("--models", action="store_true",
                                 help="also match the rows with the wells built in build/wells")
     pending_parser.set_defaults(run=pending_command)
+
+    report_parser = commands.add_parser("report", help="write the well-load report and its plots")
+    report_parser.add_argument("--out", default=str(cells.ROOT / "doc" / "wells_report.md"),
+                               help="report file (default: %(default)s)")
+    report_parser.add_argument("--plots", default=str(cells.ROOT / "build" / "reports"),
+                               help="folder for the plots (default: %(default)s)")
+    report_parser.add_argument("--against", help="committed report to compare this run with")
+    report_parser.set_defaults(run=report_command)
 
     args = parser.parse_args(argv)
     try:

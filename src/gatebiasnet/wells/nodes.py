@@ -1,0 +1,190 @@
+# Switch-level node levels and well junctions
+from dataclasses import dataclass
+from decimal import Decimal
+
+from gatebiasnet.kit import spice_number, statements
+
+# The kit's cell netlists are written for `.option scale=1.0u` (w=1e+06u is 1 um).
+SCALE = Decimal("1e-6")
+
+RAILS = {"VPWR": 1, "VGND": 0}
+WELL_BULKS = {"n": "VPB", "p": "VNB"}
+WELL_KINDS = {"n": "pfet", "p": "nfet"}
+
+# the rail level that a forward-biased junction of each well sits at
+FORWARD_LEVELS = {"n": 1, "p": 0}
+
+
+class NodeError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Transistor:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+    w: float
+    l: float
+    extra: tuple = ()
+
+    @property
+    def kind(self):
+        return device_kind(self.model)
+
+    def conducts(self, level):
+        if level is None:
+            return False
+        return level == (1 if self.kind == "nfet" else 0)
+
+
+@dataclass(frozen=True)
+class Junction:
+    transistor: Transistor
+    terminal: str
+    node: str
+    level: object
+    well: str
+
+    @property
+    def bias(self):
+        if self.level is None:
+            return "floating"
+        return "forward" if self.level == FORWARD_LEVELS[self.well] else "reverse"
+
+
+def device_kind(model):
+    words = model.lower().split("_")
+    kinds = [kind for kind in ("nfet", "pfet") if kind in words]
+    if len(kinds) != 1:
+        return None
+    return kinds[0]
+
+
+def transistors(text, scale=SCALE):
+    """Transistors of one subcircuit, with W and L in metres."""
+    found = []
+    for line in statements(text):
+        words = line.replace("=", " = ").split()
+        keyword = words[0].lower()
+        if keyword in (".subckt", ".ends"):
+            continue
+        if keyword[0] != "x":
+            raise NodeError(f"not a transistor instance: {line!r}")
+        found.append(transistor(line, words, scale))
+    if not found:
+        raise NodeError("the subcircuit holds no transistors")
+    return found
+
+
+def transistor(line, words, scale):
+    # split positional words from name = value pairs
+    positional = []
+    parameters = {}
+    rest = words[1:]
+    while rest:
+        if len(rest) >= 2 and rest[1] == "=":
+            if len(rest) < 3 or rest[2] == "=" or rest[0].lower() in parameters:
+                raise NodeError(f"unparsable transistor line: {line!r}")
+            parameters[rest[0].lower()] = rest[2]
+            rest = rest[3:]
+        elif rest[0] == "=" or parameters:
+            raise NodeError(f"unparsable transistor line: {line!r}")
+        else:
+            positional.append(rest[0])
+            rest = rest[1:]
+    if len(positional) != 5:
+        raise NodeError(f"unparsable transistor line, expected drain gate source bulk model: "
+                        f"{line!r}")
+
+    drain, gate, source, bulk, model = positional
+    if device_kind(model) is None:
+        raise NodeError(f"device {model} is neither an nfet nor a pfet: {line!r}")
+
+    # convert W and L to metres
+    sizes = {}
+    for key in ("w", "l"):
+        if key not in parameters:
+            raise NodeError(f"no {key} on transistor line: {line!r}")
+        value = spice_number(parameters.pop(key))
+        if value is None or value <= 0:
+            raise NodeError(f"unreadable {key} on transistor line: {line!r}")
+        sizes[key] = float(value * scale)
+    return Transistor(words[0], drain, gate, source, bulk, model, sizes["w"], sizes["l"],
+                      tuple(sorted(parameters.items())))
+
+
+def levels(devices, inputs, state):
+    """Logic level of every node in one input state: 1, 0, or None when no rail reaches it."""
+    if len(state) != len(inputs) or set(state) - {"0", "1"}:
+        raise NodeError(f"state {state!r} does not give one bit to each of {inputs}")
+    driven = dict(RAILS)
+    for pin, bit in zip(inputs, state):
+        if pin in driven:
+            raise NodeError(f"input {pin} is a rail")
+        driven[pin] = int(bit)
+
+    # every gate must be driven or the channel node of some transistor
+    channel_nodes = {node for device in devices for node in (device.drain, device.source)}
+    for device in devices:
+        if device.gate not in driven and device.gate not in channel_nodes:
+            raise NodeError(f"gate {device.gate} of {device.name} is driven by nothing")
+
+    nodes = sorted(channel_nodes | {device.gate for device in devices} | set(driven))
+    level = {node: driven.get(node) for node in nodes}
+
+    # Conducting transistors only ever get added, since a known level never changes without
+    # a conflict, so one pass per transistor is enough to settle.
+    for _ in range(len(devices) + 1):
+        groups = joined(nodes, [device for device in devices if device.conducts(level[device.gate])])
+        settled = {}
+        for members in groups:
+            reached = {node: driven[node] for node in members if node in driven}
+            values = set(reached.values())
+            if len(values) > 1:
+                inner = [node for node in members if node not in driven] or sorted(reached)
+                raise NodeError(f"state {state}: node {', '.join(inner)} is reached from both "
+                                f"rails ({', '.join(sorted(reached))})")
+            value = values.pop() if values else None
+            for node in members:
+                settled[node] = value
+        if settled == level:
+            return level
+        level = settled
+    raise NodeError(f"state {state}: node levels do not settle")
+
+
+def joined(nodes, conducting):
+    """Groups of nodes joined by conducting channels."""
+    parent = {node: node for node in nodes}
+
+    def root(node):
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    for device in conducting:
+        parent[root(device.drain)] = root(device.source)
+    groups = {}
+    for node in nodes:
+        groups.setdefault(root(node), []).append(node)
+    return list(groups.values())
+
+
+def well_junctions(devices, level, well):
+    """Drain and source junctions on one well, with the level of the node each one sits on."""
+    bulk = WELL_BULKS[well]
+    found = []
+    for device in devices:
+        if device.bulk != bulk:
+            continue
+        if device.kind != WELL_KINDS[well]:
+            raise NodeError(f"{device.name} is a {device.kind} with its bulk on {bulk}")
+        for terminal in ("drain", "source"):
+            node = getattr(device, terminal)
+            found.append(Junction(device, terminal, node, level[node], well))
+    return found

@@ -1,0 +1,115 @@
+# Hand calculation of the forward well current
+import math
+
+import pytest
+
+from gatebiasnet.kit import JunctionModel
+from gatebiasnet.wells import crosscheck
+from gatebiasnet.wells.crosscheck import CrossCheckError, FixedPoint
+
+MIXED = """.subckt mixed A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X2 Y A VPWR VPB sky130_fd_pr__pfet_01v8_lvt w=1e+06u l=150000u
+.ends
+"""
+
+
+class MixedKit:
+    """Two pfet flavours with unequal NJS on one n-well."""
+
+    def __init__(self, kit, njs):
+        self.kit = kit
+        self.njs = njs
+
+    def subckt(self, cell):
+        return MIXED
+
+    def inputs(self, cell):
+        return ["A"]
+
+    def scale(self):
+        return self.kit.scale()
+
+    def junction(self, device, w, l):
+        return JunctionModel(device, device + "_model", self.njs.get(device, 1.2928),
+                             1e-5, 1e-10, False)
+
+
+@pytest.fixture(scope="module")
+def hand(tmp_path_factory, kit):
+    print("\n[test] crosscheck: buf_8 state 1, 0.55 V, 25 C (one ngspice run)")
+    results = crosscheck.hand_forward(tmp_path_factory.mktemp("hand"), kit=kit)
+    for entry in results:
+        print(f"[test]   {entry['well']}-well: {entry['forward']} forward, {entry['reverse']} "
+              f"reverse, NJS {entry['njs']} ({entry['model']}), predicted "
+              f"{entry['predicted']:.4g} A, measured {entry['measured']:.4g} A, "
+              f"{entry['difference']:+.2%}")
+    return {entry["well"]: entry for entry in results}
+
+
+@pytest.fixture(scope="module")
+def tally(kit):
+    return crosscheck.junction_tally(kit)
+
+
+def test_tally(tally):
+    print("[test] crosscheck: buf_8 state 1 has 19 forward n-well and 14 forward p-well junctions")
+    assert tally["n"] == {"forward": 19, "reverse": 3, "njs": 1.2556, "model": "phighvt_model.32"}
+    assert tally["p"] == {"forward": 14, "reverse": 8, "njs": 1.2928, "model": "nshort_model.40"}
+
+
+def test_hand_calculation_holds(hand):
+    print("[test] crosscheck: both wells lie within the hand limit")
+    assert list(hand) == ["n", "p"]
+    for well, entry in hand.items():
+        assert (entry["cell"], entry["well"], entry["state"]) == ("buf_8", well, "1")
+        assert (entry["fbb"], entry["temp"]) == (0.55, 25.0)
+        assert entry["measured"] > 0
+        assert abs(entry["difference"]) <= entry["limit"] == crosscheck.HAND_LIMIT
+    assert hand["n"]["predicted"] == pytest.approx(4.82e-6, rel=0.01)
+    assert hand["p"]["predicted"] == pytest.approx(2.17e-6, rel=0.01)
+
+
+@pytest.mark.parametrize("well", ["n", "p"])
+def test_doubled_count_is_caught(hand, tally, well):
+    print(f"[test] crosscheck: twice the {well}-well junction count misses the limit")
+    doubled = dict(tally[well], forward=2 * tally[well]["forward"])
+    with pytest.raises(CrossCheckError, match="outside 5%") as caught:
+        crosscheck.hand_entry(well, doubled, hand[well]["measured"])
+    print(f"[test]   {caught.value}")
+
+
+@pytest.mark.parametrize("well, other", [("n", "p"), ("p", "n")])
+def test_swapped_well_is_caught(hand, tally, well, other):
+    print(f"[test] crosscheck: the {other}-well's count and NJS against the {well}-well's current "
+          f"miss the limit")
+    with pytest.raises(CrossCheckError, match="outside 5%") as caught:
+        crosscheck.hand_entry(well, tally[other], hand[well]["measured"])
+    print(f"[test]   {caught.value}")
+
+
+@pytest.mark.parametrize("measured", [math.nan, math.inf, None, ""])
+def test_measured_value_must_be_finite(tally, measured):
+    print(f"[test] crosscheck: a measured current of {measured!r} fails")
+    with pytest.raises(CrossCheckError, match="not a finite number"):
+        crosscheck.hand_entry("n", tally["n"], measured)
+
+
+def test_floating_junctions_are_refused(kit):
+    print("[test] crosscheck: nor3_4 state 101 has floating n-well junctions, so it is refused")
+    with pytest.raises(CrossCheckError, match="floating nodes a_27_297#, a_449_297#"):
+        crosscheck.junction_tally(kit, FixedPoint("nor3_4", "101", 0.55, 25.0))
+
+
+@pytest.mark.parametrize("njs", [
+    {"sky130_fd_pr__pfet_01v8_hvt": 1.2556, "sky130_fd_pr__pfet_01v8_lvt": 1.3},
+    {"sky130_fd_pr__pfet_01v8_hvt": 1.3, "sky130_fd_pr__pfet_01v8_lvt": 1.2556},
+])
+def test_one_njs_per_well(kit, njs):
+    print(f"[test] crosscheck: unequal NJS on one well is refused ({njs})")
+    point = FixedPoint("mixed", "0", 0.55, 25.0)
+    with pytest.raises(CrossCheckError, match="more than one NJS: 1.2556 .*; 1.3 "):
+        crosscheck.junction_tally(MixedKit(kit, njs), point)
+    equal = {device: 1.2556 for device in njs}
+    assert crosscheck.junction_tally(MixedKit(kit, equal), point)["n"]["forward"] == 4
