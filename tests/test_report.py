@@ -160,3 +160,9 @@ def test_report_text_must_match():
     changed = REPORT.replace("| 0 | 0.108 | no crossing", "| 0 | no crossing | no crossing")
     assert "text differs" in report.compare_text(REPORT, changed)[0]
     assert "lines" in report.compare_text(REPORT, REPORT + "extra\n")[0]
+
+
+def test_missing_pending_list(tmp_path):
+    print("[test] report: a missing list of unmet figures fails")
+    with pytest.raises(report.ReportError, match="missing"):
+        report.listed_wells(tmp_path / "pending")

@@ -6,7 +6,7 @@ import time
 from pathlib import Path
 
 from gatebiasnet.kit import get_kit
-from gatebiasnet.wells import cells, fit, measure, model
+from gatebiasnet.wells import cells, crosscheck, fit, measure, model, report
 
 # the roll-off region where the plain view needs RS
 CHECK_BIASES = (0.425, 0.525, 0.5375)
@@ -143,7 +143,6 @@ def pending_command(args):
 
 
 def report_command(args):
-    from gatebiasnet.wells import crosscheck, report
     cells_data, results = report.build()
     for cell in cells_data:
         volts, decades = results[cell.name]["halving"]
@@ -231,9 +230,9 @@ def main(argv=None):
     pending_parser.set_defaults(run=pending_command)
 
     report_parser = commands.add_parser("report", help="write the well-load report and its plots")
-    report_parser.add_argument("--out", default=str(cells.ROOT / "doc" / "wells_report.md"),
+    report_parser.add_argument("--out", default=str(report.DOC),
                                help="report file (default: %(default)s)")
-    report_parser.add_argument("--plots", default=str(cells.ROOT / "build" / "reports"),
+    report_parser.add_argument("--plots", default=str(report.PLOTS),
                                help="folder for the plots (default: %(default)s)")
     report_parser.add_argument("--against", help="committed report to compare this run with")
     report_parser.set_defaults(run=report_command)

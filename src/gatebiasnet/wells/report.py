@@ -101,8 +101,11 @@ def load_cell(path, build=cells.BUILD):
 
 def listed_wells(path=PENDING):
     """Miss rows of the list of unmet figures, by cell and well."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path} is missing")
     listed = {}
-    for line in Path(path).read_text().splitlines():
+    for line in path.read_text().splitlines():
         match = re.match(r"^miss:wells:(\S+):([np])-well\s+(.*)$", line)
         if match:
             listed[(match.group(1), match.group(2))] = match.group(3)
