@@ -6,8 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from gatebiasnet.wells import cells, figures, fit, measure
-from gatebiasnet.wells.model import (Element, ModelError, cap_allowance,
-                                     current_allowance, excess, worst)
+from gatebiasnet.wells.model import Element, ModelError, worst
 
 BINS = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0)
 DOC = cells.ROOT / "doc" / "wells_report.md"
@@ -16,12 +15,6 @@ PENDING = cells.ROOT / "signoff" / "pending"
 FIT_TEMPS = measure.FIT_TEMPS
 
 THESIS = "Body bias aware digital design"
-THESIS_VALUES = {
-    "crossing": "about 0.1 V at 25 C, lower when hotter",
-    "growth": "six orders of magnitude to 0.55 V (reference gate, 25 C)",
-    "span": "seven orders of magnitude, rising from -40 to 125 C",
-    "cap_growth": "up to about 60% at 0.55 V",
-}
 
 
 # A report rebuilt on another host may differ from the committed one by two units of a
@@ -39,7 +32,6 @@ class ReportError(RuntimeError):
 @dataclass
 class CellData:
     name: str
-    path: Path
     states: list
     wells: dict
     rows: list
@@ -96,7 +88,7 @@ def load_cell(path, build=cells.BUILD):
     data = cells.load(path)
     wells = elements_of(path, data)
     rows = measure.read_rows(Path(build) / f"{data['cell']}.csv")
-    return CellData(data["cell"], Path(path), list(data["states"]), wells, rows)
+    return CellData(data["cell"], list(data["states"]), wells, rows)
 
 
 def listed_wells(path=PENDING):
@@ -122,15 +114,14 @@ def held_errors(cell):
                                  purposes=("held", "single"))
             if data.current.size == 0 or data.cap.size == 0:
                 raise ReportError(f"{cell.name} {well}-well, {state}: no held-out points")
-            for name, v, t, measured, labels, model_of, allowance in (
-                    ("current", data.current_v, data.current_t, data.current,
-                     data.current_labels, element.current, current_allowance),
-                    ("capacitance", data.cap_v, data.cap_t, data.cap, data.cap_labels,
-                     element.capacitance, cap_allowance)):
-                ratios = np.empty(v.size)
-                for temp in np.unique(t):
-                    pick = t == temp
-                    ratios[pick] = excess(model_of(v[pick], temp), measured[pick], allowance)
+            # judge returns its ratios grouped by temperature, so the labels must be too
+            if np.any(np.diff(data.current_t) < 0) or np.any(np.diff(data.cap_t) < 0):
+                raise ReportError(f"{cell.name} {well}-well, {state}: held-out points are not "
+                                  f"sorted by temperature")
+            judged = fit.judge(element, data)
+            for name, ratios, labels in (
+                    ("current", judged["current_ratios"], data.current_labels),
+                    ("capacitance", judged["capacitance_ratios"], data.cap_labels)):
                 classes[name][0].extend(ratios)
                 classes[name][1].extend(f"{well}-well, {label}" for label in labels)
     return classes
@@ -326,13 +317,8 @@ def render(cells_data, results, checks, listed, plots_folder):
         f"larger, marked \"(from resolution)\". Capacitance growth, C(0.55 V) / C(0) - 1, comes "
         f"from the fitted element. Halving the bias grid moves every figure by less than "
         f"{figures.HALVING_VOLTS * 1e3:g} mV or {figures.HALVING_DECADES:g} decade.",
-        "",
-        "| figure | thesis |",
-        "|---|---|",
-        f"| sign-change bias | {THESIS_VALUES['crossing']} |",
-        f"| growth, 0 to 0.55 V | {THESIS_VALUES['growth']} |",
-        f"| temperature span at 0.55 V | {THESIS_VALUES['span']} |",
-        f"| capacitance growth | {THESIS_VALUES['cap_growth']} |",
+        "The thesis's values stand beside the state mean of every well at the end of this "
+        "section.",
         "",
     ]
     for cell in cells_data:
@@ -406,8 +392,8 @@ def trend_notes(cells_data, results):
     lines = ["| well (state mean) | sign change at 25 C (V) | sign change, -40 to 125 C | "
              "growth at 25 C | -40 to 125 C at 0.55 V | C growth at 25 C |",
              "|---|---|---|---|---|---|",
-             "| thesis | about 0.1 V | lower when hotter | 6 decades | +7 decades | "
-             "up to about 60% |"]
+             "| thesis, reference gate | about 0.1 V | lower when hotter | 6 decades | "
+             "+7 decades | up to about 60% |"]
     senses = {}
     for cell in cells_data:
         for well, table in results[cell.name]["figures"].items():

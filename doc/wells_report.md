@@ -109,13 +109,7 @@ Worst 0.584 at p-well, state 001, -40 C, FBB n=0.525 p=0.525 V, 801 points.
 ## Research figures
 
 These figures are recomputed on sky130 and set beside the values of the thesis "Body bias aware digital design" (section 4.2.2), whose reference gate runs at 1.2 V in a 90 nm process. None of them is a pass mark. Currents are taken from the measured points, because the fit weighs nothing below its 1 pA floor. A sign change is interpolated between the measured points that bracket it on the 12.5 mV grid, and a current that keeps its sign above 1e-15 A is reported as "no crossing in 0 to 0.55 V". Growth is counted from abs(I(0 V)) or from 1e-15 A where that is larger, marked "(from resolution)". Capacitance growth, C(0.55 V) / C(0) - 1, comes from the fitted element. Halving the bias grid moves every figure by less than 5 mV or 0.1 decade.
-
-| figure | thesis |
-|---|---|
-| sign-change bias | about 0.1 V at 25 C, lower when hotter |
-| growth, 0 to 0.55 V | six orders of magnitude to 0.55 V (reference gate, 25 C) |
-| temperature span at 0.55 V | seven orders of magnitude, rising from -40 to 125 C |
-| capacitance growth | up to about 60% at 0.55 V |
+The thesis's values stand beside the state mean of every well at the end of this section.
 
 ### buf_8, n-well
 
@@ -191,7 +185,7 @@ Halving the grid of nor3_4 moves a sign change by at most 1.90 mV and a decade f
 
 | well (state mean) | sign change at 25 C (V) | sign change, -40 to 125 C | growth at 25 C | -40 to 125 C at 0.55 V | C growth at 25 C |
 |---|---|---|---|---|---|
-| thesis | about 0.1 V | lower when hotter | 6 decades | +7 decades | up to about 60% |
+| thesis, reference gate | about 0.1 V | lower when hotter | 6 decades | +7 decades | up to about 60% |
 | buf_8 n-well | 0.120 | 0.095 to 0.158 V (up) | 5.70 decades | -3.69 decades | 38.5% |
 | buf_8 p-well | 0.011 | 0.008 to 0.031 V (up) | 7.59 decades | -3.72 decades | 48.8% |
 | nor3_4 p-well | 0.002 | 0.002 to 0.007 V (up) | 8.29 decades | -3.67 decades | 50.4% |
