@@ -51,8 +51,8 @@ def main():
     classes = {"current": ([], []), "capacitance": ([], [])}
     figures = {}
     for well, entry in sorted(judged.items()):
-        for state, element_entry in entry["elements"].items():
-            element = model.Element.from_dict(element_entry["parameters"])
+        for state in entry["elements"]:
+            element = model.element_of(entry["elements"], state)
             data = fit.well_data(rows, well, None if state == "mean" else state,
                                  purposes=("held", "single"))
             judged_points = fit.judge(element, data)

@@ -5,6 +5,7 @@ op
 * pin currents in SPICE's terminal convention, positive into the cell
 let i_vpb = i(vnw)
 let i_vnb = -i(vpw)
+{probes}
 echo "@dc {state} {fbb_n} {fbb_p}"
-print i_vpb i_vnb
+print i_vpb i_vnb{probe_names}
 destroy all

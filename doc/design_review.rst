@@ -128,9 +128,9 @@ Cases found while building
      - The spec rows of ``signoff/wells.toml`` (buf_8 worst 0.08 and 0.41 in the ``make`` run that wrote ``models/``).
    * - B3
      - serious
-     - In the nor3_4 states that turn off the PMOS stack (101, 110, 111), floating internal nodes add conduction that is 50% of the n-well current at 125 C and 0.3 V and below the allowance at -40 and 25 C. The three fit temperatures then set its temperature law at 125 C alone, and the fitted element strays at 85 C (worst 10.29 at 0.55 V in state 110, in the ``make`` run that wrote ``models/``).
-     - The plan's split of the well current by conduction path is the fix and is not built yet. Until then the n-well is left out of ``models/`` with its worst error.
-     - ``miss:wells:sky130_fd_sc_hd__nor3_4:n-well``.
+     - In the nor3_4 states that turn off the PMOS stack (101, 110, 111), floating internal nodes add conduction that is 50% of the n-well current at 125 C and 0.3 V and below the allowance at -40 and 25 C. The three fit temperatures then set its temperature law at 125 C alone, and the fitted element strays at 85 C (worst 10.29 at 0.55 V in state 110, in the ``make`` run of the first release).
+     - The well current is split by conduction path (case H2). The junctions on floating stack nodes go to a stack path with a node of its own (case V2), fitted to their sum and the node voltage at all three fit temperatures. nor3_4's n-well now passes with a held-out worst of 0.51 on current (state 101, 85 C, 0.225 V) and 0.86 on capacitance (state 011, 0 C, 0.55 V), in the ``make`` run that wrote ``models/``.
+     - The nor3_4 rows of ``signoff/wells.toml`` at all five corners.
    * - B4
      - minor
      - In one-off ngspice runs made before the window change, the AC capacitance of the buf_8 n-well at 125 C and 0 V (9.16 fF) lay 8% above the charge-difference value with a window centred on 0 V (8.46 fF), while the two agreed within 1% at the eleven other points tried. The cause is case B5.
@@ -177,6 +177,32 @@ Cases found while building
      - ``make check`` writes the report again from the rebuilt measurements and the committed models, and holds the committed one to it. The text must match, and every number must lie within two units of its last printed digit or 1% of its value, whichever is larger, so that a histogram count or a last digit can move on another host.
      - ``tests/test_report.py`` (moves inside and just past the tolerance in both orders, changed text, a lost line) and the ``report`` target of ``make check``.
 
+   * - B13
+     - moderate
+     - The direct sum holds the reverse-biased junctions on nodes at the other rail's level, a nearly constant -4.7e-14 A on nor3_4's n-well in state 101, which no diode carries. Near 0.025 V at 125 C the direct sum changes sign, so a diode fitted to it relative to its size would be pulled towards a smaller IS.
+     - The measurement records the reverse share of the direct sum on its own. The forward share goes to the two diodes, and the reverse share joins the remainder on the leakage branch, whose I_r = IR (1 - V / VR) holds a constant.
+     - ``tests/test_paths.py`` (classes and sums on measured rows). ``build/wells/plain/CELL.json`` records the worst relative residual of each part of every element.
+   * - B14
+     - serious
+     - One element fitted to the mean of the states' measurements missed on nor3_4's n-well (1.35 of the capacitance allowance at 0 C and 0.55 V, in a ``gatebiasnet fit`` run of this release before the change), because the mean of C-V curves that roll off at different currents is not the curve of one element. The same element form had missed there in the first release (1.23).
+     - The state mean is the average of the state elements, each at 1 / states (``model.Average``), so every part stays as built and ngspice can run it as the elements with their area scaled. The cell file names the states it averages.
+     - The mean's held-out points in every bench run (nor3_4 n-well mean 0.39 on capacitance in the ``make`` run that wrote ``models/``). ``tests/test_fit.py`` checks the mean entry and its unsettled case, and ``tests/test_stack.py`` the average in both orders.
+   * - B15
+     - moderate
+     - On a well with one forward junction (inv_1's n-well in state 1) the tied role's two diodes, which share one law, swap roles along a valley (IS and RS against IS2 and RS2), and the joint stage ran to its limit of 100000 evaluations.
+     - The tied copy's IS2 is anchored at a tenth of IS, like the other valleys.
+     - inv_1's rows of ``signoff/wells.toml``. ``make`` settles every element of the five cells.
+   * - B16
+     - moderate
+     - One of the three capacitance starts of nor2_1's n-well in state 01 (VJ 1.5 V) ran RS2 to its bound of 10 kohm at a cost of 2.85 and crawled to the evaluation limit, which left the element unsettled although the other two starts converged.
+     - A start whose stages do not meet their tolerance is dropped and named in the build file (``dropped_starts``), and the role is unsettled only when every start is. A dropped start has no end point, so it cannot be the lowest cost on any host.
+     - ``tests/test_fit.py`` (one start dropped, every start dropped).
+   * - B17
+     - minor
+     - The leakage branch is linear in V, and the remainder it carries is not (on nor3_4's n-well in state 101 it falls from 6.0 pA at 0 V to 1.8 pA at 0.55 V with a rising slope). Fitted relative to its size over the whole range, the branch is up to about 14% off on buf_8's n-well, and buf_8's n-well held-out current rose from 0.08 to 0.41 of the allowance (state 0, -40 C, 0.0125 V, where the leakage is most of the pin current). A joint fit of the leakage with the diodes on the pin current less the internal sum brought buf_8's n-well back to 0.08 in one ``gatebiasnet fit`` run, but its p-well then missed at 85 C (9.97).
+     - None in this release. Every well holds 0.95 of its bound, and a leakage form with curvature would need a controlled source in place of the resistor and current source.
+     - The held-out rows of every cell.
+
 Cases found at the first review of the project
 ----------------------------------------------
 
@@ -194,6 +220,31 @@ Cases found at the first review of the project
      - On a clean clone on another host (AMD EPYC, no AVX-512) ``make`` rebuilt both committed models with every parameter moved in its sixth digit, buf_8's n-well held-out current came out 0.144 against the committed 0.164, and CI failed because the pending row quoted 9.43 where the rebuild measured 9.41. On this host the old fit gave buf_8's n-well in state 0 a held-out current of 0.108 under the default kernels and 0.044 under numpy's AVX2 kernels with OpenBLAS on its Sandybridge core (probe runs of this session). The cause: the joint stage ended on its limit of 20000 evaluations, so its end point depended on the path. The eighth-power stage weighed small residuals by their sixth power and left the optimum flat. M and VJ ran along a valley to M's bound, RS2 traded against IS2, and the bound of 0 on EG and EA lay inside the optimum.
      - Every stage is least squares with steps scaled by the Jacobian and ends on its tolerance, and its evaluation limit is an error. The eighth-power stage is gone. M is held at 0.98, and weak anchors hold the other valleys. Every capacitance start runs through the joint stage (case B8), and role choices near a threshold are refused (case B7). The numeric packages are pinned. The pending check accepts a listed worst error within 5% of the measured one.
      - ``make check`` runs ``gatebiasnet compare`` (every fit and held-out point within 0.05 of the allowance, tested in ``tests/test_compare.py``). ``tests/test_fit_kernels.py`` fits buf_8 in state 0 under two kernel sets and holds them within 0.01. ``tests/test_pending.py`` covers the 5% rule. In a run of this session, ``gatebiasnet fit --build`` under numpy's baseline kernels with OpenBLAS on its Sandybridge core and four threads gave every settled element of both cells within 1.4e-4 of the allowance of the ``make`` run that wrote ``models/``, with the same roles and statuses.
+   * - H2
+     - serious
+     - nor3_4's n-well in state 101 at 0.55 V: the junctions on the floating PMOS-stack nodes carry 6.9e-16, 2.1e-12, 1.7e-10 and 1.4e-9 A at -40, 25, 85 and 125 C. Fitted to the pin current alone, the path shows at 125 C only, the two diodes trade roles, and the element gave 3.1e-8 A at 85 C against 5.85e-8 A.
+     - Every DC fit point records BSIM4's ``ibd`` and ``ibs`` of every transistor and every node voltage, and the measurement sums each well's junctions into forward, reverse and internal ones (``src/gatebiasnet/wells/paths.py``). Each part is fitted on its own at the three fit temperatures (case V3), and the whole element is judged on the pin current.
+     - The nor3_4 rows of ``signoff/wells.toml``. ``tests/test_crosscheck.py`` and the report's cross-check table hold the internal sum of state 101 at 125 C and 0.55 V against 16 junctions x 1e-14 A at each node's own forward voltage (0.391 V, NJS 1.2556): 1.410e-9 A measured against 1.410e-9 A, +0.03%, within 5%. A doubled count, a lost node, a negated sum and a sum with ``ibd`` and ``ibs`` swapped all fail there. ``tests/test_paths.py`` checks that the two sums and the remainder make up the pin current on measured rows.
+   * - V1
+     - serious
+     - A node classed internal when it sits more than 1 mV from both rails moves buf_8's output X between classes from one fit point to the next, because X sags 33 mV below VPWR at -40 C and 0.55 V.
+     - The class is set once per state from the netlist and the input vector: a node is internal when no path of conducting transistors ties it to a rail or an output (``paths.cell_paths``, from the switch-level ``nodes.levels``). No voltage enters it.
+     - ``tests/test_paths.py``: X of buf_8 in state 1 stays forward at 0 V and at -40 C and 0.55 V (one ngspice run, X at 1.7666 V), and nor3_4's stack nodes are internal in one state and direct in another.
+   * - V2
+     - serious
+     - A single diode in the well's FBB cannot follow a stack node whose forward voltage is set by the off transistors' leakage (local emission coefficient from 1.3 to 2.6 on nor3_4 in state 101 at 125 C).
+     - The stack path is modelled as built: a node of its own, a junction to the well, a feed from the rail that grows with FBB and a drain to the far side, each with its own temperature law (``model.StackPath``). Feed and drain are DC controlled currents, so ngspice runs the path as two B sources and a ``D`` element.
+     - The nor3_4 rows of ``signoff/wells.toml``. ``tests/test_stack.py`` checks the node solution against a hand evaluation, and ``tests/test_stack_ngspice.py`` runs the committed path of nor3_4's state 101 in ngspice in both well orientations and holds its node within 1 uV and its current within 0.01%.
+   * - V3
+     - moderate
+     - Residuals scaled by the 1 pA floor leave a part of a few pA free (the internal sum is 2.1 pA at 25 C), and fitted elements cross zero where the measured current never does.
+     - Each part is fitted relative to its own size down to 1e-15 A. Research figures of current come from the measured points, and a current that keeps its sign above 1e-15 A is reported as "no crossing in 0 to 0.55 V".
+     - ``tests/test_figures.py`` (two crossings, none, an exact zero) and the report's research figures.
+   * - V4
+     - serious
+     - Summed nonlinear loads at a pi model's far node draw 16% less island current than the full tree when the taps are unequal, because the moments weight resistance by charge.
+     - The summed load is to sit behind a series resistance that matches the full tree's DC island current, and the fixed tree set is to hold an unequal-tap tree behind 10 ohm.
+     - Pending: ``unbuilt:reduce``.
    * - V5
      - moderate
      - A well near its bound passes on one host and misses on another (nor3_4 states at 1.01 and 1.04 in the first build), and locked bound rows on a cell's bench would fail when that cell has no model.

@@ -2,9 +2,11 @@
 import importlib.util
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from gatebiasnet.kit import get_kit
+from gatebiasnet.wells import cells, fit, measure
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -28,6 +30,50 @@ def load_bench(name):
     return module
 
 
+def committed_model(name):
+    """A cell file of models/ as parsed JSON."""
+    return cells.load(ROOT / "models" / "wells" / "plain" / f"{name}.json")
+
+
+def synthetic(element):
+    """Fit points of every fit temperature, split by path, as a known element gives them."""
+    current_v, current_t, cap_v, cap_t = [], [], [], []
+    for temp in measure.FIT_TEMPS:
+        grid = measure.steps(measure.CURRENT_STEP)
+        current_v += grid
+        current_t += [temp] * len(grid)
+        grid = measure.steps(measure.CAP_STEP)
+        cap_v += grid
+        cap_t += [temp] * len(grid)
+    current_v, current_t = np.array(current_v), np.array(current_t)
+    cap_v, cap_t = np.array(cap_v), np.array(cap_t)
+
+    # evaluate the element one temperature at a time, as the fit does
+    current = np.empty_like(current_v)
+    direct = np.empty_like(current_v)
+    leak = np.empty_like(current_v)
+    internal = np.zeros_like(current_v)
+    node = np.empty_like(current_v)
+    cap = np.empty_like(cap_v)
+    for temp in measure.FIT_TEMPS:
+        pick = current_t == temp
+        v = current_v[pick]
+        current[pick] = element.current(v, temp)
+        main, second, p = element.junctions(v, temp)
+        direct[pick] = main[1] + second[1]
+        leak[pick] = -p["IR"] * (1 - v / p["VR"])
+        for path in element.stack:
+            internal[pick] += path.current(v, temp)
+            node[pick] = path.node(v, temp)
+        pick = cap_t == temp
+        cap[pick] = element.capacitance(cap_v[pick], temp)
+    current_labels = [f"{t:g} C, {v:g} V" for v, t in zip(current_v, current_t)]
+    cap_labels = [f"{t:g} C, {v:g} V" for v, t in zip(cap_v, cap_t)]
+    return fit.WellData(current_v, current_t, current, cap_v, cap_t, cap,
+                        current_labels, cap_labels, direct=direct, leak=leak, internal=internal,
+                        node=node if element.stack else None)
+
+
 @pytest.fixture(scope="session")
 def kit():
     return get_kit("sky130hd")
@@ -43,4 +89,5 @@ def reference_values():
         "TT": 0.0, "IS2": 1.4e-14, "N2": 1.26, "RS2": 1000.0, "EG2": 0.0, "XTI2": 0.0,
         "C0": 6e-15, "TC0": -1e-3,
         "IR": 5e-12, "EA": 0.0, "VR": 0.7,
+        "stack": [],
     }

@@ -1,10 +1,11 @@
 # Hand calculation of the forward well current
+import csv
 import math
 
 import pytest
 
 from gatebiasnet.kit import JunctionModel
-from gatebiasnet.wells import crosscheck
+from gatebiasnet.wells import crosscheck, paths
 from gatebiasnet.wells.crosscheck import CrossCheckError, FixedPoint
 
 MIXED = """.subckt mixed A VGND VNB VPB VPWR Y
@@ -113,3 +114,79 @@ def test_one_njs_per_well(kit, njs):
         crosscheck.junction_tally(MixedKit(kit, njs), point)
     equal = {device: 1.2556 for device in njs}
     assert crosscheck.junction_tally(MixedKit(kit, equal), point)["n"]["forward"] == 4
+
+
+# Internal junction sum of a floating stack
+@pytest.fixture(scope="module")
+def internal(tmp_path_factory, kit):
+    print("\n[test] crosscheck: nor3_4 state 101, 0.55 V, 125 C (one ngspice run)")
+    folder = tmp_path_factory.mktemp("internal")
+    entry = crosscheck.hand_internal(folder, kit=kit)
+    print(f"[test]   {entry['junctions']} junctions, forward {entry['forward']}, NJS "
+          f"{entry['njs']}, predicted {entry['predicted']:.4g} A, measured "
+          f"{entry['measured']:.4g} A, {entry['difference']:+.2%}")
+    return entry, folder
+
+
+def test_internal_sum_against_hand(internal):
+    entry, _ = internal
+    print("[test] crosscheck: 16 junctions on the two stack nodes, within 5%")
+    assert entry["junctions"] == 16
+    assert entry["njs"] == 1.2556
+    assert all(0.35 < volts < 0.45 for volts in entry["forward"].values())
+    assert abs(entry["difference"]) <= entry["limit"] == crosscheck.HAND_LIMIT
+    assert entry["measured"] == pytest.approx(1.41e-9, rel=0.01)
+
+
+def test_internal_doubled_or_missing_node_fails(internal, kit):
+    entry, _ = internal
+    tally = crosscheck.internal_tally(kit)
+    voltages = {node: volts + (paths.VDD - crosscheck.INTERNAL_POINT.fbb)
+                for node, volts in entry["forward"].items()}
+    print("[test] crosscheck: the unchanged tally passes, a doubled count and a lost node fail")
+    crosscheck.internal_entry(tally, voltages, entry["measured"])
+    doubled = dict(tally, counts={node: 2 * count for node, count in tally["counts"].items()})
+    with pytest.raises(CrossCheckError, match="outside 5%"):
+        crosscheck.internal_entry(doubled, voltages, entry["measured"])
+    first = sorted(tally["counts"])[0]
+    lost = dict(tally, counts={node: count for node, count in tally["counts"].items()
+                               if node != first})
+    with pytest.raises(CrossCheckError, match="outside 5%"):
+        crosscheck.internal_entry(lost, voltages, entry["measured"])
+
+
+def test_internal_swapped_sense_fails(internal, kit):
+    entry, folder = internal
+    tally = crosscheck.internal_tally(kit)
+    voltages = {node: volts + (paths.VDD - crosscheck.INTERNAL_POINT.fbb)
+                for node, volts in entry["forward"].items()}
+    print("[test] crosscheck: a negated sum and a sum with ibd and ibs swapped fail")
+    with pytest.raises(CrossCheckError, match="outside 5%"):
+        crosscheck.internal_entry(tally, voltages, -entry["measured"])
+
+    # take each internal junction's value from the device's other terminal
+    with (folder / "junctions.csv").open(newline="") as handle:
+        raw = [row for row in csv.DictReader(handle) if row["quantity"] in ("ibd", "ibs")]
+    values = {(row["device"], row["quantity"]): float(row["value"]) for row in raw}
+    other = {"ibd": "ibs", "ibs": "ibd"}
+    swapped = sum(values[(row["device"], other[row["quantity"]])] for row in raw
+                  if row["well"] == "n" and row["class"] == "internal")
+    print(f"[test]   swapped sum {swapped:.4g} A")
+    with pytest.raises(CrossCheckError, match="outside 5%"):
+        crosscheck.internal_entry(tally, voltages, swapped)
+
+
+def test_internal_refuses_a_state_without_floating_node(kit):
+    print("[test] crosscheck: nor3_4 state 000 has no floating node to check")
+    with pytest.raises(CrossCheckError, match="no floating node"):
+        crosscheck.internal_tally(kit, FixedPoint("nor3_4", "000", 0.55, 125.0))
+
+
+def test_internal_needs_every_node_voltage(kit):
+    tally = crosscheck.internal_tally(kit)
+    print("[test] crosscheck: a missing or non-finite node voltage fails")
+    with pytest.raises(CrossCheckError, match="no voltage for node"):
+        crosscheck.internal_entry(tally, {}, 1.41e-9)
+    voltages = {node: math.nan for node in tally["counts"]}
+    with pytest.raises(CrossCheckError, match="not a finite number"):
+        crosscheck.internal_entry(tally, voltages, 1.41e-9)

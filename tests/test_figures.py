@@ -3,9 +3,10 @@ import math
 
 import numpy as np
 import pytest
+from conftest import committed_model
 
-from gatebiasnet.wells import cells, figures, measure
-from gatebiasnet.wells.model import Element
+from gatebiasnet.wells import figures, measure
+from gatebiasnet.wells.model import element_of
 
 
 @pytest.fixture(scope="module")
@@ -19,10 +20,10 @@ def nor3_4_rows(cases):
 
 
 @pytest.fixture(scope="module")
-def buf_8_elements(root):
-    data = cells.load(root / "models" / "wells" / "plain" / "sky130_fd_sc_hd__buf_8.json")
-    return {well: {state: Element.from_dict(entry["parameters"])
-                   for state, entry in data["wells"][well]["elements"].items()}
+def buf_8_elements():
+    data = committed_model("sky130_fd_sc_hd__buf_8")
+    return {well: {state: element_of(data["wells"][well]["elements"], state)
+                   for state in data["wells"][well]["elements"]}
             for well in ("n", "p")}
 
 
@@ -51,7 +52,7 @@ def test_exact_zero_gives_finite_figures():
     found = figures.crossings(v, i)
     decades, base = figures.growth(v, i)
     print(f"[test]   crossings {found}, growth {decades:.3f} decades from {base}")
-    assert found == pytest.approx([0.18])
+    assert found == pytest.approx([0.2])
     assert math.isfinite(decades) and base == "resolution"
     assert decades == pytest.approx(9.0)
 
@@ -63,6 +64,21 @@ def test_below_resolution_has_no_sign():
     assert figures.crossings(v, i) == []
     found = figures.crossings(v, i, resolution=1e-16)
     assert len(found) == 3 and found[:2] == pytest.approx([0.1 * 5 / 9, 0.1 + 0.1 * 2 / 3])
+
+
+@pytest.mark.parametrize("i, expected", [
+    ([-1e-14, -5e-15, 9e-16, 1e-14, 3e-14], [0.1]),
+    ([-1e-14, -5e-16, 9e-16, 1e-14, 3e-14], [0.075]),
+    ([1e-14, 5e-15, -9e-16, -1e-14, -3e-14], [0.1]),
+])
+def test_crossing_on_points_under_the_resolution(i, expected):
+    print(f"[test] figures: a crossing on points under 1e-15 A sits at their middle bias ({i})")
+    v = np.array([0.0, 0.05, 0.1, 0.15, 0.2])
+    assert figures.crossings(v, np.array(i)) == pytest.approx(expected)
+
+    # the coarse grid that keeps the point under the resolution finds the same crossing
+    if abs(i[2]) < 1e-15 and abs(i[1]) >= 1e-15:
+        assert figures.crossings(v[::2], np.array(i)[::2]) == pytest.approx(expected)
 
 
 def test_growth_names_its_base():

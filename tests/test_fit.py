@@ -1,35 +1,9 @@
 # Element fit on synthetic data
-import numpy as np
 import pytest
+from conftest import synthetic
 
-from gatebiasnet.wells import fit, measure
+from gatebiasnet.wells import fit
 from gatebiasnet.wells.model import Element
-
-
-def synthetic(element):
-    current_v, current_t, cap_v, cap_t = [], [], [], []
-    for temp in measure.FIT_TEMPS:
-        grid = measure.steps(measure.CURRENT_STEP)
-        current_v += grid
-        current_t += [temp] * len(grid)
-        grid = measure.steps(measure.CAP_STEP)
-        cap_v += grid
-        cap_t += [temp] * len(grid)
-    current_v, current_t = np.array(current_v), np.array(current_t)
-    cap_v, cap_t = np.array(cap_v), np.array(cap_t)
-
-    # evaluate the element one temperature at a time, as the fit does
-    current = np.empty_like(current_v)
-    cap = np.empty_like(cap_v)
-    for temp in measure.FIT_TEMPS:
-        pick = current_t == temp
-        current[pick] = element.current(current_v[pick], temp)
-        pick = cap_t == temp
-        cap[pick] = element.capacitance(cap_v[pick], temp)
-    current_labels = [f"{t:g} C, {v:g} V" for v, t in zip(current_v, current_t)]
-    cap_labels = [f"{t:g} C, {v:g} V" for v, t in zip(cap_v, cap_t)]
-    return fit.WellData(current_v, current_t, current, cap_v, cap_t, cap,
-                        current_labels, cap_labels)
 
 
 def test_fit_recovers_a_known_element(reference_values):
@@ -43,6 +17,8 @@ def test_fit_recovers_a_known_element(reference_values):
     fitted, detail = fit.fit_well(data, "synthetic")
     print(f"[test]   role {detail}")
     assert detail["role"] == "tied" and detail["dropped"] == {}
+    assert sorted(detail["parts"]) == ["direct", "leak"] and fitted.stack == ()
+    assert max(detail["parts"].values()) < 0.2
     judged = fit.judge(fitted, data)
     n_error = abs(fitted.N / truth.N - 1)
     rs_error = abs(fitted.RS / truth.RS - 1)
@@ -61,7 +37,8 @@ def test_too_few_points(reference_values):
     print("[test] fit: three points per class are refused")
     data = synthetic(Element.from_dict(reference_values))
     few = fit.WellData(data.current_v[:3], data.current_t[:3], data.current[:3],
-                       data.cap_v[:3], data.cap_t[:3], data.cap[:3])
+                       data.cap_v[:3], data.cap_t[:3], data.cap[:3],
+                       direct=data.direct[:3], leak=data.leak[:3], internal=data.internal[:3])
     with pytest.raises(fit.FitError, match="too few points"):
         fit.fit_well(few, "sparse")
 
@@ -95,11 +72,11 @@ def fake_roles(monkeypatch, outcomes):
     def roles(current, data, what):
         return [(name, lambda: (current, (), ())) for name in outcomes]
 
-    def fit_role(params, data, cap_names, names, what):
+    def fit_role(params, data, cap_names, names, stack, what):
         score = outcomes[fake_roles.order.pop(0)]
         if score is None:
             raise fit.UnsettledFit("stopped after 100000 evaluations")
-        return score, params
+        return score, params, []
 
     fake_roles.order = list(outcomes)
     monkeypatch.setattr(fit, "roles", roles)
@@ -128,24 +105,59 @@ def test_tied_role_must_converge(reference_values, monkeypatch):
 def settled(current, capacitance):
     held = {"current_excess": current, "current_worst_at": f"current {current}",
             "capacitance_excess": capacitance, "capacitance_worst_at": f"capacitance {capacitance}"}
-    return {"parameters": {}, "held": held}
+    return {"held": held}
+
+
+def element_rows(element):
+    """Fit and held-out points of states 0 and 1 at 25 C, as the element gives them."""
+    rows = []
+    for state in ("0", "1"):
+        for purpose, fbb in (("fit", 0.3), ("fit", 0.5), ("held", 0.4)):
+            current = float(element.current(fbb, 25.0))
+            rows.append({"purpose": purpose, "kind": "dc", "state": state, "temp": 25.0,
+                         "well": "", "fbb_n": fbb, "fbb_p": fbb, "i_vpb": -current,
+                         "i_vnb": current, "c": None})
+            for well in fit.WELLS:
+                rows.append({"purpose": purpose, "kind": "cap", "state": state, "temp": 25.0,
+                             "well": well, "fbb_n": fbb, "fbb_p": fbb, "i_vpb": None,
+                             "i_vnb": None, "c": float(element.capacitance(fbb, 25.0))})
+    return rows
 
 
 @pytest.mark.parametrize("results, status, worst", [
-    ({"0": settled(0.2, 0.95), "1": settled(0.3, 0.1), "mean": settled(0.1, 0.2)}, "pass", 0.95),
-    ({"0": settled(0.2, 0.951), "1": settled(0.3, 0.1), "mean": settled(0.1, 0.2)}, "miss", 0.951),
-    ({"0": settled(0.96, 0.1), "1": settled(0.3, 0.1), "mean": settled(0.1, 0.2)}, "miss", 0.96),
-    ({"0": settled(0.2, 0.3), "1": {"unsettled": "undecided"}, "mean": settled(0.1, 0.2)}, "miss",
-     0.3),
+    ({"0": settled(0.2, 0.95), "1": settled(0.3, 0.1)}, "pass", 0.95),
+    ({"0": settled(0.2, 0.951), "1": settled(0.3, 0.1)}, "miss", 0.951),
+    ({"0": settled(0.96, 0.1), "1": settled(0.3, 0.1)}, "miss", 0.96),
+    ({"0": settled(0.2, 0.3), "1": {"unsettled": "undecided"}}, "miss", 0.3),
 ])
-def test_well_status(monkeypatch, results, status, worst):
-    print(f"[test] fit: a well whose elements give {results} is a {status}")
-    monkeypatch.setattr(fit, "fit_one", lambda job: results[job[2] or "mean"])
-    wells = fit.fit_cell("cell", [], ["0", "1"], workers=1)
-    for entry in wells.values():
+def test_well_status(monkeypatch, reference_values, results, status, worst):
+    print(f"[test] fit: a well whose states give {results} is a {status}")
+    element = Element.from_dict(reference_values)
+
+    # every settled state is the same element, so the state mean matches the rows exactly
+    def fit_one(job):
+        result = dict(results[job[2]])
+        if "held" in result:
+            result["parameters"] = element.to_dict()
+        return result
+
+    monkeypatch.setattr(fit, "fit_one", fit_one)
+    wells = fit.fit_cell("cell", element_rows(element), ["0", "1"], workers=1)
+    for well, entry in wells.items():
+        mean = entry["elements"]["mean"]
+        print(f"[test]   {well}-well mean: {mean.get('average_of') or mean['unsettled']}")
         assert entry["status"] == status
         assert max(entry["held_current_excess"], entry["held_capacitance_excess"]) == worst
-        assert entry["unsettled"] == ({"1": "undecided"} if "unsettled" in results["1"] else {})
+        if "unsettled" in results["1"]:
+            assert entry["unsettled"]["1"] == "undecided"
+            assert list(entry["unsettled"]) == ["1", "mean"]
+            assert "state 1 is not settled" in mean["unsettled"]
+        else:
+            assert entry["unsettled"] == {}
+            assert mean["average_of"] == ["0", "1"] and "parameters" not in mean
+            assert max(mean["fit"]["current_excess"], mean["held"]["current_excess"]) < 1e-9
+            assert max(mean["fit"]["capacitance_excess"],
+                       mean["held"]["capacitance_excess"]) < 1e-9
 
 
 def test_well_with_no_settled_element(monkeypatch):
@@ -153,3 +165,40 @@ def test_well_with_no_settled_element(monkeypatch):
     monkeypatch.setattr(fit, "fit_one", lambda job: {"unsettled": "undecided"})
     with pytest.raises(fit.FitError, match="no element could be settled, undecided"):
         fit.fit_cell("cell", [], ["0"], workers=1)
+
+
+def failing_start_stage(monkeypatch, failing):
+    """A stage that fails on the capacitance stage of the listed starts, by their VJ."""
+    real = fit.stage
+    calls = []
+
+    def stage(params, data, names, classes, what="well"):
+        if classes == ("cap",):
+            calls.append(params["VJ"].value)
+            if params["VJ"].value in failing:
+                raise fit.UnsettledFit(f"{what}: the fit of {len(names)} parameters stopped "
+                                       f"after 100000 evaluations")
+        return real(params, data, names, classes, what)
+
+    monkeypatch.setattr(fit, "stage", stage)
+    return calls
+
+
+def test_crawling_start_is_dropped(reference_values, monkeypatch):
+    print("[test] fit: a capacitance start that does not settle is dropped and named")
+    data = synthetic(Element.from_dict(reference_values))
+    failing_start_stage(monkeypatch, {1.5})
+    element, detail = fit.fit_well(data, "one start crawls")
+    print(f"[test]   {detail['dropped_starts']}")
+    assert detail["role"] == "tied"
+    assert list(detail["dropped_starts"]) == ["tied"]
+    assert detail["dropped_starts"]["tied"][0].startswith("start VJ 1.5 V:")
+    assert fit.judge(element, data)["current_excess"] < 1
+
+
+def test_every_start_crawling_leaves_the_role_unsettled(reference_values, monkeypatch):
+    print("[test] fit: when every capacitance start crawls the tied role is unsettled")
+    data = synthetic(Element.from_dict(reference_values))
+    failing_start_stage(monkeypatch, {vj for vj, _ in fit.CAP_STARTS})
+    with pytest.raises(fit.UnsettledFit, match="100000 evaluations"):
+        fit.fit_well(data, "every start crawls")

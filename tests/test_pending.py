@@ -144,3 +144,22 @@ def test_signoff_list(root):
     print("[test] pending: signoff/pending stands")
     problems = pending.check(root / "signoff" / "pending")
     assert problems == []
+
+
+def test_unbuilt_row_of_a_built_cell(tmp_path, build):
+    print("[test] pending: a cell that is built cannot stand as not characterised")
+    path = listing(tmp_path, f"{N_WELL}  misses its class bound, worst 1.54",
+                   "unbuilt:wells:sky130_fd_sc_hd__buf_8  not characterised yet",
+                   "unbuilt:wells:sky130_fd_sc_hd__fa_1  not characterised yet")
+    problems = pending.check(path, build=build)
+    print(f"[test]   {problems}")
+    assert problems == ["unbuilt:wells:sky130_fd_sc_hd__buf_8 is listed as not characterised, "
+                        "but the cell is built; remove the row"]
+
+
+def test_built_file_without_cell_name(tmp_path, build):
+    print("[test] pending: a built file without its cell name is refused")
+    path = build / "sky130_fd_sc_hd__buf_8.json"
+    path.write_text(path.read_text().replace('"cell"', '"name"', 1))
+    with pytest.raises(PendingError, match="no cell name"):
+        pending.check(listing(tmp_path, f"{N_WELL}  misses its bound, worst 1.54"), build=build)

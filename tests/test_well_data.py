@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from gatebiasnet.wells import fit
+from gatebiasnet.wells import fit, measure
 
 
 def dc(purpose, fbb_n, fbb_p, i_vpb, i_vnb, state="0", temp=25.0):
@@ -51,13 +51,71 @@ def test_state_mean():
     assert fit.well_data(rows, "n", "1").current.tolist() == [3e-9]
 
 
-@pytest.mark.parametrize("name, value", [("current", np.nan), ("current", np.inf),
-                                         ("cap", -np.inf), ("cap", np.nan)])
-def test_non_finite_measurement_is_refused(name, value):
-    print(f"[test] well data: a {name} of {value} is refused")
+def six_points():
     grid = np.linspace(0.0, 0.55, 6)
-    data = fit.WellData(grid, np.full(6, 25.0), np.linspace(1e-12, 1e-6, 6),
-                        grid, np.full(6, 25.0), np.full(6, 8e-15))
+    current = np.linspace(1e-12, 1e-6, 6)
+    return fit.WellData(grid, np.full(6, 25.0), current, grid, np.full(6, 25.0),
+                        np.full(6, 8e-15), direct=current + 1e-12, leak=np.full(6, -1e-12),
+                        internal=np.zeros(6))
+
+
+@pytest.mark.parametrize("name, value", [("current", np.nan), ("current", np.inf),
+                                         ("cap", -np.inf), ("cap", np.nan),
+                                         ("direct", np.nan), ("leak", np.inf),
+                                         ("internal", -np.inf)])
+def test_non_finite_measurement_is_refused(name, value):
+    print(f"[test] well data: {name} = {value} is refused")
+    data = six_points()
+    data.check("good points")
     getattr(data, name)[3] = value
-    with pytest.raises(fit.FitError, match=f"a measured {name} is not finite"):
+    with pytest.raises(fit.FitError, match=f"bad point: a measured {name} value is not finite"):
         data.check("bad point")
+
+
+@pytest.mark.parametrize("name", ["direct", "leak", "internal"])
+def test_data_without_the_split_is_refused(name):
+    print(f"[test] well data: fit points without the {name} part are refused")
+    data = six_points()
+    setattr(data, name, None)
+    with pytest.raises(fit.FitError, match=f"no {name} current"):
+        data.check("unsplit")
+
+
+def split_row(purpose, fbb, i_vpb, i_vnb, state="110", **sums):
+    row = dc(purpose, fbb, fbb, i_vpb, i_vnb, state)
+    row.update({name: None for name in measure.PATH_FIELDS})
+    row.update(sums)
+    return row
+
+
+def test_parts_of_a_split_row():
+    print("[test] well data: a fit row is split into its forward, leak, internal and node parts")
+    row = split_row("fit", 0.4, -5e-9, 2e-9,
+                    direct_n=4e-9, reverse_n=-1e-10, internal_n=6e-10, node_n=1.75,
+                    direct_p=2.1e-9, reverse_p=-2e-11, internal_p=0.0, node_p=None)
+    direct, leak, internal, node = fit.parts(row, "n")
+    print(f"[test]   n-well {direct:.4g} {leak:.4g} {internal:.4g} {node:.4g}")
+    assert direct == pytest.approx(4.1e-9)
+    assert leak == pytest.approx(-1e-10 + (5e-9 - 4e-9 - 6e-10))
+    assert direct + leak + internal == pytest.approx(fit.forward(row, "n"))
+    assert internal == 6e-10 and node == pytest.approx(0.05)
+    direct, leak, internal, node = fit.parts(row, "p")
+    assert direct + leak + internal == pytest.approx(2e-9)
+    assert node is None
+    assert fit.parts(dc("fit", 0.4, 0.4, -5e-9, 2e-9), "n") is None
+
+
+def test_split_reaches_the_fit_points_only():
+    print("[test] well data: the split fills fit points and leaves held-out points without it")
+    rows = [split_row("fit", 0.4, -5e-9, 2e-9, direct_n=4e-9, reverse_n=-1e-10, internal_n=6e-10,
+                      node_n=1.75, direct_p=2e-9, reverse_p=0.0, internal_p=0.0),
+            split_row("held", 0.45, -8e-9, 3e-9)]
+    data = fit.well_data(rows, "n", "110")
+    assert data.stacked
+    assert data.direct.tolist() == pytest.approx([4.1e-9])
+    assert data.internal.tolist() == [6e-10] and data.node.tolist() == pytest.approx([0.05])
+    mean = fit.well_data(rows, "n")
+    assert not mean.stacked and mean.internal.tolist() == [6e-10]
+    held = fit.well_data(rows, "n", "110", purposes=("held",))
+    assert held.current.tolist() == [8e-9]
+    assert held.direct is None and held.leak is None and not held.stacked

@@ -6,9 +6,7 @@ import subprocess
 import sys
 
 import pytest
-from conftest import load_bench
-
-MODEL = "models/wells/plain/sky130_fd_sc_hd__buf_8.json"
+from conftest import committed_model, load_bench
 
 
 @pytest.fixture(scope="module")
@@ -48,10 +46,13 @@ def test_histogram_counts_one_as_a_pass(bench):
 def run_bench(root, kit, folder, n_status):
     """buf_8 at 25 C with its committed p-well and an n-well whose main diode is 100 times too strong."""
     folder.mkdir()
-    model = json.loads((root / MODEL).read_text())
+    model = committed_model("sky130_fd_sc_hd__buf_8")
     model["wells"]["n"]["status"] = n_status
+
+    # the state mean averages the states, so it takes the stronger diode from them
     for element in model["wells"]["n"]["elements"].values():
-        element["parameters"]["IS"] *= 100
+        if "parameters" in element:
+            element["parameters"]["IS"] *= 100
     (folder / "model.json").write_text(json.dumps(model))
     (folder / "header.spice").write_text(f"* corner header\n{kit.models_line()}\n.temp 25\n")
     (folder / "cell.spice").write_text(kit.subckt("buf_8"))

@@ -6,7 +6,7 @@ import time
 from pathlib import Path
 
 from gatebiasnet.kit import get_kit
-from gatebiasnet.wells import cells, crosscheck, fit, measure, model, report
+from gatebiasnet.wells import cells, crosscheck, fit, measure, model, reference, report
 
 # the roll-off region where the plain view needs RS
 CHECK_BIASES = (0.425, 0.525, 0.5375)
@@ -24,8 +24,11 @@ def wells_command(args):
 
         # measure every fit and held-out point
         print(f"[wells] {name}: characterising the {cells.VIEW} view", flush=True)
-        rows = measure.characterise(cell, cells.BUILD / "runs" / name, kit=kit)
-        measure.write_rows(rows, cells.build_csv(cell))
+        measured = measure.characterise(cell, cells.BUILD / "runs" / name, kit=kit)
+        measure.write_rows(measured, cells.build_csv(cell))
+
+        # fit what the file holds, exactly as `gatebiasnet fit` would
+        rows = measure.read_rows(cells.build_csv(cell))
         print(f"[wells] {name}: {len(rows)} points in {time.time() - started:.0f} s", flush=True)
         fit_and_write(kit, cell, rows, cells.BUILD)
     return 0
@@ -152,18 +155,26 @@ def report_command(args):
     # run both cross-checks, each at its one point
     folder = Path(args.plots) / "crosscheck"
     checks = {"ac": crosscheck.ac_capacitance(folder / "ac"),
-              "hand": crosscheck.hand_forward(folder / "hand")}
+              "hand": crosscheck.hand_forward(folder / "hand"),
+              "internal": crosscheck.hand_internal(folder / "internal")}
     print(f"[report] AC against charge difference: {checks['ac']['difference']:+.2%}", flush=True)
     for hand in checks["hand"]:
         print(f"[report] hand calculation, {hand['well']}-well: {hand['difference']:+.2%}",
               flush=True)
+    print(f"[report] hand calculation, internal sum of {checks['internal']['cell']}: "
+          f"{checks['internal']['difference']:+.2%}", flush=True)
+
+    # the reference gate from the measured points of its cells
+    gate = reference.measured_gate(get_kit(args.kit), cells.BUILD)
+    print(f"[report] reference gate: {gate.states} states, n-well {gate.gate['i_vpb']:.4g} A, "
+          f"p-well {gate.gate['i_vnb']:.4g} A", flush=True)
 
     for cell in cells_data:
         for path in report.plot_cell(cell, args.plots):
             print(f"[report] wrote {path}", flush=True)
     listed = report.listed_wells()
     text = report.render(cells_data, results, checks, listed,
-                         display(Path(args.plots)))
+                         display(Path(args.plots)), gate)
     report.write(args.out, text)
     print(f"[report] wrote {args.out}", flush=True)
     if not args.against:

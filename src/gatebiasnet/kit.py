@@ -83,6 +83,21 @@ class Kit:
             raise KitError(f"kit {self.name}: cell {cell} has no pins in {self.liberty}")
         return directions
 
+    def area(self, cell):
+        """Cell area in square micrometres, from the Liberty file."""
+        group = liberty_cell_group(self.liberty.read_text(), self.full_name(cell))
+        library = parse_liberty("library (slice) {\n" + group + "\n}\n")
+        values = [cell_group["area"] for cell_group in library.get_groups("cell")]
+        if len(values) != 1:
+            raise KitError(f"kit {self.name}: {cell} has {len(values)} area attributes")
+        try:
+            area = float(values[0])
+        except (TypeError, ValueError):
+            raise KitError(f"kit {self.name}: {cell} area {values[0]!r} is not a number") from None
+        if not area > 0:
+            raise KitError(f"kit {self.name}: {cell} area {area} is not positive")
+        return area
+
     def inputs(self, cell):
         ports = self.ports(cell)
         directions = self.pins(cell)
@@ -115,6 +130,10 @@ class Kit:
 
     def junction(self, device, w, l, corner="tt"):
         return read_junction(self.model_files(corner), device, w, l)
+
+    def device_instance(self, device, corner="tt"):
+        """Name of the one MOSFET line inside a device subcircuit."""
+        return device_instance(self.model_files(corner), device)
 
 
 KITS = {
@@ -298,6 +317,14 @@ def device_body(files, device):
 
 def model_parameters(statement):
     return {name.lower(): value for name, value in PARAMETER.findall(statement)}
+
+
+def device_instance(files, device):
+    path, body = device_body(files, device)
+    instances = [statement.split() for statement in body if statement[0] in "mM"]
+    if len(instances) != 1:
+        raise KitError(f"{path}: subcircuit {device} has {len(instances)} MOSFET lines, not one")
+    return instances[0][0]
 
 
 def read_junction(files, device, w, l):

@@ -44,12 +44,25 @@ def missed_wells(build):
     misses = {}
     for path in sorted(Path(build).glob("*.json")):
         data = json.loads(path.read_text())
+        if "cell" not in data:
+            raise PendingError(f"{path}: no cell name")
         for well, entry in data.get("wells", {}).items():
             if entry.get("status") not in ("pass", "miss"):
                 raise PendingError(f"{path}: {well}-well has no pass or miss status")
             worst = max(entry["held_current_excess"], entry["held_capacitance_excess"])
             misses[f"miss:wells:{data['cell']}:{well}-well"] = (entry["status"], worst)
     return misses
+
+
+def built_cells(build):
+    """Cells that have a built cell file."""
+    cells = set()
+    for path in sorted(Path(build).glob("*.json")):
+        data = json.loads(path.read_text())
+        if "cell" not in data:
+            raise PendingError(f"{path}: no cell name")
+        cells.add(data["cell"])
+    return cells
 
 
 def listed_worst(reason):
@@ -90,6 +103,11 @@ def check(path, build=None):
                                     f"more than 5% from the measured {worst:.2f}")
             elif key in keys:
                 problems.append(f"{key} is listed but passes ({worst:.2f}); remove the row")
+        for cell in sorted(built_cells(build)):
+            key = f"unbuilt:wells:{cell}"
+            if key in keys:
+                problems.append(f"{key} is listed as not characterised, but the cell is built; "
+                                f"remove the row")
     return problems
 
 

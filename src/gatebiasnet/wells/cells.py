@@ -4,7 +4,7 @@ from pathlib import Path
 
 from gatebiasnet.kit import get_kit
 
-CELLS = ("buf_8", "nor3_4")
+CELLS = ("buf_8", "nor3_4", "inv_1", "nand2_1", "nor2_1")
 VIEW = "plain"
 ROOT = Path(__file__).resolve().parents[3]
 BUILD = ROOT / "build" / "wells" / VIEW

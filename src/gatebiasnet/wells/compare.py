@@ -2,7 +2,7 @@
 import numpy as np
 
 from gatebiasnet.wells import fit
-from gatebiasnet.wells.model import Element, ModelError, cap_allowance, current_allowance
+from gatebiasnet.wells.model import ModelError, cap_allowance, current_allowance, element_of
 
 # largest change of a model between two builds, in allowances at the measured point
 LIMIT = 0.05
@@ -34,9 +34,9 @@ def differences(first, second, data):
     return result
 
 
-def element(entry, where):
+def element(elements, state, where):
     try:
-        return Element.from_dict(entry["parameters"])
+        return element_of(elements, state)
     except (KeyError, TypeError, ModelError) as error:
         raise CompareError(f"{where}: no readable element ({error})") from None
 
@@ -74,8 +74,8 @@ def compare_cell(committed, rebuilt, rows, limit=LIMIT):
                                  purposes=PURPOSES)
             if data.current.size == 0 or data.cap.size == 0:
                 raise CompareError(f"{where}: no measured points to compare at")
-            changes = differences(element(old[state], where + " (committed)"),
-                                  element(new[state], where + " (rebuilt)"), data)
+            changes = differences(element(old, state, where + " (committed)"),
+                                  element(new, state, where + " (rebuilt)"), data)
             for name, (ratio, labels) in changes.items():
                 index = int(np.argmax(np.abs(ratio)))
                 if abs(ratio[index]) >= largest[0]:

@@ -1,9 +1,11 @@
 # Well-load cross-checks
+import csv
 import math
 from dataclasses import dataclass
+from pathlib import Path
 
 from gatebiasnet.kit import get_kit
-from gatebiasnet.wells import fit, measure, nodes
+from gatebiasnet.wells import fit, measure, nodes, paths
 from gatebiasnet.wells.model import CELSIUS_TO_KELVIN, K_OVER_Q
 
 # The kit's bins are BSIM4 version 4.5, whose code gives a junction of zero area and perimeter
@@ -25,6 +27,10 @@ class FixedPoint:
 HAND_POINT = FixedPoint("buf_8", "1", 0.55, 25.0)
 AC_POINT = FixedPoint("buf_8", "0", 0.55, -40.0)
 AC_WELL = "n"
+
+# nor3_4 with A and C high floats both PMOS stack nodes, which sit well above the n-well at 125 C
+INTERNAL_POINT = FixedPoint("nor3_4", "101", 0.55, 125.0)
+INTERNAL_WELL = "n"
 
 
 class CrossCheckError(RuntimeError):
@@ -117,6 +123,78 @@ def hand_forward(folder, kit=None):
         finite(row.get(pin), f"{point.cell} {well}-well: {pin}")
         results.append(hand_entry(well, tally[well], fit.forward(row, well), point))
     return results
+
+
+def internal_tally(kit, point=INTERNAL_POINT, well=INTERNAL_WELL):
+    """Junctions of one well on each floating node of a state, with the NJS they share."""
+    text = kit.subckt(point.cell)
+    plan = paths.cell_paths(kit.full_name(point.cell), text, kit.inputs(point.cell),
+                            kit.ports(point.cell), [point.state], kit.scale())
+    where = f"{point.cell} {well}-well, state {point.state}"
+    counts = plan.counts[point.state][well]
+    if not counts:
+        raise CrossCheckError(f"{where}: no floating node to check")
+    devices = {device.name: device for device in nodes.transistors(text, kit.scale())}
+    laws = {}
+    for probe in plan.probes:
+        if probe.well == well and plan.classes[point.state][probe.vector] == paths.INTERNAL:
+            device = devices[probe.device]
+            law = kit.junction(device.model, device.w, device.l)
+            laws.setdefault(law.njs, set()).add(law.model)
+    if len(laws) != 1:
+        raise CrossCheckError(f"{where}: the floating junctions give more than one NJS")
+    njs, models = next(iter(laws.items()))
+    return {"counts": dict(counts), "njs": njs, "model": ", ".join(sorted(models))}
+
+
+def internal_entry(tally, voltages, measured, point=INTERNAL_POINT, well=INTERNAL_WELL,
+                   vdd=paths.VDD, limit=HAND_LIMIT):
+    """The internal sum against each floating node's junctions at its own forward voltage."""
+    where = f"{point.cell} {well}-well, state {point.state}, {point.fbb} V, {point.temp:g} C"
+    measured = finite(measured, f"{where}: measured internal sum")
+    njs = finite(tally["njs"], f"{where}: NJS")
+    well_volts = vdd - point.fbb if well == "n" else point.fbb
+    predicted = 0.0
+    forward = {}
+    for node, count in sorted(tally["counts"].items()):
+        if node not in voltages:
+            raise CrossCheckError(f"{where}: no voltage for node {node}")
+        volts = finite(voltages[node], f"{where}: voltage of {node}")
+        forward[node] = volts - well_volts if well == "n" else well_volts - volts
+        predicted += count * DEFAULT_SATURATION * math.expm1(
+            forward[node] / (njs * K_OVER_Q * (point.temp + CELSIUS_TO_KELVIN)))
+    if not predicted > 0:
+        raise CrossCheckError(f"{where}: the floating nodes are not forward of the well")
+    difference = measured / predicted - 1
+    entry = {"cell": point.cell, "well": well, "state": point.state, "fbb": point.fbb,
+             "temp": point.temp, "junctions": sum(tally["counts"].values()),
+             "forward": forward, "njs": njs, "model": tally["model"], "predicted": predicted,
+             "measured": measured, "difference": difference, "limit": limit}
+    if abs(difference) > limit:
+        raise CrossCheckError(f"{where}: internal sum {measured:.4g} A is {difference:+.2%} from "
+                              f"the hand prediction {predicted:.4g} A, outside {limit:.0%}")
+    return entry
+
+
+def hand_internal(folder, kit=None):
+    """The internal junction sum of nor3_4 in state 101 against a count of its junctions."""
+    kit = kit or get_kit()
+    point = INTERNAL_POINT
+    tally = internal_tally(kit, point)
+    folder = Path(folder)
+    rows = measure.run_session(point.cell, point.temp, [measure.Point("dc", point.fbb, point.fbb)],
+                               folder, kit=kit, state_list=[point.state])
+    if len(rows) != 1:
+        raise CrossCheckError(f"{point.cell}: {len(rows)} rows from one DC point")
+
+    # read each floating node's own voltage from the raw junction file
+    raw = folder / "junctions.csv"
+    if not raw.is_file():
+        raise CrossCheckError(f"{point.cell}: {raw} is missing")
+    with raw.open(newline="") as handle:
+        voltages = {row["node"]: float(row["value"]) for row in csv.DictReader(handle)
+                    if row["quantity"] == "v"}
+    return internal_entry(tally, voltages, rows[0][f"internal_{INTERNAL_WELL}"], point)
 
 
 def ac_entry(charge, ac, point=AC_POINT, well=AC_WELL, limit=AC_LIMIT):

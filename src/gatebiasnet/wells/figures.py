@@ -54,8 +54,11 @@ def state_name(state):
 def crossings(v, i, resolution=RESOLUTION):
     """Biases where the current changes sign, interpolated between the points that bracket it.
 
-    Points whose magnitude lies below the resolution carry no sign and are passed over, so a
-    current that rests on zero is not a crossing.
+    Points whose magnitude lies below the resolution carry no sign, so a current that rests on
+    zero is not a crossing. Where such points lie between two points of opposite sign, the
+    current is zero there within the resolution, and the crossing is placed at their middle
+    bias rather than interpolated across them, so that a coarser grid that lands one point
+    nearer the crossing does not move it.
     """
     v = np.asarray(v, dtype=float)
     i = np.asarray(i, dtype=float)
@@ -68,7 +71,11 @@ def crossings(v, i, resolution=RESOLUTION):
     signed = np.flatnonzero(np.abs(i) >= resolution)
     found = []
     for left, right in zip(signed, signed[1:]):
-        if np.sign(i[left]) != np.sign(i[right]):
+        if np.sign(i[left]) == np.sign(i[right]):
+            continue
+        if right - left > 1:
+            found.append(float((v[left + 1] + v[right - 1]) / 2))
+        else:
             fraction = i[left] / (i[left] - i[right])
             found.append(float(v[left] + fraction * (v[right] - v[left])))
     return found

@@ -7,8 +7,10 @@ import lmfit
 import numpy as np
 
 from gatebiasnet.spice import worker_count
-from gatebiasnet.wells.model import (Element, ModelError, cap_allowance, current_allowance,
-                                     excess, worst)
+from gatebiasnet.wells import paths
+from gatebiasnet.wells.model import (CELSIUS_TO_KELVIN, K_OVER_Q, Average, Element, ModelError,
+                                     StackPath, element_of,
+                                     cap_allowance, current_allowance, excess, worst)
 
 WELLS = ("n", "p")
 
@@ -40,6 +42,11 @@ ANCHORS = {
     "XTI2": (0.0, 10.0),
 }
 CJO_SHARE = (0.5, 0.5)
+
+# The tied copy carries a tenth of the main diode's IS. On a cell with one forward junction the
+# two diodes of one law can swap roles along a valley (IS and RS against IS2 and RS2), so the
+# ratio is anchored too.
+TIED_SHARE = (-1.0, 1.0)
 ANCHOR_WEIGHT = 0.03
 
 # a well enters models/ only this far inside its bound, so that a rebuild elsewhere stays inside
@@ -74,6 +81,29 @@ BOUNDS = {
 }
 
 
+# Each part of the split is fitted relative to its own size down to this resolution, so that
+# a part of a few pA is not left free under the class bound's 1 pA floor.
+PART_REL = 0.05
+RESOLUTION = 1e-15
+
+# Stack path: a node 5 mV off moves its junction current by about 12% at 125 C.
+NODE_TOLERANCE = 5e-3
+STACK_BOUNDS = {
+    "log_IF": (-22, -6),
+    "NF": (0.3, 50.0),
+    "EAF": (-2.0, 3.0),
+    "log_ID": (-22, -6),
+    "ND": (0.3, 50.0),
+    "NU": (0.3, 50.0),
+    "EAD": (-2.0, 3.0),
+    "log_ISJ": (-20, -8),
+    "NJ": (0.8, 3.0),
+    "EGJ": (-3.0, 3.0),
+    "XTIJ": (-40.0, 40.0),
+}
+STACK_ANCHORS = {"EGJ": (0.0, 1.0), "XTIJ": (0.0, 10.0)}
+
+
 class FitError(RuntimeError):
     pass
 
@@ -94,19 +124,42 @@ class WellData:
     cap: np.ndarray
     current_labels: list = field(default_factory=list)
     cap_labels: list = field(default_factory=list)
+    direct: np.ndarray = None
+    leak: np.ndarray = None
+    internal: np.ndarray = None
+    node: np.ndarray = None
 
     def check(self, what):
         if self.current.size < 4 or self.cap.size < 4:
             raise FitError(f"{what}: too few points to fit ({self.current.size} currents, "
                            f"{self.cap.size} capacitances)")
-        for name in ("current", "cap"):
-            if not np.all(np.isfinite(getattr(self, name))):
-                raise FitError(f"{what}: a measured {name} is not finite")
+        for name in ("current", "cap", "direct", "leak", "internal"):
+            values = getattr(self, name)
+            if values is None:
+                raise FitError(f"{what}: the fit points carry no {name} current; the measurement "
+                               f"splits the pin current by conduction path")
+            if not np.all(np.isfinite(values)):
+                raise FitError(f"{what}: a measured {name} value is not finite")
+
+    @property
+    def stacked(self):
+        """True when the well has a floating stack node in this state."""
+        return self.node is not None
 
 
 def forward(row, well):
     """Forward current of one well from the pin currents (positive into the cell)."""
     return -row["i_vpb"] if well == "n" else row["i_vnb"]
+
+
+def parts(row, well, vdd=paths.VDD):
+    """Forward junctions on driven nodes, leakage (reverse junctions and the remainder),
+    junctions on floating stack nodes, and the stack node's distance from the rail."""
+    if row.get(f"direct_{well}") is None:
+        return None
+    reverse = row[f"reverse_{well}"]
+    return (row[f"direct_{well}"] - reverse, reverse + paths.remainder(row, well),
+            row[f"internal_{well}"], paths.stack_distance(row, well, vdd))
 
 
 def well_data(rows, well, state=None, purposes=("fit",), both_wells=True):
@@ -130,9 +183,10 @@ def well_data(rows, well, state=None, purposes=("fit",), both_wells=True):
         if row["kind"] == "dc":
             if row["purpose"] == "single" and fbb == 0:
                 continue
-            currents.setdefault(key, []).append((fbb, forward(row, well), row["state"]))
+            currents.setdefault(key, []).append((fbb, forward(row, well), row["state"],
+                                                 parts(row, well)))
         elif row["kind"] == "cap" and row["well"] == well:
-            caps.setdefault(key, []).append((fbb, row["c"], row["state"]))
+            caps.setdefault(key, []).append((fbb, row["c"], row["state"], None))
 
     def arrays(table):
         keys = sorted(table)
@@ -143,12 +197,28 @@ def well_data(rows, well, state=None, purposes=("fit",), both_wells=True):
                   f"FBB n={k[1]:g} p={k[2]:g} V" for k in keys]
         return v, t, y, labels
 
+    def split(table):
+        """Mean of each part over the states, or None where a point has no split."""
+        entries = [entry for k in sorted(table) for entry in table[k]]
+        if not entries or any(entry[3] is None for entry in entries):
+            return None, None, None, None
+        keys = sorted(table)
+        direct, leak, internal = (np.array([np.mean([entry[3][index] for entry in table[k]])
+                                            for k in keys]) for index in range(3))
+        nodes = [entry[3][3] for entry in entries]
+        if state is None or any(node is None for node in nodes):
+            if state is not None and any(node is not None for node in nodes):
+                raise FitError(f"well {well}, state {state}: a stack node lacks its voltage at "
+                               f"some points")
+            return direct, leak, internal, None
+        return direct, leak, internal, np.array([table[k][0][3][3] for k in keys])
+
     cv, ct, cy, clabels = arrays(currents)
     kv, kt, ky, klabels = arrays(caps)
-    return WellData(cv, ct, cy, kv, kt, ky, clabels, klabels)
+    return WellData(cv, ct, cy, kv, kt, ky, clabels, klabels, *split(currents))
 
 
-def element_from(params):
+def element_from(params, stack=()):
     values = {name: params[name].value for name in params
               if not name.startswith("log_") and not name.endswith(("_fF", "_ps"))}
     for name in ("IS", "IS2", "CJO", "IR"):
@@ -158,10 +228,11 @@ def element_from(params):
     if values.pop("tied") > 0.5:
         for name in ("N", "EG", "XTI"):
             values[name + "2"] = values[name]
-    return Element(**values)
+    return Element(**values, stack=tuple(stack))
 
 
-CURRENT_PARAMS = ("log_IS", "N", "RS", "EG", "XTI", "log_IR", "EA", "VR")
+CURRENT_PARAMS = ("log_IS", "N", "RS", "EG", "XTI")
+LEAK_PARAMS = ("log_IR", "EA", "VR")
 SECOND_PARAMS = ("log_IS2", "N2", "RS2", "EG2", "XTI2")
 CAP_PARAMS = ("log_CJO", "VJ", "FC", "CTA", "TPB", "C0_fF", "TC0", "TT_ps")
 
@@ -174,17 +245,26 @@ def anchors(params):
         cjo = 10 ** params["log_CJO"].value * 1e15
         share = cjo / (cjo + params["C0_fF"].value)
         terms.append(ANCHOR_WEIGHT * (share - CJO_SHARE[0]) / CJO_SHARE[1])
+    if params["log_IS2"].vary and params["tied"].value > 0.5:
+        ratio = params["log_IS2"].value - params["log_IS"].value
+        terms.append(ANCHOR_WEIGHT * (ratio - TIED_SHARE[0]) / TIED_SHARE[1])
     return np.array(terms)
 
 
+def part_residual(model, measured):
+    """Relative residual of one part of the split, down to the resolution."""
+    return (model - measured) / (PART_REL * np.abs(measured) + RESOLUTION)
+
+
 def residuals(params, data, classes=("current", "cap"), anchored=False):
+    """Both diodes against the forward junctions on driven nodes, and the capacitance."""
     element = element_from(params)
     parts = []
     for temp in np.unique(np.concatenate([data.current_t, data.cap_t])):
         pick = data.current_t == temp
         if "current" in classes and pick.any():
-            model = element.current(data.current_v[pick], temp)
-            parts.append((model - data.current[pick]) / current_allowance(data.current[pick]))
+            main, second, _ = element.junctions(data.current_v[pick], temp)
+            parts.append(part_residual(main[1] + second[1], data.direct[pick]))
         pick = data.cap_t == temp
         if "cap" in classes and pick.any():
             model = element.capacitance(data.cap_v[pick], temp)
@@ -208,7 +288,7 @@ def start(data):
     """Starting values from the data: slope at mid bias, zero-bias leakage, zero-bias capacitance."""
     nominal = np.abs(data.current_t - 25) == np.min(np.abs(data.current_t - 25))
     v = data.current_v[nominal]
-    i = data.current[nominal]
+    i = data.direct[nominal]
     mid = (v > 0.25) & (v < 0.42) & (i > 0)
     n = 1.2
     log_is = -13.0
@@ -218,7 +298,7 @@ def start(data):
         n = float(np.clip(1 / (slope[0] * vt), 0.9, 2.9))
         log_is = float(np.clip(slope[1] / math.log(10), -21, -7))
     zero = np.abs(v) < 1e-9
-    leak = -float(i[zero][0]) if zero.any() else 1e-13
+    leak = -float(data.leak[nominal][zero][0]) if zero.any() else 1e-13
     c_zero = float(np.median(data.cap[np.abs(data.cap_v) < 0.11]))
     return {
         "log_IS": log_is, "N": n, "RS": 20.0, "TT_ps": 0.0,
@@ -253,6 +333,107 @@ def stage(params, data, names, classes, what="well"):
     for name in fitted:
         fitted[name].vary = True
     return fitted, float(np.sum(result.residual ** 2))
+
+
+# Stack path
+def stack_path(params):
+    return StackPath(IF=10 ** params["log_IF"].value, NF=params["NF"].value,
+                     EAF=params["EAF"].value, ID=10 ** params["log_ID"].value,
+                     ND=params["ND"].value, NU=params["NU"].value, EAD=params["EAD"].value,
+                     ISJ=10 ** params["log_ISJ"].value, NJ=params["NJ"].value,
+                     EGJ=params["EGJ"].value, XTIJ=params["XTIJ"].value)
+
+
+def stack_residuals(params, data):
+    """The path's junction current against the internal sum, and its node against the measured."""
+    path = stack_path(params)
+    parts = []
+    for temp in np.unique(data.current_t):
+        pick = data.current_t == temp
+        v = data.current_v[pick]
+        node = path.node(v, temp)
+        p = path.at(temp)
+        current = p["ISJ"] * np.expm1((v - node) / (p["NJ"] * p["VT"]))
+        parts.append(part_residual(current, data.internal[pick]))
+        parts.append((node - data.node[pick]) / NODE_TOLERANCE)
+    parts.append(np.array([ANCHOR_WEIGHT * (params[name].value - value) / scale
+                           for name, (value, scale) in STACK_ANCHORS.items()]))
+    result = np.concatenate(parts)
+    if not np.all(np.isfinite(result)):
+        return np.full_like(result, 1e6)
+    return result
+
+
+def stack_start(data):
+    """Junction law from the hottest points that conduct, and a feed and drain that balance
+    at the node's distance from the rail at low bias there."""
+    hottest = data.current_t == np.max(data.current_t)
+    kelvin = float(np.max(data.current_t)) + CELSIUS_TO_KELVIN
+    thermal = K_OVER_Q * kelvin
+    forward = data.current_v - data.node
+    conducting = hottest & (data.internal > 1e-13)
+    isj, nj = 1e-13, 1.25
+    if conducting.sum() >= 2:
+        slope, offset = np.polyfit(forward[conducting], np.log(data.internal[conducting]), 1)
+        nj = float(np.clip(1 / (slope * thermal), 0.9, 2.9))
+        isj = float(np.clip(math.exp(offset), 1e-19, 1e-9))
+    low = hottest & (data.current_v < 0.15)
+    rest = float(np.median(data.node[low])) if low.any() else 0.05
+    rest = max(rest, 1e-3)
+    feed = 1e-10
+    drain = feed * -math.expm1(-rest / thermal) * math.exp(rest / (1.5 * thermal))
+    return {"log_IF": -10.0, "NF": 5.0, "EAF": 0.5, "log_ID": math.log10(drain), "ND": 5.0,
+            "NU": 1.5, "EAD": 0.5, "log_ISJ": math.log10(isj), "NJ": nj, "EGJ": 0.0,
+            "XTIJ": 0.0}
+
+
+def fit_stack(data, what="well"):
+    """The stack path of one state, fitted to the internal sum and the node voltage."""
+    params = lmfit.Parameters()
+    values = stack_start(data)
+    for name, (low, high) in STACK_BOUNDS.items():
+        params.add(name, value=float(np.clip(values[name], low, high)), min=low, max=high)
+    minimizer = lmfit.Minimizer(stack_residuals, params, fcn_args=(data,), calc_covar=False)
+    result = minimizer.least_squares(max_nfev=EVALUATION_LIMIT, x_scale="jac", ftol=TOLERANCE,
+                                     xtol=TOLERANCE, gtol=TOLERANCE)
+    if not result.success or result.nfev >= EVALUATION_LIMIT:
+        raise UnsettledFit(f"{what}: the stack path fit stopped after {result.nfev} evaluations "
+                           f"without meeting its tolerance ({result.message})")
+    path = stack_path(result.params)
+    try:
+        path.validate()
+    except ModelError as error:
+        raise FitError(f"{what}: fitted stack path is not valid: {error}") from None
+    worst_part = float(np.max(np.abs(stack_residuals(result.params, data)[:-len(STACK_ANCHORS)])))
+    return path, worst_part
+
+
+# Leakage branch
+def leak_residuals(params, data):
+    element = element_from(params)
+    parts = []
+    for temp in np.unique(data.current_t):
+        pick = data.current_t == temp
+        p = element.at(temp)
+        model = -p["IR"] * (1 - data.current_v[pick] / p["VR"])
+        parts.append(part_residual(model, data.leak[pick]))
+    return np.concatenate(parts)
+
+
+def fit_leak(params, data, what="well"):
+    """The leakage branch against the reverse junctions and the remainder."""
+    for name in params:
+        params[name].vary = name in LEAK_PARAMS
+    minimizer = lmfit.Minimizer(leak_residuals, params, fcn_args=(data,), calc_covar=False)
+    result = minimizer.least_squares(max_nfev=EVALUATION_LIMIT, x_scale="jac", ftol=TOLERANCE,
+                                     xtol=TOLERANCE, gtol=TOLERANCE)
+    if not result.success or result.nfev >= EVALUATION_LIMIT:
+        raise UnsettledFit(f"{what}: the leakage fit stopped after {result.nfev} evaluations "
+                           f"without meeting its tolerance ({result.message})")
+    fitted = result.params
+    for name in fitted:
+        fitted[name].vary = True
+    return fitted
 
 
 def roles(current, data, what="well"):
@@ -300,20 +481,34 @@ ENOUGH = 0.8
 UNDECIDED = 0.01
 
 
-def fit_role(params, data, cap_names, names, what="well"):
-    """Each capacitance start, then both classes together; the lowest cost is kept."""
+def fit_role(params, data, cap_names, names, stack=(), what="well"):
+    """Each capacitance start, then both classes together; the lowest cost is kept.
+
+    A start whose stages do not meet their tolerance is dropped, because it has no end point
+    to compare, and the role is unsettled only when every start is. The score is the whole
+    element's worst error on the fit points against the class bounds, with the stack path and
+    the leakage branch in place.
+    """
     c_zero = float(np.median(data.cap[np.abs(data.cap_v) < 0.11]))
     best = None
+    failures = []
     for vj, share in CAP_STARTS:
         trial = params.copy()
         trial["VJ"].value = vj
         trial["log_CJO"].value = math.log10(share * c_zero)
         trial["C0_fF"].value = (1 - share) * c_zero * 1e15
-        trial, _ = stage(trial, data, cap_names, ("cap",), what)
-        trial, cost = stage(trial, data, names, ("current", "cap"), what)
+        try:
+            trial, _ = stage(trial, data, cap_names, ("cap",), what)
+            trial, cost = stage(trial, data, names, ("current", "cap"), what)
+        except UnsettledFit as error:
+            failures.append(f"start VJ {vj:g} V: {error}")
+            continue
         if best is None or cost < best[0]:
             best = (cost, trial)
-    return float(np.max(np.abs(residuals(best[1], data)))), best[1]
+    if best is None:
+        raise UnsettledFit(failures[0])
+    judged = judge(element_from(best[1], stack), data)
+    return max(judged["current_excess"], judged["capacitance_excess"]), best[1], failures
 
 
 def choose(scores):
@@ -337,24 +532,34 @@ def choose(scores):
 
 
 def fit_well(data, what="well"):
-    """Fit one element: current first, then capacitance, then both together, since RS enters both.
+    """Fit one element part by part, then the capacitance with the diodes, since RS enters both.
 
-    Roles are tried from the simplest, and the first that holds ENOUGH on the fit points is
-    taken, because the freer roles follow the fit temperatures but stray between them. A freer
-    role whose fit does not meet its tolerance is dropped with its reason, because its diodes
-    trade temperature laws along a valley that ends on the bounds. The tied role must converge.
-    Returns the element and the role, the scores and the dropped roles.
+    The stack path takes the junctions on floating stack nodes, the leakage branch the reverse
+    junctions and the remainder, and the main diode the forward junctions on driven nodes. Roles for the second diode are tried from the
+    simplest, and the first that holds ENOUGH on the fit points is taken, because the freer
+    roles follow the fit temperatures but stray between them. A freer role whose fit does not
+    meet its tolerance is dropped with its reason, because its diodes trade temperature laws
+    along a valley that ends on the bounds. The tied role must converge.
+    Returns the element and the role, the scores, the dropped roles and the parts' worst errors.
     """
     data.check(what)
-    current, _ = stage(make_params(start(data)), data, CURRENT_PARAMS, ("current",), what)
+    worst_parts = {}
+    stack = ()
+    if data.stacked:
+        path, worst_parts["stack"] = fit_stack(data, what)
+        stack = (path,)
+    params = fit_leak(make_params(start(data)), data, what)
+    worst_parts["leak"] = float(np.max(np.abs(leak_residuals(params, data))))
+    current, _ = stage(params, data, CURRENT_PARAMS, ("current",), what)
     names = []
     scores = []
     fitted = []
     dropped = {}
+    dropped_starts = {}
     for role, setup in roles(current, data, what):
         try:
             params, cap_names, fit_names = setup()
-            score, params = fit_role(params, data, cap_names, fit_names, what)
+            score, params, failures = fit_role(params, data, cap_names, fit_names, stack, what)
         except UnsettledFit as error:
             if role == "tied":
                 raise
@@ -363,17 +568,25 @@ def fit_well(data, what="well"):
         names.append(role)
         scores.append(score)
         fitted.append(params)
+        if failures:
+            dropped_starts[role] = failures
         if score <= ENOUGH:
             break
     try:
         index = choose(scores)
-        element = element_from(fitted[index])
+        element = element_from(fitted[index], stack)
         element.validate()
     except UnsettledFit as error:
         raise UnsettledFit(f"{what}: {error}") from None
     except ModelError as error:
         raise FitError(f"{what}: fitted element is not valid: {error}") from None
-    detail = {"role": names[index], "scores": dict(zip(names, scores)), "dropped": dropped}
+    main, second, _ = zip(*(element.junctions(data.current_v[data.current_t == t], t)
+                            for t in np.unique(data.current_t)))
+    order = np.concatenate([np.flatnonzero(data.current_t == t) for t in np.unique(data.current_t)])
+    direct = np.concatenate([m[1] + s[1] for m, s in zip(main, second)])
+    worst_parts["direct"] = float(np.max(np.abs(part_residual(direct, data.direct[order]))))
+    detail = {"role": names[index], "scores": dict(zip(names, scores)), "dropped": dropped,
+              "dropped_starts": dropped_starts, "parts": worst_parts}
     return element, detail
 
 
@@ -411,7 +624,7 @@ def summary(judged):
 def fit_one(job):
     """One element, or the reason it could not be settled, which keeps its well out of models/."""
     rows, well, state, cell = job
-    what = f"{cell} {well}-well, {'state ' + state if state else 'state mean'}"
+    what = f"{cell} {well}-well, state {state}"
     data = well_data(rows, well, state)
     points = {"current": int(data.current.size), "capacitance": int(data.cap.size),
               "temps": sorted({float(t) for t in data.current_t})}
@@ -428,20 +641,39 @@ def fit_one(job):
     }
 
 
+def pool(function, jobs, workers):
+    if workers > 1 and len(jobs) > 1:
+        with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as executor:
+            return list(executor.map(function, jobs))
+    return [function(job) for job in jobs]
+
+
+def mean_entry(rows, well, state_list, elements):
+    """The state mean: every state's element at 1 / states, judged like one element."""
+    unsettled = [state for state in state_list if "parameters" not in elements[state]]
+    if unsettled:
+        return {"unsettled": f"the mean needs every state, and state {unsettled[0]} is not settled"}
+    average = Average(tuple(Element.from_dict(elements[state]["parameters"])
+                            for state in state_list))
+    return {
+        "average_of": list(state_list),
+        "fit": summary(judge(average, well_data(rows, well, None))),
+        "held": judge_held(average, rows, well, None),
+    }
+
+
 def fit_cell(cell, rows, state_list, workers=None):
     """Every state's element and the state mean, for both wells; a well passes only whole."""
-    jobs = [(rows, well, state, cell) for well in WELLS for state in list(state_list) + [None]]
     workers = workers or worker_count()
-    if workers > 1:
-        with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as executor:
-            results = list(executor.map(fit_one, jobs))
-    else:
-        results = [fit_one(job) for job in jobs]
+    jobs = [(rows, well, state, cell) for well in WELLS for state in state_list]
+    results = pool(fit_one, jobs, workers)
 
     wells = {}
     for (_, well, state, _), result in zip(jobs, results):
         entry = wells.setdefault(well, {"elements": {}})
-        entry["elements"][state or "mean"] = result
+        entry["elements"][state] = result
+    for well, entry in wells.items():
+        entry["elements"]["mean"] = mean_entry(rows, well, state_list, entry["elements"])
     for well, entry in wells.items():
         held = [element["held"] for element in entry["elements"].values() if "held" in element]
         unsettled = {name: element["unsettled"] for name, element in entry["elements"].items()
@@ -468,9 +700,9 @@ def errors_at(wells, rows, temp, biases):
         for bias in biases:
             ratios = {"current": [], "capacitance": []}
             for state, element_entry in entry["elements"].items():
-                if "parameters" not in element_entry:
+                if "unsettled" in element_entry:
                     continue
-                element = Element.from_dict(element_entry["parameters"])
+                element = element_of(entry["elements"], state)
                 data = well_data(rows, well, None if state == "mean" else state,
                                  purposes=("fit", "held"))
                 for name, v, t, y, model_of, allowance in (

@@ -5,7 +5,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from gatebiasnet import spice
-from gatebiasnet.kit import POWER_PINS, get_kit
+from gatebiasnet.kit import get_kit
+from gatebiasnet.wells import paths
 
 FIT_TEMPS = (-40.0, 25.0, 125.0)
 HELD_TEMPS = (0.0, 85.0)
@@ -21,8 +22,12 @@ AC_FREQUENCY = 1e6
 WELLS = ("n", "p")
 SOURCES = {"n": "vnw", "p": "vpw"}
 
+PATH_FIELDS = ["direct_n", "reverse_n", "internal_n", "node_n",
+               "direct_p", "reverse_p", "internal_p", "node_p"]
 ROW_FIELDS = ["purpose", "kind", "state", "temp", "well", "fbb_n", "fbb_p",
-              "i_vpb", "i_vnb", "c"]
+              "i_vpb", "i_vnb", "c"] + PATH_FIELDS
+RAW_FIELDS = ["state", "temp", "fbb_n", "fbb_p", "well", "device", "quantity", "node", "class",
+              "value"]
 
 
 class MeasurementError(RuntimeError):
@@ -43,6 +48,11 @@ class Point:
 
     def key(self, state):
         return (self.kind, state, self.well, f"{self.fbb_n:.4f}", f"{self.fbb_p:.4f}")
+
+    @property
+    def split(self):
+        """Fit currents are split by conduction path; held-out points keep the pin current."""
+        return self.kind == "dc" and self.purpose == "fit"
 
 
 def steps(step, start=0.0, stop=FBB_MAX):
@@ -88,7 +98,7 @@ def states(inputs):
     return ["".join(bits) for bits in itertools.product("01", repeat=len(inputs))]
 
 
-def fragment(cell, kit, vdd=1.8):
+def fragment(cell, kit, vdd=paths.VDD):
     inputs = kit.inputs(cell)
     ports = kit.ports(cell)
     sources = "\n".join(f"v_{pin} {pin} 0 dc 0" for pin in inputs)
@@ -96,7 +106,7 @@ def fragment(cell, kit, vdd=1.8):
                                  ports=" ".join(ports), cell=kit.full_name(cell))
 
 
-def state_step(inputs, state, vdd=1.8):
+def state_step(inputs, state, vdd=paths.VDD):
     lines = [f"* input state {state}"]
     lines += [f"alter v_{pin} dc = {vdd if bit == '1' else 0}" for pin, bit in zip(inputs, state)]
     return "\n".join(lines)
@@ -112,10 +122,14 @@ def cap_window(fbb):
     return round(low, 6), round(low + CAP_DV, 6)
 
 
-def point_step(point, state):
+def point_step(point, state, probes=None):
     if point.kind == "dc":
+        lines, names = probes if point.split and probes else ([], [])
+        if lines:
+            lines = ["* junction currents and node voltages"] + lines
         return spice.render_template("dc_point.ctl", state=state, fbb_n=point.fbb_n,
-                                     fbb_p=point.fbb_p)
+                                     fbb_p=point.fbb_p, probes="\n".join(lines),
+                                     probe_names="".join(" " + name for name in names))
     held = "p" if point.well == "n" else "n"
     fbb_held = point.fbb_p if point.well == "n" else point.fbb_n
     if point.kind == "ac":
@@ -130,19 +144,35 @@ def point_step(point, state):
         step=RAMP_STEP)
 
 
-def session_deck(cell, kit, temp, points, state_list, models, netlist, fragment_path, vdd=1.8):
+def cell_paths(cell, kit, state_list, netlist=None):
+    text = Path(netlist).read_text() if netlist else kit.subckt(cell)
+    return paths.cell_paths(kit.full_name(cell), text, kit.inputs(cell), kit.ports(cell),
+                            state_list, kit.scale())
+
+
+def probe_lines(plan, kit, cell):
+    """Deck lines and vector names of every junction current and node voltage of a cell."""
+    instances = {}
+    for model in sorted({probe.model for probe in plan.probes}):
+        instances[model] = kit.device_instance(model)
+    inner = {probe.device: instances[probe.model] for probe in plan.probes}
+    return plan.deck_lines(inner, kit.ports(cell))
+
+
+def session_deck(cell, kit, temp, points, state_list, models, netlist, fragment_path,
+                 vdd=paths.VDD, probes=None):
     inputs = kit.inputs(cell)
     lines = []
     for state in state_list:
         lines.append(state_step(inputs, state, vdd))
-        lines += [point_step(point, state) for point in points]
+        lines += [point_step(point, state, probes) for point in points]
     return spice.render_template("wells.sp", cell=kit.full_name(cell), temp=temp, models=models,
                                  netlist=netlist, fragment=fragment_path,
                                  steps="\n".join(lines))
 
 
 def run_session(cell, temp, points, folder, kit=None, models=None, netlist=None, state_list=None,
-                vdd=1.8):
+                vdd=paths.VDD):
     """One ngspice session: the models load once, then every state and point is run."""
     kit = kit or get_kit()
     folder = Path(folder)
@@ -153,16 +183,27 @@ def run_session(cell, temp, points, folder, kit=None, models=None, netlist=None,
     fragment_path = folder / "bias.inc"
     fragment_path.write_text(fragment(cell, kit, vdd))
     state_list = state_list or states(kit.inputs(cell))
+    plan = probes = None
+    if any(point.split for point in points):
+        try:
+            plan = cell_paths(cell, kit, state_list, netlist)
+            probes = probe_lines(plan, kit, cell)
+        except (paths.PathError, paths.nodes.NodeError) as error:
+            raise MeasurementError(f"{cell}: {error}") from None
     deck = session_deck(cell, kit, temp, points, state_list, models or kit.models_line(),
-                        Path(netlist).resolve(), fragment_path.name, vdd)
+                        Path(netlist).resolve(), fragment_path.name, vdd, probes)
     try:
         output = spice.run_ngspice(deck, folder, name="wells")
     except spice.SimulationError as error:
         raise MeasurementError(f"{cell} at {temp} C: {error}") from None
-    return collect(cell, temp, points, state_list, output)
+    raw = []
+    rows = collect(cell, temp, points, state_list, output, plan, raw)
+    if raw:
+        write_table(raw, RAW_FIELDS, folder / "junctions.csv")
+    return rows
 
 
-def collect(cell, temp, points, state_list, output):
+def collect(cell, temp, points, state_list, output, plan=None, raw=None):
     records = {}
     for record in spice.parse_records(output):
         kind = record["kind"]
@@ -192,6 +233,7 @@ def collect(cell, temp, points, state_list, output):
             row = {"purpose": point.purpose, "kind": point.kind, "state": state, "temp": temp,
                    "well": point.well, "fbb_n": point.fbb_n, "fbb_p": point.fbb_p,
                    "i_vpb": "", "i_vnb": "", "c": ""}
+            row.update({name: None for name in PATH_FIELDS})
             if point.kind == "dc":
                 row["i_vpb"] = values["i_vpb"]
                 row["i_vnb"] = values["i_vnb"]
@@ -200,6 +242,15 @@ def collect(cell, temp, points, state_list, output):
                 row["c"] = -(values["q_up"] - values["q_down"]) / (2 * CAP_DV)
             else:
                 row["c"] = values["c_ac"]
+            if point.split and plan is not None:
+                try:
+                    sums = plan.sums(state, values, where)
+                except paths.PathError as error:
+                    raise MeasurementError(str(error)) from None
+                row.update(sums)
+                if raw is not None:
+                    raw += [dict(item, state=state, temp=temp, fbb_n=point.fbb_n,
+                                 fbb_p=point.fbb_p) for item in plan.raw(state, values)]
             rows.append(row)
     if records:
         raise MeasurementError(f"{cell} at {temp} C: unexpected records {sorted(records)[:3]}")
@@ -224,10 +275,14 @@ def characterise(cell, folder, temps=FIT_TEMPS + HELD_TEMPS, kit=None, models=No
 
 
 def write_rows(rows, path):
+    write_table(rows, ROW_FIELDS, path)
+
+
+def write_table(rows, fields, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=ROW_FIELDS)
+        writer = csv.DictWriter(handle, fieldnames=fields)
         writer.writeheader()
         writer.writerows(rows)
 
@@ -245,7 +300,7 @@ def read_rows(path):
             try:
                 for name in ("temp", "fbb_n", "fbb_p"):
                     row[name] = float(row[name])
-                for name in ("i_vpb", "i_vnb", "c"):
+                for name in ["i_vpb", "i_vnb", "c"] + PATH_FIELDS:
                     row[name] = float(row[name]) if row[name] != "" else None
             except ValueError:
                 raise MeasurementError(f"{path}:{number}: unreadable row") from None

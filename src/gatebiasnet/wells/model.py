@@ -23,12 +23,125 @@ class ModelError(ValueError):
     pass
 
 
+# bracket and halvings of the stack node solution, in volts from the well's rail
+STACK_SPAN = 2.0
+STACK_HALVINGS = 64
+
+
+@dataclass
+class StackPath:
+    """A floating node of a transistor stack, in the coordinates of its well.
+
+    u is the node's distance from the well's own rail and V the well's FBB. The off
+    transistors on the rail's side feed the node, IF exp(V / (NF VT)) (1 - exp(-u / VT)),
+    so the feed grows as the body effect lowers their threshold. Those on the far side
+    drain it, ID exp((V / ND - u / NU) / VT). The node's junctions conduct to the well,
+    ISJ (exp((V - u) / (NJ VT)) - 1), and that is all the pin sees. IF and ID follow an
+    Arrhenius law (EAF, EAD) and ISJ SPICE's diode law (EGJ, XTIJ).
+    """
+
+    IF: float
+    NF: float
+    EAF: float
+    ID: float
+    ND: float
+    NU: float
+    EAD: float
+    ISJ: float
+    NJ: float
+    EGJ: float
+    XTIJ: float
+
+    @classmethod
+    def from_dict(cls, values):
+        path = cls(**checked(cls, values, "stack path"))
+        path.validate()
+        return path
+
+    def to_dict(self):
+        return {f.name: getattr(self, f.name) for f in fields(self)}
+
+    def validate(self):
+        if min(self.IF, self.ID, self.ISJ) <= 0:
+            raise ModelError("stack path IF, ID and ISJ must be positive")
+        if min(self.NF, self.ND, self.NU, self.NJ) <= 0:
+            raise ModelError("stack path NF, ND, NU and NJ must be positive")
+
+    def at(self, temp):
+        """Parameters at one temperature."""
+        kelvin = temp + CELSIUS_TO_KELVIN
+        return {
+            "IF": arrhenius(self.IF, self.EAF, kelvin),
+            "NF": self.NF,
+            "ID": arrhenius(self.ID, self.EAD, kelvin),
+            "ND": self.ND,
+            "NU": self.NU,
+            "ISJ": saturation(self.ISJ, self.NJ, self.EGJ, self.XTIJ, kelvin),
+            "NJ": self.NJ,
+            "VT": K_OVER_Q * kelvin,
+        }
+
+    def balance(self, u, v, p):
+        """Feed less drain less junction current at the node: rises with u."""
+        vt = p["VT"]
+        feed = p["IF"] * np.exp(v / (p["NF"] * vt)) * -np.expm1(-u / vt)
+        drain = p["ID"] * np.exp((v / p["ND"] - u / p["NU"]) / vt)
+        return feed - drain - p["ISJ"] * np.expm1((v - u) / (p["NJ"] * vt))
+
+    def node(self, fbb, temp):
+        """Distance of the node from the rail, by bisection on its current balance."""
+        p = self.at(temp)
+        v = np.asarray(fbb, dtype=float)
+        low = np.zeros_like(v)
+        high = np.full_like(v, STACK_SPAN)
+        for _ in range(STACK_HALVINGS):
+            middle = 0.5 * (low + high)
+            rising = self.balance(middle, v, p) < 0
+            low = np.where(rising, middle, low)
+            high = np.where(rising, high, middle)
+        return 0.5 * (low + high)
+
+    def current(self, fbb, temp):
+        """Forward current of the node's junctions into the well."""
+        p = self.at(temp)
+        v = np.asarray(fbb, dtype=float)
+        u = self.node(v, temp)
+        return p["ISJ"] * np.expm1((v - u) / (p["NJ"] * p["VT"]))
+
+
+def checked(kind, values, what):
+    """Every field of a dataclass as a finite float, with no field missing or unknown."""
+    names = [f.name for f in fields(kind)]
+    if not isinstance(values, dict):
+        raise ModelError(f"{what} is not a table of parameters: {values!r}")
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ModelError(f"{what} parameters missing: {', '.join(missing)}")
+    unknown = sorted(set(values) - set(names))
+    if unknown:
+        raise ModelError(f"unknown {what} parameters: {', '.join(unknown)}")
+    parsed = {}
+    for name in names:
+        value = values[name]
+        if (isinstance(value, bool) or not isinstance(value, (int, float))
+                or not math.isfinite(value)):
+            raise ModelError(f"{what} parameter {name} is not a finite number: {value!r}")
+        parsed[name] = float(value)
+    return parsed
+
+
+def arrhenius(value, energy, kelvin):
+    nominal = TNOM + CELSIUS_TO_KELVIN
+    return value * math.exp(-energy / K_OVER_Q * (1 / kelvin - 1 / nominal))
+
+
 @dataclass
 class Element:
-    """Two diodes in parallel, a bias-free capacitor and a reverse-leakage branch.
+    """Two diodes in parallel, a bias-free capacitor, a reverse-leakage branch and the stack
+    paths of the state's floating nodes, if it has any.
 
     V is the well's FBB and every current is the forward current, so both wells share it.
-    The main diode (IS, N, RS, EG, XTI) carries most of the conduction and the diffusion
+    The main diode (IS, N, RS, EG, XTI) carries the junctions on driven nodes and the diffusion
     charge TT. The second diode (IS2, N2, RS2, EG2, XTI2) carries the depletion charge
     (CJO, VJ, M, FC), so that its own series resistance sets where the well capacitance
     rolls off, apart from the RS that the current needs. IS follows SPICE's diode law.
@@ -59,10 +172,21 @@ class Element:
     IR: float
     EA: float
     VR: float
+    stack: tuple = ()
 
     @classmethod
     def from_dict(cls, values):
-        names = [f.name for f in fields(cls)]
+        if not isinstance(values, dict):
+            raise ModelError(f"model parameters are not a table: {values!r}")
+        values = dict(values)
+        if "stack" not in values:
+            raise ModelError("model parameters missing: stack")
+        paths = values.pop("stack")
+        if not isinstance(paths, list):
+            raise ModelError(f"model parameter stack is not a list: {paths!r}")
+        stack = tuple(StackPath.from_dict(path) for path in paths)
+        scalars = [f for f in fields(cls) if f.name != "stack"]
+        names = [f.name for f in scalars]
         missing = [name for name in names if name not in values]
         if missing:
             raise ModelError(f"model parameters missing: {', '.join(missing)}")
@@ -72,15 +196,18 @@ class Element:
         parsed = {}
         for name in names:
             value = values[name]
-            if not isinstance(value, (int, float)) or not math.isfinite(value):
+            if (isinstance(value, bool) or not isinstance(value, (int, float))
+                    or not math.isfinite(value)):
                 raise ModelError(f"model parameter {name} is not a finite number: {value!r}")
             parsed[name] = float(value)
-        element = cls(**parsed)
+        element = cls(**parsed, stack=stack)
         element.validate()
         return element
 
     def to_dict(self):
-        return {f.name: getattr(self, f.name) for f in fields(self)}
+        values = {f.name: getattr(self, f.name) for f in fields(self) if f.name != "stack"}
+        values["stack"] = [path.to_dict() for path in self.stack]
+        return values
 
     def validate(self):
         if self.IS <= 0 or self.N <= 0 or self.RS < 0 or self.VR <= 0 or self.IR < 0:
@@ -89,6 +216,8 @@ class Element:
             raise ModelError("IS2 and N2 must be positive, RS2 and TT not negative")
         if not 0 < self.M < 1 or not 0 < self.FC < 1 or self.VJ <= 0 or self.CJO < 0:
             raise ModelError("M and FC must lie in (0, 1), VJ positive and CJO not negative")
+        for path in self.stack:
+            path.validate()
 
     # temperature laws
     def at(self, temp):
@@ -126,7 +255,10 @@ class Element:
     def current(self, fbb, temp):
         v = np.asarray(fbb, dtype=float)
         main, second, p = self.junctions(v, temp)
-        return main[1] + second[1] - p["IR"] * (1 - v / p["VR"])
+        total = main[1] + second[1] - p["IR"] * (1 - v / p["VR"])
+        for path in self.stack:
+            total = total + path.current(v, temp)
+        return total
 
     def capacitance(self, fbb, temp):
         """Terminal capacitance: each diode's charge seen through its own RS, plus C0."""
@@ -134,6 +266,46 @@ class Element:
         diffusion = p["TT"] * main[2] / (1 + p["RS"] * main[2]) ** 2
         junction = depletion(second[0], p) / (1 + p["RS2"] * second[2]) ** 2
         return diffusion + junction + p["C0"]
+
+
+@dataclass(frozen=True)
+class Average:
+    """A state mean: every state's element at 1 / states, so that each one's parts stay as built."""
+
+    members: tuple
+
+    def __post_init__(self):
+        if not self.members:
+            raise ModelError("a state mean needs at least one element")
+
+    def current(self, fbb, temp):
+        return sum(member.current(fbb, temp) for member in self.members) / len(self.members)
+
+    def capacitance(self, fbb, temp):
+        return sum(member.capacitance(fbb, temp) for member in self.members) / len(self.members)
+
+
+def element_of(elements, name):
+    """The element of one state, or the state mean built from the states it names."""
+    if name not in elements:
+        raise ModelError(f"no element {name!r}")
+    entry = elements[name]
+    if "parameters" in entry:
+        return Element.from_dict(entry["parameters"])
+    if "average_of" in entry:
+        states = entry["average_of"]
+        if (not isinstance(states, list) or not states
+                or not all(isinstance(state, str) for state in states)):
+            raise ModelError(f"element {name!r}: average_of is not a list of states")
+        if len(set(states)) != len(states):
+            raise ModelError(f"element {name!r}: average_of names a state twice")
+        missing = [state for state in states
+                   if state == name or "parameters" not in elements.get(state, {})]
+        if missing:
+            raise ModelError(f"element {name!r} averages state {missing[0]!r}, which has no "
+                             f"parameters")
+        return Average(tuple(Element.from_dict(elements[state]["parameters"]) for state in states))
+    raise ModelError(f"element {name!r} has neither parameters nor average_of")
 
 
 def saturation(current, emission, gap, exponent, kelvin):

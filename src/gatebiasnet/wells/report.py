@@ -5,8 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from gatebiasnet.wells import cells, figures, fit, measure
-from gatebiasnet.wells.model import Element, ModelError, worst
+from gatebiasnet.wells import cells, figures, fit, measure, reference
+from gatebiasnet.wells.model import ModelError, element_of, worst
 
 BINS = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0)
 DOC = cells.ROOT / "doc" / "wells_report.md"
@@ -68,11 +68,10 @@ def elements_of(path, data):
         if entry.get("status") != "pass":
             continue
         parsed = {}
-        for state, element_entry in entry.get("elements", {}).items():
-            if "parameters" not in element_entry:
-                raise ReportError(f"{path}: {well}-well, {state}: no parameters")
+        elements = entry.get("elements", {})
+        for state in elements:
             try:
-                parsed[state] = Element.from_dict(element_entry["parameters"])
+                parsed[state] = element_of(elements, state)
             except ModelError as error:
                 raise ReportError(f"{path}: {well}-well, {state}: {error}") from None
         missing = [state for state in list(data["states"]) + ["mean"] if state not in parsed]
@@ -222,7 +221,36 @@ def amps(value):
     return f"{value / 1e-18:.3g} aA"
 
 
-def render(cells_data, results, checks, listed, plots_folder):
+def reference_lines(gate):
+    """The reference gate beside Table 4.1 of the thesis."""
+    def farads(value):
+        return f"{value * 1e15:.2f} fF" if abs(value) < 1e-12 else f"{value * 1e9:.3f} nF"
+
+    rows = (("N-well current (into VPB)", "i_vpb", amps), ("P-well current (into VNB)", "i_vnb", amps),
+            ("N-well capacitance", "c_n", farads), ("P-well capacitance", "c_p", farads))
+    lines = [
+        "### Reference gate",
+        "",
+        f"The reference gate is the mean of {' and '.join(reference.CELLS)} over their "
+        f"{gate.states} input states at {reference.FBB:g} V FBB on both wells and "
+        f"{reference.TEMP:g} C, from the measured points. Its 1 mm2 circuit holds 1 mm2 / "
+        f"{gate.area:.4f} um2 of such gates. The thesis's gate (Table 4.1) runs at 1.2 V in a "
+        f"90 nm process and sky130's at 1.8 V, so the two are set beside each other and not "
+        f"compared. Currents are in SPICE's terminal convention, as in the thesis.",
+        "",
+        "| quantity | sky130 gate | thesis gate | sky130 1 mm2 | thesis 1 mm2 |",
+        "|---|---|---|---|---|",
+        f"| cell area | {gate.area:.4f} um2 | {reference.THESIS_GATE['area']:g} um2 | 1 mm2 | "
+        f"1 mm2 |",
+    ]
+    for label, key, shown in rows:
+        lines.append(f"| {label} | {shown(gate.gate[key])} | {shown(reference.THESIS_GATE[key])} | "
+                     f"{shown(gate.square[key])} | {shown(reference.THESIS_SQUARE[key])} |")
+    lines.append("")
+    return lines
+
+
+def render(cells_data, results, checks, listed, plots_folder, gate):
     lines = [
         "# Well-load report",
         "",
@@ -347,10 +375,11 @@ def render(cells_data, results, checks, listed, plots_folder):
                   f"{volts * 1e3:.2f} mV and a decade figure by at most {decades:.3f}.", ""]
     lines += ["### Against the thesis", ""]
     lines += trend_notes(cells_data, results)
+    lines += reference_lines(gate)
     lines += [
         "## Cross-checks",
         "",
-        "Two figures are checked against a second calculation at one point each, in the "
+        "Three figures are checked against a second calculation at one point each, in the "
         "report command and in the tests.",
         "",
         "| check | point | result | second calculation | difference | limit |",
@@ -368,6 +397,15 @@ def render(cells_data, results, checks, listed, plots_folder):
                      f"{hand['temp']:g} C, {hand['fbb']:g} V | {amps(hand['measured'])} | "
                      f"{amps(hand['predicted'])} | {100 * hand['difference']:+.2f}% | "
                      f"{100 * hand['limit']:g}% |")
+    inner = checks["internal"]
+    forward = ", ".join(f"{volts:.3f}" for _, volts in sorted(inner["forward"].items()))
+    lines.append(f"| internal junction sum against {inner['junctions']} junctions on floating "
+                 f"stack nodes x 1e-14 A x exp(V_node / (NJS V_T)), V_node {forward} V above the "
+                 f"well, NJS "
+                 f"{inner['njs']:g} ({inner['model']}) | {short(inner['cell'])} "
+                 f"{inner['well']}-well, state {inner['state']}, {inner['temp']:g} C, "
+                 f"{inner['fbb']:g} V | {amps(inner['measured'])} | {amps(inner['predicted'])} | "
+                 f"{100 * inner['difference']:+.2f}% | {100 * inner['limit']:g}% |")
     lines += [
         "",
         "## Plots",

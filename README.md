@@ -2,7 +2,7 @@
 
 gatebiasnet treats a forward-body-bias (FBB) island as an interconnect problem. The bias generator drives the n-well and p-well nets, and every cell on the island loads them with a junction whose current changes sign at low bias and grows exponentially with FBB, and whose capacitance grows with FBB. The project measures those loads for sky130_fd_sc_hd cells in ngspice and fits each well with a SPICE junction element, so that an island can later be solved as an RC tree with nonlinear loads.
 
-This release covers the well-load models of sky130_fd_sc_hd__buf_8 and sky130_fd_sc_hd__nor3_4 on the kit's plain netlists and the well-load report, `doc/wells_report.md`. Everything else of the specification is listed in `signoff/pending`.
+This release covers the well-load models of sky130_fd_sc_hd__buf_8 and sky130_fd_sc_hd__nor3_4, and of the mapping floor inv_1, nand2_1 and nor2_1, on the kit's plain netlists, and the well-load report, `doc/wells_report.md`, with the thesis's reference gate. Everything else of the specification is listed in `signoff/pending`.
 
 ## Setting up
 
@@ -40,33 +40,50 @@ Each cell is placed in a testbench with its own sources on VPWR, VGND, VPB, VNB 
 
 Decks set `gmin=1e-15`, `abstol=1e-15` and `reltol=1e-5`, because ngspice's default gmin puts about 1.8 pA on every reverse-biased junction. The capacitance is taken by charge difference. The well is ramped up and down by 10 mV across the same 4 ns window, and C = (Q_up - Q_down) / (2 dV), so that the conduction charge cancels. At 0 V the window runs from 0 to 10 mV rather than from -5 to +5 mV, because the kit's body charge steps at zero bias (on the buf_8 n-well at 25 C, 9.44 fF just below and 8.15 fF just above) and a centred window would average the two sides. One ngspice session per cell and temperature loads the models once and loops over states and points. Sessions run in a pool of `nproc` workers, single-threaded, each in its own folder under `build/wells/plain/runs/`.
 
-Each well and input state gets one element, and a state-averaged element is fitted for island work. The element is built from ngspice's own parts between the well node and its rail:
+Each well and input state gets one element, built from ngspice's own parts between the well node and its rail:
 
 | part | parameters | role |
 |---|---|---|
-| main diode | IS, N, RS, EG, XTI, TT | the forward conduction and its series resistance |
+| main diode | IS, N, RS, EG, XTI, TT | the forward junctions on driven nodes and their series resistance |
 | second diode | IS2, N2, RS2, EG2, XTI2, CJO, VJ, M, FC, CTA, TPB | the depletion charge behind its own resistance |
+| stack path | IF, NF, EAF, ID, ND, NU, EAD, ISJ, NJ, EGJ, XTIJ | the junctions on a floating node of a transistor stack |
 | capacitor | C0, TC0 | the bias-free capacitance |
 | leakage | IR, EA, VR | I_r = IR (1 - V / VR), opposite to the forward current |
 
-IS and IS2 follow SPICE's diode law with TNOM at 25 C. CJO and VJ follow the linear law (tlevc=1), C0 a linear coefficient and IR an Arrhenius law. The terminal capacitance is TT g1 / (1 + RS g1)^2 + Cj(Vj2) / (1 + RS2 g2)^2 + C0, where g1 and g2 are the two junction conductances. The second diode lets the well capacitance roll off where the conduction grows, which the plain view shows at -40 C and 0 C above 0.45 V, without forcing the RS that the current needs. On the plain view EG and EA are fitting parameters and may be negative, because the junction current falls with temperature.
+IS, IS2 and ISJ follow SPICE's diode law with TNOM at 25 C. CJO and VJ follow the linear law (tlevc=1), C0 a linear coefficient, and IR, IF and ID an Arrhenius law. The terminal capacitance is TT g1 / (1 + RS g1)^2 + Cj(Vj2) / (1 + RS2 g2)^2 + C0, where g1 and g2 are the two junction conductances. The second diode lets the well capacitance roll off where the conduction grows, which the plain view shows at -40 C and 0 C above 0.45 V, without forcing the RS that the current needs. On the plain view EG and EA are fitting parameters and may be negative, because the junction current falls with temperature.
+
+The stack path has a node of its own. In the well's coordinates, with u the node's distance from the well's rail and V the FBB, the off transistors on the rail's side feed it with IF exp(V / (NF V_T)) (1 - exp(-u / V_T)), which grows as the body effect lowers their threshold, those on the far side drain it with ID exp((V / ND - u / NU) / V_T), and its junctions conduct ISJ (exp((V - u) / (NJ V_T)) - 1) into the well. The node settles where the three balance. The feed and drain are DC controlled currents with no charge on them, so ngspice runs the path as two B sources and a `D` element, and `tests/test_stack_ngspice.py` holds ngspice's node voltage and junction current to the element's own solution. A state with no floating node has no stack path.
+
+The state mean, for island work, is the average of the state elements, each at 1 / states. A single element fitted to the mean of the states' capacitances missed on nor3_4's n-well (1.35 of the allowance at 0 C and 0.55 V, case B14 of `doc/design_review.rst`), because the mean of curves that roll off at different currents is not the curve of one element.
+
+### Conduction paths
+
+The pin current of a well is the sum of its transistors' junction currents and a small remainder of gate, GIDL and body-network current. At every DC fit point the deck therefore records BSIM4's `ibd` and `ibs` of every transistor and the voltage of every channel node, and the measurement sums the junctions per well:
+
+| sum | junctions | fitted by |
+|---|---|---|
+| forward | on a node driven to the well's own rail level (VPWR for the n-well, VGND for the p-well) | both diodes |
+| reverse | on a node driven to the other level | the leakage branch, with the remainder |
+| internal | on a node that no path of conducting transistors ties to a rail or an output | the stack path, with the node's voltage |
+
+The class of a node is set once per state from the netlist and the input vector, never from a voltage, because a driven output sags at high current (buf_8's X sits 33 mV below VPWR at -40 C and 0.55 V). `build/wells/plain/CELL.csv` holds the direct sum (forward and reverse), the reverse sum, the internal sum and the mean voltage of the internal nodes of each well at every fit point, and the raw per-transistor values stay in `junctions.csv` in each run folder. Held-out points record the pin current only, which is all that is judged.
 
 ### Fit
 
-Current and terminal capacitance are fitted together by least squares, with every residual scaled by its class bound, so the fit minimises the quantity that the acceptance check measures. Every stage takes steps scaled by the Jacobian and ends when its tolerance (1e-10, relative) is met. A stage that reaches 100000 evaluations first is unsettled, never a result. The fit is built so that its optimum is unique.
+Each part is fitted to its own sum at the three fit temperatures, with residuals relative to the sum down to a resolution of 1e-15 A, so that a part of a few pA is not left free under the class bound's 1 pA floor: the stack path to the internal sum and its node's distance from the rail (to 5 mV), the leakage branch to the reverse sum and the remainder, and the diodes to the forward sum together with the terminal capacitance, whose residuals are scaled by the capacitance bound, because RS enters both. The whole element is then judged on the pin current. Every stage takes steps scaled by the Jacobian and ends when its tolerance (1e-10, relative) is met. A stage that reaches 100000 evaluations first is unsettled, never a result. The fit is built so that its optimum is unique.
 
 - The grading coefficient M is held at 0.98. Left free, it ran to its upper bound in every element, where M and VJ trade along a valley towards an exponential law.
-- Weak anchors hold the parameters that trade against each other along valleys (CJO against C0 and their temperature coefficients, RS2 against IS2, FC, TT and the second diode's own temperature law). A parameter one anchor scale away costs as much as a point 0.03 of its allowance off.
-- The capacitance parameters start from three points, each start is carried through the joint stage, and the lowest cost is kept.
+- Weak anchors hold the parameters that trade against each other along valleys (CJO against C0 and their temperature coefficients, RS2 against IS2, the tied copy's IS2 at a tenth of IS, FC, TT, the second diode's own temperature law and the stack junction's EGJ and XTIJ). A parameter one anchor scale away costs as much as a point 0.03 of its allowance off.
+- The capacitance parameters start from three points, each start is carried through the joint stage, and the lowest cost is kept. A start whose stages do not meet their tolerance is dropped and named in the build file, and the role is unsettled only when every start is.
 
-The fit tries the second diode in three roles, simplest first: tied to the main diode's N, EG and XTI, with its own law, and as a conduction path of its own. It takes the first role whose worst normalised error on the fit points is 0.8 or less, because the freer roles follow the three fit temperatures but stray between them. A score within 0.01 of 0.8, or two lowest scores within 0.01 of each other, would be decided the other way on a host whose numeric kernels differ, so the element is left unsettled. A freer role whose fit does not meet its tolerance is dropped, and the tied role must settle. `build/wells/plain/CELL.json` records the role, the scores and the dropped roles of every element.
+The fit tries the second diode in three roles, simplest first: tied to the main diode's N, EG and XTI, with its own law, and as a conduction path of its own. It takes the first role whose whole element has a worst normalised error on the fit points of 0.8 or less, because the freer roles follow the three fit temperatures but stray between them. A score within 0.01 of 0.8, or two lowest scores within 0.01 of each other, would be decided the other way on a host whose numeric kernels differ, so the element is left unsettled. A freer role whose fit does not meet its tolerance is dropped, and the tied role must settle. `build/wells/plain/CELL.json` records the role, the scores and the dropped roles of every element.
 
 | class | bound at every held-out point |
 |---|---|
 | well current | 5% of abs(I) + 1 pA |
 | well capacitance | 5% of C + 0.05 fF |
 
-A well passes only when every state's element and the state mean settle and hold 0.95 of the bound at every held-out point, so that a rebuild on another host cannot carry it past 1. A well that misses is left out of `models/wells/plain/` and stands in `signoff/pending` with its worst error, which `gatebiasnet pending --models` accepts within 5% of the measured one. `build/wells/plain/CELL.json` holds every fitted well with its fit and held-out errors, and `models/wells/plain/CELL.json` is the committed copy of the wells that pass, written by `gatebiasnet publish`.
+A well passes only when every state's element settles and every element and the state mean hold 0.95 of the bound at every held-out point, so that a rebuild on another host cannot carry it past 1. A well that misses is left out of `models/wells/plain/` and stands in `signoff/pending` with its worst error, which `gatebiasnet pending --models` accepts within 5% of the measured one. `build/wells/plain/CELL.json` holds every fitted well with its fit and held-out errors, and `models/wells/plain/CELL.json` is the committed copy of the wells that pass, written by `gatebiasnet publish`.
 
 ### Rebuilds on another host
 
@@ -74,18 +91,31 @@ numpy's vector kernels and OpenBLAS's kernels differ between processors, so a re
 
 ## Results
 
-The figures below are the held-out worst errors, as a fraction of the allowance, printed by `make` (`gatebiasnet wells`) in the run that wrote the committed `models/wells/plain/`. `signoff run signoff/wells.toml` re-simulated the same points at each corner and printed the same worst values for the cells' passing wells.
+The figures below are the held-out worst errors, as a fraction of the allowance, printed by `make` (`gatebiasnet wells`) in the run that wrote the committed `models/wells/plain/`. Every well of the five cells passes and is in `models/`.
 
-| cell | well | current | capacitance | status |
-|---|---|---|---|---|
-| buf_8 | n-well | 0.08 | 0.41 | in models/ |
-| buf_8 | p-well | 0.11 | 0.19 | in models/ |
-| nor3_4 | n-well | 10.29 | 1.23 | misses, listed |
-| nor3_4 | p-well | 0.35 | 0.58 | in models/ |
+| cell | well | current | capacitance |
+|---|---|---|---|
+| buf_8 | n-well | 0.41 | 0.41 |
+| buf_8 | p-well | 0.19 | 0.13 |
+| nor3_4 | n-well | 0.51 | 0.86 |
+| nor3_4 | p-well | 0.37 | 0.58 |
+| inv_1 | n-well | 0.08 | 0.16 |
+| inv_1 | p-well | 0.06 | 0.04 |
+| nand2_1 | n-well | 0.14 | 0.23 |
+| nand2_1 | p-well | 0.17 | 0.19 |
+| nor2_1 | n-well | 0.25 | 0.20 |
+| nor2_1 | p-well | 0.09 | 0.24 |
 
-The nor3_4 n-well misses in the states that turn the PMOS stack off (110 worst, then 101, at 85 C). Floating nodes in the stack add a conduction path that shows at 125 C and is below the allowance at -40 and 25 C, so the three fit temperatures determine its temperature law at one temperature alone, and the fitted element strays at 85 C. Its state 111 is not settled, because its role score lies within 0.01 of the 0.8 threshold.
+nor3_4's n-well missed by 10.29 in the first release, in the states that float its PMOS stack, and passes since the stack path took the junctions on the floating nodes. The fitted stack path of its state 101 (A and C high) at 0.55 V is set below beside the measured split. The -40, 25 and 125 C figures were measured by the same `make` run. 85 C is held out, so the fit never saw it, and its split comes from a one-off ngspice run of that one point with the same deck.
 
-Both cells were also fitted from the same measurements under numpy's baseline kernels with OpenBLAS on its Sandybridge core and four threads (`gatebiasnet fit --build DIR` with NPY_DISABLE_CPU_FEATURES="X86_V4 X86_V3", OPENBLAS_CORETYPE=Sandybridge and OPENBLAS_NUM_THREADS=4). Every settled element of both wells of both cells lay within 1.4e-4 of the allowance of the committed one at every fit and held-out point, and every role and status was the same.
+| temperature | pin forward current | internal sum, ngspice | stack node above the n-well, ngspice | internal sum, stack path | stack node above the n-well, stack path |
+|---|---|---|---|---|---|
+| -40 C | 9.07e-05 A | 7.05e-16 A | 0.000 V | 5.71e-16 A | 0.000 V |
+| 25 C | 1.01e-06 A | 2.07e-12 A | 0.085 V | 1.63e-12 A | 0.079 V |
+| 85 C | 5.85e-08 A | 1.73e-10 A | 0.271 V | 1.59e-10 A | 0.267 V |
+| 125 C | 1.54e-08 A | 1.41e-09 A | 0.391 V | 1.43e-09 A | 0.391 V |
+
+buf_8's n-well current rose from 0.08 in the first release to 0.41, at -40 C and 0.0125 V in state 0, where the leakage branch carries most of the pin current (case B17).
 
 ## The well-load report
 
@@ -93,12 +123,15 @@ Both cells were also fitted from the same measurements under numpy's baseline ke
 
 The research figures are the sign-change bias of each state at the five temperatures, the decades of current growth from 0 to 0.55 V at 25 C, the decades between -40 and 125 C at 0.55 V, and the capacitance growth C(0.55 V) / C(0) - 1. Currents come from the measured points, because the fit weighs nothing below its 1 pA floor, and the capacitance growth from the fitted element. None of them is a pass mark. On the plain view the sign change moves up with temperature and the forward current falls, the opposite of the thesis, because every junction of the plain netlists has the same 1e-14 A saturation current.
 
-The report command also runs two cross-checks, which the tests run too:
+The report also sets the thesis's reference gate beside its Table 4.1 (section 4.2.2): the mean of nand2_1 and nor2_1 over their eight input states at 0.5 V FBB and 25 C, per well current and capacitance, with the mean cell area from the kit's Liberty file, and scaled to a 1 mm2 circuit. The thesis's gate runs at 1.2 V in a 90 nm process and sky130's at 1.8 V, and the plain view's fixed junction current makes sky130's well currents about a thousand times larger, so none of it is a pass mark.
+
+The report command also runs three cross-checks, which the tests run too:
 
 | check | point | limit |
 |---|---|---|
 | charge-difference capacitance against AC, C = Im(Y) / (2 pi f) | buf_8 n-well, state 0, -40 C, 0.55 V | 2% |
 | forward current against the forward-biased junctions x 1e-14 A x exp(V / (NJS V_T)), NJS from the kit's model bin | buf_8 both wells, state 1, 25 C, 0.55 V | 5% |
+| internal junction sum against the junctions on the floating stack nodes x 1e-14 A x exp(V_node / (NJS V_T)), each at its node's own forward voltage | nor3_4 n-well, state 101, 125 C, 0.55 V | 5% |
 
 `make check` writes the report again into `build/reports/` from the rebuilt measurements and holds the committed one to it. Its text must match, and each number must lie within two units of its last printed digit or 1% of its value, whichever is larger.
 

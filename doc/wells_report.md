@@ -14,6 +14,13 @@ The kit's plain netlists carry no junction areas or perimeters (ad, as, pd and p
 |---|---|---|---|---|
 | buf_8 | n-well | 284 uA | 4.14 uA | 57.8 nA |
 | buf_8 | p-well | 211 uA | 2.56 uA | 40.1 nA |
+| inv_1 | n-well | 25.8 uA | 376 nA | 5.26 nA |
+| inv_1 | p-well | 19.2 uA | 233 nA | 3.64 nA |
+| nand2_1 | n-well | 52.7 uA | 869 nA | 12.3 nA |
+| nand2_1 | p-well | 22.8 uA | 346 nA | 5.54 nA |
+| nor2_1 | n-well | 27.1 uA | 547 nA | 7.96 nA |
+| nor2_1 | p-well | 41.1 uA | 541 nA | 8.5 nA |
+| nor3_4 | n-well | 109 uA | 2.47 uA | 37.4 nA |
 | nor3_4 | p-well | 254 uA | 3.48 uA | 54.6 nA |
 
 The extracted view, which carries Magic's junction geometry and gives the physical trend, is not characterised yet, so no two-view figure is given here.
@@ -24,11 +31,16 @@ The report covers every well in models/wells/plain/. A well that misses its clas
 
 | cell | well | states | held-out current | held-out capacitance |
 |---|---|---|---|---|
-| buf_8 | n-well | 2 and the mean | 0.08 | 0.41 |
-| buf_8 | p-well | 2 and the mean | 0.11 | 0.19 |
-| nor3_4 | p-well | 8 and the mean | 0.35 | 0.58 |
-
-The n-well of nor3_4 misses its bound (worst 10.29 of the allowance) and is left out.
+| buf_8 | n-well | 2 and the mean | 0.41 | 0.41 |
+| buf_8 | p-well | 2 and the mean | 0.19 | 0.13 |
+| inv_1 | n-well | 2 and the mean | 0.08 | 0.16 |
+| inv_1 | p-well | 2 and the mean | 0.06 | 0.04 |
+| nand2_1 | n-well | 4 and the mean | 0.14 | 0.23 |
+| nand2_1 | p-well | 4 and the mean | 0.17 | 0.19 |
+| nor2_1 | n-well | 4 and the mean | 0.25 | 0.20 |
+| nor2_1 | p-well | 4 and the mean | 0.09 | 0.24 |
+| nor3_4 | n-well | 8 and the mean | 0.51 | 0.86 |
+| nor3_4 | p-well | 8 and the mean | 0.37 | 0.58 |
 
 ## Held-out error
 
@@ -36,14 +48,14 @@ Each count is a held-out point (bias midpoints, 0 and 85 C, and each well alone)
 
 ### buf_8, current
 
-Worst 0.111 at p-well, state 1, 85 C, FBB n=0 p=0 V, 996 points.
+Worst 0.406 at n-well, state 0, -40 C, FBB n=0.0125 p=0.0125 V, 996 points.
 
 ```
-    0.0-0.1   989 ##################################################
-    0.1-0.2     7 #
-    0.2-0.3     0 
-    0.3-0.4     0 
-    0.4-0.5     0 
+    0.0-0.1   902 ################################################
+    0.1-0.2    66 ####
+    0.2-0.3    20 ##
+    0.3-0.4     7 #
+    0.4-0.5     1 #
     0.5-0.6     0 
     0.6-0.7     0 
     0.7-0.8     0 
@@ -54,11 +66,11 @@ Worst 0.111 at p-well, state 1, 85 C, FBB n=0 p=0 V, 996 points.
 
 ### buf_8, capacitance
 
-Worst 0.414 at n-well, state 1, -40 C, FBB n=0.525 p=0.525 V, 534 points.
+Worst 0.413 at n-well, state 1, -40 C, FBB n=0.525 p=0.525 V, 534 points.
 
 ```
-    0.0-0.1   459 ##############################################
-    0.1-0.2    69 #######
+    0.0-0.1   464 ###############################################
+    0.1-0.2    64 #######
     0.2-0.3     5 #
     0.3-0.4     0 
     0.4-0.5     1 #
@@ -70,15 +82,15 @@ Worst 0.414 at n-well, state 1, -40 C, FBB n=0.525 p=0.525 V, 534 points.
       > 1.0     0 
 ```
 
-### nor3_4, current
+### inv_1, current
 
-Worst 0.353 at p-well, state 100, -40 C, FBB n=0.5125 p=0.5125 V, 1494 points.
+Worst 0.078 at n-well, state 1, 0 C, FBB n=0 p=0 V, 996 points.
 
 ```
-    0.0-0.1  1450 ##################################################
-    0.1-0.2    37 ##
-    0.2-0.3     4 #
-    0.3-0.4     3 #
+    0.0-0.1   996 ##################################################
+    0.1-0.2     0 
+    0.2-0.3     0 
+    0.3-0.4     0 
     0.4-0.5     0 
     0.5-0.6     0 
     0.6-0.7     0 
@@ -88,20 +100,128 @@ Worst 0.353 at p-well, state 100, -40 C, FBB n=0.5125 p=0.5125 V, 1494 points.
       > 1.0     0 
 ```
 
-### nor3_4, capacitance
+### inv_1, capacitance
 
-Worst 0.584 at p-well, state 001, -40 C, FBB n=0.525 p=0.525 V, 801 points.
+Worst 0.156 at n-well, state 1, 125 C, FBB n=0.55 p=0 V, 534 points.
 
 ```
-    0.0-0.1   702 ###############################################
-    0.1-0.2    92 #######
+    0.0-0.1   528 ################################################
+    0.1-0.2     6 #
     0.2-0.3     0 
-    0.3-0.4     3 #
+    0.3-0.4     0 
     0.4-0.5     0 
-    0.5-0.6     4 #
+    0.5-0.6     0 
     0.6-0.7     0 
     0.7-0.8     0 
     0.8-0.9     0 
+    0.9-1.0     0 
+      > 1.0     0 
+```
+
+### nand2_1, current
+
+Worst 0.167 at p-well, state 00, 125 C, FBB n=0 p=0.55 V, 1660 points.
+
+```
+    0.0-0.1  1651 #################################################
+    0.1-0.2     9 #
+    0.2-0.3     0 
+    0.3-0.4     0 
+    0.4-0.5     0 
+    0.5-0.6     0 
+    0.6-0.7     0 
+    0.7-0.8     0 
+    0.8-0.9     0 
+    0.9-1.0     0 
+      > 1.0     0 
+```
+
+### nand2_1, capacitance
+
+Worst 0.234 at n-well, state 01, 125 C, FBB n=0.55 p=0 V, 890 points.
+
+```
+    0.0-0.1   804 ################################################
+    0.1-0.2    83 #####
+    0.2-0.3     3 #
+    0.3-0.4     0 
+    0.4-0.5     0 
+    0.5-0.6     0 
+    0.6-0.7     0 
+    0.7-0.8     0 
+    0.8-0.9     0 
+    0.9-1.0     0 
+      > 1.0     0 
+```
+
+### nor2_1, current
+
+Worst 0.249 at n-well, state 11, 85 C, FBB n=0.275 p=0.275 V, 1660 points.
+
+```
+    0.0-0.1  1636 ##################################################
+    0.1-0.2    13 #
+    0.2-0.3    11 #
+    0.3-0.4     0 
+    0.4-0.5     0 
+    0.5-0.6     0 
+    0.6-0.7     0 
+    0.7-0.8     0 
+    0.8-0.9     0 
+    0.9-1.0     0 
+      > 1.0     0 
+```
+
+### nor2_1, capacitance
+
+Worst 0.240 at p-well, state 01, -40 C, FBB n=0.525 p=0.525 V, 890 points.
+
+```
+    0.0-0.1   846 ##################################################
+    0.1-0.2    41 ###
+    0.2-0.3     3 #
+    0.3-0.4     0 
+    0.4-0.5     0 
+    0.5-0.6     0 
+    0.6-0.7     0 
+    0.7-0.8     0 
+    0.8-0.9     0 
+    0.9-1.0     0 
+      > 1.0     0 
+```
+
+### nor3_4, current
+
+Worst 0.514 at n-well, state 101, 85 C, FBB n=0.225 p=0.225 V, 2988 points.
+
+```
+    0.0-0.1  2708 ##################################################
+    0.1-0.2   177 ####
+    0.2-0.3    76 ##
+    0.3-0.4    17 #
+    0.4-0.5     7 #
+    0.5-0.6     3 #
+    0.6-0.7     0 
+    0.7-0.8     0 
+    0.8-0.9     0 
+    0.9-1.0     0 
+      > 1.0     0 
+```
+
+### nor3_4, capacitance
+
+Worst 0.863 at n-well, state 011, 0 C, FBB n=0.55 p=0.55 V, 1602 points.
+
+```
+    0.0-0.1  1250 ##################################################
+    0.1-0.2   295 ############
+    0.2-0.3    26 ##
+    0.3-0.4    14 #
+    0.4-0.5     7 #
+    0.5-0.6     4 #
+    0.6-0.7     3 #
+    0.7-0.8     1 #
+    0.8-0.9     2 #
     0.9-1.0     0 
       > 1.0     0 
 ```
@@ -125,9 +245,9 @@ Growth, temperature span and capacitance growth:
 
 | state | growth at 25 C (decades) | -40 to 125 C at 0.55 V (decades) | C growth -40 C | C growth 25 C | C growth 125 C |
 |---|---|---|---|---|---|
-| 0 | 5.46 | -3.74 | -1.2% | 37.9% | 40.7% |
+| 0 | 5.46 | -3.74 | -1.2% | 38.0% | 40.7% |
 | 1 | 6.02 | -3.65 | 2.4% | 40.4% | 42.8% |
-| mean | 5.70 | -3.69 | 0.6% | 38.5% | 41.7% |
+| mean | 5.70 | -3.69 | 0.6% | 39.2% | 41.7% |
 
 ### buf_8, p-well
 
@@ -148,6 +268,166 @@ Growth, temperature span and capacitance growth:
 | mean | 7.59 | -3.72 | 16.2% | 48.8% | 50.3% |
 
 Halving the grid of buf_8 moves a sign change by at most 2.78 mV and a decade figure by at most 0.000.
+
+### inv_1, n-well
+
+Sign-change bias (V):
+
+| state | -40 C | 0 C | 25 C | 85 C | 125 C |
+|---|---|---|---|---|---|
+| 0 | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V |
+| 1 | 0.121 | 0.141 | 0.153 | 0.182 | 0.201 |
+| mean | 0.095 | 0.111 | 0.120 | 0.143 | 0.158 |
+
+Growth, temperature span and capacitance growth:
+
+| state | growth at 25 C (decades) | -40 to 125 C at 0.55 V (decades) | C growth -40 C | C growth 25 C | C growth 125 C |
+|---|---|---|---|---|---|
+| 0 | 8.70 (from resolution) | -3.62 | -13.9% | 37.7% | 44.3% |
+| 1 | 5.22 | -3.81 | 42.4% | 43.9% | 39.1% |
+| mean | 5.70 | -3.69 | 15.6% | 40.9% | 41.8% |
+
+### inv_1, p-well
+
+Sign-change bias (V):
+
+| state | -40 C | 0 C | 25 C | 85 C | 125 C |
+|---|---|---|---|---|---|
+| 0 | 0.019 | 0.025 | 0.025 | 0.037 | 0.067 |
+| 1 | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V |
+| mean | 0.008 | 0.010 | 0.013 | 0.016 | 0.031 |
+
+Growth, temperature span and capacitance growth:
+
+| state | growth at 25 C (decades) | -40 to 125 C at 0.55 V (decades) | C growth -40 C | C growth 25 C | C growth 125 C |
+|---|---|---|---|---|---|
+| 0 | 7.12 | -3.77 | 36.5% | 44.8% | 46.4% |
+| 1 | 8.49 (from resolution) | -3.69 | 3.5% | 52.4% | 53.6% |
+| mean | 7.59 | -3.72 | 19.2% | 48.8% | 50.3% |
+
+Halving the grid of inv_1 moves a sign change by at most 3.70 mV and a decade figure by at most 0.000.
+
+### nand2_1, n-well
+
+Sign-change bias (V):
+
+| state | -40 C | 0 C | 25 C | 85 C | 125 C |
+|---|---|---|---|---|---|
+| 00 | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V |
+| 01 | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V |
+| 10 | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V |
+| 11 | 0.121 | 0.141 | 0.153 | 0.182 | 0.201 |
+| mean | 0.075 | 0.088 | 0.095 | 0.114 | 0.126 |
+
+Growth, temperature span and capacitance growth:
+
+| state | growth at 25 C (decades) | -40 to 125 C at 0.55 V (decades) | C growth -40 C | C growth 25 C | C growth 125 C |
+|---|---|---|---|---|---|
+| 00 | 9.00 (from resolution) | -3.62 | -20.4% | 37.6% | 44.3% |
+| 01 | 8.99 (from resolution) | -3.58 | 8.7% | 36.9% | 42.2% |
+| 10 | 8.99 (from resolution) | -3.58 | 8.7% | 36.9% | 42.2% |
+| 11 | 5.22 | -3.81 | 42.4% | 43.8% | 39.1% |
+| mean | 6.06 | -3.63 | 10.6% | 38.8% | 42.0% |
+
+### nand2_1, p-well
+
+Sign-change bias (V):
+
+| state | -40 C | 0 C | 25 C | 85 C | 125 C |
+|---|---|---|---|---|---|
+| 00 | 0.020 | 0.029 | 0.037 | 0.047 | 0.052 |
+| 01 | 0.008 | 0.010 | 0.011 | 0.016 | 0.031 |
+| 10 | 0.039 | 0.045 | 0.050 | 0.060 | 0.069 |
+| 11 | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V |
+| mean | 0.013 | 0.016 | 0.019 | 0.025 | 0.032 |
+
+Growth, temperature span and capacitance growth:
+
+| state | growth at 25 C (decades) | -40 to 125 C at 0.55 V (decades) | C growth -40 C | C growth 25 C | C growth 125 C |
+|---|---|---|---|---|---|
+| 00 | 6.76 | -3.72 | 33.6% | 37.2% | 37.4% |
+| 01 | 7.59 | -3.61 | 5.4% | 46.9% | 49.6% |
+| 10 | 6.65 | -3.77 | 28.3% | 33.2% | 34.0% |
+| 11 | 8.79 (from resolution) | -3.53 | 3.9% | 48.7% | 53.4% |
+| mean | 7.27 | -3.61 | 16.4% | 42.3% | 44.7% |
+
+Halving the grid of nand2_1 moves a sign change by at most 2.71 mV and a decade figure by at most 0.000.
+
+### nor2_1, n-well
+
+Sign-change bias (V):
+
+| state | -40 C | 0 C | 25 C | 85 C | 125 C |
+|---|---|---|---|---|---|
+| 00 | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V |
+| 01 | 0.095 | 0.111 | 0.120 | 0.143 | 0.158 |
+| 10 | 0.042 | 0.059 | 0.075 | 0.102 | 0.112 |
+| 11 | 0.121 | 0.141 | 0.153 | 0.173 | 0.187 |
+| mean | 0.086 | 0.100 | 0.109 | 0.129 | 0.142 |
+
+Growth, temperature span and capacitance growth:
+
+| state | growth at 25 C (decades) | -40 to 125 C at 0.55 V (decades) | C growth -40 C | C growth 25 C | C growth 125 C |
+|---|---|---|---|---|---|
+| 00 | 8.98 (from resolution) | -3.36 | 15.9% | 24.7% | 44.0% |
+| 01 | 5.69 | -3.47 | 6.0% | 35.0% | 40.3% |
+| 10 | 6.42 | -3.81 | 32.3% | 32.8% | 28.5% |
+| 11 | 5.22 | -3.77 | 49.4% | 43.1% | 34.8% |
+| mean | 5.85 | -3.53 | 25.1% | 33.8% | 37.6% |
+
+### nor2_1, p-well
+
+Sign-change bias (V):
+
+| state | -40 C | 0 C | 25 C | 85 C | 125 C |
+|---|---|---|---|---|---|
+| 00 | 0.019 | 0.023 | 0.026 | 0.037 | 0.067 |
+| 01 | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V |
+| 10 | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V |
+| 11 | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V |
+| mean | 0.003 | 0.004 | 0.005 | 0.007 | 0.015 |
+
+Growth, temperature span and capacitance growth:
+
+| state | growth at 25 C (decades) | -40 to 125 C at 0.55 V (decades) | C growth -40 C | C growth 25 C | C growth 125 C |
+|---|---|---|---|---|---|
+| 00 | 7.12 | -3.77 | 36.7% | 44.9% | 46.4% |
+| 01 | 8.79 (from resolution) | -3.66 | 10.6% | 49.7% | 53.0% |
+| 10 | 8.79 (from resolution) | -3.66 | 10.7% | 49.8% | 53.0% |
+| 11 | 8.79 (from resolution) | -3.69 | 1.5% | 52.4% | 53.6% |
+| mean | 7.96 | -3.69 | 14.3% | 49.3% | 51.7% |
+
+Halving the grid of nor2_1 moves a sign change by at most 2.57 mV and a decade figure by at most 0.000.
+
+### nor3_4, n-well
+
+Sign-change bias (V):
+
+| state | -40 C | 0 C | 25 C | 85 C | 125 C |
+|---|---|---|---|---|---|
+| 000 | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V |
+| 001 | 0.083 | 0.097 | 0.105 | 0.125 | 0.138 |
+| 010 | 0.022 | 0.034 | 0.045 | 0.067 | 0.073 |
+| 011 | 0.095 | 0.111 | 0.120 | 0.140 | 0.153 |
+| 100 | 0.050 | 0.064 | 0.077 | 0.101 | 0.111 |
+| 101 | 0.121 | 0.141 | 0.153 | 0.168 | 0.177 |
+| 110 | 0.042 | 0.059 | 0.075 | 0.103 | 0.114 |
+| 111 | 0.121 | 0.141 | 0.153 | 0.162 | 0.167 |
+| mean | 0.082 | 0.096 | 0.105 | 0.123 | 0.134 |
+
+Growth, temperature span and capacitance growth:
+
+| state | growth at 25 C (decades) | -40 to 125 C at 0.55 V (decades) | C growth -40 C | C growth 25 C | C growth 125 C |
+|---|---|---|---|---|---|
+| 000 | 9.72 (from resolution) | -3.19 | 35.3% | 12.7% | 43.4% |
+| 001 | 5.88 | -3.27 | 10.0% | 23.6% | 41.2% |
+| 010 | 6.88 | -3.47 | 6.8% | 30.5% | 34.4% |
+| 011 | 5.68 | -3.46 | 20.9% | 37.3% | 38.1% |
+| 100 | 6.39 | -3.81 | 27.4% | 27.4% | 24.5% |
+| 101 | 5.22 | -3.77 | 34.7% | 28.7% | 23.2% |
+| 110 | 6.41 | -3.77 | 41.5% | 36.0% | 29.2% |
+| 111 | 5.22 | -3.77 | 52.7% | 43.2% | 34.2% |
+| mean | 5.89 | -3.46 | 28.3% | 29.6% | 34.3% |
 
 ### nor3_4, p-well
 
@@ -170,39 +450,59 @@ Growth, temperature span and capacitance growth:
 | state | growth at 25 C (decades) | -40 to 125 C at 0.55 V (decades) | C growth -40 C | C growth 25 C | C growth 125 C |
 |---|---|---|---|---|---|
 | 000 | 7.12 | -3.77 | 36.9% | 44.9% | 46.4% |
-| 001 | 9.57 (from resolution) | -3.63 | 13.8% | 50.0% | 53.0% |
+| 001 | 9.57 (from resolution) | -3.63 | 13.9% | 50.0% | 53.0% |
 | 010 | 9.57 (from resolution) | -3.63 | 13.9% | 50.0% | 53.0% |
 | 011 | 9.57 (from resolution) | -3.67 | 6.2% | 51.3% | 53.4% |
 | 100 | 9.57 (from resolution) | -3.63 | 13.9% | 50.0% | 53.0% |
 | 101 | 9.57 (from resolution) | -3.67 | 6.2% | 51.3% | 53.4% |
 | 110 | 9.57 (from resolution) | -3.67 | 6.3% | 51.3% | 53.4% |
 | 111 | 9.57 (from resolution) | -3.69 | 0.8% | 52.3% | 53.6% |
-| mean | 8.29 | -3.67 | 11.9% | 50.4% | 52.5% |
+| mean | 8.29 | -3.67 | 11.9% | 50.2% | 52.5% |
 
-Halving the grid of nor3_4 moves a sign change by at most 1.90 mV and a decade figure by at most 0.000.
+Halving the grid of nor3_4 moves a sign change by at most 2.18 mV and a decade figure by at most 0.000.
 
 ### Against the thesis
 
 | well (state mean) | sign change at 25 C (V) | sign change, -40 to 125 C | growth at 25 C | -40 to 125 C at 0.55 V | C growth at 25 C |
 |---|---|---|---|---|---|
 | thesis, reference gate | about 0.1 V | lower when hotter | 6 decades | +7 decades | up to about 60% |
-| buf_8 n-well | 0.120 | 0.095 to 0.158 V (up) | 5.70 decades | -3.69 decades | 38.5% |
+| buf_8 n-well | 0.120 | 0.095 to 0.158 V (up) | 5.70 decades | -3.69 decades | 39.2% |
 | buf_8 p-well | 0.011 | 0.008 to 0.031 V (up) | 7.59 decades | -3.72 decades | 48.8% |
-| nor3_4 p-well | 0.002 | 0.002 to 0.007 V (up) | 8.29 decades | -3.67 decades | 50.4% |
+| inv_1 n-well | 0.120 | 0.095 to 0.158 V (up) | 5.70 decades | -3.69 decades | 40.9% |
+| inv_1 p-well | 0.013 | 0.008 to 0.031 V (up) | 7.59 decades | -3.72 decades | 48.8% |
+| nand2_1 n-well | 0.095 | 0.075 to 0.126 V (up) | 6.06 decades | -3.63 decades | 38.8% |
+| nand2_1 p-well | 0.019 | 0.013 to 0.032 V (up) | 7.27 decades | -3.61 decades | 42.3% |
+| nor2_1 n-well | 0.109 | 0.086 to 0.142 V (up) | 5.85 decades | -3.53 decades | 33.8% |
+| nor2_1 p-well | 0.005 | 0.003 to 0.015 V (up) | 7.96 decades | -3.69 decades | 49.3% |
+| nor3_4 n-well | 0.105 | 0.082 to 0.134 V (up) | 5.89 decades | -3.46 decades | 29.6% |
+| nor3_4 p-well | 0.002 | 0.002 to 0.007 V (up) | 8.29 decades | -3.67 decades | 50.2% |
 
-The sign change moves up with temperature on buf_8 n-well, buf_8 p-well, nor3_4 p-well, the opposite of the thesis.
+The sign change moves up with temperature on buf_8 n-well, buf_8 p-well, inv_1 n-well, inv_1 p-well, nand2_1 n-well, nand2_1 p-well, nor2_1 n-well, nor2_1 p-well, nor3_4 n-well, nor3_4 p-well, the opposite of the thesis.
 
-The current at 0.55 V falls from -40 to 125 C on buf_8 n-well, buf_8 p-well, nor3_4 p-well, where the thesis reports a rise. Both follow from the fixed 1e-14 A junction current of the plain view, under which the forward current falls as temperature rises.
+The current at 0.55 V falls from -40 to 125 C on buf_8 n-well, buf_8 p-well, inv_1 n-well, inv_1 p-well, nand2_1 n-well, nand2_1 p-well, nor2_1 n-well, nor2_1 p-well, nor3_4 n-well, nor3_4 p-well, where the thesis reports a rise. Both follow from the fixed 1e-14 A junction current of the plain view, under which the forward current falls as temperature rises.
+
+### Reference gate
+
+The reference gate is the mean of nand2_1 and nor2_1 over their 8 input states at 0.5 V FBB on both wells and 25 C, from the measured points. Its 1 mm2 circuit holds 1 mm2 / 3.7536 um2 of such gates. The thesis's gate (Table 4.1) runs at 1.2 V in a 90 nm process and sky130's at 1.8 V, so the two are set beside each other and not compared. Currents are in SPICE's terminal convention, as in the thesis.
+
+| quantity | sky130 gate | thesis gate | sky130 1 mm2 | thesis 1 mm2 |
+|---|---|---|---|---|
+| cell area | 3.7536 um2 | 4.39 um2 | 1 mm2 | 1 mm2 |
+| N-well current (into VPB) | -154 nA | -110 pA | -41 mA | -25 uA |
+| P-well current (into VNB) | 99 nA | 156 pA | 26.4 mA | 35.5 uA |
+| N-well capacitance | 1.91 fF | 6.33 fF | 0.510 nF | 1.440 nF |
+| P-well capacitance | 1.31 fF | 3.76 fF | 0.349 nF | 0.860 nF |
 
 ## Cross-checks
 
-Two figures are checked against a second calculation at one point each, in the report command and in the tests.
+Three figures are checked against a second calculation at one point each, in the report command and in the tests.
 
 | check | point | result | second calculation | difference | limit |
 |---|---|---|---|---|---|
 | charge difference against AC, C = Im(Y) / (2 pi f) | buf_8 n-well, state 0, -40 C, 0.55 V | 8.320 fF | 8.331 fF | -0.13% | 2% |
 | forward current against 19 junctions x 1e-14 A x exp(V / (NJS V_T)), NJS 1.2556 (phighvt_model.32) | buf_8 n-well, state 1, 25 C, 0.55 V | 4.75 uA | 4.82 uA | -1.38% | 5% |
 | forward current against 14 junctions x 1e-14 A x exp(V / (NJS V_T)), NJS 1.2928 (nshort_model.40) | buf_8 p-well, state 1, 25 C, 0.55 V | 2.17 uA | 2.17 uA | -0.15% | 5% |
+| internal junction sum against 16 junctions on floating stack nodes x 1e-14 A x exp(V_node / (NJS V_T)), V_node 0.391, 0.391 V above the well, NJS 1.2556 (phighvt_model.32) | nor3_4 n-well, state 101, 125 C, 0.55 V | 1.41 nA | 1.41 nA | +0.03% | 5% |
 
 ## Plots
 
@@ -213,5 +513,15 @@ Two figures are checked against a second calculation at one point each, in the r
 | sky130_fd_sc_hd__buf_8_nwell.png | I-V and C-V, n-well |
 | sky130_fd_sc_hd__buf_8_pwell.png | I-V and C-V, p-well |
 | sky130_fd_sc_hd__buf_8_histogram.png | held-out error, both classes |
+| sky130_fd_sc_hd__inv_1_nwell.png | I-V and C-V, n-well |
+| sky130_fd_sc_hd__inv_1_pwell.png | I-V and C-V, p-well |
+| sky130_fd_sc_hd__inv_1_histogram.png | held-out error, both classes |
+| sky130_fd_sc_hd__nand2_1_nwell.png | I-V and C-V, n-well |
+| sky130_fd_sc_hd__nand2_1_pwell.png | I-V and C-V, p-well |
+| sky130_fd_sc_hd__nand2_1_histogram.png | held-out error, both classes |
+| sky130_fd_sc_hd__nor2_1_nwell.png | I-V and C-V, n-well |
+| sky130_fd_sc_hd__nor2_1_pwell.png | I-V and C-V, p-well |
+| sky130_fd_sc_hd__nor2_1_histogram.png | held-out error, both classes |
+| sky130_fd_sc_hd__nor3_4_nwell.png | I-V and C-V, n-well |
 | sky130_fd_sc_hd__nor3_4_pwell.png | I-V and C-V, p-well |
 | sky130_fd_sc_hd__nor3_4_histogram.png | held-out error, both classes |

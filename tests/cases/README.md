@@ -4,8 +4,9 @@ These inputs belong to the tests of this project.
 
 | file | contents | origin |
 |---|---|---|
-| `buf_8_state0.csv` | every fit and held-out point of buf_8 in state 0, as `gatebiasnet wells` measured them | `make_buf_8_state0.py`, run after `make` |
-| `nor3_4_dc.csv` | the DC points of nor3_4 in states 000 and 011 at equal bias on both wells, as `gatebiasnet wells` measured them | `make_nor3_4_dc.py`, run after `make` |
+| `buf_8_state0.csv` | every fit and held-out point of buf_8 in state 0, with the junction sums of the fit points, as `gatebiasnet wells` measured them | `make_buf_8_state0.py`, run after `make` |
+| `nor3_4_dc.csv` | the DC points of nor3_4 in states 000 and 011 at equal bias on both wells, with the junction sums of the fit points, as `gatebiasnet wells` measured them | `make_nor3_4_dc.py`, run after `make` |
+| `stack_path.sp` | a deck template that runs one stack path in the n-well and the p-well orientation, with two B sources and a `D` element | fixed text |
 | `buf_8_wells.json` | a cell file with a missed n-well (1.54) and a passing p-well, for the pending check | fixed text |
 | `pending_valid` | a list of unmet figures that the pending check accepts | fixed text |
 | `two_points.out` | ngspice output of one DC and one charge-difference point | fixed text |
