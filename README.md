@@ -89,6 +89,8 @@ A well passes only when every state's element settles and every element and the 
 
 numpy's vector kernels and OpenBLAS's kernels differ between processors, so a rebuild does not give the same parameter digits. It must give the same model. `make check` rebuilds every cell in scope and `gatebiasnet compare` evaluates the rebuilt and the committed element of every well and state at every fit and held-out point. It fails when a current or capacitance moved by more than 0.05 of its allowance, or when a well passes in one and not in the other, and it names the cell, well, state and point. `tests/test_fit_kernels.py` fits both wells of buf_8 in state 0 under the default kernels and under numpy's baseline kernels with OpenBLAS on its Sandybridge core and four threads, and holds the two within 0.01 of the allowance.
 
+All five cells were also fitted from the measurements of the `make` run under numpy's baseline kernels with OpenBLAS on its Sandybridge core and four threads (`gatebiasnet fit --build DIR` with NPY_DISABLE_CPU_FEATURES="X86_V4 X86_V3", OPENBLAS_CORETYPE=Sandybridge and OPENBLAS_NUM_THREADS=4). `gatebiasnet compare --build DIR` found every element within 0.0062 of the allowance of the committed one at every fit and held-out point (nor3_4's n-well in state 111 at 85 C), and every well passed in both.
+
 ## Results
 
 The figures below are the held-out worst errors, as a fraction of the allowance, printed by `make` (`gatebiasnet wells`) in the run that wrote the committed `models/wells/plain/`. Every well of the five cells passes and is in `models/`.
@@ -116,6 +118,10 @@ nor3_4's n-well missed by 10.29 in the first release, in the states that float i
 | 125 C | 1.54e-08 A | 1.41e-09 A | 0.391 V | 1.43e-09 A | 0.391 V |
 
 buf_8's n-well current rose from 0.08 in the first release to 0.41, at -40 C and 0.0125 V in state 0, where the leakage branch carries most of the pin current (case B17).
+
+### Run time
+
+On this host (8 cores), characterising nor3_4, the largest cell in scope with 8 input states, took 69 s of one core for the fit points at the three fit temperatures and 111 s with the held-out points of those temperatures (three ngspice sessions, each loading the kit's models in about 9 s), in a one-off timing of `measure.run_session`. The plan's budget is 2 minutes of one core per cell, view and three temperatures. The whole `make check` took 13 minutes on 8 cores.
 
 ## The well-load report
 
