@@ -138,11 +138,16 @@ def test_internal_sum_against_hand(internal):
     assert entry["measured"] == pytest.approx(1.41e-9, rel=0.01)
 
 
+def node_voltages(entry):
+    """Each floating node's own voltage, back from its forward voltage above the n-well."""
+    well = paths.VDD - crosscheck.INTERNAL_POINT.fbb
+    return {node: volts + well for node, volts in entry["forward"].items()}
+
+
 def test_internal_doubled_or_missing_node_fails(internal, kit):
     entry, _ = internal
     tally = crosscheck.internal_tally(kit)
-    voltages = {node: volts + (paths.VDD - crosscheck.INTERNAL_POINT.fbb)
-                for node, volts in entry["forward"].items()}
+    voltages = node_voltages(entry)
     print("[test] crosscheck: the unchanged tally passes, a doubled count and a lost node fail")
     crosscheck.internal_entry(tally, voltages, entry["measured"])
     doubled = dict(tally, counts={node: 2 * count for node, count in tally["counts"].items()})
@@ -158,8 +163,7 @@ def test_internal_doubled_or_missing_node_fails(internal, kit):
 def test_internal_swapped_sense_fails(internal, kit):
     entry, folder = internal
     tally = crosscheck.internal_tally(kit)
-    voltages = {node: volts + (paths.VDD - crosscheck.INTERNAL_POINT.fbb)
-                for node, volts in entry["forward"].items()}
+    voltages = node_voltages(entry)
     print("[test] crosscheck: a negated sum and a sum with ibd and ibs swapped fail")
     with pytest.raises(CrossCheckError, match="outside 5%"):
         crosscheck.internal_entry(tally, voltages, -entry["measured"])

@@ -104,6 +104,15 @@ def hand_entry(well, tally, measured, point=HAND_POINT, limit=HAND_LIMIT):
     return entry
 
 
+def dc_row(point, folder, kit):
+    """One DC fit point of one state, with its junction sums, in its own ngspice session."""
+    rows = measure.run_session(point.cell, point.temp, [measure.Point("dc", point.fbb, point.fbb)],
+                               folder, kit=kit, state_list=[point.state])
+    if len(rows) != 1:
+        raise CrossCheckError(f"{point.cell}: {len(rows)} rows from one DC point")
+    return rows[0]
+
+
 def hand_forward(folder, kit=None):
     """Forward current of both wells of buf_8 against a count of forward-biased junctions.
 
@@ -112,11 +121,7 @@ def hand_forward(folder, kit=None):
     kit = kit or get_kit()
     point = HAND_POINT
     tally = junction_tally(kit, point)
-    rows = measure.run_session(point.cell, point.temp, [measure.Point("dc", point.fbb, point.fbb)],
-                               folder, kit=kit, state_list=[point.state])
-    if len(rows) != 1:
-        raise CrossCheckError(f"{point.cell}: {len(rows)} rows from one DC point")
-    row = rows[0]
+    row = dc_row(point, folder, kit)
     results = []
     for well in measure.WELLS:
         pin = "i_vpb" if well == "n" else "i_vnb"
@@ -182,19 +187,16 @@ def hand_internal(folder, kit=None):
     point = INTERNAL_POINT
     tally = internal_tally(kit, point)
     folder = Path(folder)
-    rows = measure.run_session(point.cell, point.temp, [measure.Point("dc", point.fbb, point.fbb)],
-                               folder, kit=kit, state_list=[point.state])
-    if len(rows) != 1:
-        raise CrossCheckError(f"{point.cell}: {len(rows)} rows from one DC point")
+    row = dc_row(point, folder, kit)
 
     # read each floating node's own voltage from the raw junction file
     raw = folder / "junctions.csv"
     if not raw.is_file():
         raise CrossCheckError(f"{point.cell}: {raw} is missing")
     with raw.open(newline="") as handle:
-        voltages = {row["node"]: float(row["value"]) for row in csv.DictReader(handle)
-                    if row["quantity"] == "v"}
-    return internal_entry(tally, voltages, rows[0][f"internal_{INTERNAL_WELL}"], point)
+        voltages = {line["node"]: float(line["value"]) for line in csv.DictReader(handle)
+                    if line["quantity"] == "v"}
+    return internal_entry(tally, voltages, row[f"internal_{INTERNAL_WELL}"], point)
 
 
 def ac_entry(charge, ac, point=AC_POINT, well=AC_WELL, limit=AC_LIMIT):

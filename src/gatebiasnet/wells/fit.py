@@ -317,18 +317,23 @@ def make_params(values):
     return params
 
 
-def stage(params, data, names, classes, what="well"):
-    """Least squares over the named parameters, with steps scaled by the Jacobian."""
-    for name in params:
-        params[name].vary = name in names
-    minimizer = lmfit.Minimizer(residuals, params, fcn_args=(data, classes, True),
-                                calc_covar=False)
+def settle(function, params, args, what, label):
+    """Least squares with steps scaled by the Jacobian, which must end on its tolerance."""
+    minimizer = lmfit.Minimizer(function, params, fcn_args=args, calc_covar=False)
     result = minimizer.least_squares(max_nfev=EVALUATION_LIMIT, x_scale="jac", ftol=TOLERANCE,
                                      xtol=TOLERANCE, gtol=TOLERANCE)
     if not result.success or result.nfev >= EVALUATION_LIMIT:
-        raise UnsettledFit(f"{what}: the fit of {len(names)} parameters stopped after "
-                           f"{result.nfev} evaluations without meeting its tolerance "
-                           f"({result.message})")
+        raise UnsettledFit(f"{what}: {label} stopped after {result.nfev} evaluations without "
+                           f"meeting its tolerance ({result.message})")
+    return result
+
+
+def stage(params, data, names, classes, what="well"):
+    """Least squares over the named parameters."""
+    for name in params:
+        params[name].vary = name in names
+    result = settle(residuals, params, (data, classes, True), what,
+                    f"the fit of {len(names)} parameters")
     fitted = result.params
     for name in fitted:
         fitted[name].vary = True
@@ -393,12 +398,7 @@ def fit_stack(data, what="well"):
     values = stack_start(data)
     for name, (low, high) in STACK_BOUNDS.items():
         params.add(name, value=float(np.clip(values[name], low, high)), min=low, max=high)
-    minimizer = lmfit.Minimizer(stack_residuals, params, fcn_args=(data,), calc_covar=False)
-    result = minimizer.least_squares(max_nfev=EVALUATION_LIMIT, x_scale="jac", ftol=TOLERANCE,
-                                     xtol=TOLERANCE, gtol=TOLERANCE)
-    if not result.success or result.nfev >= EVALUATION_LIMIT:
-        raise UnsettledFit(f"{what}: the stack path fit stopped after {result.nfev} evaluations "
-                           f"without meeting its tolerance ({result.message})")
+    result = settle(stack_residuals, params, (data,), what, "the stack path fit")
     path = stack_path(result.params)
     try:
         path.validate()
@@ -424,12 +424,7 @@ def fit_leak(params, data, what="well"):
     """The leakage branch against the reverse junctions and the remainder."""
     for name in params:
         params[name].vary = name in LEAK_PARAMS
-    minimizer = lmfit.Minimizer(leak_residuals, params, fcn_args=(data,), calc_covar=False)
-    result = minimizer.least_squares(max_nfev=EVALUATION_LIMIT, x_scale="jac", ftol=TOLERANCE,
-                                     xtol=TOLERANCE, gtol=TOLERANCE)
-    if not result.success or result.nfev >= EVALUATION_LIMIT:
-        raise UnsettledFit(f"{what}: the leakage fit stopped after {result.nfev} evaluations "
-                           f"without meeting its tolerance ({result.message})")
+    result = settle(leak_residuals, params, (data,), what, "the leakage fit")
     fitted = result.params
     for name in fitted:
         fitted[name].vary = True
@@ -535,11 +530,12 @@ def fit_well(data, what="well"):
     """Fit one element part by part, then the capacitance with the diodes, since RS enters both.
 
     The stack path takes the junctions on floating stack nodes, the leakage branch the reverse
-    junctions and the remainder, and the main diode the forward junctions on driven nodes. Roles for the second diode are tried from the
-    simplest, and the first that holds ENOUGH on the fit points is taken, because the freer
-    roles follow the fit temperatures but stray between them. A freer role whose fit does not
-    meet its tolerance is dropped with its reason, because its diodes trade temperature laws
-    along a valley that ends on the bounds. The tied role must converge.
+    junctions and the remainder, and the main diode the forward junctions on driven nodes.
+    Roles for the second diode are tried from the simplest, and the first that holds ENOUGH on
+    the fit points is taken, because the freer roles follow the fit temperatures but stray
+    between them. A freer role whose fit does not meet its tolerance is dropped with its
+    reason, because its diodes trade temperature laws along a valley that ends on the bounds.
+    The tied role must converge.
     Returns the element and the role, the scores, the dropped roles and the parts' worst errors.
     """
     data.check(what)

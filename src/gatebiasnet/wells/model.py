@@ -109,9 +109,9 @@ class StackPath:
         return p["ISJ"] * np.expm1((v - u) / (p["NJ"] * p["VT"]))
 
 
-def checked(kind, values, what):
+def checked(kind, values, what, skip=()):
     """Every field of a dataclass as a finite float, with no field missing or unknown."""
-    names = [f.name for f in fields(kind)]
+    names = [f.name for f in fields(kind) if f.name not in skip]
     if not isinstance(values, dict):
         raise ModelError(f"{what} is not a table of parameters: {values!r}")
     missing = [name for name in names if name not in values]
@@ -185,21 +185,7 @@ class Element:
         if not isinstance(paths, list):
             raise ModelError(f"model parameter stack is not a list: {paths!r}")
         stack = tuple(StackPath.from_dict(path) for path in paths)
-        scalars = [f for f in fields(cls) if f.name != "stack"]
-        names = [f.name for f in scalars]
-        missing = [name for name in names if name not in values]
-        if missing:
-            raise ModelError(f"model parameters missing: {', '.join(missing)}")
-        unknown = sorted(set(values) - set(names))
-        if unknown:
-            raise ModelError(f"unknown model parameters: {', '.join(unknown)}")
-        parsed = {}
-        for name in names:
-            value = values[name]
-            if (isinstance(value, bool) or not isinstance(value, (int, float))
-                    or not math.isfinite(value)):
-                raise ModelError(f"model parameter {name} is not a finite number: {value!r}")
-            parsed[name] = float(value)
+        parsed = checked(cls, values, "model", skip=("stack",))
         element = cls(**parsed, stack=stack)
         element.validate()
         return element
