@@ -152,7 +152,7 @@ def report_command(args):
         print(f"[report] {cell.name}: wells {', '.join(sorted(cell.wells))}, halving the grid "
               f"moves a figure by {volts * 1e3:.2f} mV, {decades:.3f} decades", flush=True)
 
-    # run both cross-checks, each at its one point
+    # run the cross-checks, each at its one point
     folder = Path(args.plots) / "crosscheck"
     checks = {"ac": crosscheck.ac_capacitance(folder / "ac"),
               "hand": crosscheck.hand_forward(folder / "hand"),

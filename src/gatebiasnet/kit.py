@@ -71,29 +71,30 @@ class Kit:
     def ports(self, cell):
         return subckt_ports(self.subckt(cell))
 
+    def liberty_cell(self, cell):
+        """The one cell group of a cell in the Liberty file, parsed."""
+        group = liberty_cell_group(self.liberty.read_text(), self.full_name(cell))
+        groups = parse_liberty("library (slice) {\n" + group + "\n}\n").get_groups("cell")
+        if len(groups) != 1:
+            raise KitError(f"kit {self.name}: {cell} has {len(groups)} cell groups")
+        return groups[0]
+
     def pins(self, cell):
         """Pin name to Liberty direction, for the signal pins of one cell."""
-        group = liberty_cell_group(self.liberty.read_text(), self.full_name(cell))
-        library = parse_liberty("library (slice) {\n" + group + "\n}\n")
         directions = {}
-        for cell_group in library.get_groups("cell"):
-            for pin in cell_group.get_groups("pin"):
-                directions[str(pin.args[0]).strip('"')] = str(pin["direction"]).strip('"')
+        for pin in self.liberty_cell(cell).get_groups("pin"):
+            directions[str(pin.args[0]).strip('"')] = str(pin["direction"]).strip('"')
         if not directions:
             raise KitError(f"kit {self.name}: cell {cell} has no pins in {self.liberty}")
         return directions
 
     def area(self, cell):
         """Cell area in square micrometres, from the Liberty file."""
-        group = liberty_cell_group(self.liberty.read_text(), self.full_name(cell))
-        library = parse_liberty("library (slice) {\n" + group + "\n}\n")
-        values = [cell_group["area"] for cell_group in library.get_groups("cell")]
-        if len(values) != 1:
-            raise KitError(f"kit {self.name}: {cell} has {len(values)} area attributes")
+        value = self.liberty_cell(cell)["area"]
         try:
-            area = float(values[0])
+            area = float(value)
         except (TypeError, ValueError):
-            raise KitError(f"kit {self.name}: {cell} area {values[0]!r} is not a number") from None
+            raise KitError(f"kit {self.name}: {cell} area {value!r} is not a number") from None
         if not area > 0:
             raise KitError(f"kit {self.name}: {cell} area {area} is not positive")
         return area
@@ -319,12 +320,17 @@ def model_parameters(statement):
     return {name.lower(): value for name, value in PARAMETER.findall(statement)}
 
 
-def device_instance(files, device):
+def device_line(files, device):
+    """The file, the body and the words of the one MOSFET line of a device subcircuit."""
     path, body = device_body(files, device)
     instances = [statement.split() for statement in body if statement[0] in "mM"]
-    if len(instances) != 1:
+    if len(instances) != 1 or len(instances[0]) < 6:
         raise KitError(f"{path}: subcircuit {device} has {len(instances)} MOSFET lines, not one")
-    return instances[0][0]
+    return path, body, instances[0]
+
+
+def device_instance(files, device):
+    return device_line(files, device)[2][0]
 
 
 def read_junction(files, device, w, l):
@@ -333,11 +339,8 @@ def read_junction(files, device, w, l):
     The bin is picked by BSIM's rule lmin <= L < lmax and wmin <= W < wmax. Sizes and limits
     are compared as exact decimals, so that a size on a bin edge (W = 1 um) lands in one bin.
     """
-    path, body = device_body(files, device)
-    instances = [statement.split() for statement in body if statement[0] in "mM"]
-    if len(instances) != 1 or len(instances[0]) < 6:
-        raise KitError(f"{path}: subcircuit {device} has {len(instances)} MOSFET lines, not one")
-    model = instances[0][5]
+    path, body, line = device_line(files, device)
+    model = line[5]
     width = Decimal(str(w))
     length = Decimal(str(l))
 

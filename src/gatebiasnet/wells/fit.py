@@ -8,6 +8,7 @@ import numpy as np
 
 from gatebiasnet.spice import worker_count
 from gatebiasnet.wells import paths
+from gatebiasnet.wells.paths import forward
 from gatebiasnet.wells.model import (CELSIUS_TO_KELVIN, K_OVER_Q, Average, Element, ModelError,
                                      StackPath, element_of,
                                      cap_allowance, current_allowance, excess, worst)
@@ -145,11 +146,6 @@ class WellData:
     def stacked(self):
         """True when the well has a floating stack node in this state."""
         return self.node is not None
-
-
-def forward(row, well):
-    """Forward current of one well from the pin currents (positive into the cell)."""
-    return -row["i_vpb"] if well == "n" else row["i_vnb"]
 
 
 def parts(row, well, vdd=paths.VDD):

@@ -122,8 +122,8 @@ def cell_paths(cell, subckt_text, inputs, ports, state_list, scale=nodes.SCALE):
             raise PathError(f"{cell}: {device.name} is a {device.kind} with its bulk on "
                             f"{device.bulk}")
         for quantity in QUANTITIES:
-            probes.append(Probe(f"{quantity}_{device.name.lower()}", device.name, device.model, quantity,
-                                getattr(device, TERMINALS[quantity]), well))
+            probes.append(Probe(f"{quantity}_{device.name.lower()}", device.name, device.model,
+                                quantity, getattr(device, TERMINALS[quantity]), well))
     if len({probe.vector for probe in probes}) != len(probes):
         raise PathError(f"{cell}: two transistors share a name")
 
@@ -162,10 +162,14 @@ def junction_class(level, well):
     return FORWARD if level == nodes.FORWARD_LEVELS[well] else REVERSE
 
 
+def forward(row, well):
+    """Forward current of one well from the pin currents (positive into the cell)."""
+    return -row["i_vpb"] if well == "n" else row["i_vnb"]
+
+
 def remainder(row, well):
     """Pin forward current less both junction sums: gate, GIDL and body-network current."""
-    forward = -row["i_vpb"] if well == "n" else row["i_vnb"]
-    return forward - row[f"direct_{well}"] - row[f"internal_{well}"]
+    return forward(row, well) - row[f"direct_{well}"] - row[f"internal_{well}"]
 
 
 def stack_distance(row, well, vdd):

@@ -52,7 +52,7 @@ def cell_values(name, rows, fbb=FBB, temp=TEMP):
         for quantity, value in pairs:
             if quantity in values:
                 raise GateError(f"{name}, state {row['state']}: {quantity} measured twice "
-                                     f"at {fbb} V and {temp:g} C")
+                                f"at {fbb} V and {temp:g} C")
             if value is None:
                 raise GateError(f"{name}, state {row['state']}: {quantity} is empty")
             values[quantity] = value
@@ -73,7 +73,7 @@ def reference_gate(cells, fbb=FBB, temp=TEMP):
             missing = [quantity for quantity in QUANTITIES if quantity not in values]
             if missing:
                 raise GateError(f"{name}, state {state}: no {', '.join(missing)} measured "
-                                     f"at {fbb} V and {temp:g} C")
+                                f"at {fbb} V and {temp:g} C")
             for quantity in QUANTITIES:
                 totals[quantity] += values[quantity]
             count += 1
