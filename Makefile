@@ -7,7 +7,7 @@ BIN := $(CURDIR)/$(VENV)/bin
 export TMPDIR := /tmp
 export PATH := $(BIN):$(PATH)
 
-.PHONY: all venv models rebuild report check test signoff pending
+.PHONY: all venv models rebuild report check test signoff pending cost
 
 all: models
 
@@ -18,20 +18,26 @@ $(BIN)/gatebiasnet: pyproject.toml
 	$(BIN)/pip install --no-cache-dir -e '.[test]'
 	touch $@
 
-# characterise, fit and write models/ and the well-load report
+# characterise, fit and write models/ and the well-load report, and match the list of unmet
+# figures with every fit
 models: venv
 	$(BIN)/gatebiasnet wells
 	$(BIN)/gatebiasnet publish
 	$(BIN)/gatebiasnet report
+	$(BIN)/gatebiasnet pending --models
 
-# characterise and fit again, and hold the result to the committed models/
+# characterise and fit the CI sample again, and hold it to the committed models/
 rebuild: venv
-	$(BIN)/gatebiasnet wells
-	$(BIN)/gatebiasnet compare
+	$(BIN)/gatebiasnet wells --sample
+	$(BIN)/gatebiasnet compare --sample
 
-# write the report from the rebuilt measurements and hold the committed one to it
+# write the sample's part of the report from the rebuild and hold the committed one to it
 report: venv
-	$(BIN)/gatebiasnet report --out build/reports/wells_report.md --against doc/wells_report.md
+	$(BIN)/gatebiasnet report --sample --out build/reports/wells_report.md --against doc/wells_report.md
+
+# characterisation cost of `make` on this host, in seconds of one core per state and temperature
+cost: venv
+	$(BIN)/python scripts/cost.py
 
 test: venv
 	$(BIN)/python -m pytest tests

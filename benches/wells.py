@@ -33,8 +33,8 @@ def main():
     temp = float(env["SIGNOFF_TEMP"])
     folder = Path(env["SIGNOFF_DIR"])
 
-    # judge the wells that passed the fit, by default in the models just built
-    built = cells.load(sys.argv[2] if len(sys.argv) == 3 else cells.build_json(cell))
+    # judge the wells that passed: a sample cell's rebuild, every other cell's committed model
+    built = cells.load(sys.argv[2] if len(sys.argv) == 3 else cells.judged_json(cell))
     judged = {well: entry for well, entry in built["wells"].items() if entry["status"] == "pass"}
     if not judged:
         raise SystemExit(f"wells bench: {built['cell']} has no well model to judge")

@@ -200,8 +200,38 @@ Cases found while building
    * - B17
      - minor
      - The leakage branch is linear in V, and the remainder it carries is not (on nor3_4's n-well in state 101 it falls from 6.0 pA at 0 V to 1.8 pA at 0.55 V with a rising slope). Fitted relative to its size over the whole range, the branch is up to about 14% off on buf_8's n-well, and buf_8's n-well held-out current rose from 0.08 to 0.41 of the allowance (state 0, -40 C, 0.0125 V, where the leakage is most of the pin current). A joint fit of the leakage with the diodes on the pin current less the internal sum brought buf_8's n-well back to 0.08 in one ``gatebiasnet fit`` run, but its p-well then missed at 85 C (9.97).
-     - None in this release. Every well holds 0.95 of its bound, and a leakage form with curvature would need a controlled source in place of the resistor and current source.
+     - None in this release. No well misses by its leakage branch, and a leakage form with curvature would need a controlled source in place of the resistor and current source.
      - The held-out rows of every cell.
+   * - B18
+     - serious
+     - The stack path's feed and drain trade their activation energies along a valley when the internal sum lies below the resolution at -40 C, so that two temperatures set the node. On mux2i_2's n-well in state 101 a change of the node solution at the rounding level (Newton steps in place of 64 halvings, case B19) moved the free fit from 0.31 to 5.21 of the held-out current allowance (85 C, 0.35 V). That fit had EAF 2.1 and EAD 2.9 eV and gave 0.01 times the measured internal sum at 0 C and up to 107 times it at 85 C, with the same residual on the fit points (1.75).
+     - Weak anchors hold EAF and EAD at 0.5 eV with a scale of 1 eV, as for the other valleys (case H1). The anchored fit of the same state gives 0.75 to 1.48 times the measured internal sum at 0 and 85 C, and the fits of nor3_4 and fa_1 did not move.
+     - ``tests/test_stack.py`` fits mux2i_2's state 101 from ``tests/cases/mux2i_2_state101.csv`` and holds the path within a factor of 2 of the internal sum split at 0 and 85 C. Without the anchors it gives 0.01 and 107. ``make check`` compares mux2i_2, a sample cell, with the committed model.
+   * - B19
+     - moderate
+     - Characterisation costs 7.5 to 25.3 s of one core per input state and temperature (the ``make cost`` run that wrote ``models/``), against a budget of 4 s. The measurement alone takes 1.9 to 8.0 s. Each ngspice session loads the kit's models in about 7 s, which dominates the cells with few states. The fit takes 3.4 to 21.7 s per state and temperature, from finite-difference Jacobians at a tolerance of 1e-10, three capacitance starts per role, and a stack node found by 64 halvings in every evaluation.
+     - In part. The stack node is now found by 12 halvings and Newton steps inside the bracket, which fall back to the full halving where they do not settle. This took the stack-path fit of mux2i_2's n-well in state 101 from 27 to 7 s of one core, and moved the committed models of nor3_4, nand2_1 and nor2_1 by at most 0.0103 of the allowance. Analytic Jacobians and one session per cell are not built. The budget stands in ``signoff/pending`` with its measured figures.
+     - ``make cost`` prints the figures. ``tests/test_stack.py`` holds the Newton node to the halving within 1e-15 V, with a temperature per point and with no Newton step.
+   * - B20
+     - serious
+     - mux2i_2's n-well (state 101), fa_1's n-well (state 101) and p-well (state 001) miss the capacitance bound at 0 C and 0.55 V (1.32, 1.77 and 1.16) while their fit points hold 0.8, so the elements follow the -40 and 25 C curves but not the roll-off between them.
+     - None in this release. The wells stand in ``signoff/pending`` with their errors.
+     - ``gatebiasnet pending --models`` in ``make`` and ``make check``.
+   * - B21
+     - serious
+     - o311ai_1's n-well in state 11111 floats two nodes in series in its PMOS stack (A1, A2 and A3 off), and one stack path carries both at their count-weighted mean voltage. At 85 C the path gives 3.1 to 4.7 times the measured internal sum, and the pin current misses by 2.12 of the allowance at 0.25 V (n-well alone), in a one-off split of that state at 85 C.
+     - None in this release. A second node in the path would be needed. The well stands in ``signoff/pending``.
+     - ``gatebiasnet pending --models``.
+   * - B22
+     - moderate
+     - On a2bb2o_1's n-well (10 of 16 states) and o311ai_1's n-well (8 of 32) the freer roles converge on the tied role's element, so the two lowest scores agree to four digits and the role choice is refused as undecided, although either choice gives the same element. Their scores on the fit points are 0.85 to 1.84, from the capacitance at -40 C and 0.45 to 0.5 V, so these wells miss either way. Taking the lowest-scoring role gave held-out errors up to 3.24 (a2bb2o_1, state 0100, capacitance at 0 C and 0.55 V on the n-well alone) in one-off fits.
+     - None in this release. A rule that compares the elements rather than their scores would settle these states, but no well would pass by it.
+     - The ``not settled`` lines of ``gatebiasnet wells``, and the rows of ``signoff/pending``.
+   * - B23
+     - moderate
+     - CI rebuilds three cells only, so a committed model or report part of another cell that no longer matches its fit would not be caught by CI's compare and report check.
+     - The signoff benches judge every committed model at the held-out points of each corner, which they simulate themselves, and ``gatebiasnet pending --models`` refuses a miss row for a published well. ``make`` checks every miss row against its fit and writes the whole report.
+     - ``tests/test_report.py`` (the sample's part of a two-cell report is the report of that cell alone), ``tests/test_pending.py`` (a listed well that is published), and the bench rows of every cell.
 
 Cases found at the first review of the project
 ----------------------------------------------

@@ -22,9 +22,9 @@ def cases():
     return CASES
 
 
-def load_bench(name):
-    """A bench script of benches/ as a module."""
-    spec = importlib.util.spec_from_file_location(f"bench_{name}", ROOT / "benches" / f"{name}.py")
+def load_bench(name, folder="benches"):
+    """A script of benches/ (or another folder of the tree) as a module."""
+    spec = importlib.util.spec_from_file_location(f"bench_{name}", ROOT / folder / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module

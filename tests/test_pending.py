@@ -163,3 +163,25 @@ def test_built_file_without_cell_name(tmp_path, build):
     path.write_text(path.read_text().replace('"cell"', '"name"', 1))
     with pytest.raises(PendingError, match="no cell name"):
         pending.check(listing(tmp_path, f"{N_WELL}  misses its bound, worst 1.54"), build=build)
+
+
+def test_listed_well_that_is_published(tmp_path, cases):
+    print("[test] pending: a miss row for a well in models/ is refused, without a build")
+    models = tmp_path / "models"
+    models.mkdir()
+    shutil.copy(cases / "buf_8_wells.json", models / "sky130_fd_sc_hd__buf_8.json")
+    path = listing(tmp_path, f"{P_WELL}  misses its class bound, worst 1.54",
+                   "miss:wells:sky130_fd_sc_hd__fa_1:n-well  misses its class bound, worst 1.77")
+    problems = pending.check(path, models=models)
+    print(f"[test]   {problems}")
+    assert problems == [f"{P_WELL} is listed as a miss, but the well is in {models}"]
+
+
+def test_published_file_without_cell_name(tmp_path, cases):
+    print("[test] pending: a model file without its cell name is refused")
+    models = tmp_path / "models"
+    models.mkdir()
+    text = (cases / "buf_8_wells.json").read_text().replace('"cell"', '"name"', 1)
+    (models / "sky130_fd_sc_hd__buf_8.json").write_text(text)
+    with pytest.raises(PendingError, match="no cell name"):
+        pending.check(listing(tmp_path, f"{N_WELL}  misses its bound, worst 1.54"), models=models)

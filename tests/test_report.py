@@ -47,7 +47,7 @@ def folders(tmp_path, cases):
 def test_report_of_one_cell(folders, tmp_path):
     print("[test] report: buf_8 cut to state 0, rendered with fixed cross-check figures")
     models, build, pending = folders
-    cells_data, results = report.build(models, build, pending)
+    cells_data, results = report.build(models, build)
     text = report.render(cells_data, results, CHECKS, report.listed_wells(pending),
                          "build/reports", GATE)
     (tmp_path / "report.md").write_text(text)
@@ -56,7 +56,9 @@ def test_report_of_one_cell(folders, tmp_path):
     assert "deep n-well" in text and "bulk terminal" in text
     assert "1e-14 A" in text
     assert "section 4.2.2" in text
-    assert "moves up with temperature on buf_8 n-well, buf_8 p-well, the opposite" in text
+    assert "| buf_8 n-well | 0.137 | 0.108 to 0.179 V (up) |" in text
+    assert "A sign change marked (up) moves up with temperature, the opposite" in text
+    assert "| nor3_4 | n-well | left out, listed in signoff/pending | worst 10.29 | |" in text
     assert "| charge difference against AC" in text and "-0.12%" in text
     assert "| internal junction sum against 16 junctions" in text and "+0.03%" in text
     assert "### Reference gate" in text and "Table 4.1" in text and "1.2 V" in text
@@ -70,7 +72,7 @@ def test_report_of_one_cell(folders, tmp_path):
 def test_histogram_counts_every_held_point(folders):
     print("[test] report: the histogram counts every held-out point of every element")
     models, build, pending = folders
-    cells_data, results = report.build(models, build, pending)
+    cells_data, results = report.build(models, build)
     rows = cells_data[0].rows
     both = sum(1 for row in rows if row["purpose"] == "held" and row["kind"] == "dc")
     single = sum(1 for row in rows if row["purpose"] == "single" and row["kind"] == "dc")
@@ -96,7 +98,7 @@ def test_well_worst_picks_the_largest(first, second):
 def test_missing_model_folder(tmp_path):
     print("[test] report: no model files fails")
     with pytest.raises(report.ReportError, match="no model files"):
-        report.build(tmp_path / "none", tmp_path, tmp_path / "pending")
+        report.build(tmp_path / "none", tmp_path)
 
 
 def test_model_missing_a_parameter(folders):
@@ -107,7 +109,7 @@ def test_model_missing_a_parameter(folders):
     del data["wells"]["p"]["elements"]["0"]["parameters"]["CJO"]
     path.write_text(json.dumps(data))
     with pytest.raises(report.ReportError, match=r"p-well, 0: model parameters missing: CJO"):
-        report.build(models, build, pending)
+        report.build(models, build)
 
 
 def test_mean_of_a_missing_state(folders):
@@ -118,7 +120,7 @@ def test_mean_of_a_missing_state(folders):
     data["wells"]["n"]["elements"]["mean"]["average_of"] = ["0", "1"]
     path.write_text(json.dumps(data))
     with pytest.raises(report.ReportError, match=r"n-well, mean: .*averages state '1'"):
-        report.build(models, build, pending)
+        report.build(models, build)
 
 
 def test_model_missing_an_element(folders):
@@ -129,7 +131,7 @@ def test_model_missing_an_element(folders):
     del data["wells"]["n"]["elements"]["mean"]
     path.write_text(json.dumps(data))
     with pytest.raises(report.ReportError, match="n-well has no element for mean"):
-        report.build(models, build, pending)
+        report.build(models, build)
 
 
 def test_missing_measurement(folders):
@@ -137,7 +139,7 @@ def test_missing_measurement(folders):
     models, build, pending = folders
     (build / f"{NAME}.csv").unlink()
     with pytest.raises(measure.MeasurementError, match="missing"):
-        report.build(models, build, pending)
+        report.build(models, build)
 
 
 def test_listed_wells(tmp_path):
@@ -190,3 +192,54 @@ def test_missing_pending_list(tmp_path):
     print("[test] report: a missing list of unmet figures fails")
     with pytest.raises(report.ReportError, match="missing"):
         report.listed_wells(tmp_path / "pending")
+
+
+def two_cells(folders):
+    """buf_8 as in the folders fixture, and a copy of it filed under inv_1."""
+    models, build, pending = folders
+    other = "sky130_fd_sc_hd__inv_1"
+    data = json.loads((models / f"{NAME}.json").read_text())
+    data["cell"] = other
+    (models / f"{other}.json").write_text(json.dumps(data))
+    shutil.copy(build / f"{NAME}.csv", build / f"{other}.csv")
+    return models, build, pending, other
+
+
+def test_sample_part_of_a_report(folders):
+    print("[test] report: the buf_8 part of a two-cell report is the report of buf_8 alone")
+    models, build, pending, other = two_cells(folders)
+    listed = report.listed_wells(pending)
+    whole = report.render(*report.build(models, build), CHECKS, listed, "build/reports", GATE)
+    alone = report.render(*report.build(models, build, only=[NAME]), CHECKS, {},
+                          "build/reports", GATE)
+    part = report.project(whole, ["buf_8"])
+    print(f"[test]   {len(whole.splitlines())} lines, {len(part.splitlines())} kept")
+    assert "inv_1" in whole and "nor3_4 | n-well | left out" in whole
+    assert "inv_1" not in part and "nor3_4 | n-well" not in part
+    assert part == alone
+    assert report.compare_text(part, alone) == []
+    assert report.compare_text(whole, alone) != []
+
+
+def test_line_owners():
+    print("[test] report: headings and table rows belong to the cell they name first")
+    names = ("nor2_1", "nor3_4", "buf_8")
+    assert report.line_cell("### nor3_4, n-well", names) == "nor3_4"
+    assert report.line_cell("| nor2_1 p-well | 0.005 |", names) == "nor2_1"
+    assert report.line_cell("| sky130_fd_sc_hd__buf_8_histogram.png | held-out |", names) == "buf_8"
+    assert report.line_cell("| 0.0-0.1 | 3 |", names) is None
+    assert report.line_cell("The nor3_4 figures", names) is None
+    assert report.line_cell("### Reference gate", names) is None
+
+
+def test_part_of_an_unknown_cell():
+    print("[test] report: the part of a cell that is not in scope fails")
+    with pytest.raises(report.ReportError, match="nocell"):
+        report.project(REPORT, ["nocell"])
+
+
+def test_model_file_of_a_missing_cell(folders):
+    print("[test] report: a named cell without a model file fails")
+    models, build, pending = folders
+    with pytest.raises(report.ReportError, match="no model file .* for sky130_fd_sc_hd__nor2_1"):
+        report.build(models, build, only=[NAME, "sky130_fd_sc_hd__nor2_1"])

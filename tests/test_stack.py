@@ -49,7 +49,7 @@ def test_node_solves_the_balance(temp):
     p = path.at(temp)
     u = path.node(GRID, temp)
     feed = p["IF"] * np.exp(GRID / (p["NF"] * p["VT"])) * -np.expm1(-u / p["VT"])
-    balance = path.balance(u, GRID, p)
+    balance = path.balance(u, GRID, p)[0]
     print(f"[test]   node {u.min() * 1e3:.1f} to {u.max() * 1e3:.1f} mV, worst balance "
           f"{np.max(np.abs(balance)):.2e} A, {np.max(np.abs(balance) / feed):.2e} of the feed")
     assert np.all((u > 0) & (u < model.STACK_SPAN))
@@ -57,8 +57,33 @@ def test_node_solves_the_balance(temp):
     assert np.all(np.abs(balance) < 1e-12 * feed)
 
     # a root, not an end of the bracket
-    assert np.all(path.balance(u - 1e-6, GRID, p) < 0)
-    assert np.all(path.balance(u + 1e-6, GRID, p) > 0)
+    assert np.all(path.balance(u - 1e-6, GRID, p)[0] < 0)
+    assert np.all(path.balance(u + 1e-6, GRID, p)[0] > 0)
+
+
+def test_node_with_a_temperature_per_point():
+    print("[test] stack: one call with a temperature per point gives each temperature's node")
+    path = StackPath(**PATH)
+    fbb = np.concatenate([GRID, GRID])
+    temps = np.repeat([-40.0, 125.0], GRID.size)
+    together = path.node(fbb, temps)
+    apart = np.concatenate([path.node(GRID, -40.0), path.node(GRID, 125.0)])
+    print(f"[test]   largest difference {np.max(np.abs(together - apart)):.1e} V")
+    assert np.max(np.abs(together - apart)) <= 1e-15
+
+
+@pytest.mark.parametrize("steps", [0, 1])
+def test_node_without_newton_steps_is_halved(monkeypatch, steps):
+    print(f"[test] stack: with {steps} Newton step(s) the node is found by halving alone")
+    path = StackPath(**PATH)
+    newton = path.node(GRID, 25.0)
+    monkeypatch.setattr(model, "STACK_STEPS", steps)
+    halved = path.node(GRID, 25.0)
+    print(f"[test]   largest difference {np.max(np.abs(newton - halved)):.1e} V")
+    assert np.max(np.abs(newton - halved)) <= 1e-15
+    p = path.at(25.0)
+    assert np.all(path.balance(halved - 1e-9, GRID, p)[0] < 0)
+    assert np.all(path.balance(halved + 1e-9, GRID, p)[0] > 0)
 
 
 @pytest.mark.parametrize("temp", TEMPS)
@@ -211,3 +236,17 @@ def test_average_needs_a_member():
     print("[test] stack: a mean of no element is refused")
     with pytest.raises(ModelError, match="at least one element"):
         Average(())
+
+
+def test_stack_path_between_fit_temperatures(cases):
+    print("[test] stack: mux2i_2's n-well state 101 holds its internal sum at 0 and 85 C")
+    rows = measure.read_rows(cases / "mux2i_2_state101.csv")
+    data = fit.well_data(rows, "n", "101")
+    path, _ = fit.fit_stack(data, "mux2i_2 n-well, state 101")
+    held = [row for row in rows if row["purpose"] == "held"]
+    assert {row["temp"] for row in held} == {0.0, 85.0}
+    ratios = [float(path.current(np.array([row["fbb_n"]]), row["temp"])[0]) / row["internal_n"]
+              for row in held]
+    print(f"[test]   EAF {path.EAF:.2f} eV, EAD {path.EAD:.2f} eV, path over measured "
+          f"{min(ratios):.2f} to {max(ratios):.2f}")
+    assert all(0.5 < ratio < 2 for ratio in ratios)

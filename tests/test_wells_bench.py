@@ -99,3 +99,34 @@ def test_bench_refuses_another_package(root, tmp_path):
     print(f"[test]   exit {result.returncode}: {result.stderr.strip()}")
     assert result.returncode != 0
     assert "not this tree's package" in result.stderr
+
+
+def test_bench_judges_the_rebuild_of_the_sample_only():
+    print("[test] bench: a sample cell is judged on its rebuild, every other cell on models/")
+    from gatebiasnet.wells import cells
+    for cell in cells.CELLS:
+        expected = cells.build_json(cell) if cell in cells.SAMPLE else cells.model_json(cell)
+        assert cells.judged_json(cell) == expected
+    assert cells.judged_json("inv_1") == cells.model_json("inv_1")
+    assert cells.judged_json("buf_8") == cells.build_json("buf_8")
+
+
+def test_sample_names_one_of_the_four():
+    print("[test] cells: the CI sample is buf_8, nor3_4 and one of the four stacked cells")
+    from gatebiasnet.wells import cells
+    four = {"a2bb2o_1", "mux2i_2", "fa_1", "o311ai_1"}
+    assert set(cells.SAMPLE) <= set(cells.CELLS)
+    assert {"buf_8", "nor3_4"} <= set(cells.SAMPLE)
+    assert len(set(cells.SAMPLE) & four) == 1
+    assert len(cells.SAMPLE) == 3
+
+
+def test_sample_cell_has_stacks_in_both_wells(kit):
+    print("[test] cells: the third sample cell floats stack nodes in both wells")
+    from gatebiasnet.wells import cells, measure
+    third = [cell for cell in cells.SAMPLE if cell not in ("buf_8", "nor3_4")][0]
+    plan = measure.cell_paths(third, kit, measure.states(kit.inputs(third)))
+    wells = {well for nodes in plan.internal_nodes.values() for well, names in nodes.items()
+             if names}
+    print(f"[test]   {third}: floating nodes in the {' and '.join(sorted(wells))}-well")
+    assert wells == {"n", "p"}

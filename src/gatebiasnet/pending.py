@@ -39,13 +39,19 @@ def accuracy_row(key):
     return name in CONFIGURATIONS and fields[1] in ACCURACY_CHECKS
 
 
-def missed_wells(build):
-    """Wells whose fitted model misses its class bound, from the built cell files."""
-    misses = {}
-    for path in sorted(Path(build).glob("*.json")):
+def cell_files(folder):
+    """Every cell file of a folder, parsed, each with its cell name."""
+    for path in sorted(Path(folder).glob("*.json")):
         data = json.loads(path.read_text())
         if "cell" not in data:
             raise PendingError(f"{path}: no cell name")
+        yield path, data
+
+
+def missed_wells(build):
+    """Wells whose fitted model misses its class bound, from the built cell files."""
+    misses = {}
+    for path, data in cell_files(build):
         for well, entry in data.get("wells", {}).items():
             if entry.get("status") not in ("pass", "miss"):
                 raise PendingError(f"{path}: {well}-well has no pass or miss status")
@@ -56,13 +62,13 @@ def missed_wells(build):
 
 def built_cells(build):
     """Cells that have a built cell file."""
-    cells = set()
-    for path in sorted(Path(build).glob("*.json")):
-        data = json.loads(path.read_text())
-        if "cell" not in data:
-            raise PendingError(f"{path}: no cell name")
-        cells.add(data["cell"])
-    return cells
+    return {data["cell"] for _, data in cell_files(build)}
+
+
+def published_wells(models):
+    """Keys of the miss rows that the wells in the model folder would have."""
+    return {f"miss:wells:{data['cell']}:{well}-well" for _, data in cell_files(models)
+            for well in data.get("wells", {})}
 
 
 def listed_worst(reason):
@@ -76,8 +82,13 @@ def worst_matches(listed, measured):
     return listed is not None and abs(listed - measured) <= WORST_SPREAD * measured
 
 
-def check(path, build=None):
-    """Problems with the list; an empty result means it can stand."""
+def check(path, build=None, models=None):
+    """Problems with the list; an empty result means it can stand.
+
+    With build, each miss row is matched with the built cell files there. With models, a miss
+    row must not name a well that is published, which also covers the cells that a CI run
+    does not rebuild.
+    """
     problems = []
     rows = read(path)
     keys = {}
@@ -108,6 +119,9 @@ def check(path, build=None):
             if key in keys:
                 problems.append(f"{key} is listed as not characterised, but the cell is built; "
                                 f"remove the row")
+    if models is not None:
+        for key in sorted(published_wells(models) & set(keys)):
+            problems.append(f"{key} is listed as a miss, but the well is in {models}")
     return problems
 
 

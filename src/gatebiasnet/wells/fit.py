@@ -102,7 +102,12 @@ STACK_BOUNDS = {
     "EGJ": (-3.0, 3.0),
     "XTIJ": (-40.0, 40.0),
 }
-STACK_ANCHORS = {"EGJ": (0.0, 1.0), "XTIJ": (0.0, 10.0)}
+
+# Feed and drain trade activation energies along a valley when the internal sum is below the
+# resolution at -40 C, so the node is set by two temperatures only. On mux2i_2's n-well in
+# state 101 the free fit ran to EAF 2.1 and EAD 2.9 eV and missed the held-out internal sum by
+# a factor of 100 at 0 and 85 C, with the same residual on the fit points.
+STACK_ANCHORS = {"EGJ": (0.0, 1.0), "XTIJ": (0.0, 10.0), "EAF": (0.5, 1.0), "EAD": (0.5, 1.0)}
 
 
 class FitError(RuntimeError):
@@ -348,15 +353,11 @@ def stack_path(params):
 def stack_residuals(params, data):
     """The path's junction current against the internal sum, and its node against the measured."""
     path = stack_path(params)
-    parts = []
-    for temp in np.unique(data.current_t):
-        pick = data.current_t == temp
-        v = data.current_v[pick]
-        node = path.node(v, temp)
-        p = path.at(temp)
-        current = p["ISJ"] * np.expm1((v - node) / (p["NJ"] * p["VT"]))
-        parts.append(part_residual(current, data.internal[pick]))
-        parts.append((node - data.node[pick]) / NODE_TOLERANCE)
+    v = data.current_v
+    node = path.node(v, data.current_t)
+    p = path.at(data.current_t)
+    current = p["ISJ"] * np.expm1((v - node) / (p["NJ"] * p["VT"]))
+    parts = [part_residual(current, data.internal), (node - data.node) / NODE_TOLERANCE]
     parts.append(np.array([ANCHOR_WEIGHT * (params[name].value - value) / scale
                            for name, (value, scale) in STACK_ANCHORS.items()]))
     result = np.concatenate(parts)

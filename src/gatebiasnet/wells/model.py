@@ -23,9 +23,14 @@ class ModelError(ValueError):
     pass
 
 
-# bracket and halvings of the stack node solution, in volts from the well's rail
+# stack node solution in volts from the well's rail: halvings of the bracket, then Newton
+# steps inside it until the node moves by a few rounding units of itself
 STACK_SPAN = 2.0
-STACK_HALVINGS = 64
+STACK_HALVINGS = 12
+STACK_STEPS = 50
+STACK_BISECTION = 64
+STACK_REL = 4 * np.finfo(float).eps
+STACK_ABS = 1e-20
 
 
 @dataclass
@@ -68,7 +73,7 @@ class StackPath:
             raise ModelError("stack path NF, ND, NU and NJ must be positive")
 
     def at(self, temp):
-        """Parameters at one temperature."""
+        """Parameters at one temperature, or at one per point for an array."""
         kelvin = temp + CELSIUS_TO_KELVIN
         return {
             "IF": arrhenius(self.IF, self.EAF, kelvin),
@@ -82,24 +87,54 @@ class StackPath:
         }
 
     def balance(self, u, v, p):
-        """Feed less drain less junction current at the node: rises with u."""
+        """Feed less drain less junction current at the node, and its slope in u (positive)."""
         vt = p["VT"]
-        feed = p["IF"] * np.exp(v / (p["NF"] * vt)) * -np.expm1(-u / vt)
+        feed = p["IF"] * np.exp(v / (p["NF"] * vt))
         drain = p["ID"] * np.exp((v / p["ND"] - u / p["NU"]) / vt)
-        return feed - drain - p["ISJ"] * np.expm1((v - u) / (p["NJ"] * vt))
+        junction = p["ISJ"] * np.exp((v - u) / (p["NJ"] * vt))
+        value = feed * -np.expm1(-u / vt) - drain - (junction - p["ISJ"])
+        slope = feed * np.exp(-u / vt) / vt + drain / (p["NU"] * vt) + junction / (p["NJ"] * vt)
+        return value, slope
 
     def node(self, fbb, temp):
-        """Distance of the node from the rail, by bisection on its current balance."""
-        p = self.at(temp)
+        """Distance of the node from the rail where its currents balance.
+
+        temp may be one temperature or one per bias point. The balance rises with u, so the
+        bracket [0, STACK_SPAN] is halved first and Newton steps that would leave it are
+        replaced by halvings. Where the steps do not settle, the bracket is halved to the end
+        instead, as the fit's early trials can ask for.
+        """
+        temps = np.asarray(temp, dtype=float)
         v = np.asarray(fbb, dtype=float)
-        low = np.zeros_like(v)
-        high = np.full_like(v, STACK_SPAN)
-        for _ in range(STACK_HALVINGS):
+        p = self.at(temps)
+        low = np.zeros(np.broadcast(v, temps).shape)
+        high = np.full_like(low, STACK_SPAN)
+        low, high = self.halve(low, high, v, p, STACK_HALVINGS)
+        u = 0.5 * (low + high)
+        for _ in range(STACK_STEPS):
+            value, slope = self.balance(u, v, p)
+            low = np.where(value < 0, u, low)
+            high = np.where(value > 0, u, high)
+            step = u - value / slope
+            inside = (step >= low) & (step <= high)
+            moved = np.where(value == 0, u, np.where(inside, step, 0.5 * (low + high)))
+            settled = np.all(np.abs(moved - u) <= STACK_REL * np.abs(u) + STACK_ABS)
+            u = moved
+            if settled:
+                return u
+        low = np.zeros_like(u)
+        high = np.full_like(u, STACK_SPAN)
+        low, high = self.halve(low, high, v, p, STACK_BISECTION)
+        return 0.5 * (low + high)
+
+    def halve(self, low, high, v, p, count):
+        """The bracket of the node after count halvings."""
+        for _ in range(count):
             middle = 0.5 * (low + high)
-            rising = self.balance(middle, v, p) < 0
+            rising = self.balance(middle, v, p)[0] < 0
             low = np.where(rising, middle, low)
             high = np.where(rising, high, middle)
-        return 0.5 * (low + high)
+        return low, high
 
     def current(self, fbb, temp):
         """Forward current of the node's junctions into the well."""
@@ -132,7 +167,8 @@ def checked(kind, values, what, skip=()):
 
 def arrhenius(value, energy, kelvin):
     nominal = TNOM + CELSIUS_TO_KELVIN
-    return value * math.exp(-energy / K_OVER_Q * (1 / kelvin - 1 / nominal))
+    exponent = -energy / K_OVER_Q * (1 / kelvin - 1 / nominal)
+    return value * (math.exp(exponent) if np.ndim(exponent) == 0 else np.exp(exponent))
 
 
 @dataclass
@@ -298,7 +334,9 @@ def saturation(current, emission, gap, exponent, kelvin):
     """SPICE's IS at one temperature."""
     ratio = kelvin / (TNOM + CELSIUS_TO_KELVIN)
     nvt = emission * K_OVER_Q * kelvin
-    return current * math.exp((ratio - 1) * gap / nvt) * ratio ** (exponent / emission)
+    power = (ratio - 1) * gap / nvt
+    scale = math.exp(power) if np.ndim(power) == 0 else np.exp(power)
+    return current * scale * ratio ** (exponent / emission)
 
 
 def branch(v, saturation_current, nvt, resistance):

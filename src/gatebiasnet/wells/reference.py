@@ -1,6 +1,8 @@
 # Reference gate
 from dataclasses import dataclass
+from pathlib import Path
 
+from gatebiasnet import spice
 from gatebiasnet.wells import measure
 
 CELLS = ("nand2_1", "nor2_1")
@@ -89,11 +91,14 @@ def reference_gate(cells, fbb=FBB, temp=TEMP):
     return ReferenceGate(count, mean_area, gate, square)
 
 
-def measured_gate(kit, build):
-    """The reference gate from the measurements of `gatebiasnet wells` in build."""
-    cells = {}
-    for cell in CELLS:
+def measured_gate(kit, folder):
+    """The reference gate from one ngspice session per cell at its single point."""
+    points = [measure.Point("dc", FBB, FBB)]
+    points += [measure.Point("cap", FBB, FBB, well) for well in measure.WELLS]
+
+    def job(cell):
         name = kit.full_name(cell)
-        rows = measure.read_rows(build / f"{name}.csv")
-        cells[name] = (measure.states(kit.inputs(cell)), rows, kit.area(cell))
-    return reference_gate(cells)
+        rows = measure.run_session(cell, TEMP, points, Path(folder) / name, kit=kit)
+        return name, (measure.states(kit.inputs(cell)), rows, kit.area(cell))
+
+    return reference_gate(dict(spice.pool_map(job, CELLS)))

@@ -53,9 +53,15 @@ def histogram(ratios):
 
 
 # Inputs
-def model_files(folder=cells.MODELS):
+def model_files(folder=cells.MODELS, only=None):
+    """The committed model files, or those of the cells named in only."""
     folder = Path(folder)
     found = sorted(folder.glob("*.json"))
+    if only is not None:
+        found = [path for path in found if path.stem in only]
+        missing = sorted(set(only) - {path.stem for path in found})
+        if missing:
+            raise ReportError(f"no model file in {folder} for {', '.join(missing)}")
     if not found:
         raise ReportError(f"no model files in {folder}; run `make` first")
     return found
@@ -296,7 +302,8 @@ def render(cells_data, results, checks, listed, plots_folder, gate):
         "## Cells",
         "",
         "The report covers every well in models/wells/plain/. A well that misses its class "
-        "bound is left out of models/ and of this report and stands in signoff/pending.",
+        "bound is left out of models/ and of the figures below, and stands in signoff/pending "
+        "with its worst error.",
         "",
         "| cell | well | states | held-out current | held-out capacitance |",
         "|---|---|---|---|---|",
@@ -306,15 +313,11 @@ def render(cells_data, results, checks, listed, plots_folder, gate):
             entry = results[cell.name]["worst"][well]
             lines.append(f"| {short(cell.name)} | {well}-well | {len(cell.states)} and the "
                          f"mean | {entry['current']:.2f} | {entry['capacitance']:.2f} |")
-    left_out = [(cell_name, well) for cell_name, well in sorted(listed)
-                if any(cell.name == cell_name for cell in cells_data)]
-    if left_out:
-        lines.append("")
-        for cell_name, well in left_out:
-            worst_figure = re.search(r"\bworst (\d+(?:\.\d+)?)", listed[(cell_name, well)])
-            shown = f" (worst {worst_figure.group(1)} of the allowance)" if worst_figure else ""
-            lines.append(f"The {well}-well of {short(cell_name)} misses its bound{shown} and "
-                         f"is left out.")
+    for cell_name, well in sorted(listed):
+        worst_figure = re.search(r"\bworst (\d+(?:\.\d+)?)", listed[(cell_name, well)])
+        shown = f"worst {worst_figure.group(1)}" if worst_figure else "no worst figure"
+        lines.append(f"| {short(cell_name)} | {well}-well | left out, listed in "
+                     f"signoff/pending | {shown} | |")
     lines += [
         "",
         "## Held-out error",
@@ -433,7 +436,6 @@ def trend_notes(cells_data, results):
              "|---|---|---|---|---|---|",
              "| thesis, reference gate | about 0.1 V | lower when hotter | 6 decades | "
              "+7 decades | up to about 60% |"]
-    senses = {}
     for cell in cells_data:
         for well, table in results[cell.name]["figures"].items():
             mean = table["mean"]
@@ -443,35 +445,26 @@ def trend_notes(cells_data, results):
                 sense = "up" if hot[0] > cold[0] else "down"
                 moves = f"{cold[0]:.3f} to {hot[0]:.3f} V ({sense})"
             else:
-                sense = "unclear"
                 moves = (f"{figures.describe_crossings(cold)} to "
                          f"{figures.describe_crossings(hot)}")
-            senses[f"{short(cell.name)} {well}-well"] = (sense, mean["span"])
             at_25 = figures.describe_crossings(mean["crossings"][25.0])
             lines.append(f"| {short(cell.name)} {well}-well | {at_25} | {moves} | "
                          f"{mean['growth'][0]:.2f} decades | {mean['span']:+.2f} decades | "
                          f"{100 * mean['cap_growth'][25.0]:.1f}% |")
-    lines.append("")
-
-    up = [name for name, (sense, _) in senses.items() if sense == "up"]
-    falls = [name for name, (_, span) in senses.items() if span < 0]
-    if up:
-        lines.append(f"The sign change moves up with temperature on {', '.join(up)}, the "
-                     f"opposite of the thesis.")
-        lines.append("")
-    if falls:
-        lines.append(f"The current at 0.55 V falls from -40 to 125 C on {', '.join(falls)}, "
-                     f"where the thesis reports a rise. Both follow from the fixed 1e-14 A "
-                     f"junction current of the plain view, under which the forward current "
-                     f"falls as temperature rises.")
-    lines.append("")
+    lines += [
+        "",
+        "A sign change marked (up) moves up with temperature, the opposite of the thesis. A "
+        "negative span means that the current at 0.55 V falls from -40 to 125 C, where the "
+        "thesis reports a rise. Both follow from the fixed 1e-14 A junction current of the "
+        "plain view, under which the forward current falls as temperature rises.",
+        "",
+    ]
     return lines
 
 
-def build(models=cells.MODELS, build_folder=cells.BUILD, pending=PENDING, plots=PLOTS,
-          checks=None):
-    """Every figure of the report; checks holds the cross-check results."""
-    cells_data = [load_cell(path, build_folder) for path in model_files(models)]
+def build(models=cells.MODELS, build_folder=cells.BUILD, only=None):
+    """Every figure of the report, for every model file or the cells named in only."""
+    cells_data = [load_cell(path, build_folder) for path in model_files(models, only)]
     results = {}
     for cell in cells_data:
         try:
@@ -496,6 +489,37 @@ def write(path, text):
 
 
 # Committed report against a rebuilt one
+def line_cell(line, names):
+    """The cell a heading or table row belongs to, by its first words, or None."""
+    if line.startswith("#"):
+        first = line.lstrip("#").strip().split(",")[0]
+    elif line.startswith("|"):
+        first = line.strip("|").split("|")[0].strip()
+    else:
+        return None
+    first = short(first)
+    for name in names:
+        if first == name or first.startswith(f"{name} ") or first.startswith(f"{name}_"):
+            return name
+    return None
+
+
+def project(text, keep, names=cells.CELLS):
+    """The report without the headings, blocks and table rows of the cells not in keep."""
+    unknown = sorted(set(keep) - set(names))
+    if unknown:
+        raise ReportError(f"no such cell in scope: {', '.join(unknown)}")
+    kept = []
+    block = None
+    for line in text.splitlines():
+        owner = line_cell(line, names)
+        if line.startswith("#"):
+            block = owner
+        if (owner or block) in keep or (owner or block) is None:
+            kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
 def skeleton(line):
     """The words of a line with its numbers and its histogram bar taken out."""
     return NUMBER.sub("#", re.sub(r" #+$", "", line.rstrip()))

@@ -12,39 +12,86 @@ The kit's plain netlists carry no junction areas or perimeters (ad, as, pd and p
 
 | cell | well | -40 C | 25 C | 125 C |
 |---|---|---|---|---|
+| a2bb2o_1 | p-well | 94.1 uA | 1.39 uA | 22.1 nA |
 | buf_8 | n-well | 284 uA | 4.14 uA | 57.8 nA |
 | buf_8 | p-well | 211 uA | 2.56 uA | 40.1 nA |
 | inv_1 | n-well | 25.8 uA | 376 nA | 5.26 nA |
 | inv_1 | p-well | 19.2 uA | 233 nA | 3.64 nA |
+| mux2i_2 | p-well | 113 uA | 1.91 uA | 30.8 nA |
 | nand2_1 | n-well | 52.7 uA | 869 nA | 12.3 nA |
 | nand2_1 | p-well | 22.8 uA | 346 nA | 5.54 nA |
 | nor2_1 | n-well | 27.1 uA | 547 nA | 7.96 nA |
 | nor2_1 | p-well | 41.1 uA | 541 nA | 8.5 nA |
 | nor3_4 | n-well | 109 uA | 2.47 uA | 37.4 nA |
 | nor3_4 | p-well | 254 uA | 3.48 uA | 54.6 nA |
+| o311ai_1 | p-well | 69.8 uA | 1.16 uA | 18.6 nA |
 
 The extracted view, which carries Magic's junction geometry and gives the physical trend, is not characterised yet, so no two-view figure is given here.
 
 ## Cells
 
-The report covers every well in models/wells/plain/. A well that misses its class bound is left out of models/ and of this report and stands in signoff/pending.
+The report covers every well in models/wells/plain/. A well that misses its class bound is left out of models/ and of the figures below, and stands in signoff/pending with its worst error.
 
 | cell | well | states | held-out current | held-out capacitance |
 |---|---|---|---|---|
+| a2bb2o_1 | p-well | 16 and the mean | 0.17 | 0.71 |
 | buf_8 | n-well | 2 and the mean | 0.41 | 0.41 |
 | buf_8 | p-well | 2 and the mean | 0.19 | 0.13 |
 | inv_1 | n-well | 2 and the mean | 0.08 | 0.16 |
 | inv_1 | p-well | 2 and the mean | 0.06 | 0.04 |
+| mux2i_2 | p-well | 8 and the mean | 0.24 | 0.48 |
 | nand2_1 | n-well | 4 and the mean | 0.14 | 0.23 |
 | nand2_1 | p-well | 4 and the mean | 0.17 | 0.19 |
 | nor2_1 | n-well | 4 and the mean | 0.25 | 0.20 |
 | nor2_1 | p-well | 4 and the mean | 0.09 | 0.24 |
 | nor3_4 | n-well | 8 and the mean | 0.51 | 0.86 |
 | nor3_4 | p-well | 8 and the mean | 0.37 | 0.58 |
+| o311ai_1 | p-well | 32 and the mean | 0.38 | 0.41 |
+| a2bb2o_1 | n-well | left out, listed in signoff/pending | worst 0.88 | |
+| fa_1 | n-well | left out, listed in signoff/pending | worst 1.77 | |
+| fa_1 | p-well | left out, listed in signoff/pending | worst 1.16 | |
+| mux2i_2 | n-well | left out, listed in signoff/pending | worst 1.32 | |
+| o311ai_1 | n-well | left out, listed in signoff/pending | worst 2.12 | |
 
 ## Held-out error
 
 Each count is a held-out point (bias midpoints, 0 and 85 C, and each well alone) of one element, every input state and the state mean. The error is the one the signoff bench prints: the difference between model and ngspice over its allowance (5% + 1 pA for current, 5% + 0.05 fF for capacitance). At most 1 passes.
+
+### a2bb2o_1, current
+
+Worst 0.171 at p-well, state 0001, 0 C, FBB n=0.55 p=0.55 V, 2822 points.
+
+```
+    0.0-0.1  2803 ##################################################
+    0.1-0.2    19 #
+    0.2-0.3     0 
+    0.3-0.4     0 
+    0.4-0.5     0 
+    0.5-0.6     0 
+    0.6-0.7     0 
+    0.7-0.8     0 
+    0.8-0.9     0 
+    0.9-1.0     0 
+      > 1.0     0 
+```
+
+### a2bb2o_1, capacitance
+
+Worst 0.711 at p-well, state 0000, -40 C, FBB n=0.525 p=0.525 V, 1513 points.
+
+```
+    0.0-0.1  1369 #################################################
+    0.1-0.2   125 #####
+    0.2-0.3     4 #
+    0.3-0.4     7 #
+    0.4-0.5     6 #
+    0.5-0.6     1 #
+    0.6-0.7     0 
+    0.7-0.8     1 #
+    0.8-0.9     0 
+    0.9-1.0     0 
+      > 1.0     0 
+```
 
 ### buf_8, current
 
@@ -110,6 +157,42 @@ Worst 0.156 at n-well, state 1, 125 C, FBB n=0.55 p=0 V, 534 points.
     0.2-0.3     0 
     0.3-0.4     0 
     0.4-0.5     0 
+    0.5-0.6     0 
+    0.6-0.7     0 
+    0.7-0.8     0 
+    0.8-0.9     0 
+    0.9-1.0     0 
+      > 1.0     0 
+```
+
+### mux2i_2, current
+
+Worst 0.243 at p-well, state 010, -40 C, FBB n=0.5125 p=0.5125 V, 1494 points.
+
+```
+    0.0-0.1  1445 ##################################################
+    0.1-0.2    42 ##
+    0.2-0.3     7 #
+    0.3-0.4     0 
+    0.4-0.5     0 
+    0.5-0.6     0 
+    0.6-0.7     0 
+    0.7-0.8     0 
+    0.8-0.9     0 
+    0.9-1.0     0 
+      > 1.0     0 
+```
+
+### mux2i_2, capacitance
+
+Worst 0.482 at p-well, state 100, -40 C, FBB n=0.525 p=0.525 V, 801 points.
+
+```
+    0.0-0.1   694 ##################################################
+    0.1-0.2    94 #######
+    0.2-0.3     8 #
+    0.3-0.4     4 #
+    0.4-0.5     1 #
     0.5-0.6     0 
     0.6-0.7     0 
     0.7-0.8     0 
@@ -197,8 +280,8 @@ Worst 0.514 at n-well, state 101, 85 C, FBB n=0.225 p=0.225 V, 2988 points.
 ```
     0.0-0.1  2708 ##################################################
     0.1-0.2   177 ####
-    0.2-0.3    76 ##
-    0.3-0.4    17 #
+    0.2-0.3    75 ##
+    0.3-0.4    18 #
     0.4-0.5     7 #
     0.5-0.6     3 #
     0.6-0.7     0 
@@ -226,10 +309,94 @@ Worst 0.863 at n-well, state 011, 0 C, FBB n=0.55 p=0.55 V, 1602 points.
       > 1.0     0 
 ```
 
+### o311ai_1, current
+
+Worst 0.380 at p-well, state 00000, 85 C, FBB n=0.2125 p=0.2125 V, 5478 points.
+
+```
+    0.0-0.1  5328 ##################################################
+    0.1-0.2    98 #
+    0.2-0.3    38 #
+    0.3-0.4    14 #
+    0.4-0.5     0 
+    0.5-0.6     0 
+    0.6-0.7     0 
+    0.7-0.8     0 
+    0.8-0.9     0 
+    0.9-1.0     0 
+      > 1.0     0 
+```
+
+### o311ai_1, capacitance
+
+Worst 0.409 at p-well, state 01011, -40 C, FBB n=0.525 p=0.525 V, 2937 points.
+
+```
+    0.0-0.1  2509 ##################################################
+    0.1-0.2   386 ########
+    0.2-0.3    23 #
+    0.3-0.4    16 #
+    0.4-0.5     3 #
+    0.5-0.6     0 
+    0.6-0.7     0 
+    0.7-0.8     0 
+    0.8-0.9     0 
+    0.9-1.0     0 
+      > 1.0     0 
+```
+
 ## Research figures
 
 These figures are recomputed on sky130 and set beside the values of the thesis "Body bias aware digital design" (section 4.2.2), whose reference gate runs at 1.2 V in a 90 nm process. None of them is a pass mark. Currents are taken from the measured points, because the fit weighs nothing below its 1 pA floor. A sign change is interpolated between the measured points that bracket it on the 12.5 mV grid, and a current that keeps its sign above 1e-15 A is reported as "no crossing in 0 to 0.55 V". Growth is counted from abs(I(0 V)) or from 1e-15 A where that is larger, marked "(from resolution)". Capacitance growth, C(0.55 V) / C(0) - 1, comes from the fitted element. Halving the bias grid moves every figure by less than 5 mV or 0.1 decade.
 The thesis's values stand beside the state mean of every well at the end of this section.
+
+### a2bb2o_1, p-well
+
+Sign-change bias (V):
+
+| state | -40 C | 0 C | 25 C | 85 C | 125 C |
+|---|---|---|---|---|---|
+| 0000 | 0.010 | 0.013 | 0.013 | 0.015 | 0.025 |
+| 0001 | 0.008 | 0.010 | 0.011 | 0.015 | 0.025 |
+| 0010 | 0.008 | 0.010 | 0.011 | 0.015 | 0.025 |
+| 0011 | 0.008 | 0.010 | 0.011 | 0.015 | 0.025 |
+| 0100 | 0.006 | 0.008 | 0.011 | 0.016 | 0.020 |
+| 0101 | 0.012 | 0.014 | 0.015 | 0.018 | 0.023 |
+| 0110 | 0.005 | 0.006 | 0.006 | 0.009 | 0.014 |
+| 0111 | 0.002 | 0.003 | 0.003 | 0.005 | 0.010 |
+| 1000 | 0.006 | 0.008 | 0.011 | 0.016 | 0.020 |
+| 1001 | 0.012 | 0.014 | 0.015 | 0.018 | 0.023 |
+| 1010 | 0.005 | 0.006 | 0.006 | 0.009 | 0.014 |
+| 1011 | 0.002 | 0.003 | 0.003 | 0.005 | 0.010 |
+| 1100 | 0.006 | 0.008 | 0.011 | 0.016 | 0.020 |
+| 1101 | 0.012 | 0.014 | 0.015 | 0.018 | 0.023 |
+| 1110 | 0.005 | 0.006 | 0.006 | 0.009 | 0.014 |
+| 1111 | 0.002 | 0.003 | 0.003 | 0.005 | 0.010 |
+| mean | 0.006 | 0.008 | 0.009 | 0.013 | 0.018 |
+
+Growth, temperature span and capacitance growth:
+
+| state | growth at 25 C (decades) | -40 to 125 C at 0.55 V (decades) | C growth -40 C | C growth 25 C | C growth 125 C |
+|---|---|---|---|---|---|
+| 0000 | 7.48 | -3.67 | 31.3% | 45.5% | 47.6% |
+| 0001 | 7.59 | -3.59 | 28.3% | 42.7% | 47.7% |
+| 0010 | 7.59 | -3.63 | 21.8% | 46.1% | 49.7% |
+| 0011 | 7.59 | -3.63 | 19.4% | 46.7% | 50.6% |
+| 0100 | 7.56 | -3.66 | 16.8% | 45.7% | 48.3% |
+| 0101 | 7.42 | -3.67 | 14.8% | 45.2% | 47.9% |
+| 0110 | 7.81 | -3.62 | 8.4% | 48.2% | 51.8% |
+| 0111 | 8.15 | -3.56 | 23.2% | 44.4% | 51.4% |
+| 1000 | 7.56 | -3.66 | 16.8% | 45.7% | 48.3% |
+| 1001 | 7.42 | -3.67 | 14.8% | 45.2% | 47.9% |
+| 1010 | 7.81 | -3.62 | 8.4% | 48.2% | 51.8% |
+| 1011 | 8.15 | -3.56 | 23.2% | 44.4% | 51.4% |
+| 1100 | 7.56 | -3.68 | 11.0% | 48.1% | 49.4% |
+| 1101 | 7.42 | -3.69 | 8.6% | 47.5% | 49.0% |
+| 1110 | 7.81 | -3.64 | 2.7% | 50.9% | 52.8% |
+| 1111 | 8.15 | -3.57 | 19.7% | 45.6% | 51.7% |
+| mean | 7.66 | -3.63 | 16.9% | 46.3% | 49.9% |
+
+Halving the grid of a2bb2o_1 moves a sign change by at most 2.75 mV and a decade figure by at most 0.000.
 
 ### buf_8, n-well
 
@@ -306,6 +473,38 @@ Growth, temperature span and capacitance growth:
 | mean | 7.59 | -3.72 | 19.2% | 48.8% | 50.3% |
 
 Halving the grid of inv_1 moves a sign change by at most 3.70 mV and a decade figure by at most 0.000.
+
+### mux2i_2, p-well
+
+Sign-change bias (V):
+
+| state | -40 C | 0 C | 25 C | 85 C | 125 C |
+|---|---|---|---|---|---|
+| 000 | 0.013 | 0.017 | 0.021 | 0.029 | 0.043 |
+| 001 | 0.010 | 0.014 | 0.018 | 0.024 | 0.034 |
+| 010 | 0.019 | 0.023 | 0.026 | 0.033 | 0.047 |
+| 011 | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V |
+| 100 | 0.002 | 0.002 | 0.002 | 0.003 | 0.007 |
+| 101 | 0.016 | 0.019 | 0.021 | 0.027 | 0.038 |
+| 110 | 0.001 | 0.002 | 0.002 | 0.003 | 0.007 |
+| 111 | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V |
+| mean | 0.007 | 0.009 | 0.010 | 0.013 | 0.020 |
+
+Growth, temperature span and capacitance growth:
+
+| state | growth at 25 C (decades) | -40 to 125 C at 0.55 V (decades) | C growth -40 C | C growth 25 C | C growth 125 C |
+|---|---|---|---|---|---|
+| 000 | 7.19 | -3.66 | 21.2% | 43.8% | 44.6% |
+| 001 | 7.30 | -3.65 | 12.8% | 44.6% | 45.6% |
+| 010 | 7.12 | -3.67 | 18.3% | 42.5% | 43.9% |
+| 011 | 9.33 (from resolution) | -3.54 | 10.2% | 44.1% | 49.4% |
+| 100 | 8.22 | -3.54 | 18.3% | 43.1% | 47.8% |
+| 101 | 7.22 | -3.66 | 9.6% | 43.5% | 44.9% |
+| 110 | 8.33 | -3.45 | 15.2% | 42.0% | 51.1% |
+| 111 | 9.43 (from resolution) | -3.46 | 6.7% | 42.7% | 52.2% |
+| mean | 7.59 | -3.57 | 13.9% | 43.3% | 47.6% |
+
+Halving the grid of mux2i_2 moves a sign change by at most 2.82 mV and a decade figure by at most 0.000.
 
 ### nand2_1, n-well
 
@@ -461,25 +660,106 @@ Growth, temperature span and capacitance growth:
 
 Halving the grid of nor3_4 moves a sign change by at most 2.18 mV and a decade figure by at most 0.000.
 
+### o311ai_1, p-well
+
+Sign-change bias (V):
+
+| state | -40 C | 0 C | 25 C | 85 C | 125 C |
+|---|---|---|---|---|---|
+| 00000 | 0.008 | 0.014 | 0.017 | 0.018 | 0.021 |
+| 00001 | 0.019 | 0.025 | 0.029 | 0.034 | 0.037 |
+| 00010 | 0.008 | 0.015 | 0.023 | 0.029 | 0.032 |
+| 00011 | 0.033 | 0.039 | 0.043 | 0.052 | 0.059 |
+| 00100 | 0.003 | 0.007 | 0.010 | 0.013 | 0.015 |
+| 00101 | 0.010 | 0.013 | 0.013 | 0.016 | 0.018 |
+| 00110 | 0.003 | 0.003 | 0.004 | 0.006 | 0.013 |
+| 00111 | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V |
+| 01000 | 0.003 | 0.007 | 0.010 | 0.013 | 0.015 |
+| 01001 | 0.010 | 0.013 | 0.013 | 0.016 | 0.018 |
+| 01010 | 0.003 | 0.003 | 0.004 | 0.006 | 0.013 |
+| 01011 | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V |
+| 01100 | 0.003 | 0.007 | 0.010 | 0.013 | 0.015 |
+| 01101 | 0.010 | 0.013 | 0.013 | 0.016 | 0.018 |
+| 01110 | 0.003 | 0.003 | 0.004 | 0.006 | 0.013 |
+| 01111 | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V |
+| 10000 | 0.003 | 0.007 | 0.010 | 0.013 | 0.015 |
+| 10001 | 0.010 | 0.013 | 0.013 | 0.016 | 0.018 |
+| 10010 | 0.003 | 0.003 | 0.004 | 0.006 | 0.013 |
+| 10011 | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V |
+| 10100 | 0.003 | 0.007 | 0.010 | 0.013 | 0.015 |
+| 10101 | 0.010 | 0.013 | 0.013 | 0.016 | 0.018 |
+| 10110 | 0.003 | 0.003 | 0.004 | 0.006 | 0.013 |
+| 10111 | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V |
+| 11000 | 0.003 | 0.007 | 0.010 | 0.013 | 0.015 |
+| 11001 | 0.010 | 0.013 | 0.013 | 0.016 | 0.018 |
+| 11010 | 0.003 | 0.003 | 0.004 | 0.006 | 0.013 |
+| 11011 | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V |
+| 11100 | 0.003 | 0.007 | 0.010 | 0.013 | 0.015 |
+| 11101 | 0.010 | 0.013 | 0.013 | 0.016 | 0.018 |
+| 11110 | 0.003 | 0.003 | 0.004 | 0.006 | 0.013 |
+| 11111 | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V |
+| mean | 0.005 | 0.006 | 0.008 | 0.011 | 0.014 |
+
+Growth, temperature span and capacitance growth:
+
+| state | growth at 25 C (decades) | -40 to 125 C at 0.55 V (decades) | C growth -40 C | C growth 25 C | C growth 125 C |
+|---|---|---|---|---|---|
+| 00000 | 7.18 | -3.72 | 32.9% | 37.4% | 38.5% |
+| 00001 | 6.92 | -3.72 | 31.2% | 36.5% | 37.7% |
+| 00010 | 7.02 | -3.72 | 28.2% | 33.9% | 36.2% |
+| 00011 | 6.76 | -3.77 | 30.5% | 36.2% | 37.2% |
+| 00100 | 7.60 | -3.58 | 14.6% | 42.4% | 45.4% |
+| 00101 | 7.49 | -3.59 | 12.1% | 41.9% | 45.1% |
+| 00110 | 8.06 | -3.50 | 8.7% | 44.1% | 50.1% |
+| 00111 | 9.18 (from resolution) | -3.46 | 20.5% | 43.2% | 51.7% |
+| 01000 | 7.60 | -3.58 | 14.6% | 42.4% | 45.4% |
+| 01001 | 7.49 | -3.59 | 12.1% | 41.9% | 45.1% |
+| 01010 | 8.06 | -3.50 | 8.7% | 44.1% | 50.1% |
+| 01011 | 9.18 (from resolution) | -3.46 | 20.5% | 43.2% | 51.7% |
+| 01100 | 7.60 | -3.63 | 10.1% | 45.1% | 47.5% |
+| 01101 | 7.49 | -3.64 | 7.5% | 45.6% | 47.5% |
+| 01110 | 8.06 | -3.56 | 2.2% | 46.9% | 51.4% |
+| 01111 | 9.18 (from resolution) | -3.52 | 12.0% | 46.5% | 52.9% |
+| 10000 | 7.60 | -3.58 | 14.6% | 42.4% | 45.4% |
+| 10001 | 7.49 | -3.59 | 12.1% | 41.9% | 45.1% |
+| 10010 | 8.06 | -3.50 | 8.7% | 44.1% | 50.1% |
+| 10011 | 9.18 (from resolution) | -3.46 | 20.5% | 43.2% | 51.7% |
+| 10100 | 7.60 | -3.63 | 10.1% | 45.1% | 47.5% |
+| 10101 | 7.49 | -3.64 | 7.5% | 45.6% | 47.5% |
+| 10110 | 8.06 | -3.56 | 2.2% | 46.9% | 51.4% |
+| 10111 | 9.18 (from resolution) | -3.52 | 12.0% | 46.5% | 52.9% |
+| 11000 | 7.60 | -3.63 | 10.1% | 45.1% | 47.5% |
+| 11001 | 7.49 | -3.64 | 7.5% | 45.6% | 47.5% |
+| 11010 | 8.06 | -3.56 | 2.2% | 46.9% | 51.4% |
+| 11011 | 9.18 (from resolution) | -3.52 | 12.2% | 46.5% | 52.9% |
+| 11100 | 7.60 | -3.66 | 7.1% | 47.2% | 48.4% |
+| 11101 | 7.49 | -3.66 | 3.5% | 46.4% | 47.7% |
+| 11110 | 8.07 | -3.59 | -2.4% | 48.2% | 52.0% |
+| 11111 | 9.18 (from resolution) | -3.55 | 6.1% | 47.9% | 53.3% |
+| mean | 7.71 | -3.57 | 12.2% | 44.0% | 48.0% |
+
+Halving the grid of o311ai_1 moves a sign change by at most 2.78 mV and a decade figure by at most 0.000.
+
 ### Against the thesis
 
 | well (state mean) | sign change at 25 C (V) | sign change, -40 to 125 C | growth at 25 C | -40 to 125 C at 0.55 V | C growth at 25 C |
 |---|---|---|---|---|---|
 | thesis, reference gate | about 0.1 V | lower when hotter | 6 decades | +7 decades | up to about 60% |
+| a2bb2o_1 p-well | 0.009 | 0.006 to 0.018 V (up) | 7.66 decades | -3.63 decades | 46.3% |
 | buf_8 n-well | 0.120 | 0.095 to 0.158 V (up) | 5.70 decades | -3.69 decades | 39.2% |
 | buf_8 p-well | 0.011 | 0.008 to 0.031 V (up) | 7.59 decades | -3.72 decades | 48.8% |
 | inv_1 n-well | 0.120 | 0.095 to 0.158 V (up) | 5.70 decades | -3.69 decades | 40.9% |
 | inv_1 p-well | 0.013 | 0.008 to 0.031 V (up) | 7.59 decades | -3.72 decades | 48.8% |
+| mux2i_2 p-well | 0.010 | 0.007 to 0.020 V (up) | 7.59 decades | -3.57 decades | 43.3% |
 | nand2_1 n-well | 0.095 | 0.075 to 0.126 V (up) | 6.06 decades | -3.63 decades | 38.8% |
 | nand2_1 p-well | 0.019 | 0.013 to 0.032 V (up) | 7.27 decades | -3.61 decades | 42.3% |
 | nor2_1 n-well | 0.109 | 0.086 to 0.142 V (up) | 5.85 decades | -3.53 decades | 33.8% |
 | nor2_1 p-well | 0.005 | 0.003 to 0.015 V (up) | 7.96 decades | -3.69 decades | 49.3% |
 | nor3_4 n-well | 0.105 | 0.082 to 0.134 V (up) | 5.89 decades | -3.46 decades | 29.6% |
 | nor3_4 p-well | 0.002 | 0.002 to 0.007 V (up) | 8.29 decades | -3.67 decades | 50.2% |
+| o311ai_1 p-well | 0.008 | 0.005 to 0.014 V (up) | 7.71 decades | -3.57 decades | 44.0% |
 
-The sign change moves up with temperature on buf_8 n-well, buf_8 p-well, inv_1 n-well, inv_1 p-well, nand2_1 n-well, nand2_1 p-well, nor2_1 n-well, nor2_1 p-well, nor3_4 n-well, nor3_4 p-well, the opposite of the thesis.
-
-The current at 0.55 V falls from -40 to 125 C on buf_8 n-well, buf_8 p-well, inv_1 n-well, inv_1 p-well, nand2_1 n-well, nand2_1 p-well, nor2_1 n-well, nor2_1 p-well, nor3_4 n-well, nor3_4 p-well, where the thesis reports a rise. Both follow from the fixed 1e-14 A junction current of the plain view, under which the forward current falls as temperature rises.
+A sign change marked (up) moves up with temperature, the opposite of the thesis. A negative span means that the current at 0.55 V falls from -40 to 125 C, where the thesis reports a rise. Both follow from the fixed 1e-14 A junction current of the plain view, under which the forward current falls as temperature rises.
 
 ### Reference gate
 
@@ -510,12 +790,16 @@ Three figures are checked against a second calculation at one point each, in the
 
 | file | contents |
 |---|---|
+| sky130_fd_sc_hd__a2bb2o_1_pwell.png | I-V and C-V, p-well |
+| sky130_fd_sc_hd__a2bb2o_1_histogram.png | held-out error, both classes |
 | sky130_fd_sc_hd__buf_8_nwell.png | I-V and C-V, n-well |
 | sky130_fd_sc_hd__buf_8_pwell.png | I-V and C-V, p-well |
 | sky130_fd_sc_hd__buf_8_histogram.png | held-out error, both classes |
 | sky130_fd_sc_hd__inv_1_nwell.png | I-V and C-V, n-well |
 | sky130_fd_sc_hd__inv_1_pwell.png | I-V and C-V, p-well |
 | sky130_fd_sc_hd__inv_1_histogram.png | held-out error, both classes |
+| sky130_fd_sc_hd__mux2i_2_pwell.png | I-V and C-V, p-well |
+| sky130_fd_sc_hd__mux2i_2_histogram.png | held-out error, both classes |
 | sky130_fd_sc_hd__nand2_1_nwell.png | I-V and C-V, n-well |
 | sky130_fd_sc_hd__nand2_1_pwell.png | I-V and C-V, p-well |
 | sky130_fd_sc_hd__nand2_1_histogram.png | held-out error, both classes |
@@ -525,3 +809,5 @@ Three figures are checked against a second calculation at one point each, in the
 | sky130_fd_sc_hd__nor3_4_nwell.png | I-V and C-V, n-well |
 | sky130_fd_sc_hd__nor3_4_pwell.png | I-V and C-V, p-well |
 | sky130_fd_sc_hd__nor3_4_histogram.png | held-out error, both classes |
+| sky130_fd_sc_hd__o311ai_1_pwell.png | I-V and C-V, p-well |
+| sky130_fd_sc_hd__o311ai_1_histogram.png | held-out error, both classes |

@@ -6,6 +6,7 @@ These inputs belong to the tests of this project.
 |---|---|---|
 | `buf_8_state0.csv` | every fit and held-out point of buf_8 in state 0, with the junction sums of the fit points, as `gatebiasnet wells` measured them | `make_buf_8_state0.py`, run after `make` |
 | `nor3_4_dc.csv` | the DC points of nor3_4 in states 000 and 011 at equal bias on both wells, with the junction sums of the fit points, as `gatebiasnet wells` measured them | `make_nor3_4_dc.py`, run after `make` |
+| `mux2i_2_state101.csv` | the fit points of mux2i_2 in state 101 as `gatebiasnet wells` measured them, and DC points split by conduction path at 0 and 85 C from two ngspice sessions of the same deck, marked held | `make_mux2i_2_state101.py`, run after `make` |
 | `stack_path.sp` | a deck template that runs one stack path in the n-well and the p-well orientation, with two B sources and a `D` element | fixed text |
 | `buf_8_wells.json` | a cell file with a missed n-well (1.54) and a passing p-well, for the pending check | fixed text |
 | `pending_valid` | a list of unmet figures that the pending check accepts | fixed text |
