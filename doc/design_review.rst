@@ -205,7 +205,7 @@ Cases found while building
    * - B18
      - serious
      - The stack path's feed and drain trade their activation energies along a valley when the internal sum lies below the resolution at -40 C, so that two temperatures set the node. On mux2i_2's n-well in state 101 a change of the node solution at the rounding level (Newton steps in place of 64 halvings, case B19) moved the free fit from 0.31 to 5.21 of the held-out current allowance (85 C, 0.35 V). That fit had EAF 2.1 and EAD 2.9 eV and gave 0.01 times the measured internal sum at 0 C and up to 107 times it at 85 C, with the same residual on the fit points (1.75).
-     - Weak anchors hold EAF and EAD at 0.5 eV with a scale of 1 eV, as for the other valleys (case H1). The anchored fit of the same state gives 0.75 to 1.48 times the measured internal sum at 0 and 85 C, and the fits of nor3_4 and fa_1 did not move.
+     - Weak anchors hold EAF and EAD at 0.5 eV with a scale of 1 eV, as for the other valleys (case H1). In one-off fits from the ``make`` measurements, the anchored fit of the same state gave 0.75 to 1.48 times the measured internal sum at 0 and 85 C, and the stack fits of nor3_4 (state 101) and fa_1 (states 000 and 111) did not move.
      - ``tests/test_stack.py`` fits mux2i_2's state 101 from ``tests/cases/mux2i_2_state101.csv`` and holds the path within a factor of 2 of the internal sum split at 0 and 85 C. Without the anchors it gives 0.01 and 107. ``make check`` compares mux2i_2, a sample cell, with the committed model.
    * - B19
      - moderate

@@ -90,7 +90,7 @@ A well passes only when every state's element settles and every element and the 
 
 numpy's vector kernels and OpenBLAS's kernels differ between processors, so a rebuild does not give the same parameter digits. It must give the same model. `make check` rebuilds the CI sample (below) and `gatebiasnet compare` evaluates the rebuilt and the committed element of every well and state at every fit and held-out point. It fails when a current or capacitance moved by more than 0.05 of its allowance, or when a well passes in one and not in the other, and it names the cell, well, state and point. `tests/test_fit_kernels.py` fits both wells of buf_8 in state 0 under the default kernels and under numpy's baseline kernels with OpenBLAS on its Sandybridge core and four threads, and holds the two within 0.01 of the allowance.
 
-All five cells were also fitted from the measurements of the `make` run under numpy's baseline kernels with OpenBLAS on its Sandybridge core and four threads (`gatebiasnet fit --build DIR` with NPY_DISABLE_CPU_FEATURES="X86_V4 X86_V3", OPENBLAS_CORETYPE=Sandybridge and OPENBLAS_NUM_THREADS=4). `gatebiasnet compare --build DIR` found every element within 0.0062 of the allowance of the committed one at every fit and held-out point (nor3_4's n-well in state 111 at 85 C), and every well passed in both.
+All nine cells were also fitted again from the measurements of the `make cost` run that wrote `models/`, under numpy's baseline kernels with OpenBLAS on its Sandybridge core and four threads (NPY_DISABLE_CPU_FEATURES="X86_V4 X86_V3", OPENBLAS_CORETYPE=Sandybridge and OPENBLAS_NUM_THREADS=4), in a one-off run of `cli.fit_and_write` on a copy of the measurement files. `compare.compare_cell` found every published element within 0.0196 of the allowance of the committed one at every fit and held-out point (nor3_4's n-well in state 111 at 85 C). Every well had the same status in both. The worst errors of the wells that miss came out the same to four digits, except o311ai_1's n-well (2.13 against 2.12, at the same point of state 11111).
 
 ### The CI sample
 
