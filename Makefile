@@ -7,7 +7,7 @@ BIN := $(CURDIR)/$(VENV)/bin
 export TMPDIR := /tmp
 export PATH := $(BIN):$(PATH)
 
-.PHONY: all venv models rebuild report check test signoff pending cost
+.PHONY: all venv models rebuild report check test signoff pending cost island-cost
 
 all: models
 
@@ -39,6 +39,10 @@ report: venv
 cost: venv
 	$(BIN)/python scripts/cost.py
 
+# own solver's wall time over ngspice's on the 200-load trees of the fixed set
+island-cost: venv
+	$(BIN)/python scripts/island_cost.py
+
 test: venv
 	$(BIN)/python -m pytest tests
 
@@ -46,6 +50,8 @@ signoff: venv
 	$(BIN)/gatebiasnet precheck-swap --cell buf_8 --fbb 0.55 --temp 25
 	signoff run signoff/wells.toml | tee build/signoff-wells.out
 	tail -n 1 build/signoff-wells.out | grep -q '^SIGNOFF PASS'
+	signoff run signoff/island.toml | tee build/signoff-island.out
+	tail -n 1 build/signoff-island.out | grep -q '^SIGNOFF PASS'
 
 pending: venv
 	$(BIN)/gatebiasnet pending --models

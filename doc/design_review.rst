@@ -18,8 +18,8 @@ Cases of the plan's review
    * - D1
      - serious
      - An ngspice reference that models each junction as a B source with ddt(Q) oscillates or stops with "Timestep too small" on a node with no other capacitance.
-     - Island loads are ngspice ``D`` elements with a linear C0 and a leakage branch, parameters evaluated at the tree's temperature with TNOM equal to it. The element of ``src/gatebiasnet/wells/model.py`` exposes ``Element.at(temp)`` for that.
-     - Pending: ``unbuilt:island:solver``.
+     - Island loads are ngspice ``D`` elements with a linear C0, a leakage branch and, for a stack path, two B sources that carry no charge (``src/gatebiasnet/island/netlist.py``). Every parameter is evaluated at the tree's temperature by ``Element.at(temp)`` and written with TNOM equal to it.
+     - The island bench of ``signoff/island.toml`` runs every tree of the fixed set in ngspice, the smallest (tree01, 10 loads) and the five 200-load trees among them. A failed ngspice run fails the bench, and ``agree.final_check`` fails a run whose last point lies more than 0.1 mV from its closing operating point. ``tests/test_island_ngspice.py`` runs tree01 and tree11 and finds no ``ddt(`` in the deck.
    * - D2
      - serious
      - Without series resistance the plain view's n-well at -40 C misses its bound near 0.55 V, and its capacitance falls above 0.45 V.
@@ -28,8 +28,8 @@ Cases of the plan's review
    * - D3
      - serious
      - With the companion conductance dropped, the faulted solver converges only while rho = R sum(G) v / (N V_T) stays below 1, so most 0.5 V trees end on the Newton limit and the catch would be a solver error.
-     - The fixed tree set is to hold trees with rho between 0.1 and 0.5, and the island current joins the agreement figures.
-     - Pending: ``unbuilt:island:fault:dropped_companion``.
+     - The fixed tree set holds tree04, tree11, tree12 and tree13 with rho between 0.17 and 0.36 (printed by ``gatebiasnet tree``), and tree14 near 0.87 as an unfaulted control. The island current at the end of the run is an agreement figure. A tree that ends on the Newton limit counts in ``solver_errors`` and is left out of the three figures.
+     - The ``[[fault]]`` of ``signoff/island.toml`` (``tests/faults/drop_companion.patch``) must fail ``trees_current``. ``tests/test_island_ngspice.py`` applies the patch to a copy and holds tree12 and tree13 to a run without a solver error and a missed figure, with the unpatched copy passing tree12.
    * - D4
      - serious
      - Linearising every load at the generator's FBB understates the island current by 33% (200 buf_8 behind 1 kohm).
@@ -38,8 +38,8 @@ Cases of the plan's review
    * - D5
      - serious
      - An n-well stored as -I_fwd(FBB) in FBB coordinates gives a negative conductance, and ngspice sees the same wrong element.
-     - Every net is in volts. In the testbench each well source holds that well's FBB and the forward current is minus the source current on both wells. The island writer is to place the n-well element with its anode on VPWR.
-     - Pending: ``unbuilt:island:transistor_level``.
+     - Every net is in volts. In the testbench each well source holds that well's FBB and the forward current is minus the source current on both wells. The island netlist places the n-well element with its anode on VPWR and its cathode on the load node, and the n-well generator steps from VDD down to VDD - FBB.
+     - ``tests/test_island_solver.py`` checks the orientation of every n-well diode and the direction of both generators. The transistor-level island, which alone can see a wrong orientation that both simulators share, is pending: ``unbuilt:island:transistor_level``.
    * - D6
      - moderate
      - Growth to 0.55 V measured from the minimum of abs(I), which is zero at the sign change, depends on the grid.
@@ -232,6 +232,31 @@ Cases found while building
      - CI rebuilds three cells only, so a committed model or report part of another cell that no longer matches its fit would not be caught by CI's compare and report check.
      - The signoff benches judge every committed model at the held-out points of each corner, which they simulate themselves, and ``gatebiasnet pending --models`` refuses a miss row for a published well. ``make`` checks every miss row against its fit and writes the whole report.
      - ``tests/test_report.py`` (the sample's part of a two-cell report is the report of that cell alone), ``tests/test_pending.py`` (a listed well that is published), and the bench rows of every cell.
+   * - B24
+     - serious
+     - With ``chgtol=1e-19`` ngspice stopped on tree12 (30 loads, 10 kohm, 0.25 V, -40 C) with "Timestep too small" at 1.05e-14 s, trouble at ``vpwr#branch``, so the reference could not judge the tree.
+     - Both simulators use ``chgtol=1e-16`` in the truncation test, still far below ngspice's default of 1e-14. With it ngspice runs every tree of the set.
+     - The island bench, which runs tree12 in ngspice.
+   * - B25
+     - serious
+     - A truncation test on the charge alone let the trapezoidal rule ring on the stiff root node behind 10 ohm. One buf_8 at -40 C and 0.25 V gave an island current alternating between -7.4 and +1.7 nA around -2.8 nA at the end of the run, while ngspice, whose test also bounds the charge's current, gave -2.81 nA. With SPICE's test both simulators still ring by about 13% of a 1.2 nA current on tree04, each with its own phase.
+     - The own solver takes SPICE's truncation test, the larger of a current tolerance (abstol + reltol times the charge's current) and a charge tolerance over the step. The island current at the end of the run is the mean of the last two stored points in both simulators, which carry the alternating error with opposite signs.
+     - ``current_excess`` of the island bench (tree04 at 0.004 of its bound), and ``tests/test_island_settle.py`` for ``agree.end_current``.
+   * - B26
+     - moderate
+     - nor2_1's p-well in state 01 fits RS = 3.5e-36 ohm. Its conductance of 2.8e35 S cancelled every other entry of its load node, and the own solver's elimination met an exact zero pivot (a singular matrix at the end of the ramp).
+     - ``netlist.series`` writes an RS below 1 uohm as 0 for both simulators, which moves the element's current by less than 1e-30 V times its conductance.
+     - ``tests/test_island_netlist.py`` (RS just below and just above the floor), and tree06, tree12, tree13 and tree14, which carry nor2_1 in state 01.
+   * - B27
+     - moderate
+     - A stack node closes a loop of its own under the dropped-companion fault, because its junction is its only large conductance. Ten nor3_4 loads in state 101 give rho 10.9 behind 10 ohm at 0.25 V, so a tree with that state cannot serve as a low-rho tree at any R_th.
+     - None needed in the solver. The low-rho trees use loads whose rho stays below 0.5 (tree12 and tree13 have no stack path, tree04 and tree11 carry the other stack states at 125 C).
+     - The loop gain that ``gatebiasnet tree`` prints for every tree of the set.
+   * - B28
+     - minor
+     - On the 10- and 50-load trees the own solver takes 2 to 20 times ngspice's wall time (0.4 to 0.7 s against 0.03 to 0.2 s), because each Newton iteration costs a fixed number of numpy calls whatever the size of the tree.
+     - None. The plan's bound is set on the 200-load trees, where the own solver takes 0.73 to 1.26 times ngspice's time.
+     - ``make island-cost``.
 
 Cases found at the first review of the project
 ----------------------------------------------

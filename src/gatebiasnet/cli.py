@@ -6,6 +6,7 @@ import sys
 import time
 from pathlib import Path
 
+from gatebiasnet.island import agree, mna, netlist
 from gatebiasnet.kit import get_kit
 from gatebiasnet.wells import cells, crosscheck, fit, measure, model, reference, report
 
@@ -228,6 +229,37 @@ def report_command(args):
     return 1 if problems else 0
 
 
+def tree_command(args):
+    from gatebiasnet.island import tree
+    kit = get_kit(args.kit)
+    split = tree.parse_pair(args.split, float, "--split") if args.split else None
+    trunk = tree.parse_pair(args.trunk, int, "--trunk") if args.trunk else tree.TRUNK_SEGMENTS
+    result = tree.generate(kit, seed=args.seed, loads=args.loads, rth=args.rth, fbb=args.fbb,
+                           temp=args.temp, mix=tree.parse_mix(args.mix), squares=args.squares,
+                           split=split, trunk=trunk, rise=args.rise, name=args.name,
+                           out=args.out)
+    tree.write(result, Path(args.out) if args.out else tree.TREES / f"{result['name']}.json")
+    print(tree.describe(result), flush=True)
+
+    # loop gain that the dropped-companion fault meets on this tree
+    gains = mna.loop_gain(netlist.build(result, tree.elements(result)))
+    print(f"[tree] {result['name']}: rho n-well {gains['n']:.4g}, p-well {gains['p']:.4g}",
+          flush=True)
+    return 0
+
+
+def island_command(args):
+    from gatebiasnet.island import tree
+    failed = 0
+    for path in args.trees:
+        loaded = tree.load(path)
+        outcome = agree.compare(loaded, Path(args.runs) / loaded["name"])
+        print(agree.summary(outcome), flush=True)
+        failed += bool(outcome.solver_error) or max(outcome.voltage[0], outcome.settling[0],
+                                                    outcome.current[0]) > 1
+    return 1 if failed else 0
+
+
 def display(path):
     """A path relative to the tree where it lies inside it."""
     try:
@@ -293,6 +325,35 @@ def main(argv=None):
                                help="only the CI sample of cells, held to their part of the "
                                     "committed report")
     report_parser.set_defaults(run=report_command)
+
+    tree_parser = commands.add_parser("tree", help="generate the bias tree of an island")
+    tree_parser.add_argument("--seed", type=int, required=True)
+    tree_parser.add_argument("--loads", type=int, required=True, help="number of cells")
+    tree_parser.add_argument("--rth", type=float, required=True,
+                             help="generator output resistance in ohm")
+    tree_parser.add_argument("--fbb", type=float, required=True, help="generator FBB in volts")
+    tree_parser.add_argument("--temp", type=float, required=True, help="temperature in C")
+    tree_parser.add_argument("--mix", required=True,
+                             help="cells and states the loads take in turn, e.g. buf_8:0,nor3_4:100")
+    tree_parser.add_argument("--squares", type=float, default=1.0,
+                             help="well squares of every tap (default: %(default)s)")
+    tree_parser.add_argument("--split", help="A,B: taps of A squares on the first half of the "
+                                             "loads and B on the rest")
+    tree_parser.add_argument("--trunk", help="MIN,MAX trunk segments (default: 4,12)")
+    tree_parser.add_argument("--rise", type=float, default=1e-12,
+                             help="generator rise time in s (default: %(default)s)")
+    tree_parser.add_argument("--name", help="tree name (default: from the parameters)")
+    tree_parser.add_argument("--out", help="tree file (default: build/island/trees/NAME.json)")
+    tree_parser.add_argument("--kit", default=argparse.SUPPRESS,
+                             help="kit, also accepted before the command")
+    tree_parser.set_defaults(run=tree_command)
+
+    island_parser = commands.add_parser("island", help="run a tree in the own solver and in "
+                                                       "ngspice and compare them")
+    island_parser.add_argument("trees", nargs="+", help="tree files")
+    island_parser.add_argument("--runs", default=str(Path("build") / "island" / "runs"),
+                               help="folder of the ngspice runs (default: %(default)s)")
+    island_parser.set_defaults(run=island_command)
 
     args = parser.parse_args(argv)
     try:

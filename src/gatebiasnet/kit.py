@@ -10,6 +10,13 @@ from liberty.parser import parse_liberty
 
 POWER_PINS = ("VPWR", "VGND", "VPB", "VNB")
 
+# island routing and well layers
+WIRE_LAYERS = ("met1", "met2")
+MAGIC_WELLS = {"n": "(nwell)/well", "p": "(rpw)/well"}
+LEF_PICOFARAD = Decimal("1e-12")
+LEF_WIRE = {"rpersq": ("RESISTANCE", "RPERSQ"), "cpersq": ("CAPACITANCE", "CPERSQDIST"),
+            "edge": ("EDGECAPACITANCE",)}
+
 
 class KitError(RuntimeError):
     pass
@@ -23,6 +30,8 @@ class Kit:
     models_rel: str
     netlist_rel: str
     liberty_rel: str
+    techlef_rel: str
+    magic_rel: str
 
     @property
     def root(self):
@@ -45,6 +54,14 @@ class Kit:
     @property
     def liberty(self):
         return self._existing(self.liberty_rel)
+
+    @property
+    def techlef(self):
+        return self._existing(self.techlef_rel)
+
+    @property
+    def magic(self):
+        return self._existing(self.magic_rel)
 
     def _existing(self, rel):
         path = self.root / rel
@@ -136,6 +153,32 @@ class Kit:
         """Name of the one MOSFET line inside a device subcircuit."""
         return device_instance(self.model_files(corner), device)
 
+    def wire_layers(self, layers=WIRE_LAYERS):
+        """Sheet resistance (ohm), area (F/um^2) and edge (F/um) capacitance of routing layers."""
+        path = self.techlef
+        return {layer: lef_wire(path, read_lef_layer(path, layer), layer) for layer in layers}
+
+    def well_sheets(self):
+        """Typical sheet resistance of the n-well and p-well in ohm per square."""
+        path = self.magic
+        text = path.read_text(errors="replace")
+        sheets = {}
+        for well, layer in MAGIC_WELLS.items():
+            # Take the first line, the typical corner, because the variants below it repeat
+            # the line with corner values.
+            match = re.search(rf"^\s*resist\s+{re.escape(layer)}\s+(\S+)", text, re.MULTILINE)
+            if not match:
+                raise KitError(f"kit {self.name}: no 'resist {layer}' line in {path}")
+            try:
+                milliohm = float(match.group(1))
+            except ValueError:
+                raise KitError(f"kit {self.name}: 'resist {layer}' value {match.group(1)!r} "
+                               f"in {path} is not a number") from None
+            if not milliohm > 0:
+                raise KitError(f"kit {self.name}: 'resist {layer}' in {path} is not positive")
+            sheets[well] = milliohm / 1000
+        return sheets
+
 
 KITS = {
     "sky130hd": Kit(
@@ -145,6 +188,8 @@ KITS = {
         models_rel="libs.tech/combined/sky130.lib.spice",
         netlist_rel="libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
         liberty_rel="libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib",
+        techlef_rel="libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef",
+        magic_rel="libs.tech/magic/sky130A.tech",
     ),
 }
 
@@ -182,6 +227,37 @@ def liberty_cell_group(text, name):
             if depth == 0:
                 return text[match.start():index + 1]
     raise KitError(f"cell {name} is not closed in the Liberty file")
+
+
+def read_lef_layer(path, layer):
+    """Statements of one LAYER block of a LEF file, comments dropped."""
+    text = Path(path).read_text(errors="replace")
+    match = re.search(rf"^\s*LAYER\s+{re.escape(layer)}\s*$(.*?)^\s*END\s+{re.escape(layer)}\s*$",
+                      text, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise KitError(f"{path}: no LAYER {layer} block")
+    body = "\n".join(line.split("#")[0] for line in match.group(1).splitlines())
+    return [statement.split() for statement in body.split(";") if statement.strip()]
+
+
+def lef_wire(path, statements, layer):
+    values = {}
+    for key, keyword in LEF_WIRE.items():
+        found = [words[len(keyword)] for words in statements
+                 if tuple(words[:len(keyword)]) == keyword and len(words) == len(keyword) + 1]
+        name = " ".join(keyword)
+        if len(found) != 1:
+            raise KitError(f"{path}: LAYER {layer} has {len(found) or 'no'} {name} lines, not one")
+        try:
+            value = Decimal(found[0])
+        except InvalidOperation:
+            raise KitError(f"{path}: LAYER {layer} {name} {found[0]!r} is not a number") from None
+        if not value.is_finite() or not value > 0:
+            raise KitError(f"{path}: LAYER {layer} {name} {found[0]} is not positive")
+        values[key] = value
+    values["cpersq"] *= LEF_PICOFARAD
+    values["edge"] *= LEF_PICOFARAD
+    return {key: float(value) for key, value in values.items()}
 
 
 # SPICE numbers and model files

@@ -386,5 +386,7 @@ def worst(ratios, labels):
         raise ModelError("no points to judge")
     if len(labels) != ratios.size:
         raise ModelError("labels and ratios differ in length")
+    if not np.all(np.isfinite(ratios)):
+        raise ModelError("a ratio to judge is not finite")
     index = int(np.argmax(ratios))
     return float(ratios[index]), labels[index]

@@ -1,0 +1,140 @@
+# Own solver against ngspice on one tree
+import time as clock
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from gatebiasnet.island import mna, netlist as netlists, settle, tree as trees
+from gatebiasnet.wells import model
+
+# the specification's unseen-point bounds
+VOLTAGE_BOUND = 0.05
+SETTLING_BOUND = 0.05
+SETTLING_FLOOR = 2e-12
+CURRENT_BOUND = 0.05
+CURRENT_FLOOR = 1e-12
+
+# a run must end on its operating point
+FINAL_VOLTS = 1e-4
+
+
+class AgreementError(RuntimeError):
+    pass
+
+
+@dataclass
+class Agreement:
+    name: str
+    loads: int
+    rho: dict
+    voltage: tuple = None
+    settling: tuple = None
+    current: tuple = None
+    settling_times: dict = field(default_factory=dict)
+    seconds: dict = field(default_factory=dict)
+    solver_error: str = ""
+
+
+def final_check(name, who, run_voltages, operating):
+    """The last stored point of every load node must sit on the operating point."""
+    for node, voltage in run_voltages.items():
+        gap = abs(voltage[-1] - operating[node])
+        if not gap <= FINAL_VOLTS:
+            raise AgreementError(f"tree {name}: {who} ends {gap:.3g} V from the operating point at "
+                                 f"node {node}, so the run is too short to settle")
+
+
+def end_current(current):
+    """Mean of the last two stored points. The trapezoidal rule leaves an alternating error on
+    the current of a stiff node long after its voltage has settled (about 13% of a 1.2 nA island
+    current in both simulators on one tree), and two neighbouring points carry it with opposite
+    signs."""
+    if len(current) < 2:
+        raise AgreementError("a run with fewer than two stored points has no end current")
+    return 0.5 * (current[-1] + current[-2])
+
+
+def settling_times(netlist, time, voltages, operating):
+    times = {}
+    for node, voltage in voltages.items():
+        rail = netlist.vdd if node.startswith("n_") else 0.0
+        final = operating[node]
+        times[node] = settle.settling_time(time, voltage, final, final - rail)
+    return times
+
+
+def compare(tree, folder, models=None):
+    """Both simulators on one tree, and the three figures as excesses over their bounds."""
+    folder = Path(folder)
+    elements = trees.elements(tree, models)
+    netlist = netlists.build(tree, elements)
+    loads = len(tree["loads"])
+    outcome = Agreement(tree["name"], loads, {})
+
+    # ngspice first, so that a tree with a solver error is still simulated by the reference
+    reference = netlists.run_ngspice(netlist, folder)
+    outcome.seconds["ngspice"] = reference.seconds
+    try:
+        outcome.rho = mna.loop_gain(netlist)
+        started = clock.perf_counter()
+        own = mna.transient(netlist)
+        outcome.seconds["own"] = clock.perf_counter() - started
+        operating, _, _ = mna.operating_point(netlist)
+    except mna.SolverError as error:
+        outcome.solver_error = str(error)
+        return outcome
+    final_check(tree["name"], "ngspice", reference.voltages, reference.operating)
+    final_check(tree["name"], "the own solver", own.voltages, operating)
+
+    # node voltages at every output time
+    grid = netlists.output_times(netlist)
+    allowance = VOLTAGE_BOUND * netlist.fbb
+    ratios, labels = [], []
+    for node in netlist.load_nodes():
+        error = np.abs(settle.resample(own.time, own.voltages[node], grid)
+                       - settle.resample(reference.time, reference.voltages[node], grid))
+        index = int(np.argmax(error))
+        ratios.append(error[index] / allowance)
+        labels.append(f"node {node} at {grid[index] * 1e12:.4g} ps")
+    outcome.voltage = model.worst(ratios, labels)
+
+    # settling time of every load node
+    own_times = settling_times(netlist, own.time, own.voltages, operating)
+    reference_times = settling_times(netlist, reference.time, reference.voltages,
+                                     reference.operating)
+    ratios, labels = [], []
+    for node in netlist.load_nodes():
+        bound = max(SETTLING_BOUND * reference_times[node], SETTLING_FLOOR)
+        ratios.append(abs(own_times[node] - reference_times[node]) / bound)
+        labels.append(f"node {node}: own {own_times[node] * 1e12:.5g} ps, ngspice "
+                      f"{reference_times[node] * 1e12:.5g} ps")
+    outcome.settling = model.worst(ratios, labels)
+    slowest = max(reference_times, key=reference_times.get)
+    outcome.settling_times = {"node": slowest, "own": own_times[slowest],
+                              "ngspice": reference_times[slowest]}
+
+    # island current at the end of the run, per net
+    ratios, labels = [], []
+    for net in netlists.NETS:
+        own_current = end_current(own.currents[net])
+        reference_current = end_current(reference.currents[net])
+        bound = CURRENT_BOUND * abs(reference_current) + CURRENT_FLOOR * loads
+        ratios.append(abs(own_current - reference_current) / bound)
+        labels.append(f"{net}-well net: own {own_current:.6g} A, ngspice {reference_current:.6g} A "
+                      f"at {grid[-1] * 1e12:.5g} ps")
+    outcome.current = model.worst(ratios, labels)
+    return outcome
+
+
+def summary(outcome):
+    """One line per tree: loop gain, slowest settling in both, and the three excesses."""
+    if outcome.solver_error:
+        return f"[island] {outcome.name}: solver error: {outcome.solver_error}"
+    rho = max(outcome.rho.values())
+    times = outcome.settling_times
+    return (f"[island] {outcome.name}: {outcome.loads} loads, rho {rho:.3g}, slowest settling "
+            f"{times['node']} own {times['own'] * 1e12:.5g} ps ngspice "
+            f"{times['ngspice'] * 1e12:.5g} ps, voltage {outcome.voltage[0]:.3f}, settling "
+            f"{outcome.settling[0]:.3f}, current {outcome.current[0]:.3f}, own "
+            f"{outcome.seconds['own']:.2f} s, ngspice {outcome.seconds['ngspice']:.2f} s")

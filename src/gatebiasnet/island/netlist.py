@@ -1,0 +1,456 @@
+# Island netlist
+import math
+import time as clock
+from collections import defaultdict
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from gatebiasnet import spice
+from gatebiasnet.island import tree as trees
+from gatebiasnet.wells import model
+
+GROUND = "0"
+SUPPLY = "vpwr"
+NETS = ("n", "p")
+
+# ngspice settings of every island run; the own solver uses the same gmin on each junction
+GMIN = 1e-15
+OPTIONS = "gmin=1e-15 abstol=1e-15 vntol=1e-7 chgtol=1e-16 reltol=1e-5 method=trap"
+
+RS_FLOOR = 1e-6
+
+# run length in estimated time constants, and the output grid
+RUN_TAUS = 15.0
+OUTPUT_POINTS = 1001
+STEP_DIVISIONS = 200
+
+
+class NetlistError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Diode:
+    """A `D` element at the tree's temperature: RS sits on the anode side, as in ngspice."""
+
+    name: str
+    anode: str
+    cathode: str
+    IS: float
+    N: float
+    RS: float = 0.0
+    TT: float = 0.0
+    CJO: float = 0.0
+    VJ: float = 1.0
+    M: float = 0.5
+    FC: float = 0.5
+
+
+@dataclass(frozen=True)
+class Resistor:
+    name: str
+    a: str
+    b: str
+    r: float
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    name: str
+    a: str
+    b: str
+    c: float
+
+
+@dataclass(frozen=True)
+class Source:
+    """A DC current i that flows from a through the source into b."""
+
+    name: str
+    a: str
+    b: str
+    i: float
+
+
+@dataclass(frozen=True)
+class Stack:
+    """Feed and drain of a stack node x in its well's coordinates.
+
+    sign is +1 on the p-well (rail VGND, far side VPWR) and -1 on the n-well (rail VPWR,
+    far side VGND), so that V = sign (v(well) - v(rail)) and u = sign (v(x) - v(rail)).
+    """
+
+    name: str
+    x: str
+    well: str
+    rail: str
+    far: str
+    sign: int
+    IF: float
+    NF: float
+    ID: float
+    ND: float
+    NU: float
+
+
+@dataclass(frozen=True)
+class Generator:
+    """The bias generator of one net: a ramp from v0 to v1 over rise, behind rth."""
+
+    net: str
+    node: str
+    root: str
+    v0: float
+    v1: float
+    rise: float
+    rth: float
+
+    def value(self, time):
+        return self.v0 + (self.v1 - self.v0) * np.clip(np.asarray(time) / self.rise, 0.0, 1.0)
+
+
+@dataclass
+class Netlist:
+    name: str
+    temp: float
+    vdd: float
+    fbb: float
+    generators: dict
+    resistors: list = field(default_factory=list)
+    capacitors: list = field(default_factory=list)
+    sources: list = field(default_factory=list)
+    diodes: list = field(default_factory=list)
+    stacks: list = field(default_factory=list)
+    loads: dict = field(default_factory=dict)
+    order: list = field(default_factory=list)
+    tstop: float = 0.0
+
+    @property
+    def vt(self):
+        return model.K_OVER_Q * (self.temp + model.CELSIUS_TO_KELVIN)
+
+    def fixed(self):
+        """Nodes whose voltage the netlist sets, at time zero."""
+        values = {GROUND: 0.0, SUPPLY: self.vdd}
+        for generator in self.generators.values():
+            values[generator.node] = generator.v0
+        return values
+
+    def load_nodes(self):
+        return [node for net in NETS for node in self.loads[net]]
+
+
+def node_name(net, name):
+    return f"{net}_{name}".lower()
+
+
+def build(tree, elements):
+    """The netlist of a tree whose loads carry the given elements, one {n, p} pair per load."""
+    if len(elements) != len(tree["loads"]):
+        raise NetlistError(f"tree {tree['name']}: {len(tree['loads'])} loads but "
+                           f"{len(elements)} element pairs")
+    temp = float(tree["temp"])
+    vdd = float(tree["vdd"])
+    fbb = float(tree["generator"]["fbb"])
+    generators = {
+        "n": Generator("n", "gn", node_name("n", "root"), vdd, vdd - fbb,
+                       float(tree["generator"]["rise"]), float(tree["generator"]["rth"])),
+        "p": Generator("p", "gp", node_name("p", "root"), 0.0, fbb,
+                       float(tree["generator"]["rise"]), float(tree["generator"]["rth"])),
+    }
+    netlist = Netlist(tree["name"], temp, vdd, fbb, generators)
+    children = {}
+    for load, pair in zip(tree["loads"], elements):
+        children.setdefault(load["at"], []).append((load, pair))
+    wire_nodes = trees.order(tree)
+    clashes = sorted({load["name"] for load in tree["loads"]} & set(wire_nodes))
+    if clashes:
+        raise NetlistError(f"tree {tree['name']}: load {clashes[0]} has the name of a wire node")
+
+    for net in NETS:
+        generator = generators[net]
+        netlist.resistors.append(Resistor(f"rth{net}", generator.node, generator.root,
+                                          generator.rth))
+        netlist.loads[net] = []
+
+        # wires as pi segments to ground
+        for index, wire in enumerate(tree["wires"]):
+            a, b = node_name(net, wire["from"]), node_name(net, wire["to"])
+            netlist.resistors.append(Resistor(f"rw{net}{index}", a, b, float(wire["r"])))
+            netlist.capacitors.append(Capacitor(f"cw{net}{index}a", a, GROUND, wire["c"] / 2))
+            netlist.capacitors.append(Capacitor(f"cw{net}{index}b", b, GROUND, wire["c"] / 2))
+
+        # loads behind their taps, each load's own nodes ahead of its wire node
+        for wire_node in wire_nodes:
+            for load, pair in children.get(wire_node, []):
+                node = node_name(net, load["name"])
+                netlist.resistors.append(Resistor(f"rt{net}_{load['name']}",
+                                                  node_name(net, wire_node), node,
+                                                  float(load["tap"][net])))
+                own = add_element(netlist, net, load["name"], node, pair[net], temp)
+                netlist.order += own + [node]
+                netlist.loads[net].append(node)
+            netlist.order.append(node_name(net, wire_node))
+    netlist.tstop = run_length(netlist)
+    return netlist
+
+
+def add_element(netlist, net, load, node, element, temp):
+    """One well element between a load node and its rail; returns its inner nodes."""
+    if not isinstance(element, model.Element):
+        raise NetlistError(f"load {load}: its {net}-well model is a state mean, not the element "
+                           f"of one input state")
+    p = element.at(temp)
+    if net == "n":
+        rail, far, sign = SUPPLY, GROUND, -1
+    else:
+        rail, far, sign = GROUND, SUPPLY, 1
+
+    # main and second diode, forward from the rail into the n-well and from the p-well to VGND
+    ends = (rail, node) if net == "n" else (node, rail)
+    base = f"d{net}_{load}"
+    netlist.diodes.append(Diode(f"{base}_m", *ends, IS=p["IS"], N=p["N"],
+                                   RS=series(p["RS"]), TT=p["TT"]))
+    netlist.diodes.append(Diode(f"{base}_s", *ends, IS=p["IS2"], N=p["N2"], RS=series(p["RS2"]),
+                                   CJO=p["CJO"], VJ=p["VJ"], M=p["M"], FC=p["FC"]))
+    inner = []
+    for diode in netlist.diodes[-2:]:
+        if diode.RS > 0:
+            inner.append(internal_node(diode))
+
+    # bias-free capacitor and leakage branch
+    netlist.capacitors.append(Capacitor(f"c{net}_{load}", node, rail, p["C0"]))
+    if p["IR"] > 0:
+        netlist.resistors.append(Resistor(f"rl{net}_{load}", ends[0], ends[1], p["VR"] / p["IR"]))
+        netlist.sources.append(Source(f"il{net}_{load}", ends[1], ends[0], p["IR"]))
+
+    # stack paths, each on a node of its own
+    for index, path in enumerate(element.stack):
+        s = path.at(temp)
+        x = f"{node}_x{index}"
+        netlist.stacks.append(Stack(f"{net}_{load}_x{index}", x, node, rail, far, sign,
+                                    s["IF"], s["NF"], s["ID"], s["ND"], s["NU"]))
+        junction = (x, node) if net == "n" else (node, x)
+        netlist.diodes.append(Diode(f"{base}_x{index}", *junction, IS=s["ISJ"], N=s["NJ"]))
+        inner.append(x)
+    return inner
+
+
+def series(resistance):
+    """A fitted RS below RS_FLOOR is written as 0: its conductance would swamp every other
+    entry of the matrix (nor2_1's p-well in state 01 fits 3.5e-36 ohm)."""
+    return 0.0 if resistance < RS_FLOOR else resistance
+
+
+def internal_node(diode):
+    """The own solver's name for the node behind a diode's RS (ngspice names its own)."""
+    return f"{diode.name[1:]}#"
+
+
+def load_capacitance(netlist, node, diodes):
+    """Fast capacitance of one load node at the generator's FBB, for the run length only."""
+    total = sum(c.c for c in netlist.capacitors if node in (c.a, c.b) and c.b != GROUND)
+    v = netlist.fbb
+    vt = netlist.vt
+    for diode in diodes:
+        total += diode.TT * diode.IS * math.exp(min(v / (diode.N * vt), 60.0)) / (diode.N * vt)
+        if diode.CJO > 0:
+            vj = min(v, diode.FC * diode.VJ)
+            total += diode.CJO * (1 - vj / diode.VJ) ** (-diode.M)
+    return total
+
+
+def run_length(netlist):
+    """RUN_TAUS times the largest Elmore time constant of the tree without its conduction."""
+    touching = defaultdict(list)
+    for diode in netlist.diodes:
+        touching[diode.anode].append(diode)
+        touching[diode.cathode].append(diode)
+    worst = 0.0
+    for net in NETS:
+        generator = netlist.generators[net]
+        prefix = f"{net}_"
+
+        # walk the resistor tree from the root
+        edges = defaultdict(list)
+        for r in netlist.resistors:
+            if r.a.startswith(prefix) and r.b.startswith(prefix):
+                edges[r.a].append((r.b, r.r))
+        parent = {generator.root: None}
+        resistance = {generator.root: generator.rth}
+        order = []
+        stack = [generator.root]
+        while stack:
+            node = stack.pop()
+            order.append(node)
+            for child, r in edges.get(node, []):
+                if child not in parent:
+                    parent[child] = node
+                    resistance[child] = r
+                    stack.append(child)
+
+        # Elmore delay of every node from the capacitance below it
+        below = defaultdict(float)
+        for c in netlist.capacitors:
+            if c.a in parent and c.b == GROUND:
+                below[c.a] += c.c
+        for node in netlist.loads[net]:
+            below[node] += load_capacitance(netlist, node, touching[node])
+        for node in reversed(order):
+            if parent[node] is not None:
+                below[parent[node]] += below[node]
+        delay = {}
+        for node in order:
+            above = delay[parent[node]] if parent[node] is not None else 0.0
+            delay[node] = above + resistance[node] * below[node]
+        worst = max(worst, max(delay[node] for node in netlist.loads[net]))
+    if not worst > 0:
+        raise NetlistError(f"tree {netlist.name}: no time constant to set the run length")
+    return RUN_TAUS * worst
+
+
+def output_times(netlist):
+    return np.linspace(0.0, netlist.tstop, OUTPUT_POINTS)
+
+
+def max_step(netlist):
+    return netlist.tstop / STEP_DIVISIONS
+
+
+# ngspice deck
+def number(value):
+    return repr(float(value))
+
+
+OPERATING_FILE = "island_op.dat"
+
+
+def deck(netlist, data_file="island.dat"):
+    """The netlist as an ngspice deck that writes every load node and both island currents."""
+    t = netlist.temp
+    lines = [f"* Island {netlist.name}: both well nets at {t:g} C, FBB {netlist.fbb:g} V",
+             f".option {OPTIONS}",
+             f".temp {number(t)}",
+             f"vpwr {SUPPLY} 0 dc {number(netlist.vdd)}"]
+    for net in NETS:
+        g = netlist.generators[net]
+        # the transient starts from the ramp's first value, the closing op takes the dc one
+        lines.append(f"v{g.node} {g.node} 0 dc {number(g.v1)} pwl(0 {number(g.v0)} "
+                     f"{number(g.rise)} {number(g.v1)})")
+    for r in netlist.resistors:
+        lines.append(f"{r.name} {r.a} {r.b} {number(r.r)}")
+    for c in netlist.capacitors:
+        lines.append(f"{c.name} {c.a} {c.b} {number(c.c)}")
+    for s in netlist.sources:
+        lines.append(f"{s.name} {s.a} {s.b} dc {number(s.i)}")
+    vt = number(netlist.vt)
+    for s in netlist.stacks:
+        if s.sign > 0:
+            v = f"v({s.well})"
+            u = f"v({s.x})"
+            feed, drain = f"{s.x} {s.rail}", f"{s.far} {s.x}"
+        else:
+            v = f"v({s.rail},{s.well})"
+            u = f"v({s.rail},{s.x})"
+            feed, drain = f"{s.rail} {s.x}", f"{s.x} {s.far}"
+        lines.append(f"bf{s.name} {feed} i = {number(s.IF)} * exp({v} / ({number(s.NF)} * {vt}))"
+                     f" * (1 - exp(-{u} / {vt}))")
+        lines.append(f"bd{s.name} {drain} i = {number(s.ID)} * exp(({v} / {number(s.ND)} - "
+                     f"{u} / {number(s.NU)}) / {vt})")
+    for index, d in enumerate(netlist.diodes):
+        lines.append(f"{d.name} {d.anode} {d.cathode} dm{index}")
+        lines.append(f".model dm{index} d (is={number(d.IS)} n={number(d.N)} rs={number(d.RS)} "
+                     f"tt={number(d.TT)} cjo={number(d.CJO)} vj={number(d.VJ)} m={number(d.M)} "
+                     f"fc={number(d.FC)} tnom={number(t)})")
+    vectors = " ".join(f"v({node})" for node in netlist.load_nodes())
+    currents = " ".join(f"i(v{netlist.generators[net].node})" for net in NETS)
+    lines += [".control",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "option numdgt=12",
+              f"tran {number(max_step(netlist))} {number(netlist.tstop)} 0 "
+              f"{number(max_step(netlist))}",
+              "rusage totiter",
+              f"wrdata {data_file} {currents} {vectors}",
+              "op",
+              f"wrdata {OPERATING_FILE} {vectors}",
+              ".endc",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@dataclass
+class Result:
+    """Stored time points of one run: load-node voltages and the current each generator delivers."""
+
+    time: np.ndarray
+    voltages: dict
+    currents: dict
+    seconds: float = 0.0
+    iterations: int = 0
+    operating: dict = field(default_factory=dict)
+
+
+def run_ngspice(netlist, folder):
+    """Run the deck in ngspice and read back its stored points."""
+    folder = Path(folder)
+    started = clock.perf_counter()
+    output = spice.run_ngspice(deck(netlist), folder, name="island")
+    seconds = clock.perf_counter() - started
+    result = read_data(folder / "island.dat", netlist)
+    result.operating = read_operating(folder / OPERATING_FILE, netlist)
+    result.seconds = seconds
+    for line in output.splitlines():
+        if "iterations" in line.lower() and "=" in line:
+            try:
+                result.iterations = int(float(line.split("=")[-1]))
+            except ValueError:
+                pass
+    return result
+
+
+def read_data(path, netlist):
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SimulationError(f"ngspice wrote no {path}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 3:
+        raise spice.SimulationError(f"{path} holds no time points")
+    header = lines[0].split()
+    expected = (["time"] + [f"i(v{netlist.generators[net].node})" for net in NETS]
+                + [f"v({node})" for node in netlist.load_nodes()])
+    if [name.lower() for name in header] != [name.lower() for name in expected]:
+        raise spice.SimulationError(f"{path}: unexpected columns {header[:4]}...")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise spice.SimulationError(f"{path}: unreadable value ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(expected) or not np.all(np.isfinite(data)):
+        raise spice.SimulationError(f"{path}: garbled or non-finite data")
+    time = data[:, 0]
+    # the source current is positive into its + terminal, so the delivered current is its negative
+    currents = {net: -data[:, 1 + index] for index, net in enumerate(NETS)}
+    voltages = {node: data[:, 3 + index] for index, node in enumerate(netlist.load_nodes())}
+    return Result(time, voltages, currents)
+
+
+def read_operating(path, netlist):
+    """Load-node voltages of the closing operating point, with every generator at its end."""
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SimulationError(f"ngspice wrote no {path}")
+    lines = path.read_text().splitlines()
+    nodes = netlist.load_nodes()
+    # an operating point has no scale, so wrdata puts another vector first
+    if (len(lines) != 2
+            or [name.lower() for name in lines[0].split()[1:]] != [f"v({node})" for node in nodes]):
+        raise spice.SimulationError(f"{path}: expected one row of {len(nodes)} load nodes")
+    try:
+        values = [float(word) for word in lines[1].split()[1:]]
+    except ValueError as error:
+        raise spice.SimulationError(f"{path}: unreadable value ({error})") from None
+    if len(values) != len(nodes) or not all(math.isfinite(value) for value in values):
+        raise spice.SimulationError(f"{path}: garbled or non-finite operating point")
+    return dict(zip(nodes, values))

@@ -1,0 +1,190 @@
+# Own island solver against ngspice
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from conftest import load_bench
+from gatebiasnet.island import agree, netlist as netlists, tree
+
+FIGURES = ("voltage", "settling", "current")
+
+# runs compare in another package tree and prints the outcome of each tree as JSON
+OUTCOME_SCRIPT = """
+import json, sys
+from pathlib import Path
+import gatebiasnet
+from gatebiasnet.island import agree, tree
+folder = Path(sys.argv[1])
+outcomes = {"package": gatebiasnet.__file__}
+for path in sys.argv[2:]:
+    loaded = tree.load(path)
+    outcome = agree.compare(loaded, folder / loaded["name"])
+    outcomes[loaded["name"]] = {
+        "solver_error": outcome.solver_error,
+        "rho": outcome.rho,
+        "voltage": outcome.voltage and outcome.voltage[0],
+        "settling": outcome.settling and outcome.settling[0],
+        "current": outcome.current and outcome.current[0],
+    }
+print(json.dumps(outcomes))
+"""
+
+
+def tree_path(cases, name):
+    return cases / "island" / f"{name}.json"
+
+
+def excesses(outcome):
+    return {kind: getattr(outcome, kind)[0] for kind in FIGURES}
+
+
+# both simulators on the fixed set
+@pytest.mark.parametrize("name", ["tree01", "tree11"])
+def test_compare(tmp_path, cases, name):
+    loaded = tree.load(tree_path(cases, name))
+    print(f"[test] ngspice: {name} ({len(loaded['loads'])} loads) in ngspice and the own solver")
+    outcome = agree.compare(loaded, tmp_path)
+    print(agree.summary(outcome))
+    assert outcome.solver_error == ""
+    for kind, value in excesses(outcome).items():
+        assert value < 1, f"{kind} excess {value:.3f}"
+
+    # ngspice's last stored point against its closing operating point
+    netlist = netlists.build(loaded, tree.elements(loaded))
+    reference = netlists.read_data(tmp_path / "island.dat", netlist)
+    operating = netlists.read_operating(tmp_path / netlists.OPERATING_FILE, netlist)
+    assert set(operating) == set(netlist.load_nodes())
+    for node, voltage in reference.voltages.items():
+        assert abs(voltage[-1] - operating[node]) <= agree.FINAL_VOLTS, node
+
+
+@pytest.mark.parametrize("name", ["tree01", "tree11", "tree12"])
+def test_deck(cases, name):
+    loaded = tree.load(tree_path(cases, name))
+    print(f"[test] ngspice: {name} deck has no ddt and tnom {loaded['temp']:g} C on every diode")
+    netlist = netlists.build(loaded, tree.elements(loaded))
+    text = netlists.deck(netlist)
+    assert "ddt(" not in text.lower()
+    models = [line for line in text.splitlines() if line.lower().startswith(".model")]
+    assert len(models) == len(netlist.diodes)
+    for line in models:
+        found = re.findall(r"\btnom=([^\s)]+)", line)
+        assert len(found) == 1, line
+        assert float(found[0]) == loaded["temp"], line
+
+
+# dropped companion conductance
+def package_copy(folder, root, patch=None):
+    folder.mkdir(parents=True)
+    for part in ("src", "models"):
+        shutil.copytree(root / part, folder / part,
+                        ignore=shutil.ignore_patterns("__pycache__", "*.egg-info"))
+    if patch is not None:
+        subprocess.run(["patch", "-p1", "--quiet", "-i", str(patch)], cwd=folder, check=True)
+    return folder
+
+
+def outcomes_in(copy, folder, paths):
+    """compare on each tree, run by the package in copy."""
+    env = dict(os.environ, PYTHONPATH=str(copy / "src"))
+    done = subprocess.run([sys.executable, "-c", OUTCOME_SCRIPT, str(folder)]
+                          + [str(path) for path in paths],
+                          cwd=folder.parent, env=env, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr[-2000:]
+    result = json.loads(done.stdout.strip().splitlines()[-1])
+    assert Path(result.pop("package")).is_relative_to(copy / "src")
+    return result
+
+
+@pytest.fixture(scope="module")
+def fault_outcomes(tmp_path_factory, root, cases):
+    base = tmp_path_factory.mktemp("fault")
+    clean = package_copy(base / "clean", root)
+    faulty = package_copy(base / "faulty", root, root / "tests" / "faults" / "drop_companion.patch")
+    assert (clean / "src" / "gatebiasnet" / "island" / "mna.py").read_text() != \
+        (faulty / "src" / "gatebiasnet" / "island" / "mna.py").read_text()
+    names = ["tree12", "tree13", "tree01"]
+    return {
+        "clean": outcomes_in(clean, base / "clean_runs", [tree_path(cases, "tree12")]),
+        "faulty": outcomes_in(faulty, base / "faulty_runs",
+                              [tree_path(cases, name) for name in names]),
+    }
+
+
+def test_clean_copy_passes(fault_outcomes):
+    print("[test] ngspice: the unpatched copy passes tree12")
+    outcome = fault_outcomes["clean"]["tree12"]
+    assert outcome["solver_error"] == ""
+    for kind in FIGURES:
+        assert outcome[kind] < 1, f"{kind} excess {outcome[kind]:.3f}"
+
+
+@pytest.mark.parametrize("name", ["tree12", "tree13"])
+def test_fault_misses(fault_outcomes, name):
+    print(f"[test] ngspice: {name} without the companion conductance converges but misses")
+    outcome = fault_outcomes["faulty"][name]
+    print(f"[test]   rho {outcome['rho']}, excesses "
+          + ", ".join(f"{kind} {outcome[kind]:.3f}" for kind in FIGURES))
+    assert outcome["solver_error"] == ""
+    assert max(outcome["rho"].values()) < 1
+    assert max(outcome[kind] for kind in FIGURES) > 1
+    assert outcome["current"] > 1
+
+
+def test_fault_tree01(fault_outcomes):
+    outcome = fault_outcomes["faulty"]["tree01"]
+    print(f"[test] ngspice: tree01 without the companion conductance gives "
+          f"{outcome['solver_error'] or outcome}")
+    if not outcome["solver_error"]:
+        assert max(outcome[kind] for kind in FIGURES) > 1
+
+
+# bench figures
+def fake(name, voltage, settling, current, solver_error=""):
+    return agree.Agreement(name, 10, {"n": 0.2, "p": 0.1}, voltage=(voltage, "node v"),
+                           settling=(settling, "node s"), current=(current, "net i"),
+                           solver_error=solver_error)
+
+
+@pytest.fixture(scope="module")
+def bench():
+    return load_bench("island_trees")
+
+
+def test_figures_in_both_orders(bench):
+    print("[test] ngspice: the bench keeps the larger figure in either tree order")
+    low = fake("low", 0.1, 0.6, 0.2)
+    high = fake("high", 0.4, 0.3, 0.9)
+    for outcomes in ([low, high], [high, low]):
+        values, where = bench.figures(outcomes)
+        assert values["voltage_excess"] == 0.4
+        assert values["settling_excess"] == 0.6
+        assert values["current_excess"] == 0.9
+        assert where == {"voltage": "tree high, node v", "settling": "tree low, node s",
+                         "current": "tree high, net i"}
+        assert values["solver_errors"] == 0
+        assert values["trees"] == 2
+
+
+def test_figures_skip_solver_errors(bench):
+    print("[test] ngspice: a tree with a solver error is counted and left out of the worst")
+    failed = agree.Agreement("failed", 10, {}, solver_error="Newton limit")
+    values, where = bench.figures([fake("ran", 0.1, 0.2, 0.3), failed])
+    assert values["solver_errors"] == 1
+    assert values["trees"] == 2
+    assert (values["voltage_excess"], values["settling_excess"], values["current_excess"]) == \
+        (0.1, 0.2, 0.3)
+    assert all(place.startswith("tree ran,") for place in where.values())
+
+
+def test_figures_all_errors(bench):
+    print("[test] ngspice: a set in which every tree has a solver error stops the bench")
+    failed = [agree.Agreement(name, 10, {}, solver_error="Newton limit") for name in ("a", "b")]
+    with pytest.raises(SystemExit):
+        bench.figures(failed)

@@ -1,0 +1,125 @@
+# Settling time and agreement helpers
+import math
+
+import numpy as np
+import pytest
+
+from gatebiasnet.island import agree, settle
+from gatebiasnet.island.settle import SettleError
+from gatebiasnet.wells import model
+
+# a ringing step onto 1 V: it enters the 10 mV band at 2 s, overshoots to 1.03 V at 3 s and
+# returns at 4 s
+RING_TIME = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+RING_VOLTAGE = [0.0, 1.2, 0.995, 1.03, 1.0, 1.0]
+
+
+# settling time
+def test_settling_takes_the_last_leave():
+    print("[test] settle: a ringing response settles where it last leaves the band")
+    result = settle.settling_time(RING_TIME, RING_VOLTAGE, 1.0, 1.0)
+
+    # from 1.03 V at 3 s to 1.0 V at 4 s, the 1.01 V edge is crossed two thirds of the way
+    assert result == pytest.approx(3.0 + 2.0 / 3.0, rel=1e-12)
+
+    # the first entry lies between 1.2 V and 0.995 V, far earlier
+    first = 1.0 + (1.01 - 1.2) / (0.995 - 1.2)
+    assert abs(result - first) > 1.0
+
+
+def test_settling_falling_response():
+    print("[test] settle: a falling n-well response uses the upper edge of the band")
+    time = [0.0, 1.0, 2.0, 3.0]
+    voltage = [1.8, 1.65, 1.61, 1.6]
+
+    # band 1% of a -0.2 V FBB around 1.6 V, so the edge is 1.602 V
+    assert settle.settling_time(time, voltage, 1.6, -0.2) == pytest.approx(2.8, rel=1e-12)
+
+
+def test_settling_never_enters():
+    print("[test] settle: a response that ends outside the band raises")
+    with pytest.raises(SettleError, match="never enters"):
+        settle.settling_time([0.0, 1.0, 2.0], [0.0, 0.5, 0.9], 1.0, 1.0)
+
+
+def test_settling_never_leaves():
+    print("[test] settle: a response that stays in the band raises")
+    with pytest.raises(SettleError, match="never leaves"):
+        settle.settling_time([0.0, 1.0, 2.0], [0.995, 1.004, 1.0], 1.0, 1.0)
+
+
+@pytest.mark.parametrize("time, voltage, final, fbb", [
+    ([0.0, 1.0, 2.0], [0.0, math.nan, 1.0], 1.0, 1.0),
+    ([0.0, 1.0, 2.0], [0.0, 0.5, 1.0], math.nan, 1.0),
+    ([0.0, 1.0, 2.0], [0.0, 0.5, 1.0], 1.0, math.inf),
+    ([0.0, 1.0, 2.0], [0.0, 1.0], 1.0, 1.0),
+    ([0.0, 1.0, 1.0], [0.0, 0.5, 1.0], 1.0, 1.0),
+    ([0.0, 2.0, 1.0], [0.0, 0.5, 1.0], 1.0, 1.0),
+    ([0.0], [1.0], 1.0, 1.0),
+    ([], [], 1.0, 1.0),
+    ([0.0, 1.0, 2.0], [0.0, 0.5, 1.0], 1.0, 0.0),
+], ids=["nan voltage", "nan final", "infinite fbb", "unequal lengths", "repeated time",
+        "falling time", "one point", "no points", "zero fbb"])
+def test_settling_garbled(time, voltage, final, fbb):
+    print("[test] settle: garbled settling input raises")
+    with pytest.raises(SettleError):
+        settle.settling_time(time, voltage, final, fbb)
+
+
+# worst of a figure
+def test_worst_in_both_orders():
+    print("[test] worst: the figures' pick takes the larger value and its label in either order")
+    assert model.worst([0.3, 0.7], ["a", "b"]) == (0.7, "b")
+    assert model.worst([0.7, 0.3], ["a", "b"]) == (0.7, "a")
+
+
+@pytest.mark.parametrize("values, labels", [
+    ([], []),
+    ([0.3, math.nan], ["a", "b"]),
+    ([math.inf, 0.3], ["a", "b"]),
+    ([0.3, 0.7], ["a"]),
+], ids=["empty", "nan", "infinite", "short labels"])
+def test_worst_refuses(values, labels):
+    print("[test] worst: empty, non-finite or unlabelled input is refused")
+    with pytest.raises(model.ModelError):
+        model.worst(values, labels)
+
+
+# resampling
+def test_resample_between_points():
+    print("[test] settle: resampling interpolates between and after the stored points")
+    time = [0.0, 1.0, 2.0, 4.0]
+    values = [0.0, 10.0, 20.0, 0.0]
+    grid = np.array([0.0, 0.5, 1.5, 3.0, 3.5, 4.0])
+    assert settle.resample(time, values, grid) == pytest.approx([0.0, 5.0, 15.0, 10.0, 5.0, 0.0],
+                                                                abs=1e-12)
+
+
+@pytest.mark.parametrize("time, grid", [
+    ([0.0, 1.0, 2.0], [-0.5, 1.0]),
+    ([0.0, 1.0, 2.0], [1.0, 2.5]),
+    ([2.5, 3.5], [2.0, 3.0]),
+], ids=["before", "after", "late start"])
+def test_resample_outside(time, grid):
+    print("[test] settle: an output grid outside the stored times raises")
+    with pytest.raises(SettleError, match="outside"):
+        settle.resample(time, np.linspace(0.0, 1.0, len(time)), np.array(grid))
+
+
+# end current
+def test_end_current_mean():
+    print("[test] settle: the end current is the mean of the last two points")
+    assert agree.end_current(np.array([1.0, 2.0, 3.0, 5.0])) == pytest.approx(4.0, rel=1e-15)
+    assert agree.end_current(np.array([-2e-9, -1e-9])) == pytest.approx(-1.5e-9, rel=1e-15)
+
+
+def test_end_current_one_point():
+    print("[test] settle: one stored point has no end current")
+    with pytest.raises(agree.AgreementError):
+        agree.end_current(np.array([1.0]))
+
+
+def test_resample_refuses_output_times_that_do_not_rise():
+    print("[test] resample: output times out of order fail")
+    with pytest.raises(settle.SettleError, match="do not rise"):
+        settle.resample([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], [0.0, 1.5, 0.5, 2.0])

@@ -1,8 +1,8 @@
 # gatebiasnet
 
-gatebiasnet treats a forward-body-bias (FBB) island as an interconnect problem. The bias generator drives the n-well and p-well nets, and every cell on the island loads them with a junction whose current changes sign at low bias and grows exponentially with FBB, and whose capacitance grows with FBB. The project measures those loads for sky130_fd_sc_hd cells in ngspice and fits each well with a SPICE junction element, so that an island can later be solved as an RC tree with nonlinear loads.
+gatebiasnet treats a forward-body-bias (FBB) island as an interconnect problem. The bias generator drives the n-well and p-well nets, and every cell on the island loads them with a junction whose current changes sign at low bias and grows exponentially with FBB, and whose capacitance grows with FBB. The project measures those loads for sky130_fd_sc_hd cells in ngspice, fits each well with a SPICE junction element, and solves whole islands as RC trees with those nonlinear loads in its own transient solver, held to ngspice on the same netlists.
 
-This release covers the well-load models of the six cells of the specification, sky130_fd_sc_hd__a2bb2o_1, mux2i_2, fa_1, nor3_4, o311ai_1 and buf_8, and of the mapping floor inv_1, nand2_1 and nor2_1, on the kit's plain netlists, and the well-load report, `doc/wells_report.md`, with the thesis's reference gate. Every cell is characterised. The wells whose models miss their class bound are left out of `models/` and listed in `signoff/pending` with their worst error, and so is everything else of the specification that is not built yet.
+This release covers the well-load models of the six cells of the specification, sky130_fd_sc_hd__a2bb2o_1, mux2i_2, fa_1, nor3_4, o311ai_1 and buf_8, and of the mapping floor inv_1, nand2_1 and nor2_1, on the kit's plain netlists, and the well-load report, `doc/wells_report.md`, with the thesis's reference gate, and the island trees with the own solver against ngspice. Every cell is characterised. The wells whose models miss their class bound are left out of `models/` and listed in `signoff/pending` with their worst error, and so is everything else of the specification that is not built yet.
 
 ## Setting up
 
@@ -10,11 +10,12 @@ You need Python 3.11 or newer with its venv module, GNU make, ngspice 45 on PATH
 
 ```
 make          # characterise, fit and write models/ and doc/wells_report.md for the cells in scope
-make check    # characterise and fit the CI sample again, compare it with models/ and the report, then the tests, the sign-off run and the check of signoff/pending
+make check    # characterise and fit the CI sample again, compare it with models/ and the report, then the tests, both sign-off runs and the check of signoff/pending
 make cost     # run `make` and print its cost in seconds of one core per input state and temperature
+make island-cost  # the own island solver's wall time over ngspice's on the 200-load trees
 ```
 
-`make` creates a venv in `.venv` and installs the Python packages that the code imports from PyPI: numpy, scipy, lmfit, liberty-parser, matplotlib and pytest. Each is served under its own name, so no substitute is used, and each is pinned to one version in `pyproject.toml`, so that a rebuild on another host fits with the same code. networkx (island trees) is also served under its own name and is added to `pyproject.toml` with the part that imports it. `.ci/run` installs the system packages it needs and calls `make check`.
+`make` creates a venv in `.venv` and installs the Python packages that the code imports from PyPI: numpy, scipy, lmfit, liberty-parser, matplotlib, networkx (island trees) and pytest. Each is served under its own name, so no substitute is used, and each is pinned to one version in `pyproject.toml`, so that a rebuild on another host fits with the same code. `.ci/run` installs the system packages it needs and calls `make check`.
 
 The `gatebiasnet` command has one subcommand per step.
 
@@ -25,6 +26,8 @@ The `gatebiasnet` command has one subcommand per step.
 | `gatebiasnet publish [CELL ...]` | `build/wells/plain/CELL.json` | `models/wells/plain/CELL.json`, the wells that pass |
 | `gatebiasnet compare [CELL ...] [--sample] [--build DIR]` | `DIR/CELL.json`, `models/wells/plain/CELL.json` | nothing; fails where a rebuilt model moved |
 | `gatebiasnet report [--out FILE] [--plots DIR] [--against FILE] [--sample]` | `models/wells/plain/`, `build/wells/plain/CELL.csv`, the kit | `doc/wells_report.md` and its plots in `build/reports/`; with `--against`, fails where a committed report differs, and with `--sample` as well, where the sample's part of it differs |
+| `gatebiasnet tree --seed S --loads N --rth R --fbb V --temp T --mix CELL:STATE,... [--squares Q] [--split A,B] --out FILE` | the kit's tech LEF and Magic tech file, `models/wells/plain/` | a tree file, and its loop gain on the screen |
+| `gatebiasnet island TREE ... [--runs DIR]` | tree files, `models/wells/plain/` | ngspice runs in `DIR/TREE/`; prints the agreement figures and fails where one exceeds its bound |
 | `gatebiasnet pending --models` | `signoff/pending`, `build/wells/plain/`, `models/wells/plain/` | nothing; fails where the list disagrees with the build or lists a published well |
 
 ## The well-load models
@@ -178,11 +181,80 @@ The report command also runs three cross-checks, which the tests run too:
 
 `make check` writes the part of the report that covers the CI sample again into `build/reports/`, from the rebuilt measurements, and holds the same part of the committed report to it: every line outside the sections, table rows and plots of the other cells. Its text must match, and each number must lie within two units of its last printed digit or 1% of its value, whichever is larger.
 
+## Bias islands
+
+A bias island is an RC tree on each well net. The bias generator is a Thevenin source that steps from 0 to its FBB (0.25 or 0.5 V) in 1 ps behind R_th (10 ohm to 10 kohm). The n-well net is in volts like every other net, so its generator steps from VDD down to VDD - FBB. A trunk of met2 segments leaves the generator, met1 branches hang off it, and every load sits behind its own tap. Wire resistance and capacitance come from the kit's tech LEF (`RESISTANCE RPERSQ`, `CAPACITANCE CPERSQDIST` and `EDGECAPACITANCE` of met1 and met2), and each tap is a number of well squares at the sheet resistance of Magic's tech file (the `nwell` and `rpw` lines, 950 and 3050 ohm per square). Each load is one cell of `models/wells/plain/` in one input state, and carries that state's element on both wells. Both nets share the wire topology and are solved together in one netlist.
+
+```
+gatebiasnet tree --seed 7 --loads 200 --rth 1000 --fbb 0.5 --temp 25 --mix buf_8:0 --out tree.json
+gatebiasnet island tree.json
+```
+
+`gatebiasnet tree` draws the tree from its seed with numpy's generator, so the same command gives the same file on any host, and writes that command into the file. It prints the loop gain rho of each net (below). `gatebiasnet island` runs the tree in the own solver and in ngspice and prints the three agreement figures.
+
+### The netlist
+
+Each load's element becomes ngspice's own parts between the load node and its rail: the main diode (IS, N, RS, TT) and the second diode (IS2, N2, RS2, CJO, VJ, M, FC) as `D` elements, C0 as a capacitor, the leakage branch as a resistor VR / IR beside a current source IR, and each stack path as a `D` element from its own node with two B sources for the feed and the drain. The n-well element has its anode on VPWR and its cathode on the load node, and the p-well element its anode on the load node and its cathode on VGND. Every temperature law is evaluated at the tree's temperature in Python, and each model is written with TNOM equal to that temperature, so ngspice scales nothing. No B source carries a charge. A fitted RS below 1 uohm is written as 0, because its conductance would swamp the matrix (nor2_1's p-well in state 01 fits 3.5e-36 ohm). The run is 15 times the largest Elmore time constant of the tree, with the loads' fast capacitance at the generator's FBB and no conduction, and no step is longer than 1/200 of it. ngspice runs with `gmin=1e-15 abstol=1e-15 vntol=1e-7 chgtol=1e-16 reltol=1e-5 method=trap`, and its closing `op` gives the operating point at the final FBB.
+
+### The own solver
+
+`src/gatebiasnet/island/mna.py` solves the same netlist by modified nodal analysis. The unknowns are ordered from the leaves to the root (a load's own nodes ahead of the load node, the load nodes ahead of their wire node), so that each unknown couples to one later unknown only, and the matrix, held in scipy.sparse's CSC layout, is eliminated level by level from the leaves without fill-in. A netlist that breaks this is refused. The fixed nodes (VGND, VPWR and the two generators) move to the right-hand side.
+
+| part | method |
+|---|---|
+| junctions | ngspice's diode equations, with its reverse branch below -3 N V_T and gmin across every junction; Newton with SPICE's companion stamps (G in the matrix, I(v) - G v on the right-hand side) and SPICE's `pnjlim` on every junction |
+| stack feed and drain | the B sources' currents, stamped with their slopes in the well and node voltages |
+| integration | trapezoidal on charge, backward Euler on the first step after each breakpoint (time zero and the end of the ramp) |
+| convergence | every node moves by less than 1e-6 relative plus 1 uV, and every junction current agrees with its linear prediction within 1e-6 relative plus 1e-15 A |
+| step size | SPICE's truncation test on every charge, with the tolerances written to ngspice (trtol 7) |
+| limits | 100 Newton iterations per time point, 500 rejected steps per run, and 200000 steps, each an error that names the tree, the time and the node |
+
+The island current is the current that each generator delivers into its net, summed from what the net passes to VGND and VPWR. The difference across R_th would lose it in rounding at 10 ohm. The settling time of a node is the last time it leaves the band of 1% of its final FBB around its final value, by linear interpolation between stored points. The final value is the operating point at the final FBB, and a run whose last point lies more than 0.1 mV from it is an error.
+
+The loop gain rho of a net is the spectral radius of the iteration that a solver without the junctions' companion conductance would run, found by power iteration at the final operating point. For loads that share one resistance R to the generator it is R sum(G) v / (N V_T). A stack node closes a loop of its own through its junction, whose only other conductances are the feed's and the drain's slopes, so one load can set rho whatever R_th is. Ten nor3_4 loads in state 101 alone give 10.9 behind 10 ohm at 0.25 V and 25 C, while buf_8, inv_1, nand2_1 (10) and nor2_1 (01) on the same tree give 2.6e-4.
+
+### Agreement with ngspice
+
+| figure | bound |
+|---|---|
+| node voltage, every load node, 1001 output times | 5% of the FBB step |
+| settling time, every load node | 5% of ngspice's, or 2 ps where that is larger |
+| island current at the end of the run, each net | 5% of ngspice's + 1 pA per load |
+
+Both simulators' stored points are interpolated onto the output times. The island current at the end of the run is the mean of the last two stored points in both, because the trapezoidal rule leaves an alternating error on the current of a stiff node after its voltage has settled (about 13% of a 1.2 nA island current on tree04, in both simulators).
+
+The fixed tree set is in `tests/cases/island/`, written by `tests/cases/make_island_trees.py` with `gatebiasnet tree`. The figures below are from one `gatebiasnet island tests/cases/island/*.json` run on this host, each figure as a fraction of its bound. The stack mix holds buf_8 (0), nor3_4 (101), nand2_1 (10), nor2_1 (01) and inv_1 (1), the other stack mix buf_8 (1), nor3_4 (011), nand2_1 (00), nor2_1 (11) and inv_1 (0), and the mix without stacks buf_8 (0), inv_1 (1), nand2_1 (01), nor2_1 (00) and nor3_4 (100).
+
+| tree | loads | R_th | FBB | temperature | loads' mix | rho | slowest settling, own / ngspice | voltage | settling | current |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tree01 | 10 | 10 ohm | 0.25 V | 25 C | stacks | 10.9 | 112.04 / 112.02 ps | 0.021 | 0.014 | 0.004 |
+| tree02 | 10 | 1 kohm | 0.5 V | -40 C | other stacks | 42 | 294.67 / 294.62 ps | 0.003 | 0.004 | 0.000 |
+| tree03 | 10 | 10 kohm | 0.5 V | 125 C | stacks | 34 | 4466.4 / 4466.4 ps | 0.012 | 0.003 | 0.000 |
+| tree04 | 50 | 1 kohm | 0.25 V | 125 C | other stacks | 0.36 | 1502.4 / 1502.2 ps | 0.014 | 0.005 | 0.004 |
+| tree05 | 50 | 10 kohm | 0.5 V | 25 C | stacks | 34.2 | 9821.1 / 9819.9 ps | 0.010 | 0.003 | 0.000 |
+| tree06 | 50 | 10 ohm | 0.5 V | -40 C | no stacks | 27 | 96.927 / 96.989 ps | 0.015 | 0.024 | 0.000 |
+| tree07 | 200 | 1 kohm | 0.5 V | 25 C | buf_8 (0) | 18.8 | 6877 / 6876.3 ps | 0.022 | 0.019 | 0.000 |
+| tree08 | 200 | 10 kohm | 0.5 V | 25 C | buf_8 (0) | 35.7 | 44109 / 44087 ps | 0.011 | 0.014 | 0.000 |
+| tree09 | 200 | 10 ohm | 0.5 V | 25 C | buf_8 (0), taps of 1 and 10 squares | 6.19 | 1012.9 / 1012.8 ps | 0.009 | 0.010 | 0.000 |
+| tree10 | 200 | 1 kohm | 0.25 V | -40 C | stacks | 7.28 | 5296.6 / 5296.6 ps | 0.002 | 0.001 | 0.000 |
+| tree11 | 200 | 10 ohm | 0.25 V | 125 C | other stacks | 0.36 | 237.85 / 237.84 ps | 0.015 | 0.005 | 0.005 |
+| tree12 | 30 | 10 kohm | 0.25 V | -40 C | no stacks | 0.169 | 8057 / 8057.1 ps | 0.001 | 0.000 | 0.000 |
+| tree13 | 50 | 10 kohm | 0.25 V | -40 C | no stacks | 0.277 | 14235 / 14234 ps | 0.007 | 0.002 | 0.000 |
+| tree14 | 170 | 10 kohm | 0.25 V | -40 C | no stacks | 0.866 | 38275 / 38280 ps | 0.015 | 0.003 | 0.000 |
+
+tree09 puts the first 100 loads on one well square and the other 100 on ten, behind 10 ohm. tree04, tree11, tree12 and tree13 have rho between 0.1 and 0.5, and tree14 runs near 0.9 as a control.
+
+`make island-cost` (`scripts/island_cost.py`) runs ngspice and the own solver one after the other on each 200-load tree and prints the ratio of their wall times. ngspice's time is that of its process, with the deck read and the data written. In one run on this host the own solver took 0.73 to 1.26 times ngspice's time per tree and 0.89 times over the five trees, against the bound of 2. ngspice took 0.6 to 1.5 s and about 600 Newton iterations per tree with the tolerances above.
+
 ## Sign-off
 
 `signoff run signoff/wells.toml` re-simulates the held-out points of each corner (-40, 0, 25, 85 and 125 C) from the netlist and header that signoff supplies, with the same deck templates, and `benches/wells.py` prints `current_excess` and `capacitance_excess` per cell for the wells that passed. The spec rows hold both at 1 or less. A cell of the CI sample is judged on the model that `make check` has just rebuilt, and every other cell on its committed model in `models/wells/plain/`. A cell whose wells all miss (fa_1 in this release) has no bench, and its wells stand in `signoff/pending`. The bench writes the worst point and a text histogram of the normalised errors to `run.log` in its folder under `build/signoff/wells/`. Another model file can be given as the bench's second argument.
 
 The locked limits hold the class bounds as four spec rows on the bench `wells_bounds` (`benches/wells_bounds.py`). It prints `current_bound_pct`, `current_floor_pa`, `capacitance_bound_pct` and `capacitance_floor_af` from the constants in `src/gatebiasnet/wells/model.py` that every cell bench judges with, and it runs whether or not a cell has a model. The locked rows hold them at 5, 1, 5 and 50.
+
+`signoff run signoff/island.toml` runs the bench `island_trees` (`benches/island_trees.py`) once, with no corner, because every tree carries its own temperature. It runs both simulators on every tree of the fixed set and prints `voltage_excess`, `settling_excess` and `current_excess`, the worst of each over the trees, the bounds it used (`voltage_bound_pct`, `settling_bound_pct` and `settling_floor_ps`, which the locked rows hold at 5, 5 and 2) and `solver_errors`, the trees that ended on a limit of the own solver, which the project's own row holds at 0. The worst tree, node and time of each figure go to `run.log` in `build/signoff/island/`. A failed ngspice run fails the bench.
+
+The dropped-companion fault (`tests/faults/drop_companion.patch`) leaves the junctions' G out of the matrix and keeps I(v) - G v on the right-hand side, and the island current row must fail under it. Trees with rho above 1 end on the Newton limit under the fault and count as solver errors, which are not the catch. tree04, tree11, tree12 and tree13 complete under it, and their n-well island current changes sign. In one run of a patched copy their current figures were 67, 68, 226 and 258 (tree13: 6.5e-7 A against ngspice's -5.3e-8 A), and tree07 and tree14 ended on the Newton limit.
 
 The swapped-wells fault (`tests/faults/swap_wells.patch`) trades the two well sources in the bias fragment, and the buf_8 current row must fail under it. `gatebiasnet precheck-swap` shows first that the two wells of buf_8 differ in forward-current magnitude by more than twice the allowance in every state at 0.55 V and 25 C, so that the catch does not rest on a sign or a rail.
 
@@ -191,9 +263,10 @@ The swapped-wells fault (`tests/faults/swap_wells.patch`) trades the two well so
 | path | contents |
 |---|---|
 | `decks/` | the bias fragment and the DC, charge-difference and AC deck templates |
-| `src/gatebiasnet/` | kit access, ngspice runs, well measurement, element, fit, the comparison of rebuilds and the report |
-| `benches/` | the held-out bench of each cell and the class-bound bench, which signoff runs |
+| `src/gatebiasnet/` | kit access, ngspice runs, well measurement, element, fit, the comparison of rebuilds and the report, and in `island/` the trees, their netlist, the own solver and the agreement figures |
+| `benches/` | the held-out bench of each cell, the class-bound bench and the island bench, which signoff runs |
 | `scripts/cost.py` | the characterisation cost of `make` (`make cost`) |
+| `scripts/island_cost.py` | the own solver's wall time over ngspice's on the 200-load trees (`make island-cost`) |
 | `signoff/` | the sign-off configuration, its locked limits and the list of unmet figures |
 | `models/wells/plain/` | fitted elements of the wells that pass (generated) |
 | `doc/wells_report.md` | the well-load report (generated) |

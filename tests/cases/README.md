@@ -11,3 +11,5 @@ These inputs belong to the tests of this project.
 | `buf_8_wells.json` | a cell file with a missed n-well (1.54) and a passing p-well, for the pending check | fixed text |
 | `pending_valid` | a list of unmet figures that the pending check accepts | fixed text |
 | `two_points.out` | ngspice output of one DC and one charge-difference point | fixed text |
+| `tree_small.json` | an island tree of four wires (met1 and met2) and three loads (buf_8, nor3_4 and inv_1) with the sky130hd layer and well values, which the tree tests read and then garble | fixed text |
+| `island/tree01.json` to `island/tree14.json` | the fixed island tree set: 10, 50, 170 and 200 loads behind 10 ohm, 1 kohm and 10 kohm at 0.25 and 0.5 V FBB and -40, 25 and 125 C, each file with its seed and the `gatebiasnet tree` command that wrote it | `make_island_trees.py`, run with the venv's `gatebiasnet` on PATH from the project's root |
