@@ -1,5 +1,6 @@
 # Island bias trees
 import json
+import re
 import math
 import shlex
 from collections import Counter
@@ -309,3 +310,28 @@ def test_tree_command_refuses(tmp_path, capsys):
     assert status == 1
     assert "loads 5 lies outside 10..200" in capsys.readouterr().err
     assert not (tmp_path / "x.json").exists()
+
+
+@pytest.mark.parametrize("where, factor", [
+    (("wires", 0, "r"), 2.0),
+    (("wires", 1, "c"), 0.5),
+    (("wires", 2, "r"), 1 + 2e-5),
+    (("loads", 0, "tap"), 10.0),
+], ids=["doubled r", "halved c", "r just past the rounding", "tap of ten squares"])
+def test_value_that_disagrees_with_its_layer(tmp_path, hand, where, factor):
+    print("[test] tree: a stored r, c or tap off its layer or sheet is refused")
+    group, index, key = where
+    if key == "tap":
+        hand[group][index]["tap"]["p"] *= factor
+        label = f"{group}[{index}].tap.p"
+    else:
+        hand[group][index][key] *= factor
+        label = f"{group}[{index}].{key}"
+    with pytest.raises(tree.TreeError, match=re.escape(label)):
+        tree.load(garbled(tmp_path, hand))
+
+
+def test_value_within_rounding_of_its_layer(tmp_path, hand):
+    print("[test] tree: r within the rounding of the stored digits is accepted")
+    hand["wires"][2]["r"] *= 1 + 5e-6
+    assert tree.load(garbled(tmp_path, hand))["wires"][2]["r"] == hand["wires"][2]["r"]

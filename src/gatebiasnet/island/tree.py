@@ -40,6 +40,9 @@ RTH = (10.0, 10e3)
 FBB_MAX = 0.55
 TEMP = (-40.0, 125.0)
 
+# stored wire and tap values against their layer and sheet
+AGREEMENT = 1e-5
+
 # file layout
 KEYS = ("generated", "command", "name", "seed", "kit", "vdd", "temp", "generator", "sheet",
         "layers", "wires", "loads")
@@ -377,6 +380,10 @@ def check(tree, models=None, where="tree"):
             fail(f"{label}.layer {wire['layer']!r} is not in layers")
         for key in ("length", "width", "r", "c"):
             positive(fail, f"{label}.{key}", wire[key])
+        layer = tree["layers"][wire["layer"]]
+        agrees(fail, f"{label}.r", wire["r"], layer["rpersq"] * wire["length"] / wire["width"])
+        agrees(fail, f"{label}.c", wire["c"], layer["cpersq"] * wire["length"] * wire["width"]
+               + 2 * layer["edge"] * wire["length"])
     check_topology(fail, tree["wires"])
 
     # loads
@@ -400,10 +407,19 @@ def check(tree, models=None, where="tree"):
             table(fail, f"{label}.{key}", entry[key], WELLS)
             for well in WELLS:
                 positive(fail, f"{label}.{key}.{well}", entry[key][well])
+        for well in WELLS:
+            agrees(fail, f"{label}.tap.{well}", entry["tap"][well],
+                   entry["squares"][well] * tree["sheet"][well])
         try:
             well_entries(models, entry["cell"], entry["state"], files)
         except TreeError as error:
             fail(f"load {entry['name']}: {error}")
+
+
+def agrees(fail, label, value, expected):
+    """A stored value must be the one its layer or sheet gives, to rounding."""
+    if not math.isclose(value, expected, rel_tol=AGREEMENT):
+        fail(f"{label} {value!r} is not {expected:.6g}, the value its layer or sheet gives")
 
 
 def check_topology(fail, wires):

@@ -190,7 +190,7 @@ gatebiasnet tree --seed 7 --loads 200 --rth 1000 --fbb 0.5 --temp 25 --mix buf_8
 gatebiasnet island tree.json
 ```
 
-`gatebiasnet tree` draws the tree from its seed with numpy's generator, so the same command gives the same file on any host, and writes that command into the file. It prints the loop gain rho of each net (below). `gatebiasnet island` runs the tree in the own solver and in ngspice and prints the three agreement figures.
+`gatebiasnet tree` draws the tree from its seed with numpy's generator, so the same command gives the same file on any host, and writes that command into the file. It prints the loop gain rho of each net (below). A tree file is refused where a key is missing or unknown, a value is not a positive finite number, the wires do not form one tree rooted at the generator, a load's cell has no element on one of its wells in its state, or a wire's r and c or a load's tap differ from what its layer or sheet gives by more than 1e-5. `gatebiasnet island` runs the tree in the own solver and in ngspice and prints the three agreement figures.
 
 ### The netlist
 
