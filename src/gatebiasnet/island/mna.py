@@ -376,7 +376,8 @@ class Circuit:
         solution = np.empty(self.count)
         solution[self.roots] = rhs[self.roots] / diagonal[self.roots]
         for nodes, _, _ in reversed(self.levels):
-            solution[nodes] = (rhs[nodes] - upper[nodes] * solution[self.parent[nodes]]) / diagonal[nodes]
+            above = solution[self.parent[nodes]]
+            solution[nodes] = (rhs[nodes] - upper[nodes] * above) / diagonal[nodes]
         if not np.all(np.isfinite(solution)):
             worst = self.unknowns[int(np.argmax(~np.isfinite(solution)))]
             raise SolverError(f"tree {self.netlist.name}: non-finite voltage at node {worst} "
@@ -400,10 +401,11 @@ class Circuit:
             jc, jg, jq, jcap = self.junction(vd)
             if previous is not None:
                 moved = np.abs(v - previous["v"])
-                node_ok = moved <= NEWTON_REL * np.maximum(np.abs(v), np.abs(previous["v"])) + NEWTON_VOLTS
+                scale = np.maximum(np.abs(v), np.abs(previous["v"]))
+                node_ok = moved <= NEWTON_REL * scale + NEWTON_VOLTS
                 predicted = previous["jc"] + previous["jg"] * (vd - previous["vd"])
-                current_ok = (np.abs(jc - predicted)
-                              <= NEWTON_REL * np.maximum(np.abs(jc), np.abs(predicted)) + NEWTON_AMPS)
+                size = np.maximum(np.abs(jc), np.abs(predicted))
+                current_ok = np.abs(jc - predicted) <= NEWTON_REL * size + NEWTON_AMPS
                 if np.all(node_ok) and np.all(current_ok) and not np.any(limited):
                     return v, iteration - 1, (vd, jc, jq, full)
             if iteration == self.newton_limit:
@@ -420,7 +422,7 @@ class Circuit:
                 cap_g = integration.ag0 * self.cap_c
                 cap_i = integration.ag0 * self.cap_c * (cap_v - history["cv"]) + history["ci"]
             data, rhs = self.assemble(v, fixed, vd, jc, jg, cap_g, cap_i, junction_g,
-                                        junction_i, self.stack(full))
+                                      junction_i, self.stack(full))
             previous = {"v": v, "jc": jc, "jg": jg, "vd": vd}
             v = self.solve(data, rhs, time)
             vd_old = vd
@@ -431,7 +433,7 @@ class Circuit:
                           f"{float(np.max(moved)):.3g} V")
 
     def initial_guess(self, time=0.0):
-        """Every node of a net at its generator's voltage, the stack nodes at their rail."""
+        """Every unknown of a net at its generator's voltage."""
         fixed = dict(zip(self.fixed_names, self.fixed_values(time)))
         guess = np.empty(self.count)
         for i, name in enumerate(self.unknowns):
@@ -531,7 +533,8 @@ def transient(netlist, newton_limit=NEWTON_LIMIT, reject_limit=REJECT_LIMIT):
         flows.append(flow)
         steps += 1
         if steps >= STEP_LIMIT:
-            where = "" if limiting is None else f", the step set by node {circuit.charge_node(limiting)}"
+            where = ("" if limiting is None
+                     else f", the step set by node {circuit.charge_node(limiting)}")
             raise SolverError(f"tree {netlist.name}: {STEP_LIMIT} steps at {time:.6g} s{where}")
         at_breakpoint = any(abs(time - b) <= 1e-9 * max(b, 1e-30) for b in breakpoints)
         if at_breakpoint:
