@@ -33,7 +33,7 @@ Cases of the plan's review
    * - D4
      - serious
      - Linearising every load at the generator's FBB understates the island current by 33% (200 buf_8 behind 1 kohm).
-     - Each load is to be linearised at its own node voltage from the DC solution, with the lumped Norton current checked against the DC island current.
+     - Each load is to be linearised at its own node voltage from the DC solution, with the lumped Norton current checked against the DC island current. The fixed tree set holds the two 200-load buf_8 trees behind 1 kohm and 10 kohm (tree07 and tree08), and ``mna.operating_point`` gives the DC solution.
      - Pending: ``unbuilt:reduce``.
    * - D5
      - serious
@@ -239,7 +239,7 @@ Cases found while building
      - The island bench, which runs tree12 in ngspice.
    * - B25
      - serious
-     - A truncation test on the charge alone let the trapezoidal rule ring on the stiff root node behind 10 ohm. One buf_8 at -40 C and 0.25 V gave an island current alternating between -7.4 and +1.7 nA around -2.8 nA at the end of the run, while ngspice, whose test also bounds the charge's current, gave -2.81 nA. With SPICE's test both simulators still ring by about 13% of a 1.2 nA current on tree04, each with its own phase.
+     - A truncation test on the charge alone let the trapezoidal rule ring on the stiff root node behind 10 ohm. On a one-load probe tree (buf_8 at -40 C and 0.25 V behind 10 ohm, run once in both simulators while the solver was built) the own solver's island current alternated between -7.4 and +1.7 nA around -2.8 nA at the end of the run, while ngspice, whose test also bounds the charge's current, gave -2.81 nA. With SPICE's test both simulators still ring by about 13% of a 1.2 nA current on tree04, each with its own phase.
      - The own solver takes SPICE's truncation test, the larger of a current tolerance (abstol + reltol times the charge's current) and a charge tolerance over the step. The island current at the end of the run is the mean of the last two stored points in both simulators, which carry the alternating error with opposite signs.
      - ``current_excess`` of the island bench (tree04 at 0.004 of its bound), and ``tests/test_island_settle.py`` for ``agree.end_current``.
    * - B26
@@ -298,7 +298,7 @@ Cases found at the first review of the project
    * - V4
      - serious
      - Summed nonlinear loads at a pi model's far node draw 16% less island current than the full tree when the taps are unequal, because the moments weight resistance by charge.
-     - The summed load is to sit behind a series resistance that matches the full tree's DC island current, and the fixed tree set is to hold an unequal-tap tree behind 10 ohm.
+     - The summed load is to sit behind a series resistance that matches the full tree's DC island current. The fixed tree set holds the unequal-tap tree (tree09: 200 buf_8, the first 100 on one well square and the rest on ten, behind 10 ohm at 0.5 V).
      - Pending: ``unbuilt:reduce``.
    * - V5
      - moderate

@@ -123,3 +123,36 @@ def test_resample_refuses_output_times_that_do_not_rise():
     print("[test] resample: output times out of order fail")
     with pytest.raises(settle.SettleError, match="do not rise"):
         settle.resample([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], [0.0, 1.5, 0.5, 2.0])
+
+
+# bounds of the agreement figures
+@pytest.mark.parametrize("own, reference, passes", [
+    (104.99e-12, 100e-12, True), (105.01e-12, 100e-12, False), (94.99e-12, 100e-12, False),
+    (11.99e-12, 10e-12, True), (12.01e-12, 10e-12, False), (7.99e-12, 10e-12, False),
+], ids=["5% inside", "5% past", "5% past below", "floor inside", "floor past", "floor below"])
+def test_settling_bound(own, reference, passes):
+    print("[test] agree: settling within 5% of ngspice's or 2 ps, whichever is larger")
+    assert (agree.settling_excess(own, reference) <= 1) == passes
+
+
+@pytest.mark.parametrize("own, reference, loads, passes", [
+    (1.0599e-9, 1e-9, 10, True), (1.0601e-9, 1e-9, 10, False), (-1e-9, 1e-9, 10, False),
+    (0.9e-12, 0.0, 1, True), (1.1e-12, 0.0, 1, False), (-1.0599e-9, -1e-9, 10, True),
+], ids=["inside", "past", "sign", "floor inside", "floor past", "negative inside"])
+def test_current_bound(own, reference, loads, passes):
+    print("[test] agree: island current within 5% + 1 pA per load")
+    assert (agree.current_excess(own, reference, loads) <= 1) == passes
+
+
+def test_voltage_bound():
+    print("[test] agree: node voltage within 5% of the FBB step, at every point")
+    excess = agree.voltage_excess([1.0, 1.02499, 1.02501], [1.0, 1.0, 1.0], 0.5)
+    assert excess[0] == 0 and excess[1] < 1 < excess[2]
+
+
+def test_final_check_at_its_limit():
+    print("[test] agree: a run must end within 0.1 mV of its operating point")
+    agree.final_check("t", "the own solver", {"p_x0": np.array([0.0, 0.49991])}, {"p_x0": 0.5})
+    with pytest.raises(agree.AgreementError, match="node p_x0"):
+        agree.final_check("t", "the own solver", {"p_x0": np.array([0.0, 0.49989])},
+                          {"p_x0": 0.5})

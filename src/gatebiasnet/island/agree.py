@@ -45,6 +45,21 @@ def final_check(name, who, run_voltages, operating):
                                  f"node {node}, so the run is too short to settle")
 
 
+def voltage_excess(own, reference, fbb):
+    """Node-voltage error over 5% of the FBB step."""
+    return np.abs(np.asarray(own) - np.asarray(reference)) / (VOLTAGE_BOUND * fbb)
+
+
+def settling_excess(own, reference):
+    """Settling-time error over 5% of ngspice's settling time or 2 ps, whichever is larger."""
+    return abs(own - reference) / max(SETTLING_BOUND * reference, SETTLING_FLOOR)
+
+
+def current_excess(own, reference, loads):
+    """Island-current error over 5% of ngspice's current plus 1 pA per load."""
+    return abs(own - reference) / (CURRENT_BOUND * abs(reference) + CURRENT_FLOOR * loads)
+
+
 def end_current(current):
     """Mean of the last two stored points. The trapezoidal rule leaves an alternating error on
     the current of a stiff node long after its voltage has settled (about 13% of a 1.2 nA island
@@ -89,13 +104,13 @@ def compare(tree, folder, models=None):
 
     # node voltages at every output time
     grid = netlists.output_times(netlist)
-    allowance = VOLTAGE_BOUND * netlist.fbb
     ratios, labels = [], []
     for node in netlist.load_nodes():
-        error = np.abs(settle.resample(own.time, own.voltages[node], grid)
-                       - settle.resample(reference.time, reference.voltages[node], grid))
+        error = voltage_excess(settle.resample(own.time, own.voltages[node], grid),
+                               settle.resample(reference.time, reference.voltages[node], grid),
+                               netlist.fbb)
         index = int(np.argmax(error))
-        ratios.append(error[index] / allowance)
+        ratios.append(error[index])
         labels.append(f"node {node} at {grid[index] * 1e12:.4g} ps")
     outcome.voltage = model.worst(ratios, labels)
 
@@ -105,8 +120,7 @@ def compare(tree, folder, models=None):
                                      reference.operating)
     ratios, labels = [], []
     for node in netlist.load_nodes():
-        bound = max(SETTLING_BOUND * reference_times[node], SETTLING_FLOOR)
-        ratios.append(abs(own_times[node] - reference_times[node]) / bound)
+        ratios.append(settling_excess(own_times[node], reference_times[node]))
         labels.append(f"node {node}: own {own_times[node] * 1e12:.5g} ps, ngspice "
                       f"{reference_times[node] * 1e12:.5g} ps")
     outcome.settling = model.worst(ratios, labels)
@@ -119,8 +133,7 @@ def compare(tree, folder, models=None):
     for net in netlists.NETS:
         own_current = end_current(own.currents[net])
         reference_current = end_current(reference.currents[net])
-        bound = CURRENT_BOUND * abs(reference_current) + CURRENT_FLOOR * loads
-        ratios.append(abs(own_current - reference_current) / bound)
+        ratios.append(current_excess(own_current, reference_current, loads))
         labels.append(f"{net}-well net: own {own_current:.6g} A, ngspice {reference_current:.6g} A "
                       f"at {grid[-1] * 1e12:.5g} ps")
     outcome.current = model.worst(ratios, labels)
