@@ -8,10 +8,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "src"))
 
 import gatebiasnet  # noqa: E402
+from gatebiasnet import pending  # noqa: E402
 from gatebiasnet.island import agree, tree  # noqa: E402
 from gatebiasnet.wells import model  # noqa: E402
 
 TREES = ROOT / "tests" / "cases" / "island"
+PENDING = ROOT / "signoff" / "pending"
 
 
 def tree_files(folder=TREES):
@@ -19,6 +21,12 @@ def tree_files(folder=TREES):
     if not files:
         raise SystemExit(f"island bench: no tree files in {folder}")
     return files
+
+
+def unlisted_trees(withdrawn, path=None):
+    """Trees that could not run and have no miss row of their own."""
+    listed = {key for _, key, _ in pending.read(path or PENDING)}
+    return sorted(name for name in withdrawn if f"miss:island:{name}" not in listed)
 
 
 def figures(outcomes):
@@ -44,17 +52,31 @@ def main():
         raise SystemExit(f"island bench: imported {gatebiasnet.__file__}, not this tree's package")
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "island" / "bench"))
 
-    # run both simulators on every tree of the set
+    # run both simulators on every tree of the set whose loads are all published
     outcomes = []
     log = []
+    withdrawn = {}
     for path in tree_files():
-        loaded = tree.load(path)
+        try:
+            loaded = tree.load(path)
+        except tree.ModelWithdrawn as error:
+            withdrawn[path.stem] = str(error)
+            print(f"[island bench] {path.stem}: not run, {error}", flush=True)
+            continue
         print(f"[island bench] {loaded['name']}: {len(loaded['loads'])} loads", flush=True)
         outcome = agree.compare(loaded, folder / loaded["name"])
         line = agree.summary(outcome)
         print(line, flush=True)
         log.append(line)
         outcomes.append(outcome)
+
+    # a tree left out for a withdrawn load model must stand in the list of unmet figures
+    unlisted = unlisted_trees(withdrawn)
+    if unlisted:
+        raise SystemExit(f"island bench: {', '.join(unlisted)} could not run, because a load "
+                         f"model is withdrawn, and {'is' if len(unlisted) == 1 else 'are'} not "
+                         f"listed as miss:island:NAME in {PENDING}")
+    log += [f"not run: {name}: {reason}" for name, reason in sorted(withdrawn.items())]
 
     # worst of each figure, where it lies, and the bounds it used
     values, where = figures(outcomes)

@@ -49,6 +49,7 @@ def main():
 
     # compare every state's element and the state mean
     classes = {"current": ([], []), "capacitance": ([], [])}
+    parts = {"charge difference": ([], []), "sweep": ([], [])}
     figures = {}
     for well, entry in sorted(judged.items()):
         for state in entry["elements"]:
@@ -56,8 +57,17 @@ def main():
             data = fit.well_data(rows, well, None if state == "mean" else state,
                                  purposes=("held", "single"))
             judged_points = fit.judge(element, data)
+            charges = data.cap.size
+            for name, values, labels in (
+                    ("charge difference", judged_points["capacitance_ratios"][:charges],
+                     judged_points["capacitance_labels"][:charges]),
+                    ("sweep", judged_points["capacitance_ratios"][charges:],
+                     judged_points["capacitance_labels"][charges:])):
+                parts[name][0].extend(values)
+                parts[name][1].extend(f"{well}-well, {label}" for label in labels)
             for name, ratios_key, labels in (("current", "current_ratios", data.current_labels),
-                                             ("capacitance", "capacitance_ratios", data.cap_labels)):
+                                             ("capacitance", "capacitance_ratios",
+                                              judged_points["capacitance_labels"])):
                 ratios = judged_points[ratios_key]
                 classes[name][0].extend(ratios)
                 classes[name][1].extend(f"{well}-well, {label}" for label in labels)
@@ -71,6 +81,10 @@ def main():
         figures[f"{name}_excess"] = value
         log.append(f"{name}: worst {value:.3f} of the allowance at {where}, {len(ratios)} points")
         log += histogram(ratios)
+    for name, (ratios, labels) in parts.items():
+        value, where = model.worst(ratios, labels)
+        log.append(f"capacitance, {name} alone: worst {value:.3f} of the allowance at {where}, "
+                   f"{len(ratios)} points")
     (folder / "run.log").write_text("\n".join(log) + "\n")
     print("\n".join(log))
     for key in sorted(figures):

@@ -257,6 +257,26 @@ Cases found while building
      - On the 10- and 50-load trees the own solver takes 2 to 20 times ngspice's wall time (0.4 to 0.7 s against 0.03 to 0.2 s), because each Newton iteration costs a fixed number of numpy calls whatever the size of the tree.
      - None. The plan's bound is set on the 200-load trees, where the own solver takes 0.73 to 1.26 times ngspice's time.
      - ``make island-cost``.
+   * - B29
+     - serious
+     - An AC analysis at exactly 0 V falls on the reverse side of the kit's body-charge step, where the charge difference's window (0 to 10 mV) does not: nor3_4's n-well in state 100 at 125 C reads 6.13 fF at 1 GHz at 0 V and 5.85 fF at 50 mV, so the sweep at 0 V sat above both neighbours.
+     - The sweep of a 0 V point runs at 5 mV, the centre of the charge difference's window, on both wells where both sit at 0 V (``measure.with_sweeps``), and its rows carry that bias.
+     - ``tests/test_sweep.py`` (a 0 V point sweeps at 5 mV, with one and with both wells at 0 V).
+   * - B30
+     - serious
+     - The plan's branch conductance GS0 exp(V / (NS V_T)) with one NS cannot follow nor3_4's n-well in state 100: the step's conductance is flat in FBB at -40 C (3.7 pS at 0 V, 3.5 pS at 0.55 V) and grows by 75 mV per e-fold at 25 C, 118 mV at 85 C and 141 mV at 125 C. With the fast part of the committed element held, the best branch of that form missed the fit points by 1.06 and the held-out points by 1.39 in a one-off fit.
+     - GS = GS1 A(EAS1) + GS2 A(EAS2) exp(V / (NS V_T (1 + TNS (T - TNOM)))), with A an Arrhenius factor, so the first term holds the cold conductance and the second the subthreshold channel. The same one-off fit gave 0.44 on the fit points with TNS.
+     - ``tests/test_slow_fit.py`` (a known branch of this form is recovered), and the held-out C(f) rows of every well that carries a branch.
+   * - B31
+     - serious
+     - A floating stack node does not give a single step. nor3_4's n-well in state 111 at 125 C and 0.55 V dips from 9.62 fF at 1 kHz to 9.36 fF near 400 kHz and climbs back to 9.48 fF, and nor2_1's state 11 shows a small step near 500 Hz at -40 C and a larger one that moves from 3 kHz at 85 C to 500 kHz at 125 C. The slow branch misses every such state (nor3_4 state 111 held-out 4.33, nor2_1 state 11 2.41, nand2_1 state 00 1.45), which takes those three wells out of ``models/``. In one-off fits a depletion charge on the stack path's own node, driven through the path's feed, drain and junction conductances, reached 1.96 on nor3_4 state 111 but 45.9 on state 101 at 85 C, because the path's DC fit leaves those conductances loose where the internal sum lies below the resolution.
+     - None in this release. The wells stay listed with their worst figures, and the island trees whose loads need them are listed as not run.
+     - The ``miss:wells`` and ``miss:island`` rows of ``signoff/pending``.
+   * - B32
+     - moderate
+     - With the sweep in the role stages, its some forty points per charge difference outweighed the currents through RS: nor3_4's n-well in state 100 took the shunt role and its held-out current rose from 0.16 to 1.45.
+     - The role is chosen on the currents and charge differences alone, as before. Only then are the capacitance parameters that carry no current, and the slow branch, fitted to the charge difference and the sweep together (``fit.fit_well``).
+     - ``tests/test_slow_fit.py`` and the held-out current of every well.
 
 Cases found at the first review of the project
 ----------------------------------------------
@@ -310,3 +330,36 @@ Cases found at the first review of the project
      - Of 24 single-line mutants of the well code drawn at random, nine survived the tests, two of them equivalent: input levels inverted in ``measure.state_step``, the non-finite check of ``fit.WellData`` removed, ``fit.well_data`` taking the other well's FBB, the last fit stage's exponent squared, the cell bench judging wells that miss and its import guard removed, and ``spice.pool_map`` entering its pool with no job.
      - A test for each. The exponent mutant no longer applies, because the eighth-power stage is gone (case H1).
      - ``tests/test_measure.py``, ``tests/test_well_data.py``, ``tests/test_wells_bench.py`` and ``tests/test_spice.py``. Each mutant was applied again to a copy of the tree in a one-off run of this session and failed its test.
+
+Cases of the slow-charge review
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - W1
+     - serious
+     - nor3_4's n-well in state 100 at 125 C and 0.55 V holds 7.25 fF at 1 GHz and at a 2 ns ramp but 9.80 fF at 1 kHz, and the element fitted to the fast part missed the slow capacitance by 4.9 allowances. nor2_1 (state 10) and nand2_1's p-well (state 10) show the same.
+     - Every capacitance point carries an AC sweep from 1 Hz to 10 GHz at five points per decade (held-out points at the midpoints), and every element whose state has a weakly driven or floating node on the well, by the switch-level evaluation ``nodes.slow_nodes``, carries a slow branch (``model.SlowBranch``). The held-out capacitance class judges C(f) up to 1 GHz beside the charge difference.
+     - The capacitance rows of ``signoff/wells.toml``, whose benches sweep every held-out point. In the ``make`` run that wrote ``models/``, nand2_1's p-well in state 10 holds 0.21 on C(f), while nor3_4's n-well in state 100 reaches 1.12 (85 C, 5 mV, 7.9 kHz) and stands with its well in ``signoff/pending``. The transistor-level islands are pending: ``unbuilt:island:transistor_level``.
+   * - V6
+     - serious
+     - A branch resistance that depends on temperature alone misses C(f) by 3.65 allowances at 125 C on nor3_4's state 100, because the step moves 33 times in frequency from 0 to 0.55 V.
+     - The branch conductance grows exponentially with FBB and follows the sum of two Arrhenius terms (case B30 for the form taken).
+     - The held-out C(f) rows at 0 and 85 C of every well with a branch. ``tests/test_slow_fit.py`` recovers a known branch.
+   * - V8
+     - serious
+     - Judged up to 10 GHz, the element misses the kit's body-network roll-off (buf_8's n-well from 11.38 fF at 1 kHz to 9.51 fF at 10 GHz) by 1.26.
+     - The fast capacitance parameters are fitted to the sweep with the charge difference, C(f) is judged up to 1 GHz, and the report states the roll-off above it from the measured sweep.
+     - The held-out C(f) rows; the band statement of ``doc/wells_report.md``. The transistor-level islands, which must keep their time constants above 1 ns, are pending.
+   * - V10
+     - moderate
+     - A second simulation at 1 kHz cannot see the branch conductance: doubling it moves C by 0.15% there.
+     - The branch as the island netlist will write it (a ``D`` element with charge only, behind a DC controlled current, ``decks/slow_branch_ac.sp``) is run in ngspice's AC analysis at its step frequency and held to ``SlowBranch.admittance`` within 2%. The circuit's 2 us ramp charge difference is held to its 1 kHz AC value within 2% (nor3_4 state 010, 125 C, 0.55 V).
+     - ``tests/test_slow_crosscheck.py`` (a doubled conductance and f in place of omega both fail the element check) and the report's cross-check table.

@@ -18,7 +18,11 @@ def main():
     rows = []
     with tempfile.TemporaryDirectory(prefix="island_cost_") as scratch:
         for path in sorted(TREES.glob("*.json")):
-            loaded = tree.load(path)
+            try:
+                loaded = tree.load(path)
+            except tree.ModelWithdrawn as error:
+                print(f"[island cost] {path.stem}: not run, {error}", flush=True)
+                continue
             if len(loaded["loads"]) != LARGEST:
                 continue
             built = netlist.build(loaded, tree.elements(loaded))

@@ -69,9 +69,21 @@ def synthetic(element):
         cap[pick] = element.capacitance(cap_v[pick], temp)
     current_labels = [f"{t:g} C, {v:g} V" for v, t in zip(current_v, current_t)]
     cap_labels = [f"{t:g} C, {v:g} V" for v, t in zip(cap_v, cap_t)]
+
+    # sweep every capacitance point over the judged part of the fit grid
+    grid = [f for f in measure.frequencies("fit") if f <= measure.JUDGED_MAX]
+    sweep_v = np.repeat([measure.sweep_bias(v) for v in cap_v], len(grid))
+    sweep_t = np.repeat(cap_t, len(grid))
+    sweep_f = np.tile(grid, cap_v.size)
+    sweep = np.empty_like(sweep_v)
+    for temp in measure.FIT_TEMPS:
+        pick = sweep_t == temp
+        sweep[pick] = element.capacitance_at(sweep_v[pick], temp, sweep_f[pick])
+    sweep_labels = [f"{t:g} C, {v:g} V, {f:.4g} Hz" for v, t, f in zip(sweep_v, sweep_t, sweep_f)]
     return fit.WellData(current_v, current_t, current, cap_v, cap_t, cap,
                         current_labels, cap_labels, direct=direct, leak=leak, internal=internal,
-                        node=node if element.stack else None)
+                        node=node if element.stack else None, sweep_v=sweep_v, sweep_t=sweep_t,
+                        sweep_f=sweep_f, sweep=sweep, sweep_labels=sweep_labels)
 
 
 @pytest.fixture(scope="session")
@@ -90,4 +102,5 @@ def reference_values():
         "C0": 6e-15, "TC0": -1e-3,
         "IR": 5e-12, "EA": 0.0, "VR": 0.7,
         "stack": [],
+        "slow": [],
     }

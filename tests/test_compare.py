@@ -9,8 +9,20 @@ from gatebiasnet.wells import cells, compare, measure
 from gatebiasnet.wells.model import Element
 
 CELL = "sky130_fd_sc_hd__buf_8"
-MEASURED_C = 10e-15
+
+# The charge differences read 9 fF, below the element's C(f) at every swept point (9.69 fF
+# and up), so they hold the smallest allowance of the capacitance classes.
+MEASURED_C = 9e-15
 ALLOWANCE = 0.05 * MEASURED_C + 0.05e-15
+
+# a slow node that shows in the sweep below about 160 Hz and not in a 2 ns ramp
+SLOW = {"CS": 1e-15, "VJS": 0.8, "MS": 0.5, "TCS": 0.0, "TPS": 0.0, "GS1": 1e-12, "EAS1": 0.1,
+        "GS2": 0.0, "EAS2": 0.6, "NS": 5.0, "TNS": 0.0}
+
+
+def sweep_grid(purpose):
+    """A few judged frequencies of a point's sweep grid."""
+    return [f for f in measure.frequencies(purpose) if f <= measure.JUDGED_MAX][::15]
 
 
 def rows_for(element):
@@ -22,6 +34,10 @@ def rows_for(element):
                      "fbb_n": fbb, "fbb_p": fbb, "i_vpb": -current, "i_vnb": current, "c": None})
         rows.append({"purpose": purpose, "kind": "cap", "state": "0", "temp": 25.0, "well": "n",
                      "fbb_n": fbb, "fbb_p": fbb, "i_vpb": None, "i_vnb": None, "c": MEASURED_C})
+        for frequency in sweep_grid(purpose):
+            rows.append({"purpose": purpose, "kind": "sweep", "state": "0", "temp": 25.0,
+                         "well": "n", "fbb_n": fbb, "fbb_p": fbb, "frequency": frequency,
+                         "c": float(element.capacitance_at(fbb, 25.0, frequency))})
     return rows
 
 
@@ -55,6 +71,18 @@ def test_identical_models(reference_values):
     problems, largest = compare.compare_cell(model_file(reference_values),
                                              model_file(reference_values), rows)
     assert problems == [] and largest[0] == 0.0 and "n-well" in largest[1]
+
+
+def test_slow_branch_moves_the_sweep_only(reference_values):
+    print("[test] compare: a slow branch added by the rebuild moves the sweep and not the "
+          "charge difference")
+    rows = rows_for(Element.from_dict(reference_values))
+    moved = dict(reference_values, slow=[SLOW])
+    problems, largest = compare.compare_cell(model_file(reference_values), model_file(moved), rows)
+    print(f"[test]   largest {largest}, {len(problems)} problems")
+    assert problems and all(": sweep moved +" in problem for problem in problems)
+    assert ", 1 Hz: sweep moved +" in problems[0]
+    assert "sweep" in largest[1] and largest[0] > 1
 
 
 def test_current_change_is_named(reference_values):
@@ -99,9 +127,10 @@ def test_other_cell_is_refused(reference_values):
         compare.compare_cell(model_file(reference_values), other, rows)
 
 
-def test_no_points_to_compare(reference_values):
-    print("[test] compare: a state with no measured points is refused")
-    rows = [row for row in rows_for(Element.from_dict(reference_values)) if row["kind"] == "dc"]
+@pytest.mark.parametrize("kinds", [("dc",), ("dc", "cap"), ("dc", "sweep"), ("cap", "sweep")])
+def test_no_points_to_compare(reference_values, kinds):
+    print(f"[test] compare: a state with {' and '.join(kinds)} points only is refused")
+    rows = [row for row in rows_for(Element.from_dict(reference_values)) if row["kind"] in kinds]
     with pytest.raises(compare.CompareError, match="no measured points"):
         compare.compare_cell(model_file(reference_values), model_file(reference_values), rows)
 

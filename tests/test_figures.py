@@ -11,12 +11,12 @@ from gatebiasnet.wells.model import element_of
 
 @pytest.fixture(scope="module")
 def buf_8_rows(cases):
-    return measure.read_rows(cases / "buf_8_state0.csv")
+    return measure.read_rows(cases / "buf_8_state0.csv", sweep=False)
 
 
 @pytest.fixture(scope="module")
 def nor3_4_rows(cases):
-    return measure.read_rows(cases / "nor3_4_dc.csv")
+    return measure.read_rows(cases / "nor3_4_dc.csv", sweep=False)
 
 
 @pytest.fixture(scope="module")

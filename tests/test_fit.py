@@ -2,22 +2,23 @@
 import pytest
 from conftest import synthetic
 
-from gatebiasnet.wells import fit
+from gatebiasnet.wells import fit, measure
 from gatebiasnet.wells.model import Element
 
 
 def test_fit_recovers_a_known_element(reference_values):
     truth = Element.from_dict(reference_values)
     data = synthetic(truth)
-    print(f"[test] fit: {data.current.size} currents and {data.cap.size} capacitances "
-          f"from a known element")
-    assert data.current.size == 69 and data.cap.size == 36
+    print(f"[test] fit: {data.current.size} currents, {data.cap.size} capacitances and "
+          f"{data.sweep.size} swept values from a known element")
+    assert data.current.size == 69 and data.cap.size == 36 and data.sweep.size == 36 * 46
 
     # fit and judge on the same points
     fitted, detail = fit.fit_well(data, "synthetic")
     print(f"[test]   role {detail}")
     assert detail["role"] == "tied" and detail["dropped"] == {}
     assert sorted(detail["parts"]) == ["direct", "leak"] and fitted.stack == ()
+    assert fitted.slow == () and detail["slow"] == "no weakly driven node on this well"
     assert max(detail["parts"].values()) < 0.2
     judged = fit.judge(fitted, data)
     n_error = abs(fitted.N / truth.N - 1)
@@ -29,6 +30,8 @@ def test_fit_recovers_a_known_element(reference_values):
           f"({rs_error:.2%} off)")
     assert judged["current_excess"] < 0.2
     assert judged["capacitance_excess"] < 0.2
+    assert judged["capacitance_excess"] == max(judged["charge_excess"], judged["sweep_excess"])
+    assert len(judged["capacitance_labels"]) == data.cap.size + data.sweep.size
     assert n_error < 0.02
     assert rs_error < 0.2
 
@@ -121,7 +124,21 @@ def element_rows(element):
                 rows.append({"purpose": purpose, "kind": "cap", "state": state, "temp": 25.0,
                              "well": well, "fbb_n": fbb, "fbb_p": fbb, "i_vpb": None,
                              "i_vnb": None, "c": float(element.capacitance(fbb, 25.0))})
+
+                # sweep a few judged frequencies of the point's grid
+                grid = [f for f in measure.frequencies(purpose) if f <= measure.JUDGED_MAX]
+                for frequency in grid[::15]:
+                    c = float(element.capacitance_at(fbb, 25.0, frequency))
+                    rows.append({"purpose": purpose, "kind": "sweep", "state": state,
+                                 "temp": 25.0, "well": well, "fbb_n": fbb, "fbb_p": fbb,
+                                 "frequency": frequency, "c": c})
     return rows
+
+
+def slow_nodes(states, weak=()):
+    """Weakly driven nodes as fit_cell takes them, one node on each (well, state) listed."""
+    return {(well, state): ["a_27_47#"] if (well, state) in weak else []
+            for well in fit.WELLS for state in states}
 
 
 @pytest.mark.parametrize("results, status, worst", [
@@ -135,14 +152,23 @@ def test_well_status(monkeypatch, reference_values, results, status, worst):
     element = Element.from_dict(reference_values)
 
     # every settled state is the same element, so the state mean matches the rows exactly
+    jobs = []
+
     def fit_one(job):
+        jobs.append(job)
         result = dict(results[job[2]])
         if "held" in result:
             result["parameters"] = element.to_dict()
         return result
 
     monkeypatch.setattr(fit, "fit_one", fit_one)
-    wells = fit.fit_cell("cell", element_rows(element), ["0", "1"], workers=1)
+    slow = slow_nodes(["0", "1"], weak=[("p", "1")])
+    wells = fit.fit_cell("cell", element_rows(element), ["0", "1"], slow, workers=1)
+
+    # each job holds its own state's rows and whether the state has a weak node on the well
+    assert [(well, state, weak) for _, well, state, _, weak in jobs] == [
+        ("n", "0", False), ("n", "1", False), ("p", "0", False), ("p", "1", True)]
+    assert all({row["state"] for row in job[0]} == {job[2]} for job in jobs)
     for well, entry in wells.items():
         mean = entry["elements"]["mean"]
         print(f"[test]   {well}-well mean: {mean.get('average_of') or mean['unsettled']}")
@@ -164,7 +190,7 @@ def test_well_with_no_settled_element(monkeypatch):
     print("[test] fit: a well with no settled element stops the fit")
     monkeypatch.setattr(fit, "fit_one", lambda job: {"unsettled": "undecided"})
     with pytest.raises(fit.FitError, match="no element could be settled, undecided"):
-        fit.fit_cell("cell", [], ["0"], workers=1)
+        fit.fit_cell("cell", [], ["0"], slow_nodes(["0"]), workers=1)
 
 
 def failing_start_stage(monkeypatch, failing):

@@ -44,6 +44,7 @@ def test_fit_is_the_same_under_other_kernels(cases):
     for well in fit.WELLS:
         data = fit.well_data(rows, well, "0", purposes=compare.PURPOSES)
         changes = compare.differences(elements[(well, "plain")], elements[(well, "other")], data)
+        assert list(changes) == ["current", "capacitance", "sweep"]
         for name, (ratio, labels) in changes.items():
             index = int(np.argmax(np.abs(ratio)))
             print(f"[test]   {well}-well {name}: largest change {ratio[index]:+.2e} of the "

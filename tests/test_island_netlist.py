@@ -7,6 +7,12 @@ import pytest
 from gatebiasnet import spice
 from gatebiasnet.island import mna, netlist as netlists, tree as trees
 from gatebiasnet.wells import model
+from test_tree import stand_in_models
+
+
+@pytest.fixture
+def stand_in(tmp_path):
+    return stand_in_models(tmp_path / "models")
 
 
 def one_diode(rth=1000.0, fbb=0.25, temp=25.0, IS=1e-12, N=1.2):
@@ -63,25 +69,34 @@ def test_loop_gain_picks_each_net_apart():
     assert gains["n"] > 10 * gains["p"]
 
 
-def test_deck_evaluates_every_law_at_the_tree_temperature(cases):
+def test_deck_evaluates_every_law_at_the_tree_temperature(cases, stand_in):
     print("[test] deck: TNOM equal to the temperature, no ddt(), generators from dc to ramp")
-    loaded = trees.load(cases / "tree_small.json")
-    built = netlists.build(loaded, trees.elements(loaded))
+    loaded = trees.load(cases / "tree_small.json", stand_in)
+    built = netlists.build(loaded, trees.elements(loaded, stand_in))
     text = netlists.deck(built)
     assert "ddt(" not in text
     models = [line for line in text.splitlines() if line.startswith(".model")]
     assert len(models) == len(built.diodes)
     assert all(f"tnom={float(loaded['temp'])!r}" in line for line in models)
     assert f"vgn gn 0 dc {1.8 - 0.5!r} pwl(0 1.8 1e-12 {1.8 - 0.5!r})" in text
-    element = trees.elements(loaded)[0]["n"]
+    element = trees.elements(loaded, stand_in)[0]["n"]
     values = element.at(float(loaded["temp"]))
     assert f"is={values['IS']!r}" in text
 
+    # stack node of the nor3_4 load on each well, with its feed, drain and junction
+    assert [stack.name for stack in built.stacks] == ["n_x1_x0", "p_x1_x0"]
+    for stack in built.stacks:
+        assert stack.x in built.order
+        assert f"bf{stack.name} " in text and f"bd{stack.name} " in text
+    junctions = {diode.name: (diode.anode, diode.cathode) for diode in built.diodes}
+    assert junctions["dn_x1_x0"] == ("n_x1_x0", "n_x1")
+    assert junctions["dp_x1_x0"] == ("p_x1", "p_x1_x0")
 
-def test_state_mean_is_refused(cases):
+
+def test_state_mean_is_refused(cases, stand_in):
     print("[test] build: a state mean is not the element of one load")
-    loaded = trees.load(cases / "tree_small.json")
-    pairs = trees.elements(loaded)
+    loaded = trees.load(cases / "tree_small.json", stand_in)
+    pairs = trees.elements(loaded, stand_in)
     pairs[0] = {"n": model.Average((pairs[0]["n"],)), "p": pairs[0]["p"]}
     with pytest.raises(netlists.NetlistError, match="state mean"):
         netlists.build(loaded, pairs)

@@ -11,6 +11,8 @@ import pytest
 
 from conftest import load_bench
 from gatebiasnet.island import agree, netlist as netlists, tree
+from gatebiasnet.pending import PendingError
+from test_tree import stand_in_models
 
 FIGURES = ("voltage", "settling", "current")
 
@@ -40,35 +42,46 @@ def tree_path(cases, name):
     return cases / "island" / f"{name}.json"
 
 
+def case(cases, name, folder):
+    """A tree of the fixed set, or the small tree with nor3_4 from the stand-in folder."""
+    if name != "tree_small":
+        return tree.load(tree_path(cases, name)), None
+    models = stand_in_models(folder)
+    return tree.load(cases / "tree_small.json", models), models
+
+
 def excesses(outcome):
     return {kind: getattr(outcome, kind)[0] for kind in FIGURES}
 
 
 # both simulators on the fixed set
-@pytest.mark.parametrize("name", ["tree01", "tree11"])
+@pytest.mark.parametrize("name", ["tree15", "tree22", pytest.param(
+    "tree_small", marks=pytest.mark.xfail(strict=True, reason=(
+        "listed as miss:island:stack_operating_point: the own solver's operating point "
+        "overflows on a stack node that starts a whole FBB from its rail")))])
 def test_compare(tmp_path, cases, name):
-    loaded = tree.load(tree_path(cases, name))
+    loaded, folder = case(cases, name, tmp_path / "models")
     print(f"[test] ngspice: {name} ({len(loaded['loads'])} loads) in ngspice and the own solver")
-    outcome = agree.compare(loaded, tmp_path)
+    outcome = agree.compare(loaded, tmp_path / "runs", folder)
     print(agree.summary(outcome))
     assert outcome.solver_error == ""
     for kind, value in excesses(outcome).items():
         assert value < 1, f"{kind} excess {value:.3f}"
 
     # ngspice's last stored point against its closing operating point
-    netlist = netlists.build(loaded, tree.elements(loaded))
-    reference = netlists.read_data(tmp_path / "island.dat", netlist)
-    operating = netlists.read_operating(tmp_path / netlists.OPERATING_FILE, netlist)
+    netlist = netlists.build(loaded, tree.elements(loaded, folder))
+    reference = netlists.read_data(tmp_path / "runs" / "island.dat", netlist)
+    operating = netlists.read_operating(tmp_path / "runs" / netlists.OPERATING_FILE, netlist)
     assert set(operating) == set(netlist.load_nodes())
     for node, voltage in reference.voltages.items():
         assert abs(voltage[-1] - operating[node]) <= agree.FINAL_VOLTS, node
 
 
-@pytest.mark.parametrize("name", ["tree01", "tree11", "tree12"])
-def test_deck(cases, name):
-    loaded = tree.load(tree_path(cases, name))
+@pytest.mark.parametrize("name", ["tree15", "tree22", "tree23", "tree_small"])
+def test_deck(tmp_path, cases, name):
+    loaded, folder = case(cases, name, tmp_path / "models")
     print(f"[test] ngspice: {name} deck has no ddt and tnom {loaded['temp']:g} C on every diode")
-    netlist = netlists.build(loaded, tree.elements(loaded))
+    netlist = netlists.build(loaded, tree.elements(loaded, folder))
     text = netlists.deck(netlist)
     assert "ddt(" not in text.lower()
     models = [line for line in text.splitlines() if line.lower().startswith(".model")]
@@ -109,23 +122,23 @@ def fault_outcomes(tmp_path_factory, root, cases):
     faulty = package_copy(base / "faulty", root, root / "tests" / "faults" / "drop_companion.patch")
     assert (clean / "src" / "gatebiasnet" / "island" / "mna.py").read_text() != \
         (faulty / "src" / "gatebiasnet" / "island" / "mna.py").read_text()
-    names = ["tree12", "tree13", "tree01"]
+    names = ["tree23", "tree17", "tree15"]
     return {
-        "clean": outcomes_in(clean, base / "clean_runs", [tree_path(cases, "tree12")]),
+        "clean": outcomes_in(clean, base / "clean_runs", [tree_path(cases, "tree23")]),
         "faulty": outcomes_in(faulty, base / "faulty_runs",
                               [tree_path(cases, name) for name in names]),
     }
 
 
 def test_clean_copy_passes(fault_outcomes):
-    print("[test] ngspice: the unpatched copy passes tree12")
-    outcome = fault_outcomes["clean"]["tree12"]
+    print("[test] ngspice: the unpatched copy passes tree23")
+    outcome = fault_outcomes["clean"]["tree23"]
     assert outcome["solver_error"] == ""
     for kind in FIGURES:
         assert outcome[kind] < 1, f"{kind} excess {outcome[kind]:.3f}"
 
 
-@pytest.mark.parametrize("name", ["tree12", "tree13"])
+@pytest.mark.parametrize("name", ["tree23", "tree17"])
 def test_fault_misses(fault_outcomes, name):
     print(f"[test] ngspice: {name} without the companion conductance converges but misses")
     outcome = fault_outcomes["faulty"][name]
@@ -137,9 +150,9 @@ def test_fault_misses(fault_outcomes, name):
     assert outcome["current"] > 1
 
 
-def test_fault_tree01(fault_outcomes):
-    outcome = fault_outcomes["faulty"]["tree01"]
-    print(f"[test] ngspice: tree01 without the companion conductance gives "
+def test_fault_tree15(fault_outcomes):
+    outcome = fault_outcomes["faulty"]["tree15"]
+    print(f"[test] ngspice: tree15 without the companion conductance gives "
           f"{outcome['solver_error'] or outcome}")
     if not outcome["solver_error"]:
         assert max(outcome[kind] for kind in FIGURES) > 1
@@ -188,3 +201,32 @@ def test_figures_all_errors(bench):
     failed = [agree.Agreement(name, 10, {}, solver_error="Newton limit") for name in ("a", "b")]
     with pytest.raises(SystemExit):
         bench.figures(failed)
+
+
+# trees left out for a withdrawn load model
+def pending_file(tmp_path, *keys):
+    path = tmp_path / "pending"
+    path.write_text("".join(f"{key}  not run by the island bench for a withdrawn well\n"
+                            for key in keys))
+    return path
+
+
+def test_withdrawn_tree_with_its_row(bench, tmp_path):
+    print("[test] ngspice: a withdrawn tree with its miss:island row is accepted")
+    path = pending_file(tmp_path, "miss:island:tree01", "miss:island:tree02")
+    assert bench.unlisted_trees({"tree01": "no n-well model"}, path) == []
+    assert bench.unlisted_trees({}, path) == []
+
+
+def test_withdrawn_tree_without_its_row(bench, tmp_path):
+    print("[test] ngspice: a withdrawn tree without its miss:island row is named")
+    path = pending_file(tmp_path, "miss:island:tree01", "miss:wells:tree03")
+    withdrawn = {"tree03": "no p-well model", "tree01": "no n-well model",
+                 "tree02": "no n-well model"}
+    assert bench.unlisted_trees(withdrawn, path) == ["tree02", "tree03"]
+
+
+def test_withdrawn_tree_without_a_pending_file(bench, tmp_path):
+    print("[test] ngspice: a pending file that is missing stops the check")
+    with pytest.raises(PendingError, match="is missing"):
+        bench.unlisted_trees({"tree01": "no n-well model"}, tmp_path / "pending")

@@ -9,6 +9,7 @@ from gatebiasnet.island import agree, mna, netlist as netlists, settle, tree
 from gatebiasnet.island.mna import SolverError
 from gatebiasnet.island.netlist import NetlistError
 from gatebiasnet.island.tree import TreeError
+from test_tree import stand_in_models
 
 # hand netlist: one linear load per net behind R_th
 VDD = 1.8
@@ -23,13 +24,20 @@ CURRENT_TOLERANCE = 0.001
 
 
 @pytest.fixture(scope="module")
-def tree01(cases):
-    return tree.load(cases / "island" / "tree01.json")
+def tree15(cases):
+    return tree.load(cases / "island" / "tree15.json")
 
 
 @pytest.fixture(scope="module")
-def built01(tree01):
-    return netlists.build(tree01, tree.elements(tree01))
+def built15(tree15):
+    return netlists.build(tree15, tree.elements(tree15))
+
+
+@pytest.fixture(scope="module")
+def built_stack(tmp_path_factory, cases):
+    models = stand_in_models(tmp_path_factory.mktemp("models"))
+    loaded = tree.load(cases / "tree_small.json", models)
+    return netlists.build(loaded, tree.elements(loaded, models))
 
 
 def rail(net):
@@ -136,20 +144,20 @@ def test_hand_check_catches_errors(hand_run):
 
 
 # Newton limit
-def test_newton_limit(built01):
-    print("[test] solver: tree01 end-of-ramp operating point passes at n + 1 and fails at n")
-    time = built01.generators["n"].rise
-    _, solves, _ = mna.Circuit(built01).operating_point(time)
+def test_newton_limit(built15):
+    print("[test] solver: tree15 end-of-ramp operating point passes at n + 1 and fails at n")
+    time = built15.generators["n"].rise
+    _, solves, _ = mna.Circuit(built15).operating_point(time)
     print(f"[test]   {solves} linear solves")
     assert solves >= 1
 
-    mna.Circuit(built01, newton_limit=solves + 1).operating_point(time)
+    mna.Circuit(built15, newton_limit=solves + 1).operating_point(time)
     with pytest.raises(SolverError) as caught:
-        mna.Circuit(built01, newton_limit=solves).operating_point(time)
+        mna.Circuit(built15, newton_limit=solves).operating_point(time)
     message = str(caught.value)
-    assert "tree01" in message
+    assert "tree15" in message
     assert f"{time:.6g} s" in message
-    nodes = built01.order
+    nodes = built15.order
     assert any(f"node {node} " in message for node in nodes)
 
 
@@ -191,8 +199,8 @@ def test_pnjlim_negative_floor():
 
 
 # tree files the solver cannot use
-def tree01_copy(tmp_path, cases, change):
-    data = json.loads((cases / "island" / "tree01.json").read_text())
+def tree15_copy(tmp_path, cases, change):
+    data = json.loads((cases / "island" / "tree15.json").read_text())
     change(data)
     path = tmp_path / "tree.json"
     path.write_text(json.dumps(data, indent=1))
@@ -209,8 +217,8 @@ def test_missing_load_model(tmp_path, cases, cell, reason):
     def change(data):
         data["loads"][3]["cell"] = cell
 
-    with pytest.raises(TreeError, match=reason) as caught:
-        tree.load(tree01_copy(tmp_path, cases, change))
+    with pytest.raises(tree.ModelWithdrawn, match=reason) as caught:
+        tree.load(tree15_copy(tmp_path, cases, change))
     assert cell in str(caught.value)
     assert "load x3" in str(caught.value)
 
@@ -222,7 +230,7 @@ def test_garbled_value(tmp_path, cases):
         data["wires"][2]["r"] = "abc"
 
     with pytest.raises(TreeError, match=r"wires\[2\]\.r 'abc'"):
-        tree.load(tree01_copy(tmp_path, cases, change))
+        tree.load(tree15_copy(tmp_path, cases, change))
 
 
 def test_nokit(tmp_path, cases):
@@ -232,7 +240,7 @@ def test_nokit(tmp_path, cases):
         data["kit"] = "nokit"
 
     with pytest.raises(TreeError, match="kit: .*nokit"):
-        tree.load(tree01_copy(tmp_path, cases, change))
+        tree.load(tree15_copy(tmp_path, cases, change))
 
 
 def test_state_mean(tmp_path, cases):
@@ -241,7 +249,7 @@ def test_state_mean(tmp_path, cases):
     def change(data):
         data["loads"][0]["state"] = "mean"
 
-    loaded = tree.load(tree01_copy(tmp_path, cases, change))
+    loaded = tree.load(tree15_copy(tmp_path, cases, change))
     with pytest.raises(NetlistError, match="load x0: .*state mean"):
         netlists.build(loaded, tree.elements(loaded))
 
@@ -267,28 +275,38 @@ def test_fill_in():
 
 
 # well orientation
-def test_nwell_orientation(built01):
+def test_nwell_orientation(built15):
     print("[test] solver: n-well diodes run from VPWR into the load, its generator steps down")
-    main = [diode for diode in built01.diodes
+    main = [diode for diode in built15.diodes
             if diode.name.startswith("dn_") and diode.name.endswith("_m")]
-    assert len(main) == len(built01.loads["n"])
+    assert len(main) == len(built15.loads["n"])
     for diode in main:
         assert diode.anode == netlists.SUPPLY
-        assert diode.cathode in built01.loads["n"]
-    generator = built01.generators["n"]
-    assert generator.v0 == built01.vdd
-    assert generator.v1 == pytest.approx(built01.vdd - built01.fbb, rel=1e-15)
-    generator = built01.generators["p"]
-    assert (generator.v0, generator.v1) == (0.0, built01.fbb)
+        assert diode.cathode in built15.loads["n"]
+    generator = built15.generators["n"]
+    assert generator.v0 == built15.vdd
+    assert generator.v1 == pytest.approx(built15.vdd - built15.fbb, rel=1e-15)
+    generator = built15.generators["p"]
+    assert (generator.v0, generator.v1) == (0.0, built15.fbb)
 
 
-def test_final_well_voltages(built01):
-    print("[test] solver: tree01 ends with n-well loads below VDD and p-well loads above 0")
-    run = mna.transient(built01)
-    for node in built01.loads["n"]:
-        assert built01.vdd - built01.fbb <= run.voltages[node][-1] < built01.vdd
-    for node in built01.loads["p"]:
-        assert 0.0 < run.voltages[node][-1] <= built01.fbb
+def test_stack_orientation(built_stack):
+    print("[test] solver: a stack node's rail is VPWR on the n-well and VGND on the p-well")
+    assert {stack.well: (stack.rail, stack.far, stack.sign) for stack in built_stack.stacks} == {
+        "n_x1": (netlists.SUPPLY, netlists.GROUND, -1),
+        "p_x1": (netlists.GROUND, netlists.SUPPLY, 1),
+    }
+
+
+@pytest.mark.parametrize("name", ["built15", "built_stack"])
+def test_final_well_voltages(request, name):
+    built = request.getfixturevalue(name)
+    print(f"[test] solver: {built.name} ends with n-well loads below VDD and p-well loads above 0")
+    run = mna.transient(built)
+    for node in built.loads["n"]:
+        assert built.vdd - built.fbb <= run.voltages[node][-1] < built.vdd
+    for node in built.loads["p"]:
+        assert 0.0 < run.voltages[node][-1] <= built.fbb
 
 
 @pytest.mark.parametrize("net", ["n", "p"])
@@ -309,13 +327,13 @@ def test_hand_voltage(hand_run, net):
     assert abs(measured - doubled) / (agree.VOLTAGE_BOUND * FBB) > 1
 
 
-def test_rejected_step_limit(built01):
-    print("[test] solver: tree01's rejected steps pass one under the limit and fail at it")
-    run = mna.transient(built01)
+def test_rejected_step_limit(built15):
+    print("[test] solver: tree15's rejected steps pass one under the limit and fail at it")
+    run = mna.transient(built15)
     assert run.rejected >= 1
-    assert mna.transient(built01, reject_limit=run.rejected + 1).rejected == run.rejected
+    assert mna.transient(built15, reject_limit=run.rejected + 1).rejected == run.rejected
     with pytest.raises(SolverError) as caught:
-        mna.transient(built01, reject_limit=run.rejected)
+        mna.transient(built15, reject_limit=run.rejected)
     message = str(caught.value)
     print(f"[test]   {message}")
-    assert "tree tree01" in message and " s, the last set by node " in message
+    assert "tree tree15" in message and " s, the last set by node " in message

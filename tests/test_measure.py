@@ -66,7 +66,8 @@ def test_fit_point_counts(temp):
     print(f"[test] measure: fit points at {temp:g} C")
     assert count(points, "dc", "fit") == 23
     assert count(points, "cap", "fit") == 24
-    assert len(points) == 47
+    assert count(points, "sweep", "fit") == count(points, "cap", "fit")
+    assert len(points) == 71
 
 
 @pytest.mark.parametrize("temp", measure.HELD_TEMPS)
@@ -82,8 +83,11 @@ def test_held_point_counts(temp, dc, cap):
     print(f"[test] measure: held-out points at {temp:g} C")
     assert count(points, "dc", "held") == dc
     assert count(points, "cap", "held") == cap
+    assert count(points, "sweep", "held") == cap
     assert count(points, "dc", "single") == 4
     assert count(points, "cap", "single") == 4
+    assert count(points, "sweep", "single") == 4
+    assert len(points) == dc + 2 * cap + 12
 
 
 @pytest.mark.parametrize("temp", measure.FIT_TEMPS)

@@ -132,7 +132,8 @@ def test_cell_without_stack_has_no_internal_node(kit, cell):
 
 def test_measured_stack_node(cases):
     print("[test] paths: nor3_4 state 011 carries its stack node on every fit point, 000 none")
-    rows = [row for row in measure.read_rows(cases / "nor3_4_dc.csv") if row["purpose"] == "fit"]
+    rows = measure.read_rows(cases / "nor3_4_dc.csv", sweep=False)
+    rows = [row for row in rows if row["purpose"] == "fit"]
     stacked = [row for row in rows if row["state"] == "011"]
     driven = [row for row in rows if row["state"] == "000"]
     assert stacked and driven
@@ -182,7 +183,7 @@ def test_deck_output_without_one_ibd(kit, sag_run):
 
 # Sums against the pin current
 def split_rows(path):
-    return [row for row in measure.read_rows(path) if row["direct_n"] is not None]
+    return [row for row in measure.read_rows(path, sweep=False) if row["direct_n"] is not None]
 
 
 def test_sums_and_remainder_make_the_pin_current(cases):

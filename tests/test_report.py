@@ -2,12 +2,18 @@
 import json
 import shutil
 
+import numpy as np
 import pytest
 from conftest import committed_model
 
 from gatebiasnet.wells import measure, reference, report
+from gatebiasnet.wells.model import SlowBranch, element_of
 
 NAME = "sky130_fd_sc_hd__buf_8"
+
+# a slow branch put on the n-well of state 0, with its step near 10 kHz at 0.55 V and 25 C
+BRANCH = SlowBranch(CS=1.5e-15, VJS=0.9, MS=0.6, TCS=1e-3, TPS=-6e-4, GS1=4e-12, EAS1=0.01,
+                    GS2=8e-14, EAS2=1.0, NS=2.9, TNS=3.6e-3)
 
 CHECKS = {
     "ac": {"cell": NAME, "well": "n", "state": "0", "temp": -40.0, "fbb": 0.55,
@@ -19,6 +25,12 @@ CHECKS = {
                  "junctions": 16, "forward": {"a_27_297#": 0.3913, "a_449_297#": 0.3913},
                  "njs": 1.2556, "model": "phighvt_model.32", "measured": 1.4102e-9,
                  "predicted": 1.4098e-9, "difference": 0.0003, "limit": 0.05},
+    "slow_circuit": {"cell": "nor3_4", "well": "n", "state": "010", "temp": 125.0, "fbb": 0.55,
+                     "charge": 10.93e-15, "ac": 11.02e-15, "difference": -0.0082, "limit": 0.02,
+                     "ramp": 2e-6, "frequency": 1e3},
+    "slow_element": {"cell": "nor3_4", "well": "n", "state": "010", "temp": 125.0, "fbb": 0.55,
+                     "frequency": 2.31e5, "ngspice": 0.752e-15, "model": 0.751e-15,
+                     "difference": -0.0013, "limit": 0.02},
 }
 
 GATE = reference.ReferenceGate(
@@ -26,19 +38,42 @@ GATE = reference.ReferenceGate(
     {"i_vpb": -4.098e-2, "i_vnb": 2.638e-2, "c_n": 5.098e-10, "c_p": 3.493e-10})
 
 
+def sweep_rows(rows, elements):
+    """Noise-free AC sweep rows of each capacitance point, as the elements give them."""
+    sweeps = []
+    for row in rows:
+        if row["kind"] != "cap":
+            continue
+        point = measure.Point("cap", row["fbb_n"], row["fbb_p"], row["well"], row["purpose"])
+        sweep = measure.with_sweeps([point])[1]
+        frequencies = measure.frequencies(row["purpose"])
+        values = elements[row["well"]].capacitance_at(sweep.fbb, row["temp"], frequencies)
+        for frequency, value in zip(frequencies, values):
+            sweeps.append({"purpose": row["purpose"], "state": row["state"], "temp": row["temp"],
+                           "well": row["well"], "fbb_n": sweep.fbb_n, "fbb_p": sweep.fbb_p,
+                           "frequency": frequency, "c": float(value)})
+    return sweeps
+
+
 @pytest.fixture
 def folders(tmp_path, cases):
-    """A model folder with buf_8 cut to state 0 and a build folder with its measurement."""
+    """A model folder with buf_8 cut to state 0, a slow branch on its n-well, and a build
+    folder with its measurement and a sweep table written from its elements."""
     models = tmp_path / "models"
     build = tmp_path / "build"
     models.mkdir()
     build.mkdir()
     data = committed_model(NAME)
     data["states"] = ["0"]
-    for entry in data["wells"].values():
+    for well, entry in data["wells"].items():
         entry["elements"] = {"0": entry["elements"]["0"], "mean": {"average_of": ["0"]}}
+        entry["elements"]["0"]["parameters"]["slow"] = [BRANCH.to_dict()] if well == "n" else []
     (models / f"{NAME}.json").write_text(json.dumps(data))
-    shutil.copy(cases / "buf_8_state0.csv", build / f"{NAME}.csv")
+    csv_path = build / f"{NAME}.csv"
+    shutil.copy(cases / "buf_8_state0.csv", csv_path)
+    elements = {well: element_of(entry["elements"], "0") for well, entry in data["wells"].items()}
+    sweeps = sweep_rows(measure.read_rows(csv_path, sweep=False), elements)
+    measure.write_table(sweeps, measure.SWEEP_FIELDS, measure.sweep_path(csv_path))
     pending = tmp_path / "pending"
     pending.write_text("miss:wells:sky130_fd_sc_hd__nor3_4:n-well  misses, worst 10.29 at 85 C\n")
     return models, build, pending
@@ -65,8 +100,145 @@ def test_report_of_one_cell(folders, tmp_path):
     assert "| N-well current (into VPB) | -154 nA | -110 pA | -41 mA | -25 uA |" in text
     assert "| P-well capacitance | 1.31 fF | 3.76 fF | 0.349 nF | 0.860 nF |" in text
     assert "| 0 | 0.108 | 0.126 | 0.137 | 0.163 | 0.179 |" in text
-    assert text.count("```") == 4
+    assert text.count("```") == 6
+    assert "Five figures are checked against a second calculation" in text
+    assert "| slow charge difference over 2 us ramps against AC at 1 kHz" in text
+    assert "| nor3_4 n-well, state 010, 125 C, 0.55 V | 10.930 fF | 11.020 fF | -0.82% | 2% |" \
+        in text
+    assert "| slow branch of build/wells/plain/, C = Im(Y) / (2 pi f) of the model" in text
+    assert "0.751 fF | 0.752 fF | -0.13% | 2% |" in text
     assert results[NAME]["halving"][0] < 0.005
+
+
+def test_slow_charge_section(folders):
+    print("[test] report: the Slow charge table, the judged band and the two C growth columns")
+    models, build, pending = folders
+    cells_data, results = report.build(models, build)
+    text = report.render(cells_data, results, CHECKS, {}, "build/reports", GATE)
+    element = cells_data[0].wells["n"]["0"]
+    share = BRANCH.charge_capacitance(0.55, 25.0) / element.capacitance(0.55, 25.0)
+    steps = [report.hertz(BRANCH.conductance(0.55, temp)
+                          / (2 * np.pi * BRANCH.charge_capacitance(0.55, temp)))
+             for temp in (-40.0, 25.0, 125.0)]
+    entry = results[NAME]["slow"]["n"]
+    row = (f"| buf_8 | n-well | 0 | {100 * share:.1f}% | {' | '.join(steps)} | "
+           f"{entry['charge']:.2f} | {entry['sweep']:.2f} |")
+    print(f"[test]   {row}")
+    assert row in text
+    assert "| buf_8 | p-well | mean | no branch | none | none | none |" in text
+
+    # the roll-off is read from the sweep rows, which the fixture wrote from the element
+    low, high = (element.capacitance_at(0.55, 25.0, frequency) * 1e15 for frequency in (1e3, 1e10))
+    print(f"[test]   roll-off {low:.2f} fF at 1 kHz, {high:.2f} fF at 10 GHz")
+    assert f"give {low:.2f} fF at 1 kHz and {high:.2f} fF at 10 GHz." in text
+    assert "Above it, C(f) is measured up to 10 GHz and shown in the plots, and it is not judged" \
+        in text
+
+    # fast growth from capacitance(), slow growth with the branch charged
+    fast = element.capacitance(0.55, 25.0) / element.capacitance(0.0, 25.0) - 1
+    slow = ((element.capacitance(0.55, 25.0) + BRANCH.charge_capacitance(0.55, 25.0))
+            / (element.capacitance(0.0, 25.0) + BRANCH.charge_capacitance(0.0, 25.0)) - 1)
+    print(f"[test]   C growth at 25 C: fast {fast:.1%}, slow {slow:.1%}")
+    assert f"| {100 * fast:.1f}% | {100 * slow:.1f}% |" in text
+    assert "| up to about 60% | up to about 60% |" in text
+    assert f"| {NAME}_nwell_cf.png | C(f), n-well, state 0 |" in text
+    assert f"| {NAME}_pwell_cf.png | C(f), p-well, state mean |" in text
+
+
+def test_slow_limit_is_the_low_frequency_capacitance(folders):
+    print("[test] report: the slow limit of an element and of a state mean is C(f) at 1 mHz")
+    models, build, pending = folders
+    cells_data, _ = report.build(models, build)
+    for state in ("0", "mean"):
+        element = cells_data[0].wells["n"][state]
+        for temp in (-40.0, 25.0, 125.0):
+            limit = report.slow_limit(element, 0.55, temp)
+            low = element.capacitance_at(0.55, temp, 1e-3)
+            print(f"[test]   {state}, {temp:g} C: {limit * 1e15:.4f} fF against "
+                  f"{low * 1e15:.4f} fF")
+            assert limit == pytest.approx(low, rel=1e-4)
+
+
+def test_roll_off_of_a_report_without_buf_8(folders):
+    print("[test] report: without buf_8 the band statement says its roll-off is not shown")
+    models, build, pending = folders
+    cells_data, results = report.build(models, build)
+    cells_data[0].name = "sky130_fd_sc_hd__inv_1"
+    results = {cells_data[0].name: results[NAME]}
+    text = report.render(cells_data, results, CHECKS, {}, "build/reports", GATE)
+    assert "buf_8 is not among the cells of this report, so its roll-off" in text
+
+
+@pytest.mark.parametrize("charge, sweep", [(1.5, 1.25), (1.25, 1.5)])
+def test_capacitance_worst_over_both_parts(folders, charge, sweep):
+    print(f"[test] report: charge difference x{charge} and C(f) x{sweep} at one held point; the "
+          f"capacitance worst is the larger")
+    models, build, pending = folders
+    point = "25 C, FBB n=0.275 p=0.275 V"
+    frequency = 10 ** (10.5 / measure.PER_DECADE)
+
+    # scale one held charge difference and one held C(f) of the n-well
+    rows = measure.read_rows(build / f"{NAME}.csv")
+    for row in rows:
+        if (row["purpose"] == "held" and row["well"] == "n" and row["temp"] == 25.0
+                and row["fbb_n"] == row["fbb_p"] == 0.275):
+            if row["kind"] == "cap":
+                row["c"] *= charge
+            elif row["kind"] == "sweep" and abs(row["frequency"] / frequency - 1) < 1e-9:
+                row["c"] *= sweep
+    measure.write_rows(rows, build / f"{NAME}.csv")
+
+    cells_data, results = report.build(models, build)
+    errors = results[NAME]["errors"]
+    worst = results[NAME]["worst"]["n"]
+    charge_worst = report.charge_worst(errors, "n")
+    ratio, where = report.worst(*zip(*report.own_points(*errors["capacitance"], "n")))
+    print(f"[test]   charge difference {charge_worst:.3f}, C(f) {worst['sweep']:.3f}, "
+          f"capacitance {worst['capacitance']:.3f} at {where}")
+    assert charge_worst != pytest.approx(worst["sweep"], rel=0.05)
+    assert worst["capacitance"] == max(charge_worst, worst["sweep"]) == ratio
+    if charge > sweep:
+        assert where == f"n-well, state 0, {point}"
+    else:
+        assert where == f"n-well, state 0, {point}, {frequency:.4g} Hz"
+
+    # the Cells table shows the worst over both
+    text = report.render(cells_data, results, CHECKS, {}, "build/reports", GATE)
+    assert f"| buf_8 | n-well | 1 and the mean | {worst['current']:.2f} | {ratio:.2f} |" in text
+
+
+def test_held_histogram_has_the_sweep_part(folders):
+    print("[test] report: the held-out C(f) histogram counts every judged sweep point")
+    models, build, pending = folders
+    cells_data, results = report.build(models, build)
+    rows = cells_data[0].rows
+    swept = sum(1 for row in rows if row["kind"] == "sweep" and row["purpose"] != "fit"
+                and row["frequency"] <= measure.JUDGED_MAX * (1 + measure.FREQUENCY_MATCH))
+    charges = sum(1 for row in rows if row["kind"] == "cap" and row["purpose"] != "fit")
+    errors = results[NAME]["errors"]
+    print(f"[test]   {len(errors['sweep'][0])} C(f) ratios from {swept} held-out sweep rows, "
+          f"{len(errors['capacitance'][0])} capacitance ratios")
+
+    # two elements (state 0 and the mean), and the capacitance class holds both parts
+    assert len(errors["sweep"][0]) == len(errors["sweep"][1]) == 2 * swept
+    assert len(errors["capacitance"][0]) == 2 * (charges + swept)
+    assert all(label.endswith(" Hz") for label in errors["sweep"][1])
+    text = report.render(cells_data, results, CHECKS, {}, "build/reports", GATE)
+    assert f"### buf_8, C(f) alone\n\nWorst " in text
+    assert f", {2 * swept} points.\n\n```" in text
+
+
+def test_plots_of_one_cell(folders, tmp_path):
+    print("[test] report: plots of buf_8, with a C(f) plot per well")
+    models, build, pending = folders
+    cells_data, _ = report.build(models, build)
+    written = report.plot_cell(cells_data[0], tmp_path / "plots")
+    for path in written:
+        print(f"[test]   {path.name}, {path.stat().st_size} bytes")
+    assert [path.name for path in written] == [
+        f"{NAME}_nwell.png", f"{NAME}_nwell_cf.png", f"{NAME}_pwell.png", f"{NAME}_pwell_cf.png",
+        f"{NAME}_histogram.png"]
+    assert all(path.stat().st_size > 10000 for path in written)
 
 
 def test_histogram_counts_every_held_point(folders):
@@ -90,9 +262,25 @@ def test_histogram_counts_every_held_point(folders):
 def test_well_worst_picks_the_largest(first, second):
     print(f"[test] report: worst of {first} and {second} per well")
     errors = {"current": ([first, second, 0.9], ["n-well, a", "n-well, b", "p-well, c"]),
-              "capacitance": ([0.1, 0.2, 0.05], ["n-well, a", "n-well, b", "p-well, c"])}
-    assert report.well_worst(errors, "n") == {"current": 0.7, "capacitance": 0.2}
-    assert report.well_worst(errors, "p") == {"current": 0.9, "capacitance": 0.05}
+              "capacitance": ([0.1, 0.2, 0.05], ["n-well, a", "n-well, b", "p-well, c"]),
+              "sweep": ([0.2, 0.05], ["n-well, b", "p-well, c"])}
+    assert report.well_worst(errors, "n") == {"current": 0.7, "capacitance": 0.2, "sweep": 0.2}
+    assert report.well_worst(errors, "p") == {"current": 0.9, "capacitance": 0.05, "sweep": 0.05}
+
+
+@pytest.mark.parametrize("charge, swept", [(0.3, 0.7), (0.7, 0.3)])
+def test_capacitance_worst_of_charge_and_sweep(charge, swept):
+    print(f"[test] report: capacitance worst of a charge difference {charge} and a C(f) {swept}")
+    labels = ["n-well, state 0, 25 C, FBB n=0.275 p=0.275 V",
+              "n-well, state 0, 25 C, FBB n=0.275 p=0.275 V, 125.9 Hz",
+              "p-well, state 0, 25 C, FBB n=0.275 p=0.275 V, 125.9 Hz"]
+    errors = {"current": ([0.1, 0.1], ["n-well, a", "p-well, a"]),
+              "capacitance": ([charge, swept, 0.9], labels),
+              "sweep": ([swept, 0.9], labels[1:])}
+    worst = report.well_worst(errors, "n")
+    assert worst == {"current": 0.1, "capacitance": 0.7, "sweep": swept}
+    assert report.charge_worst(errors, "n") == charge
+    assert report.well_worst(errors, "p")["capacitance"] == 0.9
 
 
 def test_missing_model_folder(tmp_path):
@@ -202,6 +390,8 @@ def two_cells(folders):
     data["cell"] = other
     (models / f"{other}.json").write_text(json.dumps(data))
     shutil.copy(build / f"{NAME}.csv", build / f"{other}.csv")
+    shutil.copy(measure.sweep_path(build / f"{NAME}.csv"),
+                measure.sweep_path(build / f"{other}.csv"))
     return models, build, pending, other
 
 
@@ -243,3 +433,24 @@ def test_model_file_of_a_missing_cell(folders):
     models, build, pending = folders
     with pytest.raises(report.ReportError, match="no model file .* for sky130_fd_sc_hd__nor2_1"):
         report.build(models, build, only=[NAME, "sky130_fd_sc_hd__nor2_1"])
+
+
+def test_sample_without_a_model_file(tmp_path):
+    print("[test] report: a sample cell without a model file needs both wells listed")
+    models = tmp_path / "models"
+    models.mkdir()
+    (models / "sky130_fd_sc_hd__buf_8.json").write_text("{}")
+    listed = tmp_path / "pending"
+    listed.write_text("miss:wells:sky130_fd_sc_hd__mux2i_2:n-well  misses with worst 1.5\n"
+                      "miss:wells:sky130_fd_sc_hd__mux2i_2:p-well  misses with worst 1.1\n")
+    names = ["sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__mux2i_2"]
+    assert report.sample_with_models(names, models, listed) == ["sky130_fd_sc_hd__buf_8"]
+
+    # one well listed is not enough
+    listed.write_text("miss:wells:sky130_fd_sc_hd__mux2i_2:n-well  misses with worst 1.5\n")
+    with pytest.raises(report.ReportError, match="not both listed"):
+        report.sample_with_models(names, models, listed)
+
+    # a missing list fails too
+    with pytest.raises(report.ReportError, match="missing"):
+        report.sample_with_models(names, models, tmp_path / "absent")

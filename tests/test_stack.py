@@ -139,6 +139,9 @@ def test_fit_without_stack_node(cases):
     rows = measure.read_rows(cases / "buf_8_state0.csv")
     data = fit.well_data(rows, "n", "0")
     assert not data.stacked and np.all(data.internal == 0)
+
+    # the case keeps ten judged frequencies of every fit sweep, 1 Hz to 1 GHz
+    assert data.sweep.size == 10 * data.cap.size
     element, detail = fit.fit_well(data, "buf_8 n-well, state 0")
     print(f"[test]   {detail}")
     assert element.stack == () and "stack" not in detail["parts"]
@@ -240,7 +243,7 @@ def test_average_needs_a_member():
 
 def test_stack_path_between_fit_temperatures(cases):
     print("[test] stack: mux2i_2's n-well state 101 holds its internal sum at 0 and 85 C")
-    rows = measure.read_rows(cases / "mux2i_2_state101.csv")
+    rows = measure.read_rows(cases / "mux2i_2_state101.csv", sweep=False)
     data = fit.well_data(rows, "n", "101")
     path, _ = fit.fit_stack(data, "mux2i_2 n-well, state 101")
     held = [row for row in rows if row["purpose"] == "held"]

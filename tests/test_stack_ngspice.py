@@ -7,22 +7,25 @@ import pytest
 from gatebiasnet import spice
 from gatebiasnet.wells import model
 
-CELL = "sky130_fd_sc_hd__nor3_4"
-STATE = "101"
+# a2bb2o_1's p-well is the published well with stack paths; state 0000 floats a node of its
+# NMOS stack
+CELL = "sky130_fd_sc_hd__a2bb2o_1"
+WELL = "p"
+STATE = "0000"
 POINTS = ((0.55, 125.0), (0.3, 125.0), (0.55, 25.0))
 
 
 @pytest.fixture(scope="module")
 def path(root):
     data = json.loads((root / "models" / "wells" / "plain" / f"{CELL}.json").read_text())
-    stack = data["wells"]["n"]["elements"][STATE]["parameters"]["stack"]
-    assert len(stack) == 1, "nor3_4's n-well in state 101 has one stack path"
+    stack = data["wells"][WELL]["elements"][STATE]["parameters"]["stack"]
+    assert len(stack) == 1, f"{CELL}'s {WELL}-well in state {STATE} has one stack path"
     return model.StackPath.from_dict(stack[0])
 
 
 @pytest.mark.parametrize("fbb, temp", POINTS)
 def test_ngspice_runs_the_stack_path(tmp_path, cases, path, fbb, temp):
-    print(f"[test] stack path: {CELL} n-well state {STATE} at {fbb} V and {temp:g} C in ngspice, "
+    print(f"[test] stack path: {CELL} {WELL}-well state {STATE} at {fbb} V and {temp:g} C in ngspice, "
           f"both well orientations")
     values = path.at(temp)
     deck = spice.render((cases / "stack_path.sp").read_text(), temp=temp, fbb=fbb,

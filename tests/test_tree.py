@@ -3,6 +3,7 @@ import json
 import re
 import math
 import shlex
+import shutil
 from collections import Counter
 
 import networkx as nx
@@ -12,9 +13,25 @@ from gatebiasnet import cli
 from gatebiasnet.island import tree
 from gatebiasnet.island.tree import TreeError
 from gatebiasnet.kit import KitError, get_kit
-from gatebiasnet.wells import model
+from gatebiasnet.wells import cells, model
+from test_stack import PATH
 
-MIX = [("buf_8", "0"), ("nor3_4", "100")]
+# buf_8 and inv_1 are the only cells with both wells published
+MIX = [("buf_8", "0"), ("inv_1", "1")]
+
+# stand-in cell with a stack path
+STACK_CELL = "sky130_fd_sc_hd__nor3_4"
+STACK_STATES = [f"{index:03b}" for index in range(8)]
+STACK_ELEMENT = {
+    "IS": 1.4e-13, "N": 1.26, "RS": 40.0,
+    "CJO": 3e-15, "VJ": 0.6, "M": 0.3, "FC": 0.5,
+    "EG": 0.0, "XTI": 0.0, "CTA": 0.0, "TPB": 0.0,
+    "TT": 0.0, "IS2": 1.4e-14, "N2": 1.26, "RS2": 1000.0, "EG2": 0.0, "XTI2": 0.0,
+    "C0": 6e-15, "TC0": -1e-3,
+    "IR": 5e-12, "EA": 0.0, "VR": 0.7,
+    "stack": [PATH],
+    "slow": [],
+}
 
 
 def small(kit, **changes):
@@ -26,6 +43,30 @@ def small(kit, **changes):
 @pytest.fixture
 def hand(cases):
     return json.loads((cases / "tree_small.json").read_text())
+
+
+def stand_in_models(folder):
+    """The published cell files, with nor3_4 replaced by a cell file whose wells carry a
+    stack path."""
+    # The folder stands in for a cell whose published model has a stack path, because no
+    # published cell with both wells has one now.
+    folder.mkdir(parents=True, exist_ok=True)
+    for path in cells.MODELS.glob("*.json"):
+        shutil.copy(path, folder)
+
+    # write the stand-in cell file
+    elements = {state: {"parameters": STACK_ELEMENT} for state in STACK_STATES}
+    elements["mean"] = {"average_of": STACK_STATES}
+    well = {"elements": elements, "status": "pass"}
+    data = {"cell": STACK_CELL, "kit": "sky130hd", "view": cells.VIEW, "inputs": ["A", "B", "C"],
+            "states": STACK_STATES, "tnom": model.TNOM, "wells": {"n": well, "p": well}}
+    (folder / f"{STACK_CELL}.json").write_text(json.dumps(data, indent=1))
+    return folder
+
+
+@pytest.fixture
+def stand_in(tmp_path):
+    return stand_in_models(tmp_path / "models")
 
 
 def garbled(tmp_path, data):
@@ -83,7 +124,7 @@ def test_generated_tree(kit):
     assert all(load["at"] in wires for load in result["loads"])
     assert [load["name"] for load in result["loads"]] == [f"x{index}" for index in range(10)]
     assert {load["cell"] for load in result["loads"]} == {"sky130_fd_sc_hd__buf_8",
-                                                          "sky130_fd_sc_hd__nor3_4"}
+                                                          "sky130_fd_sc_hd__inv_1"}
 
     # check every wire against its layer
     layers = result["layers"]
@@ -163,14 +204,52 @@ def test_generated_tree_round_trip(kit, tmp_path):
 
 
 # reading files
-def test_hand_tree(cases):
+def test_hand_tree(cases, stand_in):
     print("[test] tree: the small fixed tree reads and orders from the leaves")
-    result = tree.load(cases / "tree_small.json")
+    result = tree.load(cases / "tree_small.json", stand_in)
     assert tree.order(result) == ["w2", "w4", "w3", "w1", "root"]
     resistance = tree.root_resistance(result)
     assert resistance["w4"] == pytest.approx(0.125 * (40 / 0.28 + 60 / 0.5 + 20 / 0.2), rel=1e-6)
-    pairs = tree.elements(result)
+    pairs = tree.elements(result, stand_in)
     assert [type(pair["n"]) for pair in pairs] == [model.Element] * 3
+    assert [len(pair[well].stack) for pair in pairs for well in ("n", "p")] == [0, 0, 1, 1, 0, 0]
+
+
+def test_withdrawn_model(cases, stand_in):
+    print("[test] tree: a tree with a load of a withdrawn well is refused naming the well")
+    with pytest.raises(tree.ModelWithdrawn) as caught:
+        tree.load(cases / "island" / "tree01.json")
+    message = str(caught.value)
+    print(f"[test]   {message}")
+    assert re.search(r"tree01\.json: load x1: cell sky130_fd_sc_hd__nor3_4, state 101: "
+                     r"no n-well model in .*sky130_fd_sc_hd__nor3_4\.json$", message)
+    assert isinstance(caught.value, TreeError)
+
+    # name the next withdrawn load once nor3_4 has both wells
+    with pytest.raises(tree.ModelWithdrawn, match="load x2: cell sky130_fd_sc_hd__nand2_1, "
+                                                  "state 10: no p-well model"):
+        tree.load(cases / "island" / "tree01.json", stand_in)
+
+
+def test_garbled_tree_is_not_withdrawn(tmp_path, cases, stand_in):
+    print("[test] tree: a garbled tree or a failed well is a plain tree error, not a withdrawal")
+
+    # garble a wire of a tree whose loads are withdrawn
+    data = json.loads((cases / "island" / "tree01.json").read_text())
+    data["wires"][0]["r"] = "abc"
+    with pytest.raises(TreeError, match=r"wires\[0\]\.r 'abc'") as caught:
+        tree.load(garbled(tmp_path, data))
+    assert not isinstance(caught.value, tree.ModelWithdrawn)
+
+    # mark the stand-in's n-well as a miss
+    path = stand_in / f"{STACK_CELL}.json"
+    cell = json.loads(path.read_text())
+    cell["wells"]["n"]["status"] = "miss"
+    path.write_text(json.dumps(cell))
+    hand = json.loads((cases / "tree_small.json").read_text())
+    with pytest.raises(TreeError, match="load x1: .*n-well model .* status 'miss'") as caught:
+        tree.load(garbled(tmp_path, hand), stand_in)
+    assert not isinstance(caught.value, tree.ModelWithdrawn)
 
 
 @pytest.mark.parametrize("where, value, key", [
@@ -186,25 +265,25 @@ def test_hand_tree(cases):
     (("layers", "met1", "edge"), math.inf, r"layers\.met1\.edge"),
     (("wires", 0, "layer"), "met7", r"wires\[0\]\.layer 'met7'"),
 ])
-def test_garbled_value(tmp_path, hand, where, value, key):
+def test_garbled_value(tmp_path, hand, where, value, key, stand_in):
     print(f"[test] tree: {value!r} at {'.'.join(map(str, where))} is refused")
     entry = hand
     for step in where[:-1]:
         entry = entry[step]
     entry[where[-1]] = value
     with pytest.raises(TreeError, match=key):
-        tree.load(garbled(tmp_path, hand))
+        tree.load(garbled(tmp_path, hand), stand_in)
 
 
-def test_missing_and_unknown_keys(tmp_path, hand):
+def test_missing_and_unknown_keys(tmp_path, hand, stand_in):
     print("[test] tree: a missing or an unknown key is named")
     del hand["wires"][1]["c"]
     with pytest.raises(TreeError, match=r"wires\[1\] is missing key 'c'"):
-        tree.load(garbled(tmp_path, hand))
+        tree.load(garbled(tmp_path, hand), stand_in)
     hand["wires"][1]["c"] = 1e-15
     hand["owner"] = "x"
     with pytest.raises(TreeError, match="tree has unknown key 'owner'"):
-        tree.load(garbled(tmp_path, hand))
+        tree.load(garbled(tmp_path, hand), stand_in)
 
 
 def test_unreadable_file(tmp_path):
@@ -225,55 +304,55 @@ def test_unreadable_file(tmp_path):
     ({"from": "w8", "to": "w9"}, "w8, w9 are not connected to root"),
     ({"from": "w9", "to": "w4"}, "w4 hangs from both w3 and w9"),
 ])
-def test_bad_topology(tmp_path, hand, wire, message):
+def test_bad_topology(tmp_path, hand, wire, message, stand_in):
     print(f"[test] tree: a wire from {wire['from']} to {wire['to']} is refused")
     hand["wires"].append(dict(hand["wires"][1], **wire))
     with pytest.raises(TreeError, match=message):
-        tree.load(garbled(tmp_path, hand))
+        tree.load(garbled(tmp_path, hand), stand_in)
 
 
-def test_wire_into_root(tmp_path, hand):
+def test_wire_into_root(tmp_path, hand, stand_in):
     print("[test] tree: a tree rooted elsewhere is refused")
     hand["wires"][0].update({"from": "w1", "to": "root"})
     with pytest.raises(TreeError, match="not rooted at root"):
-        tree.load(garbled(tmp_path, hand))
+        tree.load(garbled(tmp_path, hand), stand_in)
 
 
-def test_unknown_kit(tmp_path, hand):
+def test_unknown_kit(tmp_path, hand, stand_in):
     print("[test] tree: a tree on nokit is refused")
     hand["kit"] = "nokit"
     with pytest.raises(TreeError, match="unknown kit 'nokit'"):
-        tree.load(garbled(tmp_path, hand))
+        tree.load(garbled(tmp_path, hand), stand_in)
 
 
-def test_load_at_unknown_node(tmp_path, hand):
+def test_load_at_unknown_node(tmp_path, hand, stand_in):
     print("[test] tree: a load on a node that no wire reaches is refused")
     hand["loads"][1]["at"] = "w99"
     with pytest.raises(TreeError, match=r"loads\[1\]\.at 'w99' \(load x1\) is not a wire node"):
-        tree.load(garbled(tmp_path, hand))
+        tree.load(garbled(tmp_path, hand), stand_in)
 
 
-def test_duplicate_load_name(tmp_path, hand):
+def test_duplicate_load_name(tmp_path, hand, stand_in):
     print("[test] tree: two loads of one name are refused")
     hand["loads"][2]["name"] = "x0"
     with pytest.raises(TreeError, match=r"loads\[2\]\.name 'x0'"):
-        tree.load(garbled(tmp_path, hand))
+        tree.load(garbled(tmp_path, hand), stand_in)
 
 
-def test_load_without_a_model(tmp_path, hand):
+def test_load_without_a_model(tmp_path, hand, stand_in):
     print("[test] tree: a load whose cell lacks a file or a well is named")
     hand["loads"][1]["cell"] = "sky130_fd_sc_hd__nocell_1"
     with pytest.raises(TreeError, match="load x1: cell sky130_fd_sc_hd__nocell_1, state 100: "
                                         "no model file"):
-        tree.load(garbled(tmp_path, hand))
+        tree.load(garbled(tmp_path, hand), stand_in)
     hand["loads"][1].update({"cell": "sky130_fd_sc_hd__a2bb2o_1", "state": "0000"})
     with pytest.raises(TreeError, match="load x1: cell sky130_fd_sc_hd__a2bb2o_1, state 0000: "
                                         "no n-well model"):
-        tree.load(garbled(tmp_path, hand))
+        tree.load(garbled(tmp_path, hand), stand_in)
     hand["loads"][1].update({"cell": "sky130_fd_sc_hd__buf_8", "state": "mean"})
-    assert len(tree.elements(tree.load(garbled(tmp_path, hand)))) == 3
+    assert len(tree.elements(tree.load(garbled(tmp_path, hand), stand_in), stand_in)) == 3
     with pytest.raises(TreeError, match="load x0: cell sky130_fd_sc_hd__buf_8, state 1 .*n-well"):
-        tree.elements(dict(hand, loads=[dict(hand["loads"][0], state="1 ")]))
+        tree.elements(dict(hand, loads=[dict(hand["loads"][0], state="1 ")]), stand_in)
 
 
 # command
@@ -318,7 +397,7 @@ def test_tree_command_refuses(tmp_path, capsys):
     (("wires", 2, "r"), 1 + 2e-5),
     (("loads", 0, "tap"), 10.0),
 ], ids=["doubled r", "halved c", "r just past the rounding", "tap of ten squares"])
-def test_value_that_disagrees_with_its_layer(tmp_path, hand, where, factor):
+def test_value_that_disagrees_with_its_layer(tmp_path, hand, where, factor, stand_in):
     print("[test] tree: a stored r, c or tap off its layer or sheet is refused")
     group, index, key = where
     if key == "tap":
@@ -328,10 +407,10 @@ def test_value_that_disagrees_with_its_layer(tmp_path, hand, where, factor):
         hand[group][index][key] *= factor
         label = f"{group}[{index}].{key}"
     with pytest.raises(tree.TreeError, match=re.escape(label)):
-        tree.load(garbled(tmp_path, hand))
+        tree.load(garbled(tmp_path, hand), stand_in)
 
 
-def test_value_within_rounding_of_its_layer(tmp_path, hand):
+def test_value_within_rounding_of_its_layer(tmp_path, hand, stand_in):
     print("[test] tree: r within the rounding of the stored digits is accepted")
     hand["wires"][2]["r"] *= 1 + 5e-6
-    assert tree.load(garbled(tmp_path, hand))["wires"][2]["r"] == hand["wires"][2]["r"]
+    assert tree.load(garbled(tmp_path, hand), stand_in)["wires"][2]["r"] == hand["wires"][2]["r"]

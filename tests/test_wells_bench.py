@@ -78,7 +78,12 @@ def test_bench_judges_passing_wells_only(root, kit, tmp_path):
     assert set(figures) == {"current_excess", "capacitance_excess", "pwell_current_excess",
                             "pwell_capacitance_excess"}
     assert figures["current_excess"] == figures["pwell_current_excess"] <= 1
-    assert "wells judged: p\n" in (tmp_path / "miss" / "run.log").read_text()
+    log = (tmp_path / "miss" / "run.log").read_text()
+    assert "wells judged: p\n" in log
+
+    # the capacitance class holds the charge differences and the sweep, each named apart
+    assert "capacitance, charge difference alone: worst " in log
+    assert "capacitance, sweep alone: worst " in log and " Hz, " in log.split("sweep alone")[1]
 
 
 def test_bench_catches_a_wrong_element(root, kit, tmp_path):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from gatebiasnet.island import agree, mna, netlist
 from gatebiasnet.kit import get_kit
-from gatebiasnet.wells import cells, crosscheck, fit, measure, model, reference, report
+from gatebiasnet.wells import cells, crosscheck, fit, measure, model, nodes, reference, report
 
 # the roll-off region where the plain view needs RS
 CHECK_BIASES = (0.425, 0.525, 0.5375)
@@ -76,7 +76,10 @@ def fit_and_write(kit, cell, rows, build):
     name = kit.full_name(cell)
     started = time.time()
     state_list = measure.states(kit.inputs(cell))
-    wells = fit.fit_cell(name, rows, state_list)
+    devices = nodes.transistors(kit.subckt(cell), kit.scale())
+    slow = {(well, state): nodes.slow_nodes(devices, kit.inputs(cell), state, well)
+            for well in fit.WELLS for state in state_list}
+    wells = fit.fit_cell(name, rows, state_list, slow)
     print(f"[wells] {name}: fitted in {time.time() - started:.0f} s", flush=True)
     result = {
         "generated": GENERATED.format(view=cells.VIEW),
@@ -87,7 +90,12 @@ def fit_and_write(kit, cell, rows, build):
         "states": state_list,
         "tnom": model.TNOM,
         "laws": {"IS": "SPICE (EG, XTI)", "CJO, VJ": "linear (CTA, TPB)",
-                 "C0": "linear (TC0)", "IR": "Arrhenius (EA)"},
+                 "C0": "linear (TC0)", "IR": "Arrhenius (EA)",
+                 "slow CS, VJS": "linear (TCS, TPS)",
+                 "slow GS": "two Arrhenius terms (EAS1, EAS2), the second exponential in FBB "
+                            "(NS, TNS)"},
+        "slow_nodes": {f"{well}:{state}": found for (well, state), found in slow.items()
+                       if found},
         "bounds": {"current": [model.CURRENT_REL, model.CURRENT_ABS],
                    "capacitance": [model.CAP_REL, model.CAP_ABS]},
         "entry": fit.ENTRY,
@@ -177,7 +185,8 @@ def report_command(args):
     kit = get_kit(args.kit)
     if args.sample and not args.against:
         raise report.ReportError("--sample writes part of the report, so it needs --against")
-    only = [kit.full_name(cell) for cell in cells.SAMPLE] if args.sample else None
+    sample = [kit.full_name(cell) for cell in cells.SAMPLE] if args.sample else None
+    only = report.sample_with_models(sample) if sample is not None else None
     cells_data, results = report.build(only=only)
     for cell in cells_data:
         volts, decades = results[cell.name]["halving"]
@@ -196,17 +205,38 @@ def report_command(args):
     print(f"[report] hand calculation, internal sum of {checks['internal']['cell']}: "
           f"{checks['internal']['difference']:+.2%}", flush=True)
 
+    # run the slow-charge checks on nor3_4, the element one on the branch of the rebuild
+    point = crosscheck.SLOW_POINT
+    checks["slow_circuit"] = crosscheck.slow_circuit(folder / "slow_circuit", kit=kit)
+    print(f"[report] slow charge difference against AC at "
+          f"{checks['slow_circuit']['frequency']:g} Hz, {checks['slow_circuit']['cell']} "
+          f"{checks['slow_circuit']['well']}-well: {checks['slow_circuit']['difference']:+.2%}",
+          flush=True)
+    source = cells.build_json(point.cell)
+    branch = crosscheck.committed_branch(source, point.state, crosscheck.SLOW_WELL)
+    if branch is None:
+        raise report.ReportError(f"{display(source)}: the {crosscheck.SLOW_WELL}-well element "
+                                 f"of state {point.state} carries no slow branch, so the slow "
+                                 f"element check has nothing to run")
+    checks["slow_element"] = crosscheck.slow_element(branch, point.temp, point.fbb,
+                                                     folder / "slow_element",
+                                                     well=crosscheck.SLOW_WELL)
+    checks["slow_element"].update(cell=point.cell, state=point.state)
+    print(f"[report] slow branch of {point.cell} state {point.state} against ngspice at "
+          f"{checks['slow_element']['frequency']:.4g} Hz: "
+          f"{checks['slow_element']['difference']:+.2%}", flush=True)
+
     # the reference gate from its cells' own sessions
     gate = reference.measured_gate(kit, Path(args.plots) / "reference")
     print(f"[report] reference gate: {gate.states} states, n-well {gate.gate['i_vpb']:.4g} A, "
           f"p-well {gate.gate['i_vnb']:.4g} A", flush=True)
 
     for cell in cells_data:
-        for path in report.plot_cell(cell, args.plots):
+        for path in report.plot_cell(cell, args.plots, results[cell.name]["errors"]):
             print(f"[report] wrote {path}", flush=True)
     listed = report.listed_wells()
-    if only is not None:
-        listed = {key: reason for key, reason in listed.items() if key[0] in only}
+    if sample is not None:
+        listed = {key: reason for key, reason in listed.items() if key[0] in sample}
     text = report.render(cells_data, results, checks, listed,
                          display(Path(args.plots)), gate)
     report.write(args.out, text)

@@ -102,8 +102,15 @@ def pool_map(function, jobs, workers=None):
         return list(executor.map(function, jobs))
 
 
+TABLE_ROW = re.compile(r"(\d+)((?:\s+\S+)+)")
+
+
 def parse_records(output, tag="@"):
-    """Split ngspice output into records: a tag line and the 'name = value' lines under it."""
+    """Split ngspice output into records: a tag line and the 'name = value' lines under it.
+
+    The rows of a vector table that `print` writes under a tag (an index, then one number per
+    vector) go to the record's "table" as lists of floats, in the order printed.
+    """
     records = []
     current = None
     for line in output.splitlines():
@@ -112,10 +119,23 @@ def parse_records(output, tag="@"):
             words = stripped[len(tag):].split()
             if not words:
                 raise SimulationError(f"empty record tag in ngspice output: {line!r}")
-            current = {"kind": words[0], "keys": words[1:], "values": {}}
+            current = {"kind": words[0], "keys": words[1:], "values": {}, "table": []}
             records.append(current)
             continue
         if current is None:
+            continue
+        row = TABLE_ROW.fullmatch(stripped)
+        if row:
+            try:
+                numbers = [float(word.rstrip(",")) for word in row.group(2).split()]
+            except ValueError:
+                raise SimulationError(f"unreadable table row in ngspice output: {line!r}") from None
+            if not all(math.isfinite(number) for number in numbers):
+                raise SimulationError(f"non-finite value in ngspice output: {line!r}")
+            if int(row.group(1)) != len(current["table"]):
+                raise SimulationError(f"table row {row.group(1)} out of order in ngspice output: "
+                                      f"{line!r}")
+            current["table"].append(numbers)
             continue
         match = re.fullmatch(r"([A-Za-z_][\w.]*)\s*=\s*(\S+)", stripped)
         if match:

@@ -100,7 +100,14 @@ def compare(tree, folder, models=None):
         outcome.solver_error = str(error)
         return outcome
     final_check(tree["name"], "ngspice", reference.voltages, reference.operating)
-    final_check(tree["name"], "the own solver", own.voltages, operating)
+
+    # An own run that has not settled by the end is an error of the own solver, counted with
+    # the others, so that the bench still reports every tree.
+    try:
+        final_check(tree["name"], "the own solver", own.voltages, operating)
+    except AgreementError as error:
+        outcome.solver_error = str(error)
+        return outcome
 
     # node voltages at every output time
     grid = netlists.output_times(netlist)

@@ -126,6 +126,7 @@ class Netlist:
     loads: dict = field(default_factory=dict)
     order: list = field(default_factory=list)
     tstop: float = 0.0
+    slow_left_out: list = field(default_factory=list)
 
     @property
     def vt(self):
@@ -235,6 +236,12 @@ def add_element(netlist, net, load, node, element, temp):
         junction = (x, node) if net == "n" else (node, x)
         netlist.diodes.append(Diode(f"{base}_x{index}", *junction, IS=s["ISJ"], N=s["NJ"]))
         inner.append(x)
+
+    # Slow branches are not written yet: both simulators see the fast element alone, so the
+    # island bench compares like with like, and the branch's node joins with the
+    # transistor-level islands.
+    if element.slow:
+        netlist.slow_left_out.append(f"{net}_{load}")
     return inner
 
 

@@ -56,6 +56,10 @@ class TreeError(ValueError):
     pass
 
 
+class ModelWithdrawn(TreeError):
+    """A load whose cell has no published model on one of its wells."""
+
+
 # generation
 def generate(kit, models=None, *, seed, loads, rth, fbb, temp, mix, squares=1.0, split=None,
              trunk=TRUNK_SEGMENTS, rise=RISE, name=None, out=None):
@@ -262,7 +266,7 @@ def well_entries(models, cell, state, files):
     path = Path(models) / f"{cell}.json"
     if path not in files:
         if not path.is_file():
-            raise TreeError(f"cell {cell}, state {state}: no model file {path}")
+            raise ModelWithdrawn(f"cell {cell}, state {state}: no model file {path}")
         try:
             files[path] = cells.load(path)
         except cells.ModelFileError as error:
@@ -272,7 +276,7 @@ def well_entries(models, cell, state, files):
     for well in WELLS:
         entry = wells.get(well) if isinstance(wells, dict) else None
         if not isinstance(entry, dict):
-            raise TreeError(f"cell {cell}, state {state}: no {well}-well model in {path}")
+            raise ModelWithdrawn(f"cell {cell}, state {state}: no {well}-well model in {path}")
         if entry.get("status") != "pass":
             raise TreeError(f"cell {cell}, state {state}: the {well}-well model in {path} has "
                             f"status {entry.get('status')!r}, not 'pass'")
@@ -412,6 +416,8 @@ def check(tree, models=None, where="tree"):
                    entry["squares"][well] * tree["sheet"][well])
         try:
             well_entries(models, entry["cell"], entry["state"], files)
+        except ModelWithdrawn as error:
+            raise ModelWithdrawn(f"{where}: load {entry['name']}: {error}") from None
         except TreeError as error:
             fail(f"load {entry['name']}: {error}")
 

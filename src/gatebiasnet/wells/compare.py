@@ -2,6 +2,7 @@
 import numpy as np
 
 from gatebiasnet.wells import fit
+from gatebiasnet.wells.measure import RAMP
 from gatebiasnet.wells.model import ModelError, cap_allowance, current_allowance, element_of
 
 # largest change of a model between two builds, in allowances at the measured point
@@ -19,14 +20,21 @@ def differences(first, second, data):
     for name, v, t, measured, labels, allowance in (
             ("current", data.current_v, data.current_t, data.current, data.current_labels,
              current_allowance),
-            ("capacitance", data.cap_v, data.cap_t, data.cap, data.cap_labels, cap_allowance)):
+            ("capacitance", data.cap_v, data.cap_t, data.cap, data.cap_labels, cap_allowance),
+            ("sweep", data.sweep_v, data.sweep_t, data.sweep, data.sweep_labels,
+             cap_allowance)):
         change = np.empty(v.size)
         for temp in np.unique(t):
             pick = t == temp
             if name == "current":
                 change[pick] = second.current(v[pick], temp) - first.current(v[pick], temp)
+            elif name == "capacitance":
+                change[pick] = (second.ramp_capacitance(v[pick], temp, RAMP)
+                                - first.ramp_capacitance(v[pick], temp, RAMP))
             else:
-                change[pick] = second.capacitance(v[pick], temp) - first.capacitance(v[pick], temp)
+                frequency = data.sweep_f[pick]
+                change[pick] = (second.capacitance_at(v[pick], temp, frequency)
+                                - first.capacitance_at(v[pick], temp, frequency))
         ratio = change / allowance(measured)
         if not np.all(np.isfinite(ratio)):
             raise CompareError("a compared model value is not finite")
@@ -72,7 +80,7 @@ def compare_cell(committed, rebuilt, rows, limit=LIMIT):
             where = f"{cell} {well}-well, {'state ' + state if state != 'mean' else 'state mean'}"
             data = fit.well_data(rows, well, None if state == "mean" else state,
                                  purposes=PURPOSES)
-            if data.current.size == 0 or data.cap.size == 0:
+            if data.current.size == 0 or data.cap.size == 0 or data.sweep.size == 0:
                 raise CompareError(f"{where}: no measured points to compare at")
             changes = differences(element(old, state, where + " (committed)"),
                                   element(new, state, where + " (rebuilt)"), data)

@@ -4,9 +4,10 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
+from gatebiasnet import spice
 from gatebiasnet.kit import get_kit
-from gatebiasnet.wells import fit, measure, nodes, paths
-from gatebiasnet.wells.model import CELSIUS_TO_KELVIN, K_OVER_Q
+from gatebiasnet.wells import cells, fit, measure, nodes, paths
+from gatebiasnet.wells.model import CELSIUS_TO_KELVIN, K_OVER_Q, ModelError, SlowBranch
 
 # The kit's bins are BSIM4 version 4.5, whose code gives a junction of zero area and perimeter
 # this saturation current (4.7 and later give zero). The cells carry no ad, as, pd or ps.
@@ -229,3 +230,148 @@ def ac_capacitance(folder, kit=None):
     if kinds != ["cap", "ac"]:
         raise CrossCheckError(f"{point.cell}: rows {kinds} are not one cap and one ac point")
     return ac_entry(rows[0]["c"], rows[1]["c"], point)
+
+
+# Slow branch
+SLOW_CIRCUIT_LIMIT = 0.02
+SLOW_ELEMENT_LIMIT = 0.02
+
+# nor3_4 with B high leaves a weakly driven node on the n-well, whose charge lags the usual
+# 2 ns ramps (9.71 fF against 11.05 fF at 1 MHz). Both points therefore run slow, at 2 us
+# ramps and 1 kHz, where the branch keeps up.
+SLOW_POINT = FixedPoint("nor3_4", "010", 0.55, 125.0)
+SLOW_WELL = "n"
+SLOW_RAMP = 2e-6
+SLOW_STEP = 2e-8
+SLOW_FREQUENCY = 1e3
+
+
+def slow_steps(point, well, inputs):
+    """Deck steps of the slow point: the state, a charge difference and one AC frequency."""
+    low, high = measure.cap_window(point.fbb)
+    held = "p" if well == "n" else "n"
+    source = measure.SOURCES[well]
+    charge = spice.render_template(
+        "cap_point.ctl", state=point.state, well=well, fbb_n=point.fbb, fbb_p=point.fbb,
+        source=source, held=measure.SOURCES[held], fbb_held=point.fbb, low=low, high=high,
+        t_start=measure.RAMP_START, t_top=measure.RAMP_START + SLOW_RAMP,
+        t_end=measure.RAMP_START + 2 * SLOW_RAMP, step=SLOW_STEP)
+    ac = spice.render_template("ac_point.ctl", state=point.state, well=well, fbb_n=point.fbb,
+                               fbb_p=point.fbb, source=source, frequency=SLOW_FREQUENCY)
+    return "\n".join([measure.state_step(inputs, point.state), charge, ac])
+
+
+def slow_circuit_entry(charge, ac, point=SLOW_POINT, well=SLOW_WELL, limit=SLOW_CIRCUIT_LIMIT):
+    """Slow charge difference against the low-frequency AC capacitance, judged on its limit."""
+    entry = ac_entry(charge, ac, point, well, limit)
+    entry.update(ramp=SLOW_RAMP, frequency=SLOW_FREQUENCY)
+    return entry
+
+
+def slow_circuit(folder, kit=None):
+    """Charge difference over 2 us ramps and AC capacitance at 1 kHz of the nor3_4 n-well,
+    state 010, in one session."""
+    kit = kit or get_kit()
+    point = SLOW_POINT
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # write the cell and its bias sources
+    netlist = folder / "cell.spice"
+    netlist.write_text(kit.subckt(point.cell))
+    fragment = folder / "bias.inc"
+    fragment.write_text(measure.fragment(point.cell, kit))
+
+    # run both points in one session
+    steps = slow_steps(point, SLOW_WELL, kit.inputs(point.cell))
+    deck = spice.render_template("wells.sp", cell=kit.full_name(point.cell), temp=point.temp,
+                                 models=kit.models_line(), netlist=netlist.resolve(),
+                                 fragment=fragment.name, steps=steps)
+    try:
+        output = spice.run_ngspice(deck, folder, name="slow")
+    except spice.SimulationError as error:
+        raise CrossCheckError(f"{point.cell} at {point.temp:g} C: {error}") from None
+
+    # read both rows back
+    points = [measure.Point("cap", point.fbb, point.fbb, SLOW_WELL),
+              measure.Point("ac", point.fbb, point.fbb, SLOW_WELL)]
+    try:
+        rows = measure.collect(point.cell, point.temp, points, [point.state], output)
+    except measure.MeasurementError as error:
+        raise CrossCheckError(str(error)) from None
+    return slow_circuit_entry(rows[0]["c"], rows[1]["c"], point)
+
+
+def committed_branch(path, state=SLOW_POINT.state, well=SLOW_WELL):
+    """The slow branch of one state's element in a model file, or None if it has none."""
+    data = cells.load(path)
+    try:
+        element = data["wells"][well]["elements"][state]
+    except (KeyError, TypeError):
+        raise CrossCheckError(f"{path}: no {well}-well element for state {state}") from None
+    slow = element.get("parameters", {}).get("slow", [])
+    if not slow:
+        return None
+    try:
+        return SlowBranch.from_dict(slow[0])
+    except ModelError as error:
+        raise CrossCheckError(f"{path}: {well}-well state {state}: {error}") from None
+
+
+def slow_values(branch, temp, fbb, well, vdd=paths.VDD):
+    """Deck values of one branch: its SPICE parameters, bias and step frequency."""
+    where = f"slow branch, {well}-well, {fbb} V, {temp:g} C"
+    p = {name: finite(float(value), f"{where}: {name}") for name, value in branch.at(temp).items()}
+    conductance = finite(float(branch.conductance(fbb, temp)), f"{where}: conductance")
+    capacitance = finite(float(branch.charge_capacitance(fbb, temp)), f"{where}: capacitance")
+    if not (conductance > 0 and capacitance > 0):
+        raise CrossCheckError(f"{where}: no step to run at (conductance {conductance:.4g} S, "
+                              f"capacitance {capacitance:.4g} F)")
+
+    # place the well and orient the charge so that both forward-bias it by fbb
+    if well == "n":
+        well_volts, bias, anode, cathode = vdd - fbb, "v(vpwr) - v(well)", "vpwr", "s"
+    else:
+        well_volts, bias, anode, cathode = fbb, "v(well)", "s", "0"
+    return {"well": well, "fbb": fbb, "temp": temp, "vdd": vdd, "well_volts": well_volts,
+            "bias": bias, "anode": anode, "cathode": cathode, "g1": repr(p["G1"]),
+            "g2": repr(p["G2"]), "slope": repr(p["SLOPE"]), "cjo": repr(p["CJO"]),
+            "vj": repr(p["VJ"]), "m": repr(p["M"]), "fc": repr(p["FC"]),
+            "frequency": repr(conductance / (2 * math.pi * capacitance))}
+
+
+def slow_element_entry(ngspice, model, well=SLOW_WELL, fbb=SLOW_POINT.fbb,
+                       temp=SLOW_POINT.temp, frequency=None, limit=SLOW_ELEMENT_LIMIT):
+    """The model's branch capacitance against the one ngspice gives, judged on its limit."""
+    where = f"slow branch, {well}-well, {fbb} V, {temp:g} C"
+    ngspice = finite(ngspice, f"{where}: ngspice capacitance")
+    model = finite(model, f"{where}: model capacitance")
+    if not (ngspice > 0 and model > 0):
+        raise CrossCheckError(f"{where}: capacitances must be positive "
+                              f"(ngspice {ngspice:.4g} F, model {model:.4g} F)")
+    difference = model / ngspice - 1
+    entry = {"well": well, "fbb": fbb, "temp": temp, "frequency": frequency, "ngspice": ngspice,
+             "model": model, "difference": difference, "limit": limit}
+    if abs(difference) > limit:
+        raise CrossCheckError(f"{where}: model {model * 1e15:.4f} fF is {difference:+.2%} from "
+                              f"ngspice {ngspice * 1e15:.4f} fF, outside {limit:.0%}")
+    return entry
+
+
+def slow_element(branch, temp, fbb, folder, well=SLOW_WELL):
+    """AC capacitance of one branch alone in ngspice at its step frequency, against the model."""
+    values = slow_values(branch, temp, fbb, well)
+    frequency = float(values["frequency"])
+    deck = spice.render_template("slow_branch_ac.sp", **values)
+    where = f"slow branch, {well}-well, {fbb} V, {temp:g} C"
+    try:
+        output = spice.run_ngspice(deck, folder, name="slow_branch")
+    except spice.SimulationError as error:
+        raise CrossCheckError(f"{where}: {error}") from None
+
+    records = [record for record in spice.parse_records(output) if record["kind"] == "slow"]
+    if len(records) != 1 or "c_ac" not in records[0]["values"]:
+        raise CrossCheckError(f"{where}: ngspice printed no single c_ac")
+    ngspice = records[0]["values"]["c_ac"]
+    model = float(branch.admittance(fbb, temp, frequency).imag) / (2 * math.pi * frequency)
+    return slow_element_entry(ngspice, model, well, fbb, temp, frequency)

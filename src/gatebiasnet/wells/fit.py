@@ -7,10 +7,10 @@ import lmfit
 import numpy as np
 
 from gatebiasnet.spice import worker_count
-from gatebiasnet.wells import paths
+from gatebiasnet.wells import measure, paths
 from gatebiasnet.wells.paths import forward
-from gatebiasnet.wells.model import (CELSIUS_TO_KELVIN, K_OVER_Q, Average, Element, ModelError,
-                                     StackPath, element_of,
+from gatebiasnet.wells.model import (CAP_ABS, CELSIUS_TO_KELVIN, K_OVER_Q, Average, Element,
+                                     ModelError, SlowBranch, StackPath, arrhenius, element_of,
                                      cap_allowance, current_allowance, excess, worst)
 
 WELLS = ("n", "p")
@@ -79,7 +79,33 @@ BOUNDS = {
     "tied": (0.0, 1.0),
     "EA": (-2.0, 2.0),
     "VR": (0.05, 1e3),
+    "branch": (0.0, 1.0),
+    "CS_fF": (0.0, 1000.0),
+    "VJS": (0.1, 3.0),
+    "MS": (0.02, 0.98),
+    "TCS": (-0.01, 0.01),
+    "TPS": (-0.01, 0.01),
+    "log_GS1": (-22.0, -2.0),
+    "EAS1": (-1.0, 2.0),
+    "log_GS2": (-30.0, -2.0),
+    "EAS_step": (0.0, 3.0),
+    "NS": (0.5, 50.0),
+    "TNS": (-0.004, 0.05),
 }
+
+# Slow branch. The two Arrhenius terms are ordered (EAS2 = EAS1 + EAS_step), so that they
+# cannot swap, and held near the energies seen on nor3_4 (0.1 eV cold, 0.6 eV hot) where one
+# term is enough.
+SLOW_PARAMS = ("CS_fF", "VJS", "MS", "TCS", "TPS", "log_GS1", "EAS1", "log_GS2", "EAS_step",
+               "NS", "TNS")
+SLOW_ANCHORS = {"VJS": (0.8, 1.0), "MS": (0.5, 0.5), "TCS": (0.0, 0.01), "TPS": (0.0, 0.01),
+                "EAS1": (0.1, 1.0), "EAS_step": (0.5, 1.0), "TNS": (0.0, 0.01)}
+
+# a conductance this close to its upper bound (in decades) counts as on it
+GS_MARGIN = 1e-6
+
+# the sweep's step is read between these two frequencies for the branch's start
+STEP_BAND = (1.0, 1e9)
 
 
 # Each part of the split is fitted relative to its own size down to this resolution, so that
@@ -134,11 +160,20 @@ class WellData:
     leak: np.ndarray = None
     internal: np.ndarray = None
     node: np.ndarray = None
+    sweep_v: np.ndarray = None
+    sweep_t: np.ndarray = None
+    sweep_f: np.ndarray = None
+    sweep: np.ndarray = None
+    sweep_labels: list = field(default_factory=list)
 
     def check(self, what):
         if self.current.size < 4 or self.cap.size < 4:
             raise FitError(f"{what}: too few points to fit ({self.current.size} currents, "
                            f"{self.cap.size} capacitances)")
+        if self.sweep.size == 0:
+            raise FitError(f"{what}: the fit points carry no AC sweep")
+        if not np.all(np.isfinite(self.sweep)):
+            raise FitError(f"{what}: a measured sweep value is not finite")
         for name in ("current", "cap", "direct", "leak", "internal"):
             values = getattr(self, name)
             if values is None:
@@ -176,6 +211,7 @@ def well_data(rows, well, state=None, purposes=("fit",), both_wells=True):
 
     currents = {}
     caps = {}
+    sweeps = {}
     for row in rows:
         if not keep(row):
             continue
@@ -188,6 +224,9 @@ def well_data(rows, well, state=None, purposes=("fit",), both_wells=True):
                                                  parts(row, well)))
         elif row["kind"] == "cap" and row["well"] == well:
             caps.setdefault(key, []).append((fbb, row["c"], row["state"], None))
+        elif (row["kind"] == "sweep" and row["well"] == well
+              and row["frequency"] <= measure.JUDGED_MAX * (1 + measure.FREQUENCY_MATCH)):
+            sweeps.setdefault(key + (row["frequency"],), []).append(row["c"])
 
     def arrays(table):
         keys = sorted(table)
@@ -216,12 +255,22 @@ def well_data(rows, well, state=None, purposes=("fit",), both_wells=True):
 
     cv, ct, cy, clabels = arrays(currents)
     kv, kt, ky, klabels = arrays(caps)
-    return WellData(cv, ct, cy, kv, kt, ky, clabels, klabels, *split(currents))
+    keys = sorted(sweeps)
+    sweep = {
+        "sweep_v": np.array([k[1] if well == "n" else k[2] for k in keys]),
+        "sweep_t": np.array([k[0] for k in keys]),
+        "sweep_f": np.array([k[3] for k in keys]),
+        "sweep": np.array([np.mean(sweeps[k]) for k in keys]),
+        "sweep_labels": [f"{'mean' if state is None else 'state ' + state}, {k[0]:g} C, "
+                         f"FBB n={k[1]:g} p={k[2]:g} V, {k[3]:.4g} Hz" for k in keys],
+    }
+    return WellData(cv, ct, cy, kv, kt, ky, clabels, klabels, *split(currents), **sweep)
 
 
 def element_from(params, stack=()):
     values = {name: params[name].value for name in params
-              if not name.startswith("log_") and not name.endswith(("_fF", "_ps"))}
+              if not name.startswith("log_") and not name.endswith(("_fF", "_ps"))
+              and name not in SLOW_PARAMS}
     for name in ("IS", "IS2", "CJO", "IR"):
         values[name] = 10 ** params["log_" + name].value
     values["C0"] = params["C0_fF"].value * 1e-15
@@ -229,7 +278,17 @@ def element_from(params, stack=()):
     if values.pop("tied") > 0.5:
         for name in ("N", "EG", "XTI"):
             values[name + "2"] = values[name]
-    return Element(**values, stack=tuple(stack))
+    slow = (slow_branch(params),) if values.pop("branch") > 0.5 else ()
+    return Element(**values, stack=tuple(stack), slow=slow)
+
+
+def slow_branch(params):
+    return SlowBranch(CS=params["CS_fF"].value * 1e-15, VJS=params["VJS"].value,
+                      MS=params["MS"].value, TCS=params["TCS"].value, TPS=params["TPS"].value,
+                      GS1=10 ** params["log_GS1"].value, EAS1=params["EAS1"].value,
+                      GS2=10 ** params["log_GS2"].value,
+                      EAS2=params["EAS1"].value + params["EAS_step"].value, NS=params["NS"].value,
+                      TNS=params["TNS"].value)
 
 
 CURRENT_PARAMS = ("log_IS", "N", "RS", "EG", "XTI")
@@ -249,6 +308,9 @@ def anchors(params):
     if params["log_IS2"].vary and params["tied"].value > 0.5:
         ratio = params["log_IS2"].value - params["log_IS"].value
         terms.append(ANCHOR_WEIGHT * (ratio - TIED_SHARE[0]) / TIED_SHARE[1])
+    if params["branch"].value > 0.5:
+        terms += [ANCHOR_WEIGHT * (params[name].value - value) / scale
+                  for name, (value, scale) in SLOW_ANCHORS.items() if params[name].vary]
     return np.array(terms)
 
 
@@ -268,14 +330,22 @@ def residuals(params, data, classes=("current", "cap"), anchored=False):
             parts.append(part_residual(main[1] + second[1], data.direct[pick]))
         pick = data.cap_t == temp
         if "cap" in classes and pick.any():
-            model = element.capacitance(data.cap_v[pick], temp)
+            model = element.ramp_capacitance(data.cap_v[pick], temp, measure.RAMP)
             parts.append((model - data.cap[pick]) / cap_allowance(data.cap[pick]))
+        pick = data.sweep_t == temp
+        if "sweep" in classes and pick.any():
+            model = element.capacitance_at(data.sweep_v[pick], temp, data.sweep_f[pick])
+            parts.append((model - data.sweep[pick]) / cap_allowance(data.sweep[pick]))
     # keep VJ and CJO sane over the whole temperature range
     element_low = []
     for temp in GUARD_TEMPS:
         p = element.at(temp)
         element_low.append(max(0.0, GUARD_VJ - p["VJ"]) * 100)
         element_low.append(max(0.0, -p["CJO"]) * 1e17)
+        for slow in element.slow:
+            q = slow.at(temp)
+            element_low.append(max(0.0, GUARD_VJ - q["VJ"]) * 100)
+            element_low.append(max(0.0, -q["CJO"]) * 1e17)
     parts.append(np.array(element_low))
     if anchored:
         parts.append(anchors(params))
@@ -307,8 +377,68 @@ def start(data):
         "log_CJO": math.log10(max(0.5 * c_zero, 1e-17)),
         "VJ": 0.7, "M": GRADING, "FC": 0.5, "EG": 0.1, "XTI": 0.0, "CTA": 0.0, "TPB": 0.0,
         "C0_fF": 0.5 * c_zero * 1e15, "TC0": 0.0, "log_IR": math.log10(min(max(leak, 1e-17), 1e-9)),
-        "EA": 0.05, "VR": 1.0, "tied": 0.0,
+        "EA": 0.05, "VR": 1.0, "tied": 0.0, "branch": 0.0,
+        "CS_fF": 0.0, "VJS": 0.8, "MS": 0.5, "TCS": 0.0, "TPS": 0.0, "log_GS1": -12.0, "EAS1": 0.1,
+        "log_GS2": -12.0, "EAS_step": 0.5, "NS": 5.0, "TNS": 0.0,
     }
+
+
+def slow_start(data):
+    """Branch values from the sweep: its charge is the drop from the lowest frequency to the
+    top of the band, and its conductance 2 pi f C where half of it is left.
+
+    The flat term takes the coldest temperature's median conductance with 0.1 eV. The
+    exponential term takes a line through the hottest temperature's conductance less the flat
+    term, where the step is widest in frequency, with 0.6 eV.
+    Returns None where no fit point shows a drop above the capacitance floor.
+    """
+    points = {}
+    for index in range(data.sweep.size):
+        key = (data.sweep_t[index], data.sweep_v[index])
+        points.setdefault(key, []).append(index)
+    estimates = []
+    for (temp, v), members in sorted(points.items()):
+        members = sorted(members, key=lambda k: data.sweep_f[k])
+        f = data.sweep_f[members]
+        c = data.sweep[members]
+        band = (f >= STEP_BAND[0]) & (f <= STEP_BAND[1])
+        if band.sum() < 2:
+            continue
+        low, high = c[band][0], c[band][-1]
+        drop = low - high
+        if drop <= CAP_ABS:
+            continue
+        half = high + 0.5 * drop
+        above = np.flatnonzero(c[band] < half)
+        if above.size == 0 or above[0] == 0:
+            continue
+        k = above[0]
+        fb, cb = np.log(f[band]), c[band]
+        step = math.exp(fb[k - 1] + (half - cb[k - 1]) / (cb[k] - cb[k - 1]) * (fb[k] - fb[k - 1]))
+        estimates.append((temp, v, drop, 2 * math.pi * step * drop))
+    if not estimates:
+        return None
+    table = np.array(estimates)
+    temps = np.unique(table[:, 0])
+
+    # flat term from the coldest temperature, exponential term from the hottest
+    cold = table[table[:, 0] == temps[0]]
+    gs1 = float(np.median(cold[:, 3])) / arrhenius(1.0, 0.1, temps[0] + CELSIUS_TO_KELVIN)
+    hottest = table[table[:, 0] == temps[-1]]
+    kelvin = temps[-1] + CELSIUS_TO_KELVIN
+    rest = hottest[:, 3] - arrhenius(gs1, 0.1, kelvin)
+    ns, g2 = 5.0, float(np.median(hottest[:, 3]))
+    keep = rest > 0
+    if keep.sum() >= 2 and np.ptp(hottest[keep, 1]) > 0.1:
+        slope, offset = np.polyfit(hottest[keep, 1], np.log(rest[keep]), 1)
+        if slope > 0:
+            ns = float(np.clip(1 / (slope * K_OVER_Q * kelvin), 1.0, 40.0))
+            g2 = math.exp(offset)
+    gs2 = g2 / arrhenius(1.0, 0.6, kelvin)
+    nominal = table[np.abs(table[:, 0] - 25) == np.min(np.abs(table[:, 0] - 25))]
+    return {"CS_fF": float(np.median(nominal[:, 2])) * 1e15, "VJS": 0.8, "MS": 0.5, "TCS": 0.0,
+            "TPS": 0.0, "log_GS1": math.log10(gs1), "EAS1": 0.1, "log_GS2": math.log10(gs2),
+            "EAS_step": 0.5, "NS": ns, "TNS": 0.0, "branch": 1.0}
 
 
 def make_params(values):
@@ -479,7 +609,7 @@ def fit_role(params, data, cap_names, names, stack=(), what="well"):
     A start whose stages do not meet their tolerance is dropped, because it has no end point
     to compare, and the role is unsettled only when every start is. The score is the whole
     element's worst error on the fit points against the class bounds, with the stack path and
-    the leakage branch in place.
+    the leakage branch in place, over the currents and the charge differences.
     """
     c_zero = float(np.median(data.cap[np.abs(data.cap_v) < 0.11]))
     best = None
@@ -499,7 +629,7 @@ def fit_role(params, data, cap_names, names, stack=(), what="well"):
             best = (cost, trial)
     if best is None:
         raise UnsettledFit(failures[0])
-    judged = judge(element_from(best[1], stack), data)
+    judged = judge(element_from(best[1], stack), data, sweep=False)
     return max(judged["current_excess"], judged["capacitance_excess"]), best[1], failures
 
 
@@ -523,7 +653,7 @@ def choose(scores):
     return int(order[0])
 
 
-def fit_well(data, what="well"):
+def fit_well(data, what="well", slow=False):
     """Fit one element part by part, then the capacitance with the diodes, since RS enters both.
 
     The stack path takes the junctions on floating stack nodes, the leakage branch the reverse
@@ -532,7 +662,8 @@ def fit_well(data, what="well"):
     the fit points is taken, because the freer roles follow the fit temperatures but stray
     between them. A freer role whose fit does not meet its tolerance is dropped with its
     reason, because its diodes trade temperature laws along a valley that ends on the bounds.
-    The tied role must converge.
+    The tied role must converge. With slow, the state has a weakly driven node on the well,
+    and a slow branch is fitted with the capacitance wherever the sweep shows its step.
     Returns the element and the role, the scores, the dropped roles and the parts' worst errors.
     """
     data.check(what)
@@ -544,6 +675,23 @@ def fit_well(data, what="well"):
     params = fit_leak(make_params(start(data)), data, what)
     worst_parts["leak"] = float(np.max(np.abs(leak_residuals(params, data))))
     current, _ = stage(params, data, CURRENT_PARAMS, ("current",), what)
+
+    # branch start from the sweep's step
+    slow_names = ()
+    branch_note = "no weakly driven node on this well"
+    if slow:
+        values = slow_start(data)
+        if values is None:
+            branch_note = (f"dropped: the sweep drops by no more than {CAP_ABS * 1e15:g} fF "
+                           f"at any fit point")
+        else:
+            for name, value in values.items():
+                low, high = BOUNDS[name]
+                current[name].value = float(np.clip(value, low, high))
+            # the branch joins at the sweep stage, since a 2 ns ramp barely sees it
+            current["branch"].value = 0.0
+            slow_names = SLOW_PARAMS
+            branch_note = "fitted"
     names = []
     scores = []
     fitted = []
@@ -565,9 +713,24 @@ def fit_well(data, what="well"):
             dropped_starts[role] = failures
         if score <= ENOUGH:
             break
+    # The capacitance parameters, which carry no current, and the slow branch are fitted to the
+    # charge difference and the sweep together once the role is chosen. The sweep has some
+    # forty points for each charge difference, so it stays out of the role's stages, where it
+    # would outweigh the currents through RS.
     try:
         index = choose(scores)
-        element = element_from(fitted[index], stack)
+        chosen = fitted[index].copy()
+        chosen["branch"].value = 1.0 if slow_names else 0.0
+        chosen, _ = stage(chosen, data, CAP_PARAMS + slow_names, ("cap", "sweep"), what)
+        if slow_names:
+            conductance_limit(chosen, what)
+        if slow_names and below_floor(slow_branch(chosen), data):
+            chosen = chosen.copy()
+            chosen["branch"].value = 0.0
+            chosen, _ = stage(chosen, data, CAP_PARAMS, ("cap", "sweep"), what)
+            branch_note = (f"dropped: its charge stays below {CAP_ABS * 1e15:g} fF at every "
+                           f"fit point")
+        element = element_from(chosen, stack)
         element.validate()
     except UnsettledFit as error:
         raise UnsettledFit(f"{what}: {error}") from None
@@ -579,50 +742,94 @@ def fit_well(data, what="well"):
     direct = np.concatenate([m[1] + s[1] for m, s in zip(main, second)])
     worst_parts["direct"] = float(np.max(np.abs(part_residual(direct, data.direct[order]))))
     detail = {"role": names[index], "scores": dict(zip(names, scores)), "dropped": dropped,
-              "dropped_starts": dropped_starts, "parts": worst_parts}
+              "dropped_starts": dropped_starts, "parts": worst_parts, "slow": branch_note}
     return element, detail
 
 
-def judge(element, data):
-    """Worst normalised error per class, with the point where it occurs."""
+def conductance_limit(params, what):
+    """A branch conductance on the upper end of its range has not settled: the optimum lies
+    past the fit's limit, and the step would sit where the bound put it."""
+    for name in ("log_GS1", "log_GS2"):
+        high = BOUNDS[name][1]
+        if params[name].value >= high - GS_MARGIN:
+            raise UnsettledFit(f"{what}: the slow branch's {name[4:]} ran to the fit's limit "
+                               f"of 1e{high:g} S")
+
+
+def current_worst_of(ratio, data, order):
+    return worst(ratio, [data.current_labels[k] for k in order])
+
+
+def below_floor(branch, data):
+    """True when the branch's charge stays below the capacitance floor at every fit point."""
+    return bool(np.all(branch.charge_capacitance(data.cap_v, data.cap_t) < CAP_ABS))
+
+
+def judge(element, data, sweep=True):
+    """Worst normalised error per class, with the point where it occurs.
+
+    The capacitance class holds the charge differences and, with sweep, C(f) at every swept
+    frequency up to the top of the judged band.
+    """
     current_model = np.concatenate([element.current(data.current_v[data.current_t == t], t)
                                     for t in np.unique(data.current_t)])
     order = np.concatenate([np.flatnonzero(data.current_t == t) for t in np.unique(data.current_t)])
     current_ratio = excess(current_model, data.current[order], current_allowance)
-    cap_model = np.concatenate([element.capacitance(data.cap_v[data.cap_t == t], t)
+    cap_model = np.concatenate([element.ramp_capacitance(data.cap_v[data.cap_t == t], t,
+                                                         measure.RAMP)
                                 for t in np.unique(data.cap_t)])
     cap_order = np.concatenate([np.flatnonzero(data.cap_t == t) for t in np.unique(data.cap_t)])
-    cap_ratio = excess(cap_model, data.cap[cap_order], cap_allowance)
-    current_worst = worst(current_ratio, [data.current_labels[k] for k in order])
-    cap_worst = worst(cap_ratio, [data.cap_labels[k] for k in cap_order])
+    charge_ratio = excess(cap_model, data.cap[cap_order], cap_allowance)
+    charge_labels = [data.cap_labels[k] for k in cap_order]
+    if not sweep:
+        charge_worst = worst(charge_ratio, charge_labels)
+        return {"current_excess": current_worst_of(current_ratio, data, order)[0],
+                "capacitance_excess": charge_worst[0]}
+    sweep_order = np.concatenate([np.flatnonzero(data.sweep_t == t)
+                                  for t in np.unique(data.sweep_t)])
+    sweep_model = np.concatenate([
+        element.capacitance_at(data.sweep_v[data.sweep_t == t], t, data.sweep_f[data.sweep_t == t])
+        for t in np.unique(data.sweep_t)])
+    sweep_ratio = excess(sweep_model, data.sweep[sweep_order], cap_allowance)
+    sweep_labels = [data.sweep_labels[k] for k in sweep_order]
+    current_worst = current_worst_of(current_ratio, data, order)
+    charge_worst = worst(charge_ratio, charge_labels)
+    sweep_worst = worst(sweep_ratio, sweep_labels)
+    cap_ratio = np.concatenate([charge_ratio, sweep_ratio])
+    cap_worst = worst(cap_ratio, charge_labels + sweep_labels)
     return {
         "current_excess": current_worst[0], "current_worst_at": current_worst[1],
         "capacitance_excess": cap_worst[0], "capacitance_worst_at": cap_worst[1],
+        "charge_excess": charge_worst[0], "charge_worst_at": charge_worst[1],
+        "sweep_excess": sweep_worst[0], "sweep_worst_at": sweep_worst[1],
         "current_ratios": current_ratio, "capacitance_ratios": cap_ratio,
+        "capacitance_labels": charge_labels + sweep_labels,
     }
 
 
 # Whole cell
 def judge_held(element, rows, well, state):
     data = well_data(rows, well, state, purposes=("held", "single"))
-    if data.current.size == 0 or data.cap.size == 0:
+    if data.current.size == 0 or data.cap.size == 0 or data.sweep.size == 0:
         raise FitError(f"well {well}, state {state or 'mean'}: no held-out points to judge")
     return summary(judge(element, data))
 
 
 def summary(judged):
-    return {key: value for key, value in judged.items() if not key.endswith("_ratios")}
+    return {key: value for key, value in judged.items()
+            if not key.endswith(("_ratios", "_labels"))}
 
 
 def fit_one(job):
     """One element, or the reason it could not be settled, which keeps its well out of models/."""
-    rows, well, state, cell = job
+    rows, well, state, cell, slow = job
     what = f"{cell} {well}-well, state {state}"
     data = well_data(rows, well, state)
     points = {"current": int(data.current.size), "capacitance": int(data.cap.size),
+              "sweep": int(data.sweep.size),
               "temps": sorted({float(t) for t in data.current_t})}
     try:
-        element, detail = fit_well(data, what)
+        element, detail = fit_well(data, what, slow)
     except UnsettledFit as error:
         return {"unsettled": str(error), "fit_points": points}
     return {
@@ -655,14 +862,22 @@ def mean_entry(rows, well, state_list, elements):
     }
 
 
-def fit_cell(cell, rows, state_list, workers=None):
-    """Every state's element and the state mean, for both wells; a well passes only whole."""
+def fit_cell(cell, rows, state_list, slow, workers=None):
+    """Every state's element and the state mean, for both wells; a well passes only whole.
+
+    slow names the wells and states whose switch-level evaluation finds a weakly driven node,
+    as {(well, state): nodes}; those elements may carry a slow branch.
+    """
     workers = workers or worker_count()
-    jobs = [(rows, well, state, cell) for well in WELLS for state in state_list]
+    by_state = {}
+    for row in rows:
+        by_state.setdefault(row["state"], []).append(row)
+    jobs = [(by_state.get(state, []), well, state, cell, bool(slow[(well, state)]))
+            for well in WELLS for state in state_list]
     results = pool(fit_one, jobs, workers)
 
     wells = {}
-    for (_, well, state, _), result in zip(jobs, results):
+    for (_, well, state, _, _), result in zip(jobs, results):
         entry = wells.setdefault(well, {"elements": {}})
         entry["elements"][state] = result
     for well, entry in wells.items():

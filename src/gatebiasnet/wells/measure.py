@@ -1,6 +1,7 @@
 # Well current and capacitance measurement
 import csv
 import itertools
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -19,6 +20,15 @@ RAMP = 2e-9
 RAMP_START = 0.1e-9
 RAMP_STEP = 20e-12
 AC_FREQUENCY = 1e6
+
+# AC sweep at every capacitance point: five points per decade from 1 Hz to 10 GHz at the fit
+# points, and the geometric midpoints between them at the held-out points. C(f) is judged up
+# to 1 GHz; above it the kit's body network rolls the capacitance off and the sweep is reported.
+PER_DECADE = 5
+SWEEP_DECADES = (0, 10)
+JUDGED_MAX = 1e9
+# a printed frequency matches its grid point within this fraction
+FREQUENCY_MATCH = 1e-6
 WELLS = ("n", "p")
 SOURCES = {"n": "vnw", "p": "vpw"}
 
@@ -26,6 +36,7 @@ PATH_FIELDS = ["direct_n", "reverse_n", "internal_n", "node_n",
                "direct_p", "reverse_p", "internal_p", "node_p"]
 ROW_FIELDS = ["purpose", "kind", "state", "temp", "well", "fbb_n", "fbb_p",
               "i_vpb", "i_vnb", "c"] + PATH_FIELDS
+SWEEP_FIELDS = ["purpose", "state", "temp", "well", "fbb_n", "fbb_p", "frequency", "c"]
 RAW_FIELDS = ["state", "temp", "fbb_n", "fbb_p", "well", "device", "quantity", "node", "class",
               "value"]
 
@@ -70,7 +81,38 @@ def fit_points(temp):
         return []
     points = [Point("dc", v, v) for v in steps(CURRENT_STEP)]
     points += [Point("cap", v, v, well) for well in WELLS for v in steps(CAP_STEP)]
-    return points
+    return with_sweeps(points)
+
+
+def with_sweeps(points):
+    """The points, each capacitance point followed by an AC sweep at the same bias.
+
+    The kit's body charge steps at zero bias, and an AC analysis at exactly 0 V falls on its
+    reverse side (nor3_4 n-well, state 100, 125 C, 1 GHz: 6.13 fF at 0 V, 5.85 fF at 50 mV).
+    A sweep at 0 V therefore runs at the centre of the charge difference's window, 5 mV,
+    on both wells where both sit at 0 V.
+    """
+    result = []
+    for point in points:
+        result.append(point)
+        if point.kind == "cap":
+            fbb_n, fbb_p = (sweep_bias(point.fbb_n), sweep_bias(point.fbb_p))
+            if point.fbb > 0:
+                fbb_n, fbb_p = point.fbb_n, point.fbb_p
+            result.append(Point("sweep", fbb_n, fbb_p, point.well, point.purpose))
+    return result
+
+
+def sweep_bias(fbb):
+    return round(CAP_DV / 2, 6) if fbb == 0 else fbb
+
+
+def frequencies(purpose):
+    """Sweep frequencies of a point: the fit grid, or the midpoints between its points."""
+    low, high = SWEEP_DECADES
+    if purpose == "fit":
+        return [10.0 ** (low + k / PER_DECADE) for k in range((high - low) * PER_DECADE + 1)]
+    return [10.0 ** (low + (k + 0.5) / PER_DECADE) for k in range((high - low) * PER_DECADE)]
 
 
 def held_points(temp):
@@ -90,7 +132,7 @@ def held_points(temp):
         points.append(Point("dc", 0.0, v, purpose="single"))
         points.append(Point("cap", v, 0.0, "n", purpose="single"))
         points.append(Point("cap", 0.0, v, "p", purpose="single"))
-    return points
+    return with_sweeps(points)
 
 
 def states(inputs):
@@ -132,6 +174,14 @@ def point_step(point, state, probes=None):
                                      probe_names="".join(" " + name for name in names))
     held = "p" if point.well == "n" else "n"
     fbb_held = point.fbb_p if point.well == "n" else point.fbb_n
+    if point.kind == "sweep":
+        grid = frequencies(point.purpose)
+        # ngspice spaces the points evenly in log between start and stop, printed first by
+        # `print` as the sweep's scale
+        return spice.render_template("sweep_point.ctl", state=state, well=point.well,
+                                     fbb_n=point.fbb_n, fbb_p=point.fbb_p,
+                                     source=SOURCES[point.well], per_decade=PER_DECADE,
+                                     start=repr(grid[0]), stop=repr(grid[-1]))
     if point.kind == "ac":
         return spice.render_template("ac_point.ctl", state=state, well=point.well,
                                      fbb_n=point.fbb_n, fbb_p=point.fbb_p,
@@ -210,13 +260,13 @@ def collect(cell, temp, points, state_list, output, plan=None, raw=None):
         keys = record["keys"]
         if kind == "dc" and len(keys) == 3:
             key = ("dc", keys[0], "", f"{float(keys[1]):.4f}", f"{float(keys[2]):.4f}")
-        elif kind in ("cap", "ac") and len(keys) == 4:
+        elif kind in ("cap", "ac", "sweep") and len(keys) == 4:
             key = (kind, keys[0], keys[1], f"{float(keys[2]):.4f}", f"{float(keys[3]):.4f}")
         else:
             raise MeasurementError(f"{cell} at {temp} C: unreadable record @{kind} {' '.join(keys)}")
         if key in records:
             raise MeasurementError(f"{cell} at {temp} C: record {key} printed twice")
-        records[key] = record["values"]
+        records[key] = record["table"] if kind == "sweep" else record["values"]
 
     expected = {"dc": ("i_vpb", "i_vnb"), "cap": ("q_up", "q_down"), "ac": ("c_ac",)}
     rows = []
@@ -227,6 +277,9 @@ def collect(cell, temp, points, state_list, output, plan=None, raw=None):
                      f"p={point.fbb_p} V, {temp} C")
             if values is None:
                 raise MeasurementError(f"{where}: no result in the ngspice output")
+            if point.kind == "sweep":
+                rows += sweep_rows(point, state, temp, values, where)
+                continue
             missing = [name for name in expected[point.kind] if name not in values]
             if missing:
                 raise MeasurementError(f"{where}: {', '.join(missing)} missing from the output")
@@ -257,6 +310,27 @@ def collect(cell, temp, points, state_list, output, plan=None, raw=None):
     return rows
 
 
+def sweep_rows(point, state, temp, table, where):
+    """One row per frequency of a sweep; every grid frequency must be printed, once."""
+    grid = frequencies(point.purpose)
+    if len(table) != len(grid):
+        raise MeasurementError(f"{where}: the sweep printed {len(table)} frequencies, "
+                               f"the grid has {len(grid)}")
+    rows = []
+    for expected, entry in zip(grid, table):
+        if len(entry) != 2:
+            raise MeasurementError(f"{where}: a sweep row holds {len(entry)} numbers, not a "
+                                   f"frequency and a capacitance")
+        frequency, capacitance = entry
+        if abs(frequency - expected) > FREQUENCY_MATCH * expected:
+            raise MeasurementError(f"{where}: the sweep printed {frequency:g} Hz where the grid "
+                                   f"has {expected:g} Hz")
+        rows.append({"purpose": point.purpose, "kind": "sweep", "state": state, "temp": temp,
+                     "well": point.well, "fbb_n": point.fbb_n, "fbb_p": point.fbb_p,
+                     "frequency": expected, "c": capacitance})
+    return rows
+
+
 def characterise(cell, folder, temps=FIT_TEMPS + HELD_TEMPS, kit=None, models=None,
                  netlist=None, held=True):
     """All fit and held-out points of one cell, one session per temperature in a pool."""
@@ -274,8 +348,17 @@ def characterise(cell, folder, temps=FIT_TEMPS + HELD_TEMPS, kit=None, models=No
     return rows
 
 
+def sweep_path(path):
+    """The sweep table beside a measurement file."""
+    path = Path(path)
+    return path.with_name(path.stem + ".sweep.csv")
+
+
 def write_rows(rows, path):
-    write_table(rows, ROW_FIELDS, path)
+    """Points to the measurement file, and the AC sweep rows to the sweep table beside it."""
+    write_table([row for row in rows if row["kind"] != "sweep"], ROW_FIELDS, path)
+    sweep = [{name: row[name] for name in SWEEP_FIELDS} for row in rows if row["kind"] == "sweep"]
+    write_table(sweep, SWEEP_FIELDS, sweep_path(path))
 
 
 def write_table(rows, fields, path):
@@ -287,7 +370,38 @@ def write_table(rows, fields, path):
         writer.writerows(rows)
 
 
-def read_rows(path):
+def read_rows(path, sweep=True):
+    """The points of a measurement file, and with sweep the rows of the sweep table beside it."""
+    rows = read_points(path)
+    if sweep:
+        rows += read_sweep(sweep_path(path))
+    return rows
+
+
+def read_sweep(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"sweep table {path} is missing")
+    rows = []
+    with path.open() as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != SWEEP_FIELDS:
+            raise MeasurementError(f"{path}: columns {reader.fieldnames} are not {SWEEP_FIELDS}")
+        for number, row in enumerate(reader, 2):
+            try:
+                for name in ("temp", "fbb_n", "fbb_p", "frequency", "c"):
+                    row[name] = float(row[name])
+            except (ValueError, TypeError):
+                raise MeasurementError(f"{path}:{number}: unreadable row") from None
+            if not all(math.isfinite(row[name]) for name in ("frequency", "c")) \
+                    or row["frequency"] <= 0 or row["well"] not in WELLS:
+                raise MeasurementError(f"{path}:{number}: unreadable row")
+            row["kind"] = "sweep"
+            rows.append(row)
+    return rows
+
+
+def read_points(path):
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"measurement file {path} is missing")

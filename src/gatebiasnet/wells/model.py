@@ -144,6 +144,99 @@ class StackPath:
         return p["ISJ"] * np.expm1((v - u) / (p["NJ"] * p["VT"]))
 
 
+# the slow branch's depletion law is linear above this fraction of VJS, as SPICE's FC
+SLOW_FC = 0.5
+
+
+@dataclass
+class SlowBranch:
+    """Charge of weakly driven internal nodes, which follows the well through a subthreshold
+    channel.
+
+    A depletion charge sits on a node of its own, with SPICE's linear temperature laws
+    (CJO = CS (1 + TCS (T - TNOM)), VJ = VJS - TPS (T - TNOM), M = MS, FC = SLOW_FC). It is
+    reached from the well through GS = GS1 A(EAS1) + GS2 A(EAS2) exp(V / (NS VT (1 + TNS
+    (T - TNOM)))), with A an Arrhenius factor about TNOM. The second term is the subthreshold
+    channel whose threshold the FBB lowers, which takes over when hot. Its slope in FBB is not
+    that of a fixed emission coefficient (nor3_4 n-well, state 100: 75 mV per e-fold at 25 C,
+    118 mV at 85 C and 141 mV at 125 C), hence TNS. The first term holds the conductance cold,
+    where it barely moves with FBB (same state, -40 C: 3.7 pS at 0 V and 3.5 pS at 0.55 V).
+    No current flows through the branch at DC, so its node rests at the well's FBB and its
+    small-signal admittance is j w CS GS / (GS + j w CS).
+    """
+
+    CS: float
+    VJS: float
+    MS: float
+    TCS: float
+    TPS: float
+    GS1: float
+    EAS1: float
+    GS2: float
+    EAS2: float
+    NS: float
+    TNS: float
+
+    @classmethod
+    def from_dict(cls, values):
+        branch = cls(**checked(cls, values, "slow branch"))
+        branch.validate()
+        return branch
+
+    def to_dict(self):
+        return {f.name: getattr(self, f.name) for f in fields(self)}
+
+    def validate(self):
+        if self.CS < 0 or self.VJS <= 0 or not 0 < self.MS < 1:
+            raise ModelError("slow branch CS must not be negative, VJS must be positive and MS "
+                             "lie in (0, 1)")
+        if self.GS1 <= 0 or self.GS2 < 0 or self.NS <= 0:
+            raise ModelError("slow branch GS1 and NS must be positive and GS2 not negative")
+
+    def at(self, temp):
+        kelvin = np.asarray(temp, dtype=float) + CELSIUS_TO_KELVIN
+        delta = np.asarray(temp, dtype=float) - TNOM
+        return {
+            "CJO": self.CS * (1 + self.TCS * delta),
+            "VJ": self.VJS - self.TPS * delta,
+            "M": self.MS,
+            "FC": SLOW_FC,
+            "G1": arrhenius(self.GS1, self.EAS1, kelvin),
+            "G2": arrhenius(self.GS2, self.EAS2, kelvin),
+            "SLOPE": self.NS * K_OVER_Q * kelvin * (1 + self.TNS * delta),
+        }
+
+    def charge_capacitance(self, fbb, temp):
+        """Small-signal capacitance of the branch's charge at the well's FBB."""
+        return depletion(fbb, self.at(temp))
+
+    def conductance(self, fbb, temp):
+        p = self.at(temp)
+        return p["G1"] + p["G2"] * np.exp(np.asarray(fbb, dtype=float) / p["SLOPE"])
+
+    def admittance(self, fbb, temp, frequency):
+        omega = 2 * np.pi * np.asarray(frequency, dtype=float)
+        capacitance = self.charge_capacitance(fbb, temp)
+        conductance = self.conductance(fbb, temp)
+        return 1j * omega * capacitance * conductance / (conductance + 1j * omega * capacitance)
+
+    def ramp_share(self, fbb, temp, ramp):
+        """Capacitance that a charge difference over an up and a down ramp of ramp seconds
+        each sees of the branch.
+
+        The branch lags the well by tau = C / G. Over a symmetric triangle its charge in the
+        up ramp less that in the down ramp, over twice the window, is
+        C (1 - (1 - e^-r) (3 - e^-r) / (2 r)) with r = ramp / tau, which falls as r^2 / 3
+        when the branch is slow.
+        """
+        capacitance = self.charge_capacitance(fbb, temp)
+        ratio = ramp * self.conductance(fbb, temp) / np.maximum(capacitance, 1e-30)
+        lag = -np.expm1(-ratio)
+        share = np.where(ratio < 1e-4, np.minimum(ratio, 1e-4) ** 2 / 3,
+                         1 - lag * (3 - np.exp(-ratio)) / (2 * np.maximum(ratio, 1e-300)))
+        return capacitance * share
+
+
 def checked(kind, values, what, skip=()):
     """Every field of a dataclass as a finite float, with no field missing or unknown."""
     names = [f.name for f in fields(kind) if f.name not in skip]
@@ -209,26 +302,33 @@ class Element:
     EA: float
     VR: float
     stack: tuple = ()
+    slow: tuple = ()
 
     @classmethod
     def from_dict(cls, values):
         if not isinstance(values, dict):
             raise ModelError(f"model parameters are not a table: {values!r}")
         values = dict(values)
-        if "stack" not in values:
-            raise ModelError("model parameters missing: stack")
-        paths = values.pop("stack")
-        if not isinstance(paths, list):
-            raise ModelError(f"model parameter stack is not a list: {paths!r}")
-        stack = tuple(StackPath.from_dict(path) for path in paths)
-        parsed = checked(cls, values, "model", skip=("stack",))
-        element = cls(**parsed, stack=stack)
+        parts = {}
+        for name, kind in (("stack", StackPath), ("slow", SlowBranch)):
+            if name not in values:
+                raise ModelError(f"model parameters missing: {name}")
+            entries = values.pop(name)
+            if not isinstance(entries, list):
+                raise ModelError(f"model parameter {name} is not a list: {entries!r}")
+            parts[name] = tuple(kind.from_dict(entry) for entry in entries)
+        if len(parts["slow"]) > 1:
+            raise ModelError("an element carries at most one slow branch")
+        parsed = checked(cls, values, "model", skip=("stack", "slow"))
+        element = cls(**parsed, **parts)
         element.validate()
         return element
 
     def to_dict(self):
-        values = {f.name: getattr(self, f.name) for f in fields(self) if f.name != "stack"}
+        values = {f.name: getattr(self, f.name) for f in fields(self)
+                  if f.name not in ("stack", "slow")}
         values["stack"] = [path.to_dict() for path in self.stack]
+        values["slow"] = [branch.to_dict() for branch in self.slow]
         return values
 
     def validate(self):
@@ -240,6 +340,8 @@ class Element:
             raise ModelError("M and FC must lie in (0, 1), VJ positive and CJO not negative")
         for path in self.stack:
             path.validate()
+        for branch in self.slow:
+            branch.validate()
 
     # temperature laws
     def at(self, temp):
@@ -289,6 +391,39 @@ class Element:
         junction = depletion(second[0], p) / (1 + p["RS2"] * second[2]) ** 2
         return diffusion + junction + p["C0"]
 
+    def ramp_capacitance(self, fbb, temp, ramp):
+        """What a charge difference over ramps of ramp seconds sees: the fast capacitance and
+        the share of the slow branch that keeps up."""
+        total = self.capacitance(fbb, temp)
+        for slow in self.slow:
+            total = total + slow.ramp_share(fbb, temp, ramp)
+        return total
+
+    def capacitance_at(self, fbb, temp, frequency):
+        """C(f) = Im(Y) / (2 pi f) of the small-signal admittance at the well's FBB.
+
+        Each diode is its junction conductance and charge behind its own RS, so the fast part
+        rolls off where w C RS nears one, and tends to capacitance() at low frequency. The
+        slow branch adds its charge below its step. Bias and frequency broadcast together.
+        """
+        v, f = np.broadcast_arrays(np.asarray(fbb, dtype=float),
+                                   np.asarray(frequency, dtype=float))
+        omega = 2 * np.pi * f
+
+        # junctions once per bias, since a sweep repeats each bias at every frequency
+        biases, index = np.unique(v, return_inverse=True)
+        main, second, p = self.junctions(biases, temp)
+        diffusion = (p["TT"] * main[2])[index]
+        junction = depletion(second[0], p)[index]
+        admittance = 1j * omega * p["C0"]
+        for conductance, charge, resistance in ((main[2][index], diffusion, p["RS"]),
+                                                 (second[2][index], junction, p["RS2"])):
+            inner = conductance + 1j * omega * charge
+            admittance = admittance + inner / (1 + resistance * inner)
+        for slow in self.slow:
+            admittance = admittance + slow.admittance(v, temp, f)
+        return admittance.imag / omega
+
 
 @dataclass(frozen=True)
 class Average:
@@ -305,6 +440,14 @@ class Average:
 
     def capacitance(self, fbb, temp):
         return sum(member.capacitance(fbb, temp) for member in self.members) / len(self.members)
+
+    def ramp_capacitance(self, fbb, temp, ramp):
+        return sum(member.ramp_capacitance(fbb, temp, ramp)
+                   for member in self.members) / len(self.members)
+
+    def capacitance_at(self, fbb, temp, frequency):
+        return sum(member.capacitance_at(fbb, temp, frequency)
+                   for member in self.members) / len(self.members)
 
 
 def element_of(elements, name):

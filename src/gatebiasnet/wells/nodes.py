@@ -188,3 +188,44 @@ def well_junctions(devices, level, well):
             node = getattr(device, terminal)
             found.append(Junction(device, terminal, node, level[node], well))
     return found
+
+
+# the rail level each transistor kind passes at full swing
+STRONG_LEVELS = {"nfet": 0, "pfet": 1}
+
+
+def weak_nodes(devices, inputs, state):
+    """Channel nodes that no path of conducting transistors passing their level strongly reaches.
+
+    A node tied to VGND through NMOS channels alone, or to VPWR through PMOS channels alone,
+    follows its rail. A node reached only through a transistor that passes its level weakly (a
+    PMOS passing a 0, an NMOS passing a 1) rests about a threshold from the rail, and a floating
+    node is set by leakage alone, so the charge of both follows the well slowly.
+    """
+    level = levels(devices, inputs, state)
+    driven = dict(RAILS)
+    driven.update({pin: int(bit) for pin, bit in zip(inputs, state)})
+    strong = set(driven)
+    for kind, value in STRONG_LEVELS.items():
+        passing = [device for device in devices
+                   if device.kind == kind and device.conducts(level[device.gate])]
+        reached = {node for node, bit in driven.items() if bit == value}
+        changed = True
+        while changed:
+            changed = False
+            for device in passing:
+                ends = {device.drain, device.source}
+                if ends & reached and not ends <= reached:
+                    reached |= ends
+                    changed = True
+        strong |= reached
+    channel = {node for device in devices for node in (device.drain, device.source)}
+    return sorted(channel - strong)
+
+
+def slow_nodes(devices, inputs, state, well):
+    """Weakly driven or floating nodes that carry a junction of the well."""
+    weak = set(weak_nodes(devices, inputs, state))
+    level = levels(devices, inputs, state)
+    return sorted({junction.node for junction in well_junctions(devices, level, well)
+                   if junction.node in weak})

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from gatebiasnet.wells import cells, figures, fit, measure, reference
-from gatebiasnet.wells.model import ModelError, element_of, worst
+from gatebiasnet.wells.model import Average, ModelError, element_of, worst
 
 BINS = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0)
 DOC = cells.ROOT / "doc" / "wells_report.md"
@@ -15,6 +15,19 @@ PENDING = cells.ROOT / "signoff" / "pending"
 FIT_TEMPS = measure.FIT_TEMPS
 
 THESIS = "Body bias aware digital design"
+
+# held-out classes and their titles; the capacitance class holds the charge differences and
+# C(f) up to the top of the judged band, and the sweep class repeats its C(f) part alone
+CLASSES = {"current": "current", "capacitance": "capacitance", "sweep": "C(f) alone"}
+
+COLOURS = {-40.0: "tab:blue", 25.0: "tab:green", 125.0: "tab:red"}
+SHARE_TEMP = 25.0
+
+# buf_8 n-well roll-off above the judged band, read from its sweep rows
+ROLLOFF = {"cell": "buf_8", "well": "n", "state": "0", "temp": 25.0}
+ROLLOFF_FREQUENCIES = (1e3, 1e10)
+
+COUNTS = ("No", "One", "Two", "Three", "Four", "Five", "Six", "Seven", "Eight", "Nine", "Ten")
 
 
 # A report rebuilt on another host may differ from the committed one by two units of a
@@ -96,6 +109,22 @@ def load_cell(path, build=cells.BUILD):
     return CellData(data["cell"], list(data["states"]), wells, rows)
 
 
+def sample_with_models(names, models=cells.MODELS, pending=PENDING):
+    """The sample cells that have a model file. A cell without one must have both wells
+    listed as misses, so that its absence is the fit's verdict and not a lost file."""
+    listed = listed_wells(pending)
+    kept = []
+    for name in names:
+        if (Path(models) / f"{name}.json").is_file():
+            kept.append(name)
+        elif not all((name, well) in listed for well in ("n", "p")):
+            raise ReportError(f"no model file in {models} for {name}, and its wells are not "
+                              f"both listed in {pending}")
+    if not kept:
+        raise ReportError(f"no sample cell has a model file in {models}")
+    return kept
+
+
 def listed_wells(path=PENDING):
     """Miss rows of the list of unmet figures, by cell and well."""
     path = Path(path)
@@ -112,39 +141,153 @@ def listed_wells(path=PENDING):
 # Held-out error
 def held_errors(cell):
     """Normalised held-out error of every published element, per class, with point labels."""
-    classes = {"current": ([], []), "capacitance": ([], [])}
+    classes = {name: ([], []) for name in CLASSES}
     for well, elements in sorted(cell.wells.items()):
         for state, element in elements.items():
             data = fit.well_data(cell.rows, well, None if state == "mean" else state,
                                  purposes=("held", "single"))
-            if data.current.size == 0 or data.cap.size == 0:
+            if data.current.size == 0 or data.cap.size == 0 or data.sweep.size == 0:
                 raise ReportError(f"{cell.name} {well}-well, {state}: no held-out points")
-            # judge returns its ratios grouped by temperature, so the labels must be too
-            if np.any(np.diff(data.current_t) < 0) or np.any(np.diff(data.cap_t) < 0):
+
+            # judge returns its current ratios grouped by temperature without labels, so the
+            # labels must already be in that order
+            if np.any(np.diff(data.current_t) < 0):
                 raise ReportError(f"{cell.name} {well}-well, {state}: held-out points are not "
                                   f"sorted by temperature")
             judged = fit.judge(element, data)
-            for name, ratios, labels in (
-                    ("current", judged["current_ratios"], data.current_labels),
-                    ("capacitance", judged["capacitance_ratios"], data.cap_labels)):
-                classes[name][0].extend(ratios)
-                classes[name][1].extend(f"{well}-well, {label}" for label in labels)
+            ratios = list(judged["capacitance_ratios"])
+            labels = judged["capacitance_labels"]
+            charges = data.cap.size
+            for name, part, names in (
+                    ("current", list(judged["current_ratios"]), data.current_labels),
+                    ("capacitance", ratios, labels),
+                    ("sweep", ratios[charges:], labels[charges:])):
+                classes[name][0].extend(part)
+                classes[name][1].extend(f"{well}-well, {label}" for label in names)
     return classes
+
+
+def own_points(ratios, labels, well):
+    return [(ratio, label) for ratio, label in zip(ratios, labels)
+            if label.startswith(f"{well}-well,")]
 
 
 def well_worst(errors, well):
     """Worst held-out error per class of one well."""
     result = {}
     for name, (ratios, labels) in errors.items():
-        own = [(ratio, label) for ratio, label in zip(ratios, labels)
-               if label.startswith(f"{well}-well,")]
+        own = own_points(ratios, labels, well)
         result[name] = worst([ratio for ratio, _ in own], [label for _, label in own])[0]
     return result
 
 
+def charge_worst(errors, well):
+    """Worst held-out charge difference of one well: the capacitance class less its C(f) part."""
+    swept = set(errors["sweep"][1])
+    own = [(ratio, label) for ratio, label in own_points(*errors["capacitance"], well)
+           if label not in swept]
+    return worst([ratio for ratio, _ in own], [label for _, label in own])[0]
+
+
+# Slow branch
+def slow_share(element, fbb=figures.TOP, temp=SHARE_TEMP):
+    """Charge of an element's slow branch over its fast capacitance, 0 without a branch."""
+    branches = getattr(element, "slow", ())
+    if not branches:
+        return 0.0
+    charge = sum(branch.charge_capacitance(fbb, temp) for branch in branches)
+    return float(charge / element.capacitance(fbb, temp))
+
+
+def slow_limit(element, fbb, temp):
+    """Low-frequency capacitance: the fast one with every slow branch fully charged."""
+    if isinstance(element, Average):
+        return sum(slow_limit(member, fbb, temp)
+                   for member in element.members) / len(element.members)
+    total = element.capacitance(fbb, temp)
+    for branch in element.slow:
+        total = total + branch.charge_capacitance(fbb, temp)
+    return total
+
+
+def step_frequency(element, fbb, temp):
+    """GS / (2 pi CS) of the element's slow branch, or None without one."""
+    branches = getattr(element, "slow", ())
+    if not branches:
+        return None
+    branch = branches[0]
+    return float(branch.conductance(fbb, temp)
+                 / (2 * np.pi * branch.charge_capacitance(fbb, temp)))
+
+
+def slow_growth(element, temp):
+    low, high = slow_limit(element, np.array([0.0, figures.TOP]), temp)
+    if not (np.isfinite(low) and np.isfinite(high)) or low <= 0:
+        raise ReportError(f"the low-frequency capacitance at 0 V and {temp:g} C is not usable")
+    return float(high / low - 1)
+
+
+def slowest_state(cell, well):
+    """The state whose slow branch holds the largest share at 0.55 V and 25 C, else the mean."""
+    elements = cell.wells[well]
+    shares = {state: slow_share(elements[state]) for state in cell.states}
+    state = max(cell.states, key=lambda name: shares[name])
+    return state if shares[state] > 0 else "mean"
+
+
+def slow_summary(cell, errors):
+    """Per well, the state with the largest slow share, its step frequencies and held-out worst."""
+    summary = {}
+    for well in sorted(cell.wells):
+        state = slowest_state(cell, well)
+        element = cell.wells[well][state]
+        summary[well] = {
+            "state": state,
+            "share": slow_share(element),
+            "steps": {temp: step_frequency(element, figures.TOP, temp) for temp in FIT_TEMPS},
+            "charge": charge_worst(errors, well),
+            "sweep": well_worst(errors, well)["sweep"],
+        }
+    return summary
+
+
+def measured_sweep(rows, well, state, temp, fbb=figures.TOP, purpose="fit"):
+    """Measured C(f) at one bias on both wells, every frequency (state None: the mean)."""
+    found = {}
+    for row in rows:
+        if (row["kind"] == "sweep" and row["well"] == well and row["purpose"] == purpose
+                and row["temp"] == temp and abs(row["fbb_n"] - fbb) < 1e-9
+                and abs(row["fbb_p"] - fbb) < 1e-9
+                and (state is None or row["state"] == state)):
+            found.setdefault(float(f"{row['frequency']:.6g}"), []).append(row["c"])
+    frequencies = np.array(sorted(found))
+    return frequencies, np.array([np.mean(found[frequency]) for frequency in frequencies])
+
+
+def rolloff(cells_data, case=ROLLOFF):
+    """C(f) of the roll-off case at each of ROLLOFF_FREQUENCIES, or None if its cell is not
+    reported."""
+    cell = next((cell for cell in cells_data if short(cell.name) == case["cell"]), None)
+    if cell is None:
+        return None
+    frequencies, values = measured_sweep(cell.rows, case["well"], case["state"], case["temp"])
+    found = {}
+    for target in ROLLOFF_FREQUENCIES:
+        hit = np.flatnonzero(np.abs(frequencies / target - 1) < 1e-3)
+        if hit.size != 1:
+            raise ReportError(f"{cell.name} {case['well']}-well, state {case['state']}: no "
+                              f"sweep row at {hertz(target)}, {figures.TOP:g} V and "
+                              f"{case['temp']:g} C")
+        found[target] = float(values[hit[0]])
+    return found
+
+
 # Figures
 def cell_figures(cell, coarse=False):
-    return {well: figures.well_figures(cell.rows, well, cell.states, elements, coarse)
+    # The figures read DC points only, so the sweep rows are left out, because well_data
+    # would otherwise average every C(f) point again on each of its many calls.
+    points = [row for row in cell.rows if row["kind"] != "sweep"]
+    return {well: figures.well_figures(points, well, cell.states, elements, coarse)
             for well, elements in sorted(cell.wells.items())}
 
 
@@ -155,7 +298,7 @@ def halving(cell, fine):
 
 
 # Plots
-def plot_cell(cell, folder):
+def plot_cell(cell, folder, errors=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -163,26 +306,26 @@ def plot_cell(cell, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []
-    colours = {-40.0: "tab:blue", 25.0: "tab:green", 125.0: "tab:red"}
+    points = [row for row in cell.rows if row["kind"] != "sweep"]
     for well, elements in sorted(cell.wells.items()):
         element = elements["mean"]
-        data = fit.well_data(cell.rows, well, None, purposes=("fit", "held"))
+        data = fit.well_data(points, well, None, purposes=("fit", "held"))
         figure, (iv, cv) = plt.subplots(1, 2, figsize=(11, 4.5))
         for temp in FIT_TEMPS:
             pick = data.current_t == temp
             v, i = data.current_v[pick], data.current[pick]
             forward = i > 0
-            iv.semilogy(v[forward], i[forward], "o", color=colours[temp], ms=4,
+            iv.semilogy(v[forward], i[forward], "o", color=COLOURS[temp], ms=4,
                         label=f"{temp:g} C, forward")
-            iv.semilogy(v[~forward], -i[~forward], "o", mfc="none", color=colours[temp], ms=4,
+            iv.semilogy(v[~forward], -i[~forward], "o", mfc="none", color=COLOURS[temp], ms=4,
                         label=f"{temp:g} C, reverse")
             line = np.linspace(0, figures.TOP, 221)
-            iv.semilogy(line, np.abs(element.current(line, temp)), "-", color=colours[temp],
+            iv.semilogy(line, np.abs(element.current(line, temp)), "-", color=COLOURS[temp],
                         lw=1)
             pick = data.cap_t == temp
-            cv.plot(data.cap_v[pick], data.cap[pick] * 1e15, "o", color=colours[temp], ms=4,
+            cv.plot(data.cap_v[pick], data.cap[pick] * 1e15, "o", color=COLOURS[temp], ms=4,
                     label=f"{temp:g} C")
-            cv.plot(line, element.capacitance(line, temp) * 1e15, "-", color=colours[temp],
+            cv.plot(line, element.capacitance(line, temp) * 1e15, "-", color=COLOURS[temp],
                     lw=1)
         iv.set(xlabel="FBB (V)", ylabel="abs(forward current) (A)",
                title=f"{cell.name} {well}-well, state mean")
@@ -195,14 +338,16 @@ def plot_cell(cell, folder):
         figure.savefig(path, dpi=110)
         plt.close(figure)
         written.append(path)
+        written.append(plot_sweep(plt, cell, well, folder))
 
-    errors = held_errors(cell)
-    figure, axes = plt.subplots(1, 2, figsize=(10, 3.8))
+    if errors is None:
+        errors = held_errors(cell)
+    figure, axes = plt.subplots(1, len(errors), figsize=(5 * len(errors), 3.8))
     for axis, (name, (ratios, _)) in zip(axes, errors.items()):
         axis.hist(np.minimum(ratios, 1.2), bins=np.append(np.array(BINS), 1.2),
                   color="tab:gray", log=True)
         axis.set(xlabel="held-out error / allowance", ylabel="points",
-                 title=f"{cell.name}, {name}")
+                 title=f"{cell.name}, {CLASSES[name]}")
     path = folder / f"{cell.name}_histogram.png"
     figure.tight_layout()
     figure.savefig(path, dpi=110)
@@ -211,9 +356,61 @@ def plot_cell(cell, folder):
     return written
 
 
+def plot_sweep(plt, cell, well, folder):
+    """C(f) at 0.55 V of the state with the largest slow share, measured and fitted."""
+    state = slowest_state(cell, well)
+    element = cell.wells[well][state]
+    line = np.logspace(*measure.SWEEP_DECADES, 201)
+    figure, axis = plt.subplots(figsize=(8, 5))
+    for temp in FIT_TEMPS:
+        colour = COLOURS[temp]
+        frequencies, values = measured_sweep(cell.rows, well, None if state == "mean" else state,
+                                             temp)
+        if frequencies.size == 0:
+            raise ReportError(f"{cell.name} {well}-well, {state}: no measured C(f) at "
+                              f"{figures.TOP:g} V and {temp:g} C")
+        axis.semilogx(frequencies, values * 1e15, "o", color=colour, ms=3.5,
+                      label=f"{temp:g} C")
+        axis.semilogx(line, element.capacitance_at(figures.TOP, temp, line) * 1e15, "-",
+                      color=colour, lw=1)
+        axis.axhline(float(element.capacitance(figures.TOP, temp)) * 1e15, color=colour,
+                     ls="--", lw=0.8)
+        axis.axhline(float(slow_limit(element, figures.TOP, temp)) * 1e15, color=colour,
+                     ls=(0, (1.5, 1.5)), lw=0.8)
+        step = step_frequency(element, figures.TOP, temp)
+        if step is not None:
+            axis.axvline(step, color=colour, ls="-.", lw=0.8)
+    axis.axvline(measure.JUDGED_MAX, color="black", lw=1.2,
+                 label=f"{hertz(measure.JUDGED_MAX)}, top of the judged band")
+
+    # legend entries for the line styles shared by every temperature
+    axis.plot([], [], "-", color="gray", lw=1, label="fitted capacitance_at")
+    axis.plot([], [], "--", color="gray", lw=0.8, label="fast limit")
+    axis.plot([], [], ls=(0, (1.5, 1.5)), color="gray", lw=0.8, label="slow limit")
+    if step_frequency(element, figures.TOP, SHARE_TEMP) is not None:
+        axis.plot([], [], "-.", color="gray", lw=0.8, label="step frequency GS / (2 pi CS)")
+    shown = "state mean" if state == "mean" else f"state {state}"
+    axis.set(xlabel="frequency (Hz)", ylabel="C(f) = Im(Y) / (2 pi f) (fF)",
+             title=f"{cell.name} {well}-well, {shown}, {figures.TOP:g} V FBB on both wells")
+    axis.legend(fontsize=7)
+    path = folder / f"{cell.name}_{well}well_cf.png"
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+    return path
+
+
 # Markdown
 def short(name):
     return name.split("__", 1)[-1]
+
+
+def hertz(value):
+    """A frequency in engineering units, three significant digits."""
+    for scale, prefix in ((1e9, "G"), (1e6, "M"), (1e3, "k")):
+        if value >= scale * 0.9995:
+            return f"{value / scale:.3g} {prefix}Hz"
+    return f"{value:.3g} Hz"
 
 
 def amps(value):
@@ -263,7 +460,7 @@ def render(cells_data, results, checks, listed, plots_folder, gate):
         "This file is generated by `gatebiasnet report` (src/gatebiasnet/wells/report.py), "
         "which `make` runs, and must not be edited. Its figures come from the `make` run that "
         "wrote models/wells/plain/: the ngspice measurements of `gatebiasnet wells` in "
-        "build/wells/plain/, the committed well models, and the three cross-checks, which the "
+        "build/wells/plain/, the committed well models, and the cross-checks, which the "
         "report command runs itself.",
         "",
         "## What the simulation represents",
@@ -327,14 +524,20 @@ def render(cells_data, results, checks, listed, plots_folder, gate):
         "bench prints: the difference between model and ngspice over its allowance (5% + 1 pA "
         "for current, 5% + 0.05 fF for capacitance). At most 1 passes.",
         "",
+        f"The capacitance class holds the charge differences and the AC sweep, C(f) = Im(Y) / "
+        f"(2 pi f), at the held-out frequencies up to {hertz(measure.JUDGED_MAX)} (the "
+        f"geometric midpoints of the fit's five points per decade). The C(f) histogram repeats "
+        f"the sweep part of that class alone.",
+        "",
     ]
     for cell in cells_data:
         for name, (ratios, labels) in results[cell.name]["errors"].items():
             value, where = worst(ratios, labels)
-            lines += [f"### {short(cell.name)}, {name}", "",
+            lines += [f"### {short(cell.name)}, {CLASSES[name]}", "",
                       f"Worst {value:.3f} at {where}, {len(ratios)} points.", "", "```"]
             lines += histogram(ratios)
             lines += ["```", ""]
+    lines += slow_lines(cells_data, results)
     lines += [
         "## Research figures",
         "",
@@ -346,7 +549,8 @@ def render(cells_data, results, checks, listed, plots_folder, gate):
         f"keeps its sign above {figures.RESOLUTION:g} A is reported as \"{figures.NO_CROSSING}\". "
         f"Growth is counted from abs(I(0 V)) or from {figures.RESOLUTION:g} A where that is "
         f"larger, marked \"(from resolution)\". Capacitance growth, C(0.55 V) / C(0) - 1, comes "
-        f"from the fitted element. Halving the bias grid moves every figure by less than "
+        f"from the fitted element's fast capacitance, which a 2 ns charge difference sees. "
+        f"Halving the bias grid moves every figure by less than "
         f"{figures.HALVING_VOLTS * 1e3:g} mV or {figures.HALVING_DECADES:g} decade.",
         "The thesis's values stand beside the state mean of every well at the end of this "
         "section.",
@@ -379,36 +583,18 @@ def render(cells_data, results, checks, listed, plots_folder, gate):
     lines += ["### Against the thesis", ""]
     lines += trend_notes(cells_data, results)
     lines += reference_lines(gate)
+    rows = check_rows(checks)
+    count = COUNTS[len(rows)] if len(rows) < len(COUNTS) else str(len(rows))
     lines += [
         "## Cross-checks",
         "",
-        "Three figures are checked against a second calculation at one point each, in the "
-        "report command and in the tests.",
+        f"{count} figures are checked against a second calculation at one point each, in the "
+        f"report command and in the tests.",
         "",
         "| check | point | result | second calculation | difference | limit |",
         "|---|---|---|---|---|---|",
     ]
-    ac = checks["ac"]
-    lines.append(f"| charge difference against AC, C = Im(Y) / (2 pi f) | {short(ac['cell'])} "
-                 f"{ac['well']}-well, state {ac['state']}, {ac['temp']:g} C, {ac['fbb']:g} V | "
-                 f"{ac['charge'] * 1e15:.3f} fF | {ac['ac'] * 1e15:.3f} fF | "
-                 f"{100 * ac['difference']:+.2f}% | {100 * ac['limit']:g}% |")
-    for hand in checks["hand"]:
-        lines.append(f"| forward current against {hand['forward']} junctions x 1e-14 A x "
-                     f"exp(V / (NJS V_T)), NJS {hand['njs']:g} ({hand['model']}) | "
-                     f"{short(hand['cell'])} {hand['well']}-well, state {hand['state']}, "
-                     f"{hand['temp']:g} C, {hand['fbb']:g} V | {amps(hand['measured'])} | "
-                     f"{amps(hand['predicted'])} | {100 * hand['difference']:+.2f}% | "
-                     f"{100 * hand['limit']:g}% |")
-    inner = checks["internal"]
-    forward = ", ".join(f"{volts:.3f}" for _, volts in sorted(inner["forward"].items()))
-    lines.append(f"| internal junction sum against {inner['junctions']} junctions on floating "
-                 f"stack nodes x 1e-14 A x exp(V_node / (NJS V_T)), V_node {forward} V above the "
-                 f"well, NJS "
-                 f"{inner['njs']:g} ({inner['model']}) | {short(inner['cell'])} "
-                 f"{inner['well']}-well, state {inner['state']}, {inner['temp']:g} C, "
-                 f"{inner['fbb']:g} V | {amps(inner['measured'])} | {amps(inner['predicted'])} | "
-                 f"{100 * inner['difference']:+.2f}% | {100 * inner['limit']:g}% |")
+    lines += rows
     lines += [
         "",
         "## Plots",
@@ -416,8 +602,11 @@ def render(cells_data, results, checks, listed, plots_folder, gate):
         f"`gatebiasnet report` writes these plots under {plots_folder}/ (not committed): the "
         "I-V curve of each well (log magnitude, filled where the current is forward and open "
         "where it is reverse) and its C-V curve at -40, 25 and 125 C, with the measured points "
-        "and the state mean of the fitted elements, and the held-out error histograms of each "
-        "cell.",
+        "and the state mean of the fitted elements, the C(f) curve of each well, and the "
+        "held-out error histograms of each cell. The C(f) plot shows the state of the Slow "
+        "charge table at 0.55 V on both wells and -40, 25 and 125 C: the measured sweep up to "
+        "10 GHz, the fitted element's C(f), its fast and slow limits as dashed lines, its step "
+        "frequency, and the top of the judged band at 1 GHz.",
         "",
         "| file | contents |",
         "|---|---|",
@@ -425,17 +614,117 @@ def render(cells_data, results, checks, listed, plots_folder, gate):
     for cell in cells_data:
         for well in sorted(cell.wells):
             lines.append(f"| {cell.name}_{well}well.png | I-V and C-V, {well}-well |")
-        lines.append(f"| {cell.name}_histogram.png | held-out error, both classes |")
+        for well in sorted(cell.wells):
+            state = results[cell.name]["slow"][well]["state"]
+            shown = "state mean" if state == "mean" else f"state {state}"
+            lines.append(f"| {cell.name}_{well}well_cf.png | C(f), {well}-well, {shown} |")
+        lines.append(f"| {cell.name}_histogram.png | held-out error: current, capacitance and "
+                     f"C(f) alone |")
     return "\n".join(lines) + "\n"
+
+
+def slow_lines(cells_data, results):
+    """The Slow charge section: each well's slowest state and the judged band."""
+    temps = " | ".join(f"step at {temp:g} C" for temp in FIT_TEMPS)
+    lines = [
+        "## Slow charge",
+        "",
+        "In some input states an internal node is weakly driven, and its charge follows the "
+        "well only through a subthreshold channel. The fitted element holds that charge as a "
+        "slow branch, a capacitance CS reached through a conductance GS. A charge difference "
+        "over 2 ns ramps sees almost none of it. An AC sweep sees all of it well below the "
+        "step frequency GS / (2 pi CS) and none of it well above.",
+        "",
+        "The table gives, for each well, the state whose branch holds the largest share "
+        "CS / C of the fast capacitance at 0.55 V and 25 C (the state mean where no state has "
+        "a branch) and its step frequency at 0.55 V. The held-out columns are the worst over "
+        "every element of the well, for the charge differences and for C(f) separately.",
+        "",
+        f"| cell | well | state | CS / C at 0.55 V, 25 C | {temps} | held-out charge "
+        f"difference | held-out C(f) |",
+        "|---|---|---|---|" + "---|" * len(FIT_TEMPS) + "---|---|",
+    ]
+    for cell in cells_data:
+        for well, entry in results[cell.name]["slow"].items():
+            if entry["state"] == "mean":
+                state, share = "mean", "no branch"
+            else:
+                state, share = entry["state"], f"{100 * entry['share']:.1f}%"
+            steps = " | ".join("none" if entry["steps"][temp] is None
+                               else hertz(entry["steps"][temp]) for temp in FIT_TEMPS)
+            lines.append(f"| {short(cell.name)} | {well}-well | {state} | {share} | {steps} | "
+                         f"{entry['charge']:.2f} | {entry['sweep']:.2f} |")
+
+    case = ROLLOFF
+    band = (f"C(f) is judged up to {hertz(measure.JUDGED_MAX)}, the top of the judged band. "
+            f"Above it, C(f) is measured up to 10 GHz and shown in the plots, and it is not "
+            f"judged.")
+    values = rolloff(cells_data, case)
+    if values is None:
+        band += (f" {case['cell']} is not among the cells of this report, so its roll-off above "
+                 f"the band is not shown.")
+    else:
+        low, high = (values[frequency] for frequency in ROLLOFF_FREQUENCIES)
+        band += (f" The {case['well']}-well of {case['cell']} shows the roll-off. Its sweep rows "
+                 f"from the `gatebiasnet wells` run in build/wells/plain/ (state {case['state']}, "
+                 f"{figures.TOP:g} V on both wells, {case['temp']:g} C, fit points) give "
+                 f"{low * 1e15:.2f} fF at {hertz(ROLLOFF_FREQUENCIES[0])} and {high * 1e15:.2f} "
+                 f"fF at {hertz(ROLLOFF_FREQUENCIES[1])}.")
+    lines += ["", band]
+    lines.append("")
+    return lines
+
+
+def check_rows(checks):
+    """One Cross-checks row per figure checked."""
+    rows = []
+    ac = checks["ac"]
+    rows.append(f"| charge difference against AC, C = Im(Y) / (2 pi f) | {short(ac['cell'])} "
+                f"{ac['well']}-well, state {ac['state']}, {ac['temp']:g} C, {ac['fbb']:g} V | "
+                f"{ac['charge'] * 1e15:.3f} fF | {ac['ac'] * 1e15:.3f} fF | "
+                f"{100 * ac['difference']:+.2f}% | {100 * ac['limit']:g}% |")
+    for hand in checks["hand"]:
+        rows.append(f"| forward current against {hand['forward']} junctions x 1e-14 A x "
+                    f"exp(V / (NJS V_T)), NJS {hand['njs']:g} ({hand['model']}) | "
+                    f"{short(hand['cell'])} {hand['well']}-well, state {hand['state']}, "
+                    f"{hand['temp']:g} C, {hand['fbb']:g} V | {amps(hand['measured'])} | "
+                    f"{amps(hand['predicted'])} | {100 * hand['difference']:+.2f}% | "
+                    f"{100 * hand['limit']:g}% |")
+    inner = checks["internal"]
+    forward = ", ".join(f"{volts:.3f}" for _, volts in sorted(inner["forward"].items()))
+    rows.append(f"| internal junction sum against {inner['junctions']} junctions on floating "
+                f"stack nodes x 1e-14 A x exp(V_node / (NJS V_T)), V_node {forward} V above the "
+                f"well, NJS "
+                f"{inner['njs']:g} ({inner['model']}) | {short(inner['cell'])} "
+                f"{inner['well']}-well, state {inner['state']}, {inner['temp']:g} C, "
+                f"{inner['fbb']:g} V | {amps(inner['measured'])} | {amps(inner['predicted'])} | "
+                f"{100 * inner['difference']:+.2f}% | {100 * inner['limit']:g}% |")
+    slow = checks["slow_circuit"]
+    rows.append(f"| slow charge difference over {slow['ramp'] * 1e6:g} us ramps against AC at "
+                f"{hertz(slow['frequency'])}, where the slow branch keeps up | "
+                f"{short(slow['cell'])} {slow['well']}-well, state {slow['state']}, "
+                f"{slow['temp']:g} C, {slow['fbb']:g} V | {slow['charge'] * 1e15:.3f} fF | "
+                f"{slow['ac'] * 1e15:.3f} fF | {100 * slow['difference']:+.2f}% | "
+                f"{100 * slow['limit']:g}% |")
+    branch = checks["slow_element"]
+    rows.append(f"| slow branch of build/wells/plain/, C = Im(Y) / (2 pi f) of the model against "
+                f"ngspice AC of the branch as the island netlist writes it, at its step "
+                f"frequency | "
+                f"{short(branch['cell'])} {branch['well']}-well, state {branch['state']}, "
+                f"{branch['temp']:g} C, {branch['fbb']:g} V, {hertz(branch['frequency'])} | "
+                f"{branch['model'] * 1e15:.3f} fF | {branch['ngspice'] * 1e15:.3f} fF | "
+                f"{100 * branch['difference']:+.2f}% | {100 * branch['limit']:g}% |")
+    return rows
 
 
 def trend_notes(cells_data, results):
     """The state mean of every well beside the thesis, and the sense of each trend."""
     lines = ["| well (state mean) | sign change at 25 C (V) | sign change, -40 to 125 C | "
-             "growth at 25 C | -40 to 125 C at 0.55 V | C growth at 25 C |",
-             "|---|---|---|---|---|---|",
+             "growth at 25 C | -40 to 125 C at 0.55 V | C growth at 25 C, fast | "
+             "C growth at 25 C, slow |",
+             "|---|---|---|---|---|---|---|",
              "| thesis, reference gate | about 0.1 V | lower when hotter | 6 decades | "
-             "+7 decades | up to about 60% |"]
+             "+7 decades | up to about 60% | up to about 60% |"]
     for cell in cells_data:
         for well, table in results[cell.name]["figures"].items():
             mean = table["mean"]
@@ -448,15 +737,21 @@ def trend_notes(cells_data, results):
                 moves = (f"{figures.describe_crossings(cold)} to "
                          f"{figures.describe_crossings(hot)}")
             at_25 = figures.describe_crossings(mean["crossings"][25.0])
+            slow = slow_growth(cell.wells[well]["mean"], SHARE_TEMP)
             lines.append(f"| {short(cell.name)} {well}-well | {at_25} | {moves} | "
                          f"{mean['growth'][0]:.2f} decades | {mean['span']:+.2f} decades | "
-                         f"{100 * mean['cap_growth'][25.0]:.1f}% |")
+                         f"{100 * mean['cap_growth'][SHARE_TEMP]:.1f}% | {100 * slow:.1f}% |")
     lines += [
         "",
         "A sign change marked (up) moves up with temperature, the opposite of the thesis. A "
         "negative span means that the current at 0.55 V falls from -40 to 125 C, where the "
         "thesis reports a rise. Both follow from the fixed 1e-14 A junction current of the "
         "plain view, under which the forward current falls as temperature rises.",
+        "",
+        "The fast capacitance growth is that of the capacitance a 2 ns charge difference sees. "
+        "The slow one is that of the low-frequency limit, with every slow branch charged "
+        "(for the state mean, the mean of its states' limits). The thesis gives one "
+        "capacitance growth, which is set beside both.",
         "",
     ]
     return lines
@@ -478,7 +773,7 @@ def build(models=cells.MODELS, build_folder=cells.BUILD, only=None):
         errors = held_errors(cell)
         worst_of = {well: well_worst(errors, well) for well in cell.wells}
         results[cell.name] = {"figures": table, "halving": moves, "errors": errors,
-                              "worst": worst_of}
+                              "worst": worst_of, "slow": slow_summary(cell, errors)}
     return cells_data, results
 
 

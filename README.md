@@ -38,11 +38,12 @@ Each cell is placed in a testbench with its own sources on VPWR, VGND, VPB, VNB 
 |---|---|---|
 | FBB, current | 0 to 0.55 V in 25 mV steps | the 12.5 mV midpoints |
 | FBB, capacitance | 0 to 0.55 V in 50 mV steps | the 25 mV midpoints |
+| frequency, at every capacitance point | 1 Hz to 10 GHz, five points per decade | the geometric midpoints |
 | temperature | -40, 25 and 125 C | 0 and 85 C at every bias |
 | single well | none | each well alone at 0.25 and 0.55 V, the other at 0 V |
 | input state | every vector | every vector |
 
-Decks set `gmin=1e-15`, `abstol=1e-15` and `reltol=1e-5`, because ngspice's default gmin puts about 1.8 pA on every reverse-biased junction. The capacitance is taken by charge difference. The well is ramped up and down by 10 mV across the same 4 ns window, and C = (Q_up - Q_down) / (2 dV), so that the conduction charge cancels. At 0 V the window runs from 0 to 10 mV rather than from -5 to +5 mV, because the kit's body charge steps at zero bias (on the buf_8 n-well at 25 C, 9.44 fF just below and 8.15 fF just above) and a centred window would average the two sides. One ngspice session per cell and temperature loads the models once and loops over states and points. Sessions run in a pool of `nproc` workers, single-threaded, each in its own folder under `build/wells/plain/runs/`.
+Decks set `gmin=1e-15`, `abstol=1e-15` and `reltol=1e-5`, because ngspice's default gmin puts about 1.8 pA on every reverse-biased junction. The capacitance is taken by charge difference. The well is ramped up and down by 10 mV across the same 4 ns window, and C = (Q_up - Q_down) / (2 dV), so that the conduction charge cancels. At 0 V the window runs from 0 to 10 mV rather than from -5 to +5 mV, because the kit's body charge steps at zero bias (on the buf_8 n-well at 25 C, 9.44 fF just below and 8.15 fF just above) and a centred window would average the two sides. Every capacitance point also carries an AC sweep from the same DC operating point, C(f) = Im(Y) / (2 pi f), written to `build/wells/plain/CELL.sweep.csv` beside the points file. A sweep at 0 V runs at 5 mV, the centre of the charge difference's window, because an AC analysis at exactly 0 V falls on the reverse side of the same step. One ngspice session per cell and temperature loads the models once and loops over states and points. Sessions run in a pool of `nproc` workers, single-threaded, each in its own folder under `build/wells/plain/runs/`.
 
 Each well and input state gets one element, built from ngspice's own parts between the well node and its rail:
 
@@ -52,11 +53,16 @@ Each well and input state gets one element, built from ngspice's own parts betwe
 | second diode | IS2, N2, RS2, EG2, XTI2, CJO, VJ, M, FC, CTA, TPB | the depletion charge behind its own resistance |
 | stack path | IF, NF, EAF, ID, ND, NU, EAD, ISJ, NJ, EGJ, XTIJ | the junctions on a floating node of a transistor stack |
 | capacitor | C0, TC0 | the bias-free capacitance |
+| slow branch | CS, VJS, MS, TCS, TPS, GS1, EAS1, GS2, EAS2, NS, TNS | the charge of weakly driven and floating nodes, which follows the well only through a subthreshold channel |
 | leakage | IR, EA, VR | I_r = IR (1 - V / VR), opposite to the forward current |
 
 IS, IS2 and ISJ follow SPICE's diode law with TNOM at 25 C. CJO and VJ follow the linear law (tlevc=1), C0 a linear coefficient, and IR, IF and ID an Arrhenius law. The terminal capacitance is TT g1 / (1 + RS g1)^2 + Cj(Vj2) / (1 + RS2 g2)^2 + C0, where g1 and g2 are the two junction conductances. The second diode lets the well capacitance roll off where the conduction grows, which the plain view shows at -40 C and 0 C above 0.45 V, without forcing the RS that the current needs. On the plain view EG and EA are fitting parameters and may be negative, because the junction current falls with temperature.
 
 The stack path has a node of its own. In the well's coordinates, with u the node's distance from the well's rail and V the FBB, the off transistors on the rail's side feed it with IF exp(V / (NF V_T)) (1 - exp(-u / V_T)), which grows as the body effect lowers their threshold, those on the far side drain it with ID exp((V / ND - u / NU) / V_T), and its junctions conduct ISJ (exp((V - u) / (NJ V_T)) - 1) into the well. The node settles where the three balance, and the element finds it by halving the bracket from 0 to 2 V twelve times and then taking Newton steps inside it. The feed and drain are DC controlled currents with no charge on them, so ngspice runs the path as two B sources and a `D` element, and `tests/test_stack_ngspice.py` holds ngspice's node voltage and junction current to the element's own solution. A state with no floating node has no stack path.
+
+### Slow charge
+
+Where a stack passes the level that its type passes weakly (a PMOS passing a 0, an NMOS passing a 1), or leaves a node floating, the node's junction charge follows the well only as fast as a subthreshold channel or a leakage path lets it. A 2 ns ramp sees the fast part alone. On nor3_4's n-well in state 100 at 125 C and 0.55 V the sweep gives 9.80 fF at 1 Hz and 7.25 fF above a step near 5 MHz, and the step moves to about 300 Hz at -40 C. The switch-level evaluation `nodes.slow_nodes` finds these nodes from the netlist and the input vector, and the element of such a state carries a slow branch: a depletion charge on a node of its own (CJO = CS (1 + TCS dT), VJ = VJS - TPS dT, M = MS, FC = 0.5), reached from the well through GS = GS1 A(EAS1) + GS2 A(EAS2) exp(V / (NS V_T (1 + TNS dT))), with A an Arrhenius factor about 25 C. The first term holds the nearly flat conductance seen cold, and the second the channel whose threshold the FBB lowers. No current flows through the branch at DC, so its small-signal admittance is j w C GS / (GS + j w C). `Element.capacitance(fbb, temp)` stays the fast value, `Element.capacitance_at(fbb, temp, frequency)` gives C(f) with both diodes behind their series resistances and the branch, and a charge difference is compared with the fast value plus the branch's share over the two ramps. A branch whose charge stays below 0.05 fF at every fit point is dropped and named in the build file. ngspice runs the branch as a DC controlled current and a `D` element with charge only, and the report holds ngspice's AC analysis of that netlist to `SlowBranch.admittance` at the step frequency within 2%.
 
 The state mean, for island work, is the average of the state elements, each at 1 / states. A single element fitted to the mean of the states' capacitances missed on nor3_4's n-well (1.35 of the allowance at 0 C and 0.55 V, case B14 of `doc/design_review.rst`), because the mean of curves that roll off at different currents is not the curve of one element.
 
@@ -79,13 +85,14 @@ Each part is fitted to its own sum at the three fit temperatures, with residuals
 - The grading coefficient M is held at 0.98. Left free, it ran to its upper bound in every element, where M and VJ trade along a valley towards an exponential law.
 - Weak anchors hold the parameters that trade against each other along valleys (CJO against C0 and their temperature coefficients, RS2 against IS2, the tied copy's IS2 at a tenth of IS, FC, TT, the second diode's own temperature law, the stack junction's EGJ and XTIJ, and the activation energies EAF and EAD of the stack path's feed and drain, which trade against each other when the internal sum at -40 C lies below the resolution). A parameter one anchor scale away costs as much as a point 0.03 of its allowance off.
 - The capacitance parameters start from three points, each start is carried through the joint stage, and the lowest cost is kept. A start whose stages do not meet their tolerance is dropped and named in the build file, and the role is unsettled only when every start is.
+- Once the role is chosen, the capacitance parameters that carry no current and the slow branch are fitted to the charge difference and the sweep up to 1 GHz together, with every residual scaled by the capacitance bound. The sweep stays out of the role's own stages, where its forty-odd points per bias would outweigh the currents through RS. The branch starts from the sweep: its charge is the drop from 1 Hz to 1 GHz, and its conductance 2 pi f C where half the drop is left. A branch conductance that ends on the upper end of its range is unsettled.
 
 The fit tries the second diode in three roles, simplest first: tied to the main diode's N, EG and XTI, with its own law, and as a conduction path of its own. It takes the first role whose whole element has a worst normalised error on the fit points of 0.8 or less, because the freer roles follow the three fit temperatures but stray between them. A score within 0.01 of 0.8, or two lowest scores within 0.01 of each other, would be decided the other way on a host whose numeric kernels differ, so the element is left unsettled. A freer role whose fit does not meet its tolerance is dropped, and the tied role must settle. `build/wells/plain/CELL.json` records the role, the scores and the dropped roles of every element.
 
 | class | bound at every held-out point |
 |---|---|
 | well current | 5% of abs(I) + 1 pA |
-| well capacitance | 5% of C + 0.05 fF |
+| well capacitance | 5% of C + 0.05 fF, for the charge difference and for C(f) at every held-out frequency up to 1 GHz |
 
 A well passes only when every state's element settles and every element and the state mean hold 0.95 of the bound at every held-out point, so that a rebuild on another host cannot carry it past 1. A well that misses is left out of `models/wells/plain/` and stands in `signoff/pending` with its worst error, which `gatebiasnet pending --models` accepts within 5% of the measured one. `build/wells/plain/CELL.json` holds every fitted well with its fit and held-out errors, and `models/wells/plain/CELL.json` is the committed copy of the wells that pass, written by `gatebiasnet publish`.
 
@@ -93,7 +100,7 @@ A well passes only when every state's element settles and every element and the 
 
 numpy's vector kernels and OpenBLAS's kernels differ between processors, so a rebuild does not give the same parameter digits. It must give the same model. `make check` rebuilds the CI sample (below) and `gatebiasnet compare` evaluates the rebuilt and the committed element of every well and state at every fit and held-out point. It fails when a current or capacitance moved by more than 0.05 of its allowance, or when a well passes in one and not in the other, and it names the cell, well, state and point. `tests/test_fit_kernels.py` fits both wells of buf_8 in state 0 under the default kernels and under numpy's baseline kernels with OpenBLAS on its Sandybridge core and four threads, and holds the two within 0.01 of the allowance.
 
-All nine cells were also fitted again from the measurements of the `make cost` run that wrote `models/`, under numpy's baseline kernels with OpenBLAS on its Sandybridge core and four threads (NPY_DISABLE_CPU_FEATURES="X86_V4 X86_V3", OPENBLAS_CORETYPE=Sandybridge and OPENBLAS_NUM_THREADS=4), in a one-off run of `cli.fit_and_write` on a copy of the measurement files. `compare.compare_cell` found every published element within 0.0196 of the allowance of the committed one at every fit and held-out point (nor3_4's n-well in state 111 at 85 C). Every well had the same status in both. The worst errors of the wells that miss came out the same to four digits, except o311ai_1's n-well (2.13 against 2.12, at the same point of state 11111).
+Two elements with a slow branch were also fitted again from the measurements of the `make` run that wrote `models/` under numpy's baseline kernels with OpenBLAS on its Sandybridge core and four threads (NPY_DISABLE_CPU_FEATURES="X86_V4 X86_V3", OPENBLAS_CORETYPE=Sandybridge and OPENBLAS_NUM_THREADS=4), in a one-off run: nor3_4's n-well in state 100 and nand2_1's p-well in state 10. `compare.differences` found no change above 1e-4 of the allowance at any fit or held-out point, current, charge difference or sweep. The other elements were not refitted that way in this release.
 
 ### The CI sample
 
@@ -103,65 +110,56 @@ All nine cells were also fitted again from the measurements of the `make cost` r
 |---|---|
 | buf_8 | the cell of the swapped-wells fault, with both wells passing |
 | nor3_4 | floating PMOS-stack nodes in its n-well, the first stack path |
-| mux2i_2 | stacks in both wells and the fewest input states of the four cells with them |
+| mux2i_2 | stacks and slow branches in both wells, and the fewest input states of the four cells with them; both its wells miss with the slow branch, so the sample checks that a rebuild misses them too |
 
 For a sample cell, CI compares the rebuilt models with the committed ones at every fit and held-out point, the signoff bench judges the rebuilt model, and the report's part of that cell is held to the committed report. For every other cell the signoff bench judges the committed model in `models/wells/plain/` at the held-out points of each corner, which it simulates itself, and `gatebiasnet pending --models` refuses a miss row for a well that is in `models/`. Only `make` checks a miss row's worst error against the fit of a cell outside the sample, and only `make` writes that cell's part of the report.
 
 ## Results
 
-The figures below are the held-out worst errors, as a fraction of the allowance, printed by `make` (`gatebiasnet wells`, in the `make cost` run that wrote the committed `models/wells/plain/`). A well whose worst figure is over 0.95, or one of whose states does not settle, is left out of `models/` and stands in `signoff/pending` with its error, state and point.
+The figures below are the held-out worst errors, as a fraction of the allowance, printed by `gatebiasnet wells` in the run that wrote the committed `models/wells/plain/` with the slow branch, and read from its build files: the current, the charge difference and C(f) up to 1 GHz. A well whose worst figure is over 0.95, or one of whose states does not settle, is left out of `models/` and stands in `signoff/pending` with its error, state and point.
 
-| cell | well | current | capacitance | status |
-|---|---|---|---|---|
-| buf_8 | n-well | 0.41 | 0.41 | in `models/` |
-| buf_8 | p-well | 0.19 | 0.13 | in `models/` |
-| nor3_4 | n-well | 0.51 | 0.86 | in `models/` |
-| nor3_4 | p-well | 0.37 | 0.58 | in `models/` |
-| inv_1 | n-well | 0.08 | 0.16 | in `models/` |
-| inv_1 | p-well | 0.06 | 0.04 | in `models/` |
-| nand2_1 | n-well | 0.14 | 0.23 | in `models/` |
-| nand2_1 | p-well | 0.17 | 0.19 | in `models/` |
-| nor2_1 | n-well | 0.25 | 0.20 | in `models/` |
-| nor2_1 | p-well | 0.09 | 0.24 | in `models/` |
-| a2bb2o_1 | n-well | 0.20 | 0.88 | listed: 10 of 16 states do not settle |
-| a2bb2o_1 | p-well | 0.17 | 0.71 | in `models/` |
-| mux2i_2 | n-well | 0.31 | 1.32 | listed: capacitance at 0 C, 0.55 V |
-| mux2i_2 | p-well | 0.24 | 0.48 | in `models/` |
-| fa_1 | n-well | 0.31 | 1.77 | listed: capacitance at 0 C, 0.55 V |
-| fa_1 | p-well | 0.29 | 1.16 | listed: capacitance at 0 C, 0.55 V |
-| o311ai_1 | n-well | 2.12 | 0.87 | listed: internal path at 85 C |
-| o311ai_1 | p-well | 0.38 | 0.41 | in `models/` |
-
-Every p-well but fa_1's passes. The n-wells of the four larger cells miss in two ways. On mux2i_2 and fa_1 the capacitance at 0 C and 0.55 V, between the fit temperatures, lies outside the element's roll-off while the fit points hold 0.8 (case B20 of `doc/design_review.rst`). On o311ai_1 one stack path stands for two floating nodes in series (state 11111), and at 85 C it carries about four times the measured internal sum (case B21). a2bb2o_1's n-well misses on its capacitance as well, but most of its states do not settle, because the freer roles of the second diode converge on the tied one and the role choice is refused (case B22).
-
-nor3_4's n-well missed by 10.29 in the first release, in the states that float its PMOS stack, and passes since the stack path took the junctions on the floating nodes. The fitted stack path of its state 101 (A and C high) at 0.55 V is set below beside the measured split. The -40, 25 and 125 C figures were measured by the same `make` run. 85 C is held out, so the fit never saw it, and its split comes from a one-off ngspice run of that one point with the same deck.
-
-| temperature | pin forward current | internal sum, ngspice | stack node above the n-well, ngspice | internal sum, stack path | stack node above the n-well, stack path |
+| cell | well | current | charge difference | C(f) | status |
 |---|---|---|---|---|---|
-| -40 C | 9.07e-05 A | 7.05e-16 A | 0.000 V | 5.71e-16 A | 0.000 V |
-| 25 C | 1.01e-06 A | 2.07e-12 A | 0.085 V | 1.63e-12 A | 0.079 V |
-| 85 C | 5.85e-08 A | 1.73e-10 A | 0.271 V | 1.59e-10 A | 0.267 V |
-| 125 C | 1.54e-08 A | 1.41e-09 A | 0.391 V | 1.43e-09 A | 0.391 V |
+| buf_8 | n-well | 0.41 | 0.40 | 0.42 | in `models/` |
+| buf_8 | p-well | 0.19 | 0.13 | 0.15 | in `models/` |
+| nor3_4 | n-well | 0.51 | 1.47 | 4.33 | listed |
+| nor3_4 | p-well | 0.37 | 0.43 | 0.45 | in `models/` |
+| inv_1 | n-well | 0.08 | 0.15 | 0.16 | in `models/` |
+| inv_1 | p-well | 0.06 | 0.05 | 0.05 | in `models/` |
+| nand2_1 | n-well | 0.14 | 0.24 | 0.26 | in `models/` |
+| nand2_1 | p-well | 0.17 | 0.55 | 1.45 | listed |
+| nor2_1 | n-well | 0.25 | 0.96 | 2.41 | listed |
+| nor2_1 | p-well | 0.09 | 0.23 | 0.25 | in `models/` |
+| a2bb2o_1 | n-well | 0.20 | 0.85 | 0.95 | listed: 10 of 16 states do not settle |
+| a2bb2o_1 | p-well | 0.17 | 0.78 | 0.88 | in `models/` |
+| mux2i_2 | n-well | 0.31 | 0.81 | 1.49 | listed: 3 of 8 states do not settle |
+| mux2i_2 | p-well | 0.24 | 0.62 | 1.02 | listed |
+| fa_1 | n-well | 0.31 | 1.67 | 2.01 | listed: 2 of 8 states do not settle |
+| fa_1 | p-well | 0.29 | 1.07 | 1.59 | listed |
+| o311ai_1 | n-well | 2.12 | 0.94 | 2.21 | listed: 11 of 32 states do not settle |
+| o311ai_1 | p-well | 0.38 | 1.50 | 3.85 | listed |
 
-buf_8's n-well current rose from 0.08 in the first release to 0.41, at -40 C and 0.0125 V in state 0, where the leakage branch carries most of the pin current (case B17).
+Eight wells pass. Judged on C(f), every well with a floating stack node misses: the charge of such a node does not follow one step (nor3_4's n-well in state 111 at 125 C and 0.55 V dips from 9.62 fF at 1 kHz to 9.36 fF near 400 kHz and climbs back to 9.48 fF, case B31 of `doc/design_review.rst`), and the slow branch, a single step, cannot follow it. That takes out nor3_4's and nor2_1's n-wells and nand2_1's p-well, which passed on the charge difference alone, and the p-wells of mux2i_2 and o311ai_1. States whose nodes are only weakly driven fit well (nand2_1's p-well in state 10 holds 0.21 on C(f)), though nor3_4's state 100 reaches 1.12 near its step at 85 C. The misses of the first cell release stand as well: o311ai_1's stack path for two floating nodes in series (case B21) and the undecided role choice on a2bb2o_1's n-well (case B22).
+
+The island trees whose loads need a withdrawn well are kept and listed as not run, and tree15 to tree25 repeat their sizes, resistances, biases and temperatures with buf_8 and inv_1, the two cells whose wells both pass.
 
 ### Run time
 
-`make cost` runs `make` and prints what each cell cost, as measured with `getrusage` over `gatebiasnet wells` and every ngspice process and fit worker it waited for. `scripts/cost.py` is a benchmark that prints figures and fails only when `make` fails or a cell's figures are missing. These are the figures of the `make cost` run that wrote `models/`, on this host with 8 cores. Some tests ran beside it during its first 15 minutes.
+`gatebiasnet wells` prints what each cell cost, as measured with `getrusage` over itself and every ngspice process and fit worker it waited for, and `make cost` runs `make` around it. These are the figures of the run that wrote `models/`, on this host with 8 cores, shared with test runs for part of it.
 
 | cell | state-temperature runs | measuring (s of one core) | fitting (s of one core) | s of one core per state and temperature |
 |---|---|---|---|---|
-| buf_8 | 10 | 80 | 34 | 11.42 |
-| nor3_4 | 40 | 201 | 560 | 19.03 |
-| inv_1 | 10 | 57 | 57 | 11.41 |
-| nand2_1 | 20 | 64 | 85 | 7.46 |
-| nor2_1 | 20 | 63 | 160 | 11.15 |
-| a2bb2o_1 | 80 | 201 | 856 | 13.21 |
-| mux2i_2 | 40 | 171 | 654 | 20.63 |
-| fa_1 | 40 | 210 | 802 | 25.29 |
-| o311ai_1 | 160 | 297 | 3479 | 23.60 |
+| buf_8 | 10 | 80 | 42 | 12.21 |
+| nor3_4 | 40 | 202 | 684 | 22.16 |
+| inv_1 | 10 | 56 | 75 | 13.04 |
+| nand2_1 | 20 | 73 | 114 | 9.35 |
+| nor2_1 | 20 | 55 | 140 | 9.77 |
+| a2bb2o_1 | 80 | 235 | 1269 | 18.81 |
+| mux2i_2 | 40 | 180 | 1328 | 37.70 |
+| fa_1 | 40 | 190 | 1548 | 43.43 |
+| o311ai_1 | 160 | 368 | 4024 | 27.45 |
 
-The whole `make` took 1803 s and 8149 s of one core. Every cell is over the specification's budget of 4 s of one core per input state and temperature, so the budget stands in `signoff/pending` (case B19). Each ngspice session loads the kit's models in about 7 s, which sets the cost of the cells with few states, and the fit of the stacked cells takes most of the rest.
+Every cell is over the specification's budget of 4 s of one core per input state and temperature, so the budget stands in `signoff/pending` (case B19). Each ngspice session loads the kit's models in about 7 s, and the fit, which now also fits the capacitance and the slow branch to the sweep, takes the rest.
 
 ## The well-load report
 
@@ -194,7 +192,7 @@ gatebiasnet island tree.json
 
 ### The netlist
 
-Each load's element becomes ngspice's own parts between the load node and its rail: the main diode (IS, N, RS, TT) and the second diode (IS2, N2, RS2, CJO, VJ, M, FC) as `D` elements, C0 as a capacitor, the leakage branch as a resistor VR / IR beside a current source IR, and each stack path as a `D` element from its own node with two B sources for the feed and the drain. The n-well element has its anode on VPWR and its cathode on the load node, and the p-well element its anode on the load node and its cathode on VGND. Every temperature law is evaluated at the tree's temperature in Python, and each model is written with TNOM equal to that temperature, so ngspice scales nothing. No B source carries a charge. A fitted RS below 1 uohm is written as 0, because its conductance would swamp the matrix (nor2_1's p-well in state 01 fits 3.5e-36 ohm). The run is 15 times the largest Elmore time constant of the tree, with the loads' fast capacitance at the generator's FBB and no conduction, and no step is longer than 1/200 of it. ngspice runs with `gmin=1e-15 abstol=1e-15 vntol=1e-7 chgtol=1e-16 reltol=1e-5 method=trap`, and its closing `op` gives the operating point at the final FBB.
+Each load's element becomes ngspice's own parts between the load node and its rail: the main diode (IS, N, RS, TT) and the second diode (IS2, N2, RS2, CJO, VJ, M, FC) as `D` elements, C0 as a capacitor, the leakage branch as a resistor VR / IR beside a current source IR, and each stack path as a `D` element from its own node with two B sources for the feed and the drain. The n-well element has its anode on VPWR and its cathode on the load node, and the p-well element its anode on the load node and its cathode on VGND. Every temperature law is evaluated at the tree's temperature in Python, and each model is written with TNOM equal to that temperature, so ngspice scales nothing. No B source carries a charge. A load's slow branch is not written yet, in either simulator, so both run the fast element alone (`Netlist.slow_left_out` names the loads), and it stands in `signoff/pending` with the transistor-level islands. A fitted RS below 1 uohm is written as 0, because its conductance would swamp the matrix (nor2_1's p-well in state 01 fits 3.5e-36 ohm). The run is 15 times the largest Elmore time constant of the tree, with the loads' fast capacitance at the generator's FBB and no conduction, and no step is longer than 1/200 of it. ngspice runs with `gmin=1e-15 abstol=1e-15 vntol=1e-7 chgtol=1e-16 reltol=1e-5 method=trap`, and its closing `op` gives the operating point at the final FBB.
 
 ### The own solver
 
@@ -248,7 +246,7 @@ tree09 puts the first 100 loads on one well square and the other 100 on ten, beh
 
 ## Sign-off
 
-`signoff run signoff/wells.toml` re-simulates the held-out points of each corner (-40, 0, 25, 85 and 125 C) from the netlist and header that signoff supplies, with the same deck templates, and `benches/wells.py` prints `current_excess` and `capacitance_excess` per cell for the wells that passed. The spec rows hold both at 1 or less. A cell of the CI sample is judged on the model that `make check` has just rebuilt, and every other cell on its committed model in `models/wells/plain/`. A cell whose wells all miss (fa_1 in this release) has no bench, and its wells stand in `signoff/pending`. The bench writes the worst point and a text histogram of the normalised errors to `run.log` in its folder under `build/signoff/wells/`. Another model file can be given as the bench's second argument.
+`signoff run signoff/wells.toml` re-simulates the held-out points of each corner (-40, 0, 25, 85 and 125 C), with their AC sweeps, from the netlist and header that signoff supplies, with the same deck templates, and `benches/wells.py` prints `current_excess` and `capacitance_excess` per cell for the wells that passed. The capacitance figure is the worst over the charge difference and C(f) up to 1 GHz, and `run.log` gives the worst of each alone. The spec rows hold both at 1 or less. A cell of the CI sample is judged on the model that `make check` has just rebuilt, and every other cell on its committed model in `models/wells/plain/`. A cell whose wells all miss (mux2i_2, fa_1 and o311ai_1 in this release) has no bench, and its wells stand in `signoff/pending`. The bench writes the worst point and a text histogram of the normalised errors to `run.log` in its folder under `build/signoff/wells/`. Another model file can be given as the bench's second argument.
 
 The locked limits hold the class bounds as four spec rows on the bench `wells_bounds` (`benches/wells_bounds.py`). It prints `current_bound_pct`, `current_floor_pa`, `capacitance_bound_pct` and `capacitance_floor_af` from the constants in `src/gatebiasnet/wells/model.py` that every cell bench judges with, and it runs whether or not a cell has a model. The locked rows hold them at 5, 1, 5 and 50.
 
