@@ -1,4 +1,5 @@
 # Shared fixtures
+import copy
 import importlib.util
 from pathlib import Path
 
@@ -91,16 +92,19 @@ def kit():
     return get_kit("sky130hd")
 
 
+# a plausible well element, close to what the fit gives for buf_8
+REFERENCE_VALUES = {
+    "IS": 1.4e-13, "N": 1.26, "RS": 40.0,
+    "CJO": 3e-15, "VJ": 0.6, "M": 0.3, "FC": 0.5,
+    "EG": 0.0, "XTI": 0.0, "CTA": 0.0, "TPB": 0.0,
+    "TT": 0.0, "IS2": 1.4e-14, "N2": 1.26, "RS2": 1000.0, "EG2": 0.0, "XTI2": 0.0,
+    "C0": 6e-15, "TC0": -1e-3,
+    "IR": 5e-12, "EA": 0.0, "VR": 0.7,
+    "stack": [],
+    "slow": [],
+}
+
+
 @pytest.fixture
 def reference_values():
-    """A plausible well element, close to what the fit gives for buf_8."""
-    return {
-        "IS": 1.4e-13, "N": 1.26, "RS": 40.0,
-        "CJO": 3e-15, "VJ": 0.6, "M": 0.3, "FC": 0.5,
-        "EG": 0.0, "XTI": 0.0, "CTA": 0.0, "TPB": 0.0,
-        "TT": 0.0, "IS2": 1.4e-14, "N2": 1.26, "RS2": 1000.0, "EG2": 0.0, "XTI2": 0.0,
-        "C0": 6e-15, "TC0": -1e-3,
-        "IR": 5e-12, "EA": 0.0, "VR": 0.7,
-        "stack": [],
-        "slow": [],
-    }
+    return copy.deepcopy(REFERENCE_VALUES)

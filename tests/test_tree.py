@@ -8,6 +8,7 @@ from collections import Counter
 
 import networkx as nx
 import pytest
+from conftest import REFERENCE_VALUES
 
 from gatebiasnet import cli
 from gatebiasnet.island import tree
@@ -22,16 +23,7 @@ MIX = [("buf_8", "0"), ("inv_1", "1")]
 # stand-in cell with a stack path
 STACK_CELL = "sky130_fd_sc_hd__nor3_4"
 STACK_STATES = [f"{index:03b}" for index in range(8)]
-STACK_ELEMENT = {
-    "IS": 1.4e-13, "N": 1.26, "RS": 40.0,
-    "CJO": 3e-15, "VJ": 0.6, "M": 0.3, "FC": 0.5,
-    "EG": 0.0, "XTI": 0.0, "CTA": 0.0, "TPB": 0.0,
-    "TT": 0.0, "IS2": 1.4e-14, "N2": 1.26, "RS2": 1000.0, "EG2": 0.0, "XTI2": 0.0,
-    "C0": 6e-15, "TC0": -1e-3,
-    "IR": 5e-12, "EA": 0.0, "VR": 0.7,
-    "stack": [PATH],
-    "slow": [],
-}
+STACK_ELEMENT = dict(REFERENCE_VALUES, stack=[PATH])
 
 
 def small(kit, **changes):

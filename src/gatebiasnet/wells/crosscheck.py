@@ -200,15 +200,21 @@ def hand_internal(folder, kit=None):
     return internal_entry(tally, voltages, row[f"internal_{INTERNAL_WELL}"], point)
 
 
+def relative(first, second, first_name, second_name, where):
+    """Two positive capacitances and the first's relative difference from the second."""
+    names = {"charge": "charge-difference", "AC": "AC"}
+    first = finite(first, f"{where}: {names.get(first_name, first_name)} capacitance")
+    second = finite(second, f"{where}: {names.get(second_name, second_name)} capacitance")
+    if not (first > 0 and second > 0):
+        raise CrossCheckError(f"{where}: capacitances must be positive ({first_name} "
+                              f"{first:.4g} F, {second_name} {second:.4g} F)")
+    return first, second, first / second - 1
+
+
 def ac_entry(charge, ac, point=AC_POINT, well=AC_WELL, limit=AC_LIMIT):
     """Charge-difference capacitance against the AC one, judged on its limit."""
     where = f"{point.cell} {well}-well, state {point.state}, {point.fbb} V, {point.temp:g} C"
-    charge = finite(charge, f"{where}: charge-difference capacitance")
-    ac = finite(ac, f"{where}: AC capacitance")
-    if not (charge > 0 and ac > 0):
-        raise CrossCheckError(f"{where}: capacitances must be positive "
-                              f"(charge {charge:.4g} F, AC {ac:.4g} F)")
-    difference = charge / ac - 1
+    charge, ac, difference = relative(charge, ac, "charge", "AC", where)
     entry = {"cell": point.cell, "well": well, "state": point.state, "fbb": point.fbb,
              "temp": point.temp, "charge": charge, "ac": ac, "difference": difference,
              "limit": limit}
@@ -344,12 +350,7 @@ def slow_element_entry(ngspice, model, well=SLOW_WELL, fbb=SLOW_POINT.fbb,
                        temp=SLOW_POINT.temp, frequency=None, limit=SLOW_ELEMENT_LIMIT):
     """The model's branch capacitance against the one ngspice gives, judged on its limit."""
     where = f"slow branch, {well}-well, {fbb} V, {temp:g} C"
-    ngspice = finite(ngspice, f"{where}: ngspice capacitance")
-    model = finite(model, f"{where}: model capacitance")
-    if not (ngspice > 0 and model > 0):
-        raise CrossCheckError(f"{where}: capacitances must be positive "
-                              f"(ngspice {ngspice:.4g} F, model {model:.4g} F)")
-    difference = model / ngspice - 1
+    model, ngspice, difference = relative(model, ngspice, "model", "ngspice", where)
     entry = {"well": well, "fbb": fbb, "temp": temp, "frequency": frequency, "ngspice": ngspice,
              "model": model, "difference": difference, "limit": limit}
     if abs(difference) > limit:

@@ -379,44 +379,41 @@ def read_rows(path, sweep=True):
 
 
 def read_sweep(path):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"sweep table {path} is missing")
-    rows = []
-    with path.open() as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames != SWEEP_FIELDS:
-            raise MeasurementError(f"{path}: columns {reader.fieldnames} are not {SWEEP_FIELDS}")
-        for number, row in enumerate(reader, 2):
-            try:
-                for name in ("temp", "fbb_n", "fbb_p", "frequency", "c"):
-                    row[name] = float(row[name])
-            except (ValueError, TypeError):
-                raise MeasurementError(f"{path}:{number}: unreadable row") from None
-            if not all(math.isfinite(row[name]) for name in ("frequency", "c")) \
-                    or row["frequency"] <= 0 or row["well"] not in WELLS:
-                raise MeasurementError(f"{path}:{number}: unreadable row")
-            row["kind"] = "sweep"
-            rows.append(row)
-    return rows
+    def parse(row):
+        for name in ("temp", "fbb_n", "fbb_p", "frequency", "c"):
+            row[name] = float(row[name])
+        if (not all(math.isfinite(row[name]) for name in ("frequency", "c"))
+                or row["frequency"] <= 0 or row["well"] not in WELLS):
+            raise ValueError("not a sweep row")
+        row["kind"] = "sweep"
+
+    return read_table(path, SWEEP_FIELDS, "sweep table", parse)
 
 
 def read_points(path):
+    def parse(row):
+        for name in ("temp", "fbb_n", "fbb_p"):
+            row[name] = float(row[name])
+        for name in ["i_vpb", "i_vnb", "c"] + PATH_FIELDS:
+            row[name] = float(row[name]) if row[name] != "" else None
+
+    return read_table(path, ROW_FIELDS, "measurement file", parse)
+
+
+def read_table(path, fields, what, parse):
+    """Rows of a CSV file with exactly these columns, each converted in place by parse."""
     path = Path(path)
     if not path.is_file():
-        raise MeasurementError(f"measurement file {path} is missing")
+        raise MeasurementError(f"{what} {path} is missing")
     rows = []
     with path.open() as handle:
         reader = csv.DictReader(handle)
-        if reader.fieldnames != ROW_FIELDS:
-            raise MeasurementError(f"{path}: columns {reader.fieldnames} are not {ROW_FIELDS}")
+        if reader.fieldnames != fields:
+            raise MeasurementError(f"{path}: columns {reader.fieldnames} are not {fields}")
         for number, row in enumerate(reader, 2):
             try:
-                for name in ("temp", "fbb_n", "fbb_p"):
-                    row[name] = float(row[name])
-                for name in ["i_vpb", "i_vnb", "c"] + PATH_FIELDS:
-                    row[name] = float(row[name]) if row[name] != "" else None
-            except ValueError:
+                parse(row)
+            except (ValueError, TypeError):
                 raise MeasurementError(f"{path}:{number}: unreadable row") from None
             rows.append(row)
     return rows

@@ -33,8 +33,23 @@ STACK_REL = 4 * np.finfo(float).eps
 STACK_ABS = 1e-20
 
 
+class Part:
+    """A group of an element's parameters, read from and written to a model file as a table."""
+
+    WHAT = "part"
+
+    @classmethod
+    def from_dict(cls, values):
+        part = cls(**checked(cls, values, cls.WHAT))
+        part.validate()
+        return part
+
+    def to_dict(self):
+        return {f.name: getattr(self, f.name) for f in fields(self)}
+
+
 @dataclass
-class StackPath:
+class StackPath(Part):
     """A floating node of a transistor stack, in the coordinates of its well.
 
     u is the node's distance from the well's own rail and V the well's FBB. The off
@@ -57,14 +72,7 @@ class StackPath:
     EGJ: float
     XTIJ: float
 
-    @classmethod
-    def from_dict(cls, values):
-        path = cls(**checked(cls, values, "stack path"))
-        path.validate()
-        return path
-
-    def to_dict(self):
-        return {f.name: getattr(self, f.name) for f in fields(self)}
+    WHAT = "stack path"
 
     def validate(self):
         if min(self.IF, self.ID, self.ISJ) <= 0:
@@ -149,7 +157,7 @@ SLOW_FC = 0.5
 
 
 @dataclass
-class SlowBranch:
+class SlowBranch(Part):
     """Charge of weakly driven internal nodes, which follows the well through a subthreshold
     channel.
 
@@ -177,14 +185,7 @@ class SlowBranch:
     NS: float
     TNS: float
 
-    @classmethod
-    def from_dict(cls, values):
-        branch = cls(**checked(cls, values, "slow branch"))
-        branch.validate()
-        return branch
-
-    def to_dict(self):
-        return {f.name: getattr(self, f.name) for f in fields(self)}
+    WHAT = "slow branch"
 
     def validate(self):
         if self.CS < 0 or self.VJS <= 0 or not 0 < self.MS < 1:
