@@ -23,8 +23,8 @@ Cases of the plan's review
    * - D2
      - serious
      - Without series resistance the plain view's n-well at -40 C misses its bound near 0.55 V, and its capacitance falls above 0.45 V.
-     - RS on the main diode, fitted with the current and the terminal capacitance together. The capacitance drop is steeper than C/(1 + RS G)^2 with the RS that the current needs (case B2), so the depletion charge sits on a second diode behind its own resistance RS2. Both buf_8 wells pass (n-well worst 0.08 of the current allowance and 0.41 of the capacitance allowance, in the ``make`` run that wrote ``models/``).
-     - ``gatebiasnet wells`` prints the -40 C errors at 0.425, 0.525 and 0.5375 V for both wells (buf_8 n-well 0.01, 0.01 and 0.03 on current, 0.06 and 0.41 on capacitance, in the same run). The signoff spec rows judge every held-out point.
+     - RS on the main diode, fitted with the current and the terminal capacitance together. The capacitance drop is steeper than C/(1 + RS G)^2 with the RS that the current needs (case B2), so the depletion charge sits on a second diode behind its own resistance RS2. Both buf_8 wells pass (n-well worst 0.41 of the current allowance and 0.42 of the capacitance allowance with C(f), in the ``gatebiasnet wells`` run that wrote ``models/`` with the slow branch).
+     - ``gatebiasnet wells`` prints the -40 C errors at 0.425, 0.525 and 0.5375 V for both wells (buf_8 n-well 0.01, 0.01 and 0.03 on current, 0.04 and 0.40 on capacitance, in the same run). The signoff spec rows judge every held-out point.
    * - D3
      - serious
      - With the companion conductance dropped, the faulted solver converges only while rho = R sum(G) v / (N V_T) stays below 1, so most 0.5 V trees end on the Newton limit and the catch would be a solver error.
@@ -44,7 +44,7 @@ Cases of the plan's review
      - moderate
      - Growth to 0.55 V measured from the minimum of abs(I), which is zero at the sign change, depends on the grid.
      - Growth is taken from abs(I(0 V)), or from the 1e-15 A resolution where that is larger, and the report names which. The current figures come from the measured points rather than the fitted element, because the fit weighs nothing below its 1 pA floor and an element can cross zero where the measured current never does (the committed nor3_4 p-well elements cross at 1.68 mV in state 001 and 0.26 mV in state 011 at 25 C, where the measured current keeps its sign, case B10). The sign change is interpolated between the measured points that bracket it.
-     - ``tests/test_figures.py`` halves the grid on the buf_8 and nor3_4 test cases and holds every move under 5 mV and 0.1 decade. ``gatebiasnet report`` refuses a larger move and prints the largest (2.78 mV on buf_8 and 1.90 mV on nor3_4 in the ``make`` run that wrote ``doc/wells_report.md``).
+     - ``tests/test_figures.py`` halves the grid on the buf_8 and nor3_4 test cases and holds every move under 5 mV and 0.1 decade. ``gatebiasnet report`` refuses a larger move and prints the largest (2.78 mV on buf_8 and 1.90 mV on nor3_4 in the ``gatebiasnet report`` run that wrote ``doc/wells_report.md``).
    * - D7
      - moderate
      - A swap in the instance forward-biases both wells by 1.3 V and is caught on any cell, and signed pin currents always differ.
@@ -69,7 +69,7 @@ Cases of the plan's review
      - moderate
      - At 0.55 V the conduction charge in the window is hundreds of times the displacement charge of a 10 mV step.
      - Up and down ramps of 2 ns each over the same window, C = (Q_up - Q_down) / (2 dV).
-     - ``gatebiasnet report`` and ``tests/test_capacitance.py`` compare it with the AC capacitance of the buf_8 n-well in state 0 at -40 C and 0.55 V within 2% (8.320 fF against 8.331 fF, -0.13%, in the ``make`` run that wrote ``doc/wells_report.md``).
+     - ``gatebiasnet report`` and ``tests/test_capacitance.py`` compare it with the AC capacitance of the buf_8 n-well in state 0 at -40 C and 0.55 V within 2% (8.320 fF against 8.331 fF, -0.13%, in the ``gatebiasnet report`` run that wrote ``doc/wells_report.md``).
    * - R4
      - serious
      - Yosys's ABC stops with an error on a library of the six specified cells.
@@ -125,7 +125,7 @@ Cases found while building
      - serious
      - The buf_8 n-well capacitance at -40 C drops from 10.9 fF at 0.40 V to 8.1 fF at 0.525 V and rises to 8.3 fF at 0.55 V (measured by ``make``). A one-off AC sweep from 1e5 to 1e9 Hz agreed and showed that the p-well bias does not move it. One diode gave a worst of 1.54 on held-out points in the first ``make`` run, because the drop is steeper than C/(1 + RS G)^2 with the RS that the current needs.
      - The depletion charge sits on a second diode behind its own resistance RS2, so it rolls off where the second diode conducts. The second diode is first tied to the main diode's N, EG and XTI. The form was chosen after the held-out misses of the one-diode element were seen, and the held-out points still never enter the fit.
-     - The spec rows of ``signoff/wells.toml`` (buf_8 worst 0.08 and 0.41 in the ``make`` run that wrote ``models/``).
+     - The spec rows of ``signoff/wells.toml`` (buf_8 n-well worst 0.41 and 0.42 in the ``gatebiasnet wells`` run that wrote ``models/``).
    * - B3
      - serious
      - In the nor3_4 states that turn off the PMOS stack (101, 110, 111), floating internal nodes add conduction that is 50% of the n-well current at 125 C and 0.3 V and below the allowance at -40 and 25 C. The three fit temperatures then set its temperature law at 125 C alone, and the fitted element strays at 85 C (worst 10.29 at 0.55 V in state 110, in the ``make`` run of the first release).
@@ -186,7 +186,7 @@ Cases found while building
      - serious
      - One element fitted to the mean of the states' measurements missed on nor3_4's n-well (1.35 of the capacitance allowance at 0 C and 0.55 V, in a ``gatebiasnet fit`` run of this release before the change), because the mean of C-V curves that roll off at different currents is not the curve of one element. The same element form had missed there in the first release (1.23).
      - The state mean is the average of the state elements, each at 1 / states (``model.Average``), so every part stays as built and ngspice can run it as the elements with their area scaled. The cell file names the states it averages.
-     - The mean's held-out points in every bench run (nor3_4 n-well mean 0.39 on capacitance in the ``make`` run that wrote ``models/``). ``tests/test_fit.py`` checks the mean entry and its unsettled case, and ``tests/test_stack.py`` the average in both orders.
+     - The mean's held-out points in every bench run (nor3_4 p-well mean 0.31 on capacitance with C(f) in the ``gatebiasnet wells`` run that wrote ``models/``). ``tests/test_fit.py`` checks the mean entry and its unsettled case, and ``tests/test_stack.py`` the average in both orders.
    * - B15
      - moderate
      - On a well with one forward junction (inv_1's n-well in state 1) the tied role's two diodes, which share one law, swap roles along a valley (IS and RS against IS2 and RS2), and the joint stage ran to its limit of 100000 evaluations.
@@ -209,7 +209,7 @@ Cases found while building
      - ``tests/test_stack.py`` fits mux2i_2's state 101 from ``tests/cases/mux2i_2_state101.csv`` and holds the path within a factor of 2 of the internal sum split at 0 and 85 C. Without the anchors it gives 0.01 and 107. ``make check`` compares mux2i_2, a sample cell, with the committed model.
    * - B19
      - moderate
-     - Characterisation costs 7.5 to 25.3 s of one core per input state and temperature (the ``make cost`` run that wrote ``models/``), against a budget of 4 s. The measurement alone takes 1.9 to 8.0 s. Each ngspice session loads the kit's models in about 7 s, which dominates the cells with few states. The fit takes 3.4 to 21.7 s per state and temperature, from finite-difference Jacobians at a tolerance of 1e-10, three capacitance starts per role, and a stack node found by 64 halvings in every evaluation.
+     - Characterisation cost 7.5 to 25.3 s of one core per input state and temperature in the ``make cost`` run of the cell release, and 9.4 to 43.4 s with the sweep and the slow branch (the ``gatebiasnet wells`` run that wrote ``models/``), against a budget of 4 s. The measurement alone takes 1.9 to 8.0 s. Each ngspice session loads the kit's models in about 7 s, which dominates the cells with few states. The fit takes 3.4 to 21.7 s per state and temperature, from finite-difference Jacobians at a tolerance of 1e-10, three capacitance starts per role, and a stack node found by 64 halvings in every evaluation.
      - In part. The stack node is now found by 12 halvings and Newton steps inside the bracket, which fall back to the full halving where they do not settle. This took the stack-path fit of mux2i_2's n-well in state 101 from 27 to 7 s of one core, and moved the committed models of nor3_4, nand2_1 and nor2_1 by at most 0.0103 of the allowance. Analytic Jacobians and one session per cell are not built. The budget stands in ``signoff/pending`` with its measured figures.
      - ``make cost`` prints the figures. ``tests/test_stack.py`` holds the Newton node to the halving within 1e-15 V, with a temperature per point and with no Newton step.
    * - B20
