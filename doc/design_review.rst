@@ -18,7 +18,7 @@ Cases of the plan's review
    * - D1
      - serious
      - An ngspice reference that models each junction as a B source with ddt(Q) oscillates or stops with "Timestep too small" on a node with no other capacitance.
-     - Island loads are ngspice ``D`` elements with a linear C0, a leakage branch and, for a stack path, two B sources that carry no charge (``src/gatebiasnet/island/netlist.py``). Every parameter is evaluated at the tree's temperature by ``Element.at(temp)`` and written with TNOM equal to it.
+     - Island loads are ngspice ``D`` elements with a linear C0 and a leakage branch (``src/gatebiasnet/island/netlist.py``). An element with internal nodes is refused by name until the island carries them. Every parameter is evaluated at the tree's temperature by ``Element.at(temp)`` and written with TNOM equal to it.
      - The island bench of ``signoff/island.toml`` runs every tree of the fixed set in ngspice, the smallest (tree01, 10 loads) and the five 200-load trees among them. A failed ngspice run fails the bench, and ``agree.final_check`` fails a run whose last point lies more than 0.1 mV from its closing operating point. ``tests/test_island_ngspice.py`` runs tree01 and tree11 and finds no ``ddt(`` in the deck.
    * - D2
      - serious
@@ -129,7 +129,7 @@ Cases found while building
    * - B3
      - serious
      - In the nor3_4 states that turn off the PMOS stack (101, 110, 111), floating internal nodes add conduction that is 50% of the n-well current at 125 C and 0.3 V and below the allowance at -40 and 25 C. The three fit temperatures then set its temperature law at 125 C alone, and the fitted element strays at 85 C (worst 10.29 at 0.55 V in state 110, in the ``make`` run of the first release).
-     - The well current is split by conduction path (case H2). The junctions on floating stack nodes go to a stack path with a node of its own (case V2), fitted to their sum and the node voltage at all three fit temperatures. nor3_4's n-well now passes with a held-out worst of 0.51 on current (state 101, 85 C, 0.225 V) and 0.86 on capacitance (state 011, 0 C, 0.55 V), in the ``make`` run that wrote ``models/``.
+     - The well current is split by conduction path (case H2). The junctions on internal stack nodes belong to the element's internal nodes (case W2), whose channels are fitted to each device group's current, gm, gds and gmbs at all three fit temperatures. In the fit that wrote ``models/`` with internal nodes, nor3_4's n-well holds 0.75 on the held-out current (state 101, 125 C, 0.2875 V) and misses by 1.06 on C(f) at 0 C and 0.55 V (state 011, case B20).
      - The nor3_4 rows of ``signoff/wells.toml`` at all five corners.
    * - B4
      - minor
@@ -206,12 +206,12 @@ Cases found while building
      - serious
      - The stack path's feed and drain trade their activation energies along a valley when the internal sum lies below the resolution at -40 C, so that two temperatures set the node. On mux2i_2's n-well in state 101 a change of the node solution at the rounding level (Newton steps in place of 64 halvings, case B19) moved the free fit from 0.31 to 5.21 of the held-out current allowance (85 C, 0.35 V). That fit had EAF 2.1 and EAD 2.9 eV and gave 0.01 times the measured internal sum at 0 C and up to 107 times it at 85 C, with the same residual on the fit points (1.75).
      - Weak anchors hold EAF and EAD at 0.5 eV with a scale of 1 eV, as for the other valleys (case H1). In one-off fits from the ``make`` measurements, the anchored fit of the same state gave 0.75 to 1.48 times the measured internal sum at 0 and 85 C, and the stack fits of nor3_4 (state 101) and fa_1 (states 000 and 111) did not move.
-     - ``tests/test_stack.py`` fits mux2i_2's state 101 from ``tests/cases/mux2i_2_state101.csv`` and holds the path within a factor of 2 of the internal sum split at 0 and 85 C. Without the anchors it gives 0.01 and 107. ``make check`` compares mux2i_2, a sample cell, with the committed model.
+     - Withdrawn with the stack path: the internal nodes (case W2) take their junction law from the device table and fit no activation energy of a feed or drain. ``tests/test_stack.py`` was removed with the path.
    * - B19
      - moderate
      - Characterisation cost 7.5 to 25.3 s of one core per input state and temperature in the ``make cost`` run of the cell release, and 9.4 to 43.4 s with the sweep and the slow branch (the ``gatebiasnet wells`` run that wrote ``models/``), against a budget of 4 s. The measurement alone takes 1.9 to 8.0 s. Each ngspice session loads the kit's models in about 7 s, which dominates the cells with few states. The fit takes 3.4 to 21.7 s per state and temperature, from finite-difference Jacobians at a tolerance of 1e-10, three capacitance starts per role, and a stack node found by 64 halvings in every evaluation.
      - In part. The stack node is now found by 12 halvings and Newton steps inside the bracket, which fall back to the full halving where they do not settle. This took the stack-path fit of mux2i_2's n-well in state 101 from 27 to 7 s of one core, and moved the committed models of nor3_4, nand2_1 and nor2_1 by at most 0.0103 of the allowance. Analytic Jacobians and one session per cell are not built. The budget stands in ``signoff/pending`` with its measured figures.
-     - ``make cost`` prints the figures. ``tests/test_stack.py`` holds the Newton node to the halving within 1e-15 V, with a temperature per point and with no Newton step.
+     - ``make cost`` prints the figures. The stack path and its halving are gone with the internal nodes (case W2); the cost of the internal-node fit is in the closing row of ``signoff/pending``.
    * - B20
      - serious
      - mux2i_2's n-well (state 101), fa_1's n-well (state 101) and p-well (state 001) miss the capacitance bound at 0 C and 0.55 V (1.32, 1.77 and 1.16) while their fit points hold 0.8, so the elements follow the -40 and 25 C curves but not the roll-off between them.
@@ -220,13 +220,13 @@ Cases found while building
    * - B21
      - serious
      - o311ai_1's n-well in state 11111 floats two nodes in series in its PMOS stack (A1, A2 and A3 off), and one stack path carries both at their count-weighted mean voltage. At 85 C the path gives 3.1 to 4.7 times the measured internal sum, and the pin current misses by 2.12 of the allowance at 0.25 V (n-well alone), in a one-off split of that state at 85 C.
-     - None in this release. A second node in the path would be needed. The well stands in ``signoff/pending``.
+     - The internal nodes carry each floating node of the stack as a node of its own (case W2). The well stands in ``signoff/pending`` while it misses.
      - ``gatebiasnet pending --models``.
    * - B22
      - moderate
      - On a2bb2o_1's n-well (10 of 16 states) and o311ai_1's n-well (8 of 32) the freer roles converge on the tied role's element, so the two lowest scores agree to four digits and the role choice is refused as undecided, although either choice gives the same element. Their scores on the fit points are 0.85 to 1.84, from the capacitance at -40 C and 0.45 to 0.5 V, so these wells miss either way. Taking the lowest-scoring role gave held-out errors up to 3.24 (a2bb2o_1, state 0100, capacitance at 0 C and 0.55 V on the n-well alone) in one-off fits.
-     - None in this release. A rule that compares the elements rather than their scores would settle these states, but no well would pass by it.
-     - The ``not settled`` lines of ``gatebiasnet wells``, and the rows of ``signoff/pending``.
+     - Where two roles reach the same score, or a score lies within 0.01 of 0.8, and their elements agree within 0.01 of the allowance at every fit point (current, charge difference and sweep), they are one element and the simpler role is kept (``fit.choose`` with ``fit.agree``). Ties whose elements differ stay unsettled (case B35).
+     - ``tests/test_fit.py`` (tied roles in both orders keep the first role; elements 0.005 and 0.02 of the allowance apart agree and do not, in both orders). The ``not settled`` lines of ``gatebiasnet fit``.
    * - B23
      - moderate
      - CI rebuilds three cells only, so a committed model or report part of another cell that no longer matches its fit would not be caught by CI's compare and report check.
@@ -250,7 +250,7 @@ Cases found while building
    * - B27
      - moderate
      - A stack node closes a loop of its own under the dropped-companion fault, because its junction is its only large conductance. Ten nor3_4 loads in state 101 give rho 10.9 behind 10 ohm at 0.25 V, so a tree with that state cannot serve as a low-rho tree at any R_th.
-     - None needed in the solver. The low-rho trees use loads whose rho stays below 0.5 (tree12 and tree13 have no stack path, tree04 and tree11 carry the other stack states at 125 C).
+     - None needed in the solver. The low-rho trees use loads whose rho stays below 0.5 (tree12 and tree13 have no internal nodes, tree04 and tree11 carry the other stack states at 125 C).
      - The loop gain that ``gatebiasnet tree`` prints for every tree of the set.
    * - B28
      - minor
@@ -266,17 +266,17 @@ Cases found while building
      - serious
      - The plan's branch conductance GS0 exp(V / (NS V_T)) with one NS cannot follow nor3_4's n-well in state 100: the step's conductance is flat in FBB at -40 C (3.7 pS at 0 V, 3.5 pS at 0.55 V) and grows by 75 mV per e-fold at 25 C, 118 mV at 85 C and 141 mV at 125 C. With the fast part of the committed element held, the best branch of that form missed the fit points by 1.06 and the held-out points by 1.39 in a one-off fit.
      - GS = GS1 A(EAS1) + GS2 A(EAS2) exp(V / (NS V_T (1 + TNS (T - TNOM)))), with A an Arrhenius factor, so the first term holds the cold conductance and the second the subthreshold channel. The same one-off fit gave 0.44 on the fit points with TNS.
-     - ``tests/test_slow_fit.py`` (a known branch of this form is recovered), and the held-out C(f) rows of every well that carries a branch.
+     - Withdrawn with the slow branch, which the internal nodes replace (case W2). ``tests/test_slow_fit.py`` was removed with it.
    * - B31
      - serious
      - A floating stack node does not give a single step. nor3_4's n-well in state 111 at 125 C and 0.55 V dips from 9.62 fF at 1 kHz to 9.36 fF near 400 kHz and climbs back to 9.48 fF, and nor2_1's state 11 shows a small step near 500 Hz at -40 C and a larger one that moves from 3 kHz at 85 C to 500 kHz at 125 C. The slow branch misses every such state (nor3_4 state 111 held-out 4.33, nor2_1 state 11 2.41, nand2_1 state 00 1.45), which takes those three wells out of ``models/``. In one-off fits a depletion charge on the stack path's own node, driven through the path's feed, drain and junction conductances, reached 1.96 on nor3_4 state 111 but 45.9 on state 101 at 85 C, because the path's DC fit leaves those conductances loose where the internal sum lies below the resolution.
-     - None in this release. The wells stay listed with their worst figures, and the island trees whose loads need them are listed as not run.
-     - The ``miss:wells`` and ``miss:island`` rows of ``signoff/pending``.
+     - The internal nodes of each state are nodes of the element (case W2). nor3_4's state 111 holds 0.42 on held-out C(f) and nor2_1's state 11 0.36, and nor2_1's n-well and nand2_1's p-well now stand in ``models/``.
+     - The held-out C(f) rows of ``signoff/wells.toml``, and the ``miss:wells`` rows of ``signoff/pending`` for the wells that still miss.
    * - B32
      - moderate
      - With the sweep in the role stages, its some forty points per charge difference outweighed the currents through RS: nor3_4's n-well in state 100 took the shunt role and its held-out current rose from 0.16 to 1.45.
-     - The role is chosen on the currents and charge differences alone, as before. Only then are the capacitance parameters that carry no current, and the slow branch, fitted to the charge difference and the sweep together (``fit.fit_well``).
-     - ``tests/test_slow_fit.py`` and the held-out current of every well.
+     - The role is chosen on the currents and charge differences alone, as before. Only then are the capacitance parameters that carry no current, and the internal nodes' capacitances, fitted to the charge difference and the sweep together (``fit.fit_well``).
+     - The held-out current of every well.
 
 Cases found at the first review of the project
 ----------------------------------------------
@@ -303,13 +303,13 @@ Cases found at the first review of the project
    * - V1
      - serious
      - A node classed internal when it sits more than 1 mV from both rails moves buf_8's output X between classes from one fit point to the next, because X sags 33 mV below VPWR at -40 C and 0.55 V.
-     - The class is set once per state from the netlist and the input vector: a node is internal when no path of conducting transistors ties it to a rail or an output (``paths.cell_paths``, from the switch-level ``nodes.levels``). No voltage enters it.
+     - The class is set once per state from the netlist and the input vector: a node is internal when no path of conducting transistors ties it to a rail or an output, or the stack passes it only at its weak level (``nodes.internal_nodes``, case X6). No voltage enters it.
      - ``tests/test_paths.py``: X of buf_8 in state 1 stays forward at 0 V and at -40 C and 0.55 V (one ngspice run, X at 1.7666 V), and nor3_4's stack nodes are internal in one state and direct in another.
    * - V2
      - serious
      - A single diode in the well's FBB cannot follow a stack node whose forward voltage is set by the off transistors' leakage (local emission coefficient from 1.3 to 2.6 on nor3_4 in state 101 at 125 C).
-     - The stack path is modelled as built: a node of its own, a junction to the well, a feed from the rail that grows with FBB and a drain to the far side, each with its own temperature law (``model.StackPath``). Feed and drain are DC controlled currents, so ngspice runs the path as two B sources and a ``D`` element.
-     - The nor3_4 rows of ``signoff/wells.toml``. ``tests/test_stack.py`` checks the node solution against a hand evaluation, and ``tests/test_stack_ngspice.py`` runs the committed path of nor3_4's state 101 in ngspice in both well orientations and holds its node within 1 uV and its current within 0.01%.
+     - The stack is modelled as built, with each internal node a node of the element (case W2), which replaces the one-node stack path.
+     - The nor3_4 rows of ``signoff/wells.toml``. ``tests/test_node_block.py`` holds the node solution from a far start and a one-node C(f) to its closed form; the element check of ``doc/wells_report.md`` runs a node block in ngspice.
    * - V3
      - moderate
      - Residuals scaled by the 1 pA floor leave a part of a few pA free (the internal sum is 2.1 pA at 25 C), and fitted elements cross zero where the measured current never does.
@@ -346,13 +346,13 @@ Cases of the slow-charge review
    * - W1
      - serious
      - nor3_4's n-well in state 100 at 125 C and 0.55 V holds 7.25 fF at 1 GHz and at a 2 ns ramp but 9.80 fF at 1 kHz, and the element fitted to the fast part missed the slow capacitance by 4.9 allowances. nor2_1 (state 10) and nand2_1's p-well (state 10) show the same.
-     - Every capacitance point carries an AC sweep from 1 Hz to 10 GHz at five points per decade (held-out points at the midpoints), and every element whose state has a weakly driven or floating node on the well, by the switch-level evaluation ``nodes.slow_nodes``, carries a slow branch (``model.SlowBranch``). The held-out capacitance class judges C(f) up to 1 GHz beside the charge difference.
-     - The capacitance rows of ``signoff/wells.toml``, whose benches sweep every held-out point. In the ``make`` run that wrote ``models/``, nand2_1's p-well in state 10 holds 0.21 on C(f), while nor3_4's n-well in state 100 reaches 1.12 (85 C, 5 mV, 7.9 kHz) and stands with its well in ``signoff/pending``. The transistor-level islands are pending: ``unbuilt:island:transistor_level``.
+     - Every capacitance point carries an AC sweep from 1 Hz to 10 GHz at five points per decade (held-out points at the midpoints), and the held-out capacitance class judges C(f) up to 1 GHz beside the charge difference. The slow branch first built for it is replaced by the internal nodes of each state (case W2).
+     - The capacitance rows of ``signoff/wells.toml``, whose benches sweep every held-out point. In the fit that wrote ``models/`` with internal nodes, nor3_4's n-well in state 100 holds 0.52 on held-out C(f) and nand2_1's p-well in state 10 stands in ``models/``.
    * - V6
      - serious
      - A branch resistance that depends on temperature alone misses C(f) by 3.65 allowances at 125 C on nor3_4's state 100, because the step moves 33 times in frequency from 0 to 0.55 V.
-     - The branch conductance grows exponentially with FBB and follows the sum of two Arrhenius terms (case B30 for the form taken).
-     - The held-out C(f) rows at 0 and 85 C of every well with a branch. ``tests/test_slow_fit.py`` recovers a known branch.
+     - The slow branch with two Arrhenius terms was built first (case B30). The internal nodes replace it (case W2): each channel carries its own Arrhenius law on the specific current, a linear law on the threshold and the body effect of the FBB.
+     - The held-out C(f) rows at 0 and 85 C of every well with internal nodes (nor3_4's state 100 holds 0.52).
    * - V8
      - serious
      - Judged up to 10 GHz, the element misses the kit's body-network roll-off (buf_8's n-well from 11.38 fF at 1 kHz to 9.51 fF at 10 GHz) by 1.26.
@@ -360,6 +360,50 @@ Cases of the slow-charge review
      - The held-out C(f) rows; the band statement of ``doc/wells_report.md``. The transistor-level islands, which must keep their time constants above 1 ns, are pending.
    * - V10
      - moderate
-     - A second simulation at 1 kHz cannot see the branch conductance: doubling it moves C by 0.15% there.
-     - The branch as the island netlist will write it (a ``D`` element with charge only, behind a DC controlled current, ``decks/slow_branch_ac.sp``) is run in ngspice's AC analysis at its step frequency and held to ``SlowBranch.admittance`` within 2%. The circuit's 2 us ramp charge difference is held to its 1 kHz AC value within 2% (nor3_4 state 010, 125 C, 0.55 V).
-     - ``tests/test_slow_crosscheck.py`` (a doubled conductance and f in place of omega both fail the element check) and the report's cross-check table.
+     - A second simulation at 1 kHz cannot see the conductance that sets a slow node: doubling it moves C by 0.15% there, against 8.7% at the step.
+     - ngspice's AC analysis of a netlist of the node block (``decks/node_block_ac.sp``: each channel as a B source with the EKV expression written out, each junction group as a ``D`` element with a capacitor of its charge at the DC point, GIDL as a B source) is held to the project's C(f) within 2% at each pole frequency of nor3_4's state 111 at 85 C and 0.005 V, and its DC node levels within 1 mV. By hand, the pole of a one-node state, its conductance over its capacitance, is held within 5% of the frequency where the element's C(f) is halfway through its step. The circuit's 2 us ramp charge difference is held to its 1 kHz AC value within 2% (nor3_4 state 010, 125 C, 0.55 V).
+     - ``tests/test_element_crosscheck.py`` (the first channel of a block doubled by ``tests/faults/double_channel.patch`` misses by 12.5%; a hand pole over twice the capacitance misses) and the report's cross-check table.
+
+Cases of the internal-node change
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - W2
+     - serious
+     - nor3_4's n-well in state 111 at 85 C: C(f) falls 9.90 to 7.29 fF near 1 kHz at 0.005 V, is flat within 0.04 fF at 0.25 V, and dips 9.70 to 9.43 fF and back to 9.53 fF at 0.5 V. The one slow branch missed by 4.33 allowances, because the two stack nodes give steps of opposite sign.
+     - The internal nodes of each state are nodes of the element (``model.NodeBlock``): each node's junctions from the device table (``models/devices.json``, measured once per device type), one EKV channel per device group fitted to BSIM4's current, gm, gds and gmbs, GIDL of every device end on a node, and linear capacitances to AC ground, to the well and between nodes, fitted to the charge difference and the sweep. The slow branch and the stack path are gone, and a model file that carries them is refused.
+     - The held-out C(f) rows of every cell in ``signoff/wells.toml``. In the fit that wrote ``models/``, nor3_4's state 111 holds 0.57 on current and 0.42 on C(f) at the held-out points, nor2_1's n-well and nand2_1's and mux2i_2's p-wells pass, and nor3_4's n-well misses by 1.06 at 0 C and 0.55 V from its fast part (case B20). ``tests/test_node_block.py`` holds a one-node C(f) to its closed form within 1e-6.
+   * - X2
+     - serious
+     - Internal nodes started at the generator's voltage need 41 to 67 Newton steps to fall 0.8 to 1.4 V, and the one-node stack path overflowed this way.
+     - In the element, the node block's DC solution starts every node at the well's FBB and limits each node's step to 0.1 V, the junction law continues linearly above an exponent of 80 and the channel form uses a softplus, so no exponential overflows. The island start at the element's own DC solution belongs to the island's internal-node work.
+     - ``tests/test_node_block.py`` (nodes started at either rail reach the same solution at -40 and 125 C). The island part is pending: ``unbuilt:island:transistor_level``.
+   * - X6
+     - low
+     - Two rules for "internal": in nor3_4 state 100 the stack nodes reach Y through the on B and C devices, so the split called them direct while the element carried them, and their reverse current (about 1.6e-13 A at 125 C) was counted twice.
+     - One rule, ``nodes.internal_nodes`` (weakly driven or floating nodes of the well's devices), for the junction split (``paths.cell_paths``) and the element (``nodes.state_block``).
+     - ``tests/test_paths.py`` and ``tests/test_nodes.py`` on nor3_4 state 100's classes and block.
+   * - B33
+     - moderate
+     - The device law leaves out the kit's series resistance of each junction (259 ohm on a 1 um pfet, 783 ohm on a 0.42 um one, with 31 ohm of body network), because the law is fitted against the internal junction voltage. At -40 C and 0.55 V a 0.42 um pfet junction sits 13 mV below the terminal bias, and the law at the terminal voltage overstates its current about 1.7 times.
+     - None needed for the internal nodes, whose junctions carry at most nanoamps. The fast part carries the series resistance of the driven junctions in RS and RS2.
+     - The fit errors of ``models/devices.json``; the held-out current of every well with internal nodes.
+   * - B34
+     - moderate
+     - The element check takes the device laws (IS, N, the depletion charge at the DC point) from the project's own law code, so a fault in ``DeviceLaw.capacitance`` or ``DeviceLaw.saturation`` would reach both sides of it.
+     - The device laws are checked on their own: ``tests/test_device_laws.py`` holds the junction against a hand calculation, each side of the depletion law and the GIDL derivatives against central differences.
+     - ``tests/test_device_laws.py``.
+   * - B35
+     - moderate
+     - Tied roles whose elements differ: on a2bb2o_1's n-well (states 0011, 1101 and 1110) the two lowest scores agree to four digits (0.9999 and 1.6617), but the elements differ by more than 0.01 of the allowance somewhere on the fit points, so the tie rule of case B22 cannot settle them.
+     - None in this release. Such a state is unsettled and its well stands in ``signoff/pending``.
+     - ``tests/test_fit.py`` (tied roles whose elements differ stay undecided); the ``not settled`` lines of ``gatebiasnet fit``.
+

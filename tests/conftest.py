@@ -54,7 +54,6 @@ def synthetic(element):
     direct = np.empty_like(current_v)
     leak = np.empty_like(current_v)
     internal = np.zeros_like(current_v)
-    node = np.empty_like(current_v)
     cap = np.empty_like(cap_v)
     for temp in measure.FIT_TEMPS:
         pick = current_t == temp
@@ -63,11 +62,8 @@ def synthetic(element):
         main, second, p = element.junctions(v, temp)
         direct[pick] = main[1] + second[1]
         leak[pick] = -p["IR"] * (1 - v / p["VR"])
-        for path in element.stack:
-            internal[pick] += path.current(v, temp)
-            node[pick] = path.node(v, temp)
         pick = cap_t == temp
-        cap[pick] = element.capacitance(cap_v[pick], temp)
+        cap[pick] = element.ramp_capacitance(cap_v[pick], temp, measure.RAMP)
     current_labels = [f"{t:g} C, {v:g} V" for v, t in zip(current_v, current_t)]
     cap_labels = [f"{t:g} C, {v:g} V" for v, t in zip(cap_v, cap_t)]
 
@@ -83,7 +79,7 @@ def synthetic(element):
     sweep_labels = [f"{t:g} C, {v:g} V, {f:.4g} Hz" for v, t, f in zip(sweep_v, sweep_t, sweep_f)]
     return fit.WellData(current_v, current_t, current, cap_v, cap_t, cap,
                         current_labels, cap_labels, direct=direct, leak=leak, internal=internal,
-                        node=node if element.stack else None, sweep_v=sweep_v, sweep_t=sweep_t,
+                        sweep_v=sweep_v, sweep_t=sweep_t,
                         sweep_f=sweep_f, sweep=sweep, sweep_labels=sweep_labels)
 
 
@@ -100,8 +96,7 @@ REFERENCE_VALUES = {
     "TT": 0.0, "IS2": 1.4e-14, "N2": 1.26, "RS2": 1000.0, "EG2": 0.0, "XTI2": 0.0,
     "C0": 6e-15, "TC0": -1e-3,
     "IR": 5e-12, "EA": 0.0, "VR": 0.7,
-    "stack": [],
-    "slow": [],
+    "nodes": None,
 }
 
 

@@ -15,9 +15,19 @@ CELL = "sky130_fd_sc_hd__buf_8"
 MEASURED_C = 9e-15
 ALLOWANCE = 0.05 * MEASURED_C + 0.05e-15
 
-# a slow node that shows in the sweep below about 160 Hz and not in a 2 ns ramp
-SLOW = {"CS": 1e-15, "VJS": 0.8, "MS": 0.5, "TCS": 0.0, "TPS": 0.0, "GS1": 1e-12, "EAS1": 0.1,
-        "GS2": 0.0, "EAS2": 0.6, "NS": 5.0, "TNS": 0.0}
+# An internal node reached only through its junctions (a channel of no strength): its 1 fF to
+# ground shows in the sweep below about 200 Hz, and its junctions are too narrow to hold a charge
+# that a 2 ns ramp would see.
+NODE = {
+    "names": ["x"],
+    "junctions": [{"node": "x", "device": "sky130_fd_pr__pfet_01v8_hvt", "count": 4,
+                   "width": 1e-9}],
+    "channels": [{"group": "X0", "device": "sky130_fd_pr__pfet_01v8_hvt", "gate": 0.0,
+                  "width": 1e-6, "device_widths": [1e-6], "ends": [0.0, "x"],
+                  "parameters": {"ISP": 1e-30, "EAI": 0.0, "VTO": 0.9, "TCV": 0.0, "GAMMA": 0.3,
+                                 "PHI": 0.8, "NSUB": 1.5, "SIGMA": 0.05}}],
+    "ground_fF": [1.0], "well_fF": [0.0], "between": [],
+}
 
 
 def sweep_grid(purpose):
@@ -73,11 +83,11 @@ def test_identical_models(reference_values):
     assert problems == [] and largest[0] == 0.0 and "n-well" in largest[1]
 
 
-def test_slow_branch_moves_the_sweep_only(reference_values):
-    print("[test] compare: a slow branch added by the rebuild moves the sweep and not the "
+def test_internal_node_moves_the_sweep_only(reference_values):
+    print("[test] compare: an internal node added by the rebuild moves the sweep and not the "
           "charge difference")
     rows = rows_for(Element.from_dict(reference_values))
-    moved = dict(reference_values, slow=[SLOW])
+    moved = dict(reference_values, nodes=NODE)
     problems, largest = compare.compare_cell(model_file(reference_values), model_file(moved), rows)
     print(f"[test]   largest {largest}, {len(problems)} problems")
     assert problems and all(": sweep moved +" in problem for problem in problems)

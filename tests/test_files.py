@@ -39,6 +39,10 @@ def test_measurement_file_round_trip(tmp_path):
 
     # the points alone, without the sweep table
     assert measure.read_rows(path, sweep=False) == back[:1] == measure.read_points(path)
+    (tmp_path / "rows.groups.csv").unlink()
+    assert measure.read_rows(path, sweep=False) == back[:1]
+    with pytest.raises(measure.MeasurementError, match="group table .*rows.groups.csv is missing"):
+        measure.read_rows(path)
     (tmp_path / "rows.sweep.csv").unlink()
     assert measure.read_rows(path, sweep=False) == back[:1]
     with pytest.raises(measure.MeasurementError, match="sweep table .*rows.sweep.csv is missing"):

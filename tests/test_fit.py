@@ -1,4 +1,5 @@
 # Element fit on synthetic data
+import numpy as np
 import pytest
 from conftest import synthetic
 
@@ -17,8 +18,8 @@ def test_fit_recovers_a_known_element(reference_values):
     fitted, detail = fit.fit_well(data, "synthetic")
     print(f"[test]   role {detail}")
     assert detail["role"] == "tied" and detail["dropped"] == {}
-    assert sorted(detail["parts"]) == ["direct", "leak"] and fitted.stack == ()
-    assert fitted.slow == () and detail["slow"] == "no weakly driven node on this well"
+    assert sorted(detail["parts"]) == ["direct", "leak"] and fitted.nodes is None
+    assert detail["nodes"] == "no internal node on this well"
     assert max(detail["parts"].values()) < 0.2
     judged = fit.judge(fitted, data)
     n_error = abs(fitted.N / truth.N - 1)
@@ -60,6 +61,44 @@ def test_undecided_role_choice(scores):
     print(f"[test] fit: scores {scores} leave the role undecided")
     with pytest.raises(fit.FitError, match="undecided"):
         fit.choose(scores)
+    with pytest.raises(fit.FitError, match="undecided"):
+        fit.choose(scores, lambda first, second: False)
+
+
+@pytest.mark.parametrize("scores", [[1.2827, 1.2827], [1.2, 1.205], [1.205, 1.2], [0.805, 0.803],
+                                    [0.803, 0.805]])
+def test_tied_roles_keep_the_simpler(scores):
+    print(f"[test] fit: tied scores {scores} whose elements agree keep the first role")
+    asked = []
+
+    def same(first, second):
+        asked.append((first, second))
+        return True
+
+    assert fit.choose(scores, same) == 0
+    assert asked and all(sorted(pair) == [0, 1] for pair in asked)
+
+
+def test_tie_of_roles_that_differ_stays_undecided():
+    print("[test] fit: tied scores whose elements differ stay undecided")
+    with pytest.raises(fit.FitError, match="undecided"):
+        fit.choose([1.2, 1.2], lambda first, second: first == second)
+
+
+def test_agreement_of_two_elements(reference_values):
+    print("[test] fit: two elements within 0.01 of the allowance agree, at 0.02 they do not")
+    base = Element.from_dict(reference_values)
+    data = synthetic(base)
+    assert fit.agree(base, Element.from_dict(reference_values), data)
+
+    # move C0 by a share of the tightest capacitance allowance
+    tightest = float(np.min(fit.cap_allowance(np.concatenate([data.cap, data.sweep]))))
+    for share, expected in ((0.005, True), (0.02, False)):
+        moved = Element.from_dict(dict(reference_values,
+                                       C0=reference_values["C0"] + share * tightest))
+        print(f"[test]   C0 moved by {share} of {tightest:.3g} F: agree {expected}")
+        assert fit.agree(base, moved, data) is expected
+        assert fit.agree(moved, base, data) is expected
 
 
 def test_evaluation_limit_is_an_error(reference_values, monkeypatch):
@@ -75,7 +114,7 @@ def fake_roles(monkeypatch, outcomes):
     def roles(current, data, what):
         return [(name, lambda: (current, (), ())) for name in outcomes]
 
-    def fit_role(params, data, cap_names, names, stack, what):
+    def fit_role(params, data, cap_names, names, what):
         score = outcomes[fake_roles.order.pop(0)]
         if score is None:
             raise fit.UnsettledFit("stopped after 100000 evaluations")
@@ -135,9 +174,9 @@ def element_rows(element):
     return rows
 
 
-def slow_nodes(states, weak=()):
-    """Weakly driven nodes as fit_cell takes them, one node on each (well, state) listed."""
-    return {(well, state): ["a_27_47#"] if (well, state) in weak else []
+def skeletons_of(states, weak=()):
+    """Node blocks as fit_cell takes them, one node on each (well, state) listed."""
+    return {(well, state): {"nodes": ["a_27_47#"]} if (well, state) in weak else None
             for well in fit.WELLS for state in states}
 
 
@@ -162,11 +201,11 @@ def test_well_status(monkeypatch, reference_values, results, status, worst):
         return result
 
     monkeypatch.setattr(fit, "fit_one", fit_one)
-    slow = slow_nodes(["0", "1"], weak=[("p", "1")])
-    wells = fit.fit_cell("cell", element_rows(element), ["0", "1"], slow, workers=1)
+    skeletons = skeletons_of(["0", "1"], weak=[("p", "1")])
+    wells = fit.fit_cell("cell", element_rows(element), ["0", "1"], skeletons, workers=1)
 
-    # each job holds its own state's rows and whether the state has a weak node on the well
-    assert [(well, state, weak) for _, well, state, _, weak in jobs] == [
+    # each job holds its own state's rows and the node block of its state and well
+    assert [(well, state, bool(skeleton)) for _, well, state, _, skeleton in jobs] == [
         ("n", "0", False), ("n", "1", False), ("p", "0", False), ("p", "1", True)]
     assert all({row["state"] for row in job[0]} == {job[2]} for job in jobs)
     for well, entry in wells.items():
@@ -190,7 +229,7 @@ def test_well_with_no_settled_element(monkeypatch):
     print("[test] fit: a well with no settled element stops the fit")
     monkeypatch.setattr(fit, "fit_one", lambda job: {"unsettled": "undecided"})
     with pytest.raises(fit.FitError, match="no element could be settled, undecided"):
-        fit.fit_cell("cell", [], ["0"], slow_nodes(["0"]), workers=1)
+        fit.fit_cell("cell", [], ["0"], skeletons_of(["0"]), workers=1)
 
 
 def failing_start_stage(monkeypatch, failing):

@@ -7,7 +7,7 @@ import pytest
 from gatebiasnet import spice
 from gatebiasnet.island import mna, netlist as netlists, tree as trees
 from gatebiasnet.wells import model
-from test_tree import stand_in_models
+from test_tree import element_with_nodes, stand_in_models
 
 
 @pytest.fixture
@@ -82,15 +82,13 @@ def test_deck_evaluates_every_law_at_the_tree_temperature(cases, stand_in):
     element = trees.elements(loaded, stand_in)[0]["n"]
     values = element.at(float(loaded["temp"]))
     assert f"is={values['IS']!r}" in text
+    assert "\nb" not in text
 
-    # stack node of the nor3_4 load on each well, with its feed, drain and junction
-    assert [stack.name for stack in built.stacks] == ["n_x1_x0", "p_x1_x0"]
-    for stack in built.stacks:
-        assert stack.x in built.order
-        assert f"bf{stack.name} " in text and f"bd{stack.name} " in text
+    # two junctions per load and well, forward from VPWR into the n-well and out of the p-well
     junctions = {diode.name: (diode.anode, diode.cathode) for diode in built.diodes}
-    assert junctions["dn_x1_x0"] == ("n_x1_x0", "n_x1")
-    assert junctions["dp_x1_x0"] == ("p_x1", "p_x1_x0")
+    assert len(junctions) == 4 * len(loaded["loads"])
+    assert junctions["dn_x1_m"] == (netlists.SUPPLY, "n_x1")
+    assert junctions["dp_x1_s"] == ("p_x1", netlists.GROUND)
 
 
 def test_state_mean_is_refused(cases, stand_in):
@@ -100,6 +98,19 @@ def test_state_mean_is_refused(cases, stand_in):
     pairs[0] = {"n": model.Average((pairs[0]["n"],)), "p": pairs[0]["p"]}
     with pytest.raises(netlists.NetlistError, match="state mean"):
         netlists.build(loaded, pairs)
+
+
+def test_internal_nodes_are_refused(cases, stand_in):
+    print("[test] build: an element with internal nodes is refused naming the load and well")
+    loaded = trees.load(cases / "tree_small.json", stand_in)
+    pairs = trees.elements(loaded, stand_in)
+    pairs[2] = {"n": pairs[2]["n"], "p": element_with_nodes()}
+    with pytest.raises(netlists.NetlistError) as caught:
+        netlists.build(loaded, pairs)
+    message = str(caught.value)
+    print(f"[test]   {message}")
+    assert message == ("load x2: its p-well element carries internal nodes, which the island "
+                       "netlist does not carry yet")
 
 
 def test_ngspice_data_that_is_missing_or_garbled_fails(tmp_path):

@@ -12,6 +12,7 @@ import pytest
 from conftest import load_bench
 from gatebiasnet.island import agree, netlist as netlists, tree
 from gatebiasnet.pending import PendingError
+from gatebiasnet.wells import cells
 from test_tree import stand_in_models
 
 FIGURES = ("voltage", "settling", "current")
@@ -55,10 +56,7 @@ def excesses(outcome):
 
 
 # both simulators on the fixed set
-@pytest.mark.parametrize("name", ["tree15", "tree22", pytest.param(
-    "tree_small", marks=pytest.mark.xfail(strict=True, reason=(
-        "listed as miss:island:stack_operating_point: the own solver's operating point "
-        "overflows on a stack node that starts a whole FBB from its rail")))])
+@pytest.mark.parametrize("name", ["tree15", "tree22"])
 def test_compare(tmp_path, cases, name):
     loaded, folder = case(cases, name, tmp_path / "models")
     print(f"[test] ngspice: {name} ({len(loaded['loads'])} loads) in ngspice and the own solver")
@@ -230,3 +228,42 @@ def test_withdrawn_tree_without_a_pending_file(bench, tmp_path):
     print("[test] ngspice: a pending file that is missing stops the check")
     with pytest.raises(PendingError, match="is missing"):
         bench.unlisted_trees({"tree01": "no n-well model"}, tmp_path / "pending")
+
+
+# a tree whose load has internal nodes
+def bench_on(bench, monkeypatch, tmp_path, cases, names, rows):
+    """Point the bench at copies of the named trees, a pending list of the given rows and the
+    stand-in nor3_4, whose n-well element has internal nodes in state 100."""
+    folder = tmp_path / "trees"
+    folder.mkdir(exist_ok=True)
+    for name in names:
+        source = cases / "tree_small.json" if name == "tree_small" else tree_path(cases, name)
+        shutil.copy(source, folder / f"{name}.json")
+    models = stand_in_models(tmp_path / "models", nodes={"n": ["100"]})
+    monkeypatch.setattr(cells, "MODELS", models)
+    monkeypatch.setattr(bench, "tree_files", lambda: sorted(folder.glob("*.json")))
+    monkeypatch.setattr(bench, "PENDING", pending_file(tmp_path, *rows))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "bench"))
+
+
+def test_internal_nodes_without_their_row(bench, monkeypatch, tmp_path, cases):
+    print("[test] ngspice: a tree left out for internal nodes without its miss:island row stops "
+          "the bench")
+    bench_on(bench, monkeypatch, tmp_path, cases, ["tree_small"], ["miss:island:tree01"])
+    with pytest.raises(SystemExit, match="tree_small could not run"):
+        bench.main()
+
+
+def test_internal_nodes_with_their_row(bench, monkeypatch, tmp_path, cases, capsys):
+    print("[test] ngspice: a tree left out for internal nodes is listed and the others run")
+    bench_on(bench, monkeypatch, tmp_path, cases, ["tree15", "tree_small"],
+             ["miss:island:tree_small"])
+    assert bench.main() == 0
+    out = capsys.readouterr().out
+    assert re.search(r"\[island bench\] tree_small: not run, .*load x1: cell "
+                     r"sky130_fd_sc_hd__nor3_4, state 100: the n-well element .* has internal "
+                     r"nodes, which the island does not carry yet", out)
+    assert "trees = 1\n" in out
+    log = (tmp_path / "bench" / "run.log").read_text()
+    assert "[island] tree15: 10 loads" in log
+    assert "not run: tree_small: " in log

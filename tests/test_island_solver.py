@@ -34,7 +34,7 @@ def built15(tree15):
 
 
 @pytest.fixture(scope="module")
-def built_stack(tmp_path_factory, cases):
+def built_small(tmp_path_factory, cases):
     models = stand_in_models(tmp_path_factory.mktemp("models"))
     loaded = tree.load(cases / "tree_small.json", models)
     return netlists.build(loaded, tree.elements(loaded, models))
@@ -290,15 +290,7 @@ def test_nwell_orientation(built15):
     assert (generator.v0, generator.v1) == (0.0, built15.fbb)
 
 
-def test_stack_orientation(built_stack):
-    print("[test] solver: a stack node's rail is VPWR on the n-well and VGND on the p-well")
-    assert {stack.well: (stack.rail, stack.far, stack.sign) for stack in built_stack.stacks} == {
-        "n_x1": (netlists.SUPPLY, netlists.GROUND, -1),
-        "p_x1": (netlists.GROUND, netlists.SUPPLY, 1),
-    }
-
-
-@pytest.mark.parametrize("name", ["built15", "built_stack"])
+@pytest.mark.parametrize("name", ["built15", "built_small"])
 def test_final_well_voltages(request, name):
     built = request.getfixturevalue(name)
     print(f"[test] solver: {built.name} ends with n-well loads below VDD and p-well loads above 0")

@@ -118,3 +118,61 @@ def test_state_drives_its_own_levels():
     assert lines[1:] == ["alter v_A dc = 1.8", "alter v_B dc = 0"]
     lines = measure.state_step(["A", "B"], "01", vdd=1.8).splitlines()
     assert lines[1:] == ["alter v_A dc = 0", "alter v_B dc = 1.8"]
+
+
+# Channel group table
+GROUP_ROW = {"purpose": "fit", "kind": "group", "state": "100", "temp": 125.0, "well": "n",
+             "fbb_n": 0.5, "fbb_p": 0.5, "group": "X10+X2+X3+X8", "node_a": "VPWR",
+             "node_b": "a_27_297#", "v_a": 1.8, "v_b": 0.4147, "i": -3.099e-09, "gm": 5.81e-08,
+             "gds": 2.26e-09, "gmbs": 2.65e-08, "gidl_a": 0.0, "gidl_b": 4.93e-14}
+DC_ROW = {"purpose": "fit", "kind": "dc", "state": "100", "temp": 125.0, "well": "",
+          "fbb_n": 0.5, "fbb_p": 0.5, "i_vpb": -4.39e-09, "i_vnb": 1.89e-08, "c": ""}
+
+
+def write_groups(path, line=None, fields=measure.GROUP_FIELDS):
+    """A one-row group table, its row given as text or taken from GROUP_ROW."""
+    row = line or ",".join(str(GROUP_ROW[name]) for name in fields)
+    path.write_text(",".join(fields) + "\n" + row + "\n")
+    return path
+
+
+def test_group_rows_round_trip(tmp_path):
+    print("[test] measure: write_rows puts the group rows beside the points, read_rows reads them")
+    path = tmp_path / "nor3_4.csv"
+    measure.write_rows([DC_ROW, GROUP_ROW], path)
+    assert measure.groups_path(path) == tmp_path / "nor3_4.groups.csv"
+    back = measure.read_rows(path)
+    assert [row["kind"] for row in back] == ["dc", "group"]
+    assert back[1] == GROUP_ROW
+    assert measure.read_groups(measure.groups_path(path)) == [GROUP_ROW]
+    assert [row["kind"] for row in measure.read_rows(path, sweep=False)] == ["dc"]
+
+
+@pytest.mark.parametrize("change", [
+    ("i", "warm"),
+    ("gidl_b", "nan"),
+    ("v_a", "inf"),
+    ("well", "x"),
+    ("group", ""),
+])
+def test_garbled_group_table(tmp_path, change):
+    name, value = change
+    print(f"[test] measure: a group row with {name} = {value!r} is refused")
+    line = ",".join(value if field == name else str(GROUP_ROW[field])
+                    for field in measure.GROUP_FIELDS)
+    path = write_groups(tmp_path / "a.groups.csv", line)
+    with pytest.raises(MeasurementError, match="a.groups.csv:2: unreadable row"):
+        measure.read_groups(path)
+
+
+def test_group_table_without_a_column(tmp_path):
+    print("[test] measure: a group table without gmbs is refused")
+    fields = [name for name in measure.GROUP_FIELDS if name != "gmbs"]
+    with pytest.raises(MeasurementError, match="columns"):
+        measure.read_groups(write_groups(tmp_path / "a.groups.csv", fields=fields))
+
+
+def test_missing_group_table(tmp_path):
+    print("[test] measure: a missing group table is refused")
+    with pytest.raises(MeasurementError, match="group table .*none.groups.csv is missing"):
+        measure.read_groups(tmp_path / "none.groups.csv")

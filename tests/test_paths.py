@@ -4,13 +4,19 @@ import re
 
 import pytest
 
-from gatebiasnet.wells import fit, measure, model, paths
+from gatebiasnet.wells import fit, measure, nodes, paths
 from gatebiasnet.wells.measure import MeasurementError, Point
 
 BUF_8 = "sky130_fd_sc_hd__buf_8"
 VDD = 1.8
 SAG_TEMP = -40.0
 SAG_POINTS = [Point("dc", 0.0, 0.0), Point("dc", measure.FBB_MAX, measure.FBB_MAX)]
+NOR3_4 = "sky130_fd_sc_hd__nor3_4"
+STACK = ["a_27_297#", "a_449_297#"]
+STACK_TEMP = 125.0
+STACK_POINTS = [Point("dc", 0.5, 0.5)]
+A_GROUP = "X10+X2+X3+X8"
+B_GROUP = "X0+X15+X4+X6"
 
 
 def plan_of(kit, cell):
@@ -27,6 +33,17 @@ def sag_run(kit, tmp_path_factory):
     """buf_8 with X high at -40 C, at 0 V and at the top FBB, in one ngspice run."""
     folder = tmp_path_factory.mktemp("buf_8_sag")
     rows = measure.run_session("buf_8", SAG_TEMP, SAG_POINTS, folder, kit=kit, state_list=["1"])
+    with (folder / "junctions.csv").open(newline="") as handle:
+        raw = list(csv.DictReader(handle))
+    return rows, raw, (folder / "wells.log").read_text()
+
+
+@pytest.fixture(scope="module")
+def stack_run(kit, tmp_path_factory):
+    """nor3_4 in state 100 at 125 C and 0.5 V, its PMOS stack pulled weakly towards Y."""
+    folder = tmp_path_factory.mktemp("nor3_4_stack")
+    rows = measure.run_session("nor3_4", STACK_TEMP, STACK_POINTS, folder, kit=kit,
+                               state_list=["100"])
     with (folder / "junctions.csv").open(newline="") as handle:
         raw = list(csv.DictReader(handle))
     return rows, raw, (folder / "wells.log").read_text()
@@ -88,34 +105,54 @@ def test_session_rows_feed_the_fit(sag_run):
     rows, _, _ = sag_run
     data = fit.well_data(rows, "n", "1")
     print(f"[test]   direct {data.direct}, leak {data.leak}, internal {data.internal}")
-    assert not data.stacked and data.internal.tolist() == [0.0, 0.0]
+    assert data.node is None and data.internal.tolist() == [0.0, 0.0]
     assert data.direct[1] == pytest.approx(rows[1]["direct_n"] - rows[1]["reverse_n"])
 
 
-@pytest.mark.parametrize("node, floating, driven, driven_class", [
-    ("a_27_297#", "110", "000", paths.FORWARD),
-    ("a_449_297#", "011", "010", paths.REVERSE),
+@pytest.mark.parametrize("state, inside", [
+    ("100", STACK),
+    ("111", STACK),
+    ("010", ["a_449_297#"]),
+    ("000", []),
 ])
-def test_node_floats_in_one_state_only(kit, node, floating, driven, driven_class):
-    print(f"[test] paths: nor3_4 {node} is internal in state {floating} and direct in {driven}")
+def test_weak_or_floating_stack_is_internal(kit, state, inside):
+    print(f"[test] paths: nor3_4 state {state} has the internal n-well nodes {inside}")
     plan = plan_of(kit, "nor3_4")
-    assert plan.internal_nodes[floating]["n"] == [node]
-    assert plan.counts[floating]["n"] == {node: 8}
-    assert node_classes(plan, floating, "n", node) == {paths.INTERNAL}
-    assert node not in plan.internal_nodes[driven]["n"]
-    assert node_classes(plan, driven, "n", node) == {driven_class}
+    devices = nodes.transistors(kit.subckt("nor3_4"), kit.scale())
+    assert plan.internal_nodes[state] == {"n": inside, "p": []}
+    assert plan.counts[state]["n"] == {node: 8 for node in inside}
+    for node in STACK:
+        expected = paths.INTERNAL if node in inside else paths.FORWARD
+        assert node_classes(plan, state, "n", node) == {expected}
 
-    # the node's voltage enters the sums in the state where it floats only
-    values = {probe.vector: 1e-12 for probe in plan.probes}
+    # the junction split and the element's block agree on the nodes
+    block = nodes.state_block(devices, kit.inputs("nor3_4"), state, "n")
+    assert (block["nodes"] if block else []) == inside
+
+    # only the internal nodes enter the sums, their voltages weighted by junction count
+    values = {probe.vector: 1e-12 for probe in plan.probes + plan.channel_probes}
     values.update({vector: 0.1 * index for index, vector in
                    enumerate(plan.node_vectors.values(), 1)})
-    own = values[plan.node_vectors[node]]
-    floating_sums = plan.sums(floating, values, "synthetic")
-    driven_sums = plan.sums(driven, values, "synthetic")
-    print(f"[test]   {floating}: {floating_sums}")
-    assert floating_sums["node_n"] == pytest.approx(own)
-    assert floating_sums["internal_n"] == pytest.approx(8e-12)
-    assert driven_sums["node_n"] is None and driven_sums["internal_n"] == 0.0
+    sums = plan.sums(state, values, "synthetic")
+    print(f"[test]   {sums}")
+    assert sums["internal_n"] == pytest.approx(8e-12 * len(inside))
+    if inside:
+        mean = sum(values[plan.node_vectors[node]] for node in inside) / len(inside)
+        assert sums["node_n"] == pytest.approx(mean)
+    else:
+        assert sums["node_n"] is None
+
+
+def test_channel_probes_cover_the_stack(kit):
+    print("[test] paths: nor3_4 probes the channel of its twelve PMOS on the stack, buf_8 none")
+    plan = plan_of(kit, "nor3_4")
+    devices = {probe.device for probe in plan.channel_probes}
+    assert len(devices) == 12 and len(plan.channel_probes) == 72
+    assert {probe.well for probe in plan.channel_probes} == {"n"}
+    assert [group.name for group in plan.channels["100"]["n"]] == [A_GROUP, "X13+X18+X19+X20",
+                                                                   B_GROUP]
+    assert plan.channels["000"] == {"n": [], "p": []}
+    assert plan_of(kit, "buf_8").channel_probes == []
 
 
 @pytest.mark.parametrize("cell", ["inv_1", "buf_8"])
@@ -138,12 +175,12 @@ def test_measured_stack_node(cases):
     driven = [row for row in rows if row["state"] == "000"]
     assert stacked and driven
 
-    # the node stays inside the stack model's bracket and falls from VPWR as FBB rises
+    # the node stays between VPWR and the well and falls from VPWR as FBB rises
     distances = {(row["temp"], row["fbb_n"]): paths.stack_distance(row, "n", VDD)
                  for row in stacked}
     print(f"[test]   011 node from {min(distances.values()) * 1e3:.1f} to "
           f"{max(distances.values()) * 1e3:.1f} mV below VPWR")
-    assert all(-1e-3 < distance < model.STACK_SPAN for distance in distances.values())
+    assert all(-1e-3 < distance < measure.FBB_MAX + 1e-3 for distance in distances.values())
     for temp in measure.FIT_TEMPS:
         assert distances[(temp, measure.FBB_MAX)] > distances[(temp, 0.0)]
     assert all(row["node_n"] is None and row["internal_n"] == 0.0 for row in driven)
@@ -179,6 +216,58 @@ def test_deck_output_without_one_ibd(kit, sag_run):
     print(f"[test]   {message}")
     assert "state 1" in message and "FBB n=0.55" in message
     assert "ibd of X2 is missing" in message
+
+
+def test_stack_group_values(stack_run):
+    print(f"[test] paths: nor3_4 state 100 group values at {STACK_TEMP:g} C and 0.5 V")
+    rows, raw, _ = stack_run
+    point = rows[0]
+    groups = {row["group"]: row for row in rows if row["kind"] == "group"}
+    for row in groups.values():
+        print(f"[test]   {row['group']}: i {row['i']:.4g} A, gidl {row['gidl_a']:.3g} "
+              f"{row['gidl_b']:.3g} A, gm {row['gm']:.3g} S")
+    assert [row["kind"] for row in rows] == ["dc", "group", "group", "group"]
+
+    # the stack's 16 reverse junctions (about -0.17 pA) are internal, not direct
+    assert point["internal_n"] == pytest.approx(-1.74e-13, rel=0.05)
+    assert point["reverse_n"] > -1e-13
+
+    # In the mirrored frame the stack current flows from the stack to VPWR, so it is negative
+    # from end a (VPWR) to end b, and the A group's GIDL leaves the stack end for the well.
+    a_group = groups[A_GROUP]
+    assert (a_group["node_a"], a_group["node_b"], a_group["v_a"]) == ("VPWR", STACK[0], VDD)
+    assert a_group["i"] == pytest.approx(-3.1e-9, rel=0.05)
+    assert a_group["gidl_a"] == 0.0
+    assert a_group["gidl_b"] == pytest.approx(4.9e-14, rel=0.05)
+    assert groups[B_GROUP]["i"] == pytest.approx(-3.1e-9, rel=0.05)
+    assert all(row[name] > 0 for row in groups.values() for name in ("gm", "gds", "gmbs"))
+
+    # the channels, GIDL and junctions close each stack node within the substrate current
+    for node in STACK:
+        total = 0.0
+        for row in groups.values():
+            if row["node_a"] == node:
+                total += row["i"] + row["gidl_a"]
+            if row["node_b"] == node:
+                total += -row["i"] + row["gidl_b"]
+        total -= sum(float(item["value"]) for item in raw
+                     if item["node"] == node and item["quantity"] in paths.QUANTITIES)
+        print(f"[test]   {node}: {total:.3g} A left over")
+        assert abs(total) < 1e-14
+
+
+def test_deck_output_without_one_gm(kit, stack_run):
+    print("[test] paths: ngspice output without the gm of X6 fails naming the device")
+    _, _, output = stack_run
+    plan = measure.cell_paths("nor3_4", kit, ["100"])
+    assert len(measure.collect(NOR3_4, STACK_TEMP, STACK_POINTS, ["100"], output, plan)) == 4
+    cut = re.sub(r"\n\s*gm_x6 = \S+", "", output, count=1)
+    assert cut.count("gm_x6 =") == 0
+    with pytest.raises(MeasurementError) as caught:
+        measure.collect(NOR3_4, STACK_TEMP, STACK_POINTS, ["100"], cut, plan)
+    message = str(caught.value)
+    print(f"[test]   {message}")
+    assert "state 100" in message and "gm of X6 is missing" in message
 
 
 # Sums against the pin current

@@ -6,14 +6,17 @@ import numpy as np
 import pytest
 from conftest import committed_model
 
-from gatebiasnet.wells import measure, reference, report
-from gatebiasnet.wells.model import SlowBranch, element_of
+from gatebiasnet.wells import crosscheck, measure, reference, report
+from gatebiasnet.wells.model import Element, element_of
+from test_element_crosscheck import one_node, stack_nodes
+
+from conftest import REFERENCE_VALUES
 
 NAME = "sky130_fd_sc_hd__buf_8"
 
-# a slow branch put on the n-well of state 0, with its step near 10 kHz at 0.55 V and 25 C
-BRANCH = SlowBranch(CS=1.5e-15, VJS=0.9, MS=0.6, TCS=1e-3, TPS=-6e-4, GS1=4e-12, EAS1=0.01,
-                    GS2=8e-14, EAS2=1.0, NS=2.9, TNS=3.6e-3)
+# One internal node is put on the n-well of state 0. Its charge to ground is small, so that a
+# 2 ns charge difference sees almost none of the node, and the measured points still fit.
+NODES = dict(one_node(), ground_fF=[0.05])
 
 CHECKS = {
     "ac": {"cell": NAME, "well": "n", "state": "0", "temp": -40.0, "fbb": 0.55,
@@ -28,9 +31,16 @@ CHECKS = {
     "slow_circuit": {"cell": "nor3_4", "well": "n", "state": "010", "temp": 125.0, "fbb": 0.55,
                      "charge": 10.93e-15, "ac": 11.02e-15, "difference": -0.0082, "limit": 0.02,
                      "ramp": 2e-6, "frequency": 1e3},
-    "slow_element": {"cell": "nor3_4", "well": "n", "state": "010", "temp": 125.0, "fbb": 0.55,
-                     "frequency": 2.31e5, "ngspice": 0.752e-15, "model": 0.751e-15,
-                     "difference": -0.0013, "limit": 0.02},
+    "element": {"cell": "nor3_4", "well": "n", "state": "111", "temp": 85.0, "fbb": 0.005,
+                "points": [{"frequency": 96.3, "model": 4.824e-15, "ngspice": 4.8237e-15,
+                            "difference": 3.1e-5},
+                           {"frequency": 1594.0, "model": 3.946e-15, "ngspice": 3.9460e-15,
+                            "difference": 5e-6}],
+                "frequency": 96.3, "model": 4.824e-15, "ngspice": 4.8237e-15,
+                "difference": 3.1e-5, "limit": 0.02, "dc_difference": -0.98e-6,
+                "dc_node": "a_449_297#", "dc_limit": 1e-3},
+    "pole": {"cell": "nor3_4", "well": "n", "state": "010", "temp": 25.0, "fbb": 0.55,
+             "hand": 301.87, "halfway": 301.9, "difference": 1e-4, "limit": 0.05},
 }
 
 GATE = reference.ReferenceGate(
@@ -57,7 +67,7 @@ def sweep_rows(rows, elements):
 
 @pytest.fixture
 def folders(tmp_path, cases):
-    """A model folder with buf_8 cut to state 0, a slow branch on its n-well, and a build
+    """A model folder with buf_8 cut to state 0, one internal node on its n-well, and a build
     folder with its measurement and a sweep table written from its elements."""
     models = tmp_path / "models"
     build = tmp_path / "build"
@@ -67,10 +77,16 @@ def folders(tmp_path, cases):
     data["states"] = ["0"]
     for well, entry in data["wells"].items():
         entry["elements"] = {"0": entry["elements"]["0"], "mean": {"average_of": ["0"]}}
-        entry["elements"]["0"]["parameters"]["slow"] = [BRANCH.to_dict()] if well == "n" else []
+        # The committed file still carries the old format's stack path and slow branch, both
+        # empty for buf_8, until the cell is published again.
+        parameters = entry["elements"]["0"]["parameters"]
+        for old in ("stack", "slow"):
+            assert not parameters.pop(old, [])
+        parameters["nodes"] = NODES if well == "n" else None
     (models / f"{NAME}.json").write_text(json.dumps(data))
     csv_path = build / f"{NAME}.csv"
     shutil.copy(cases / "buf_8_state0.csv", csv_path)
+    shutil.copy(cases / "buf_8_state0.groups.csv", measure.groups_path(csv_path))
     elements = {well: element_of(entry["elements"], "0") for well, entry in data["wells"].items()}
     sweeps = sweep_rows(measure.read_rows(csv_path, sweep=False), elements)
     measure.write_table(sweeps, measure.SWEEP_FIELDS, measure.sweep_path(csv_path))
@@ -101,31 +117,42 @@ def test_report_of_one_cell(folders, tmp_path):
     assert "| P-well capacitance | 1.31 fF | 3.76 fF | 0.349 nF | 0.860 nF |" in text
     assert "| 0 | 0.108 | 0.126 | 0.137 | 0.163 | 0.179 |" in text
     assert text.count("```") == 6
-    assert "Five figures are checked against a second calculation" in text
-    assert "| slow charge difference over 2 us ramps against AC at 1 kHz" in text
+    assert "Six figures are checked against a second calculation" in text
+    assert "| charge difference over 2 us ramps against AC at 1 kHz" in text
     assert "| nor3_4 n-well, state 010, 125 C, 0.55 V | 10.930 fF | 11.020 fF | -0.82% | 2% |" \
         in text
-    assert "| slow branch of build/wells/plain/, C = Im(Y) / (2 pi f) of the model" in text
-    assert "0.751 fF | 0.752 fF | -0.13% | 2% |" in text
+    assert "| node block of build/wells/plain/, C = Im(Y) / (2 pi f) of the model" in text
+    assert "at its poles (96.3 Hz, 1.59 kHz), worst shown. DC levels within 1.0 uV" in text
+    assert ("| nor3_4 n-well, state 111, 85 C, 0.005 V, 96.3 Hz | 4.824 fF | 4.824 fF | +0.00% "
+            "| 2% |") in text
+    assert "| frequency where the element's C(f) is halfway through its step" in text
+    assert "| nor3_4 n-well, state 010, 25 C, 0.55 V | 302 Hz | 302 Hz | +0.01% | 5% |" in text
+    assert "slow" not in text.lower()
     assert results[NAME]["halving"][0] < 0.005
 
 
-def test_slow_charge_section(folders):
-    print("[test] report: the Slow charge table, the judged band and the two C growth columns")
+def test_internal_nodes_section(folders):
+    print("[test] report: the Internal nodes table, the judged band and the C growth column")
     models, build, pending = folders
     cells_data, results = report.build(models, build)
     text = report.render(cells_data, results, CHECKS, {}, "build/reports", GATE)
     element = cells_data[0].wells["n"]["0"]
-    share = BRANCH.charge_capacitance(0.55, 25.0) / element.capacitance(0.55, 25.0)
-    steps = [report.hertz(BRANCH.conductance(0.55, temp)
-                          / (2 * np.pi * BRANCH.charge_capacitance(0.55, temp)))
-             for temp in (-40.0, 25.0, 125.0)]
-    entry = results[NAME]["slow"]["n"]
-    row = (f"| buf_8 | n-well | 0 | {100 * share:.1f}% | {' | '.join(steps)} | "
+    low, high = element.capacitance_at(0.55, 25.0, [1.0, 1e9])
+    linear = element.nodes.linearised([0.55], 25.0)
+    pole = report.hertz(crosscheck.pole_frequencies(element.nodes, linear)[0])
+    entry = results[NAME]["nodes"]["n"]
+    row = (f"| buf_8 | n-well | 1 | 0 | {(low - high) * 1e15:.3f} fF | {pole} | "
            f"{entry['charge']:.2f} | {entry['sweep']:.2f} |")
     print(f"[test]   {row}")
     assert row in text
-    assert "| buf_8 | p-well | mean | no branch | none | none | none |" in text
+    assert "| buf_8 | p-well | 0 | none | | | | |" in text
+    assert "| cell | well | states with internal nodes | largest step | C(1 Hz) - C(1 GHz) | " \
+           "poles |" in text
+
+    # the held-out columns are those of state 0 alone, the mean left out
+    errors = results[NAME]["errors"]
+    own = [ratio for ratio, label in zip(*errors["sweep"]) if label.startswith("n-well, state 0,")]
+    assert entry["sweep"] == max(own)
 
     # the roll-off is read from the sweep rows, which the fixture wrote from the element
     low, high = (element.capacitance_at(0.55, 25.0, frequency) * 1e15 for frequency in (1e3, 1e10))
@@ -134,29 +161,86 @@ def test_slow_charge_section(folders):
     assert "Above it, C(f) is measured up to 10 GHz and shown in the plots, and it is not judged" \
         in text
 
-    # fast growth from capacitance(), slow growth with the branch charged
+    # capacitance growth from capacitance(), in one column beside the thesis
     fast = element.capacitance(0.55, 25.0) / element.capacitance(0.0, 25.0) - 1
-    slow = ((element.capacitance(0.55, 25.0) + BRANCH.charge_capacitance(0.55, 25.0))
-            / (element.capacitance(0.0, 25.0) + BRANCH.charge_capacitance(0.0, 25.0)) - 1)
-    print(f"[test]   C growth at 25 C: fast {fast:.1%}, slow {slow:.1%}")
-    assert f"| {100 * fast:.1f}% | {100 * slow:.1f}% |" in text
-    assert "| up to about 60% | up to about 60% |" in text
+    print(f"[test]   C growth at 25 C: {fast:.1%}")
+    assert f"decades | {100 * fast:.1f}% |\n" in text
+    assert "| +7 decades | up to about 60% |\n" in text
     assert f"| {NAME}_nwell_cf.png | C(f), n-well, state 0 |" in text
     assert f"| {NAME}_pwell_cf.png | C(f), p-well, state mean |" in text
 
 
-def test_slow_limit_is_the_low_frequency_capacitance(folders):
-    print("[test] report: the slow limit of an element and of a state mean is C(f) at 1 mHz")
+def test_reported_pole_against_hand(folders):
+    print("[test] report: the pole in the Internal nodes table against G / (2 pi C) by hand")
     models, build, pending = folders
-    cells_data, _ = report.build(models, build)
-    for state in ("0", "mean"):
-        element = cells_data[0].wells["n"][state]
-        for temp in (-40.0, 25.0, 125.0):
-            limit = report.slow_limit(element, 0.55, temp)
-            low = element.capacitance_at(0.55, temp, 1e-3)
-            print(f"[test]   {state}, {temp:g} C: {limit * 1e15:.4f} fF against "
-                  f"{low * 1e15:.4f} fF")
-            assert limit == pytest.approx(low, rel=1e-4)
+    cells_data, results = report.build(models, build)
+    element = cells_data[0].wells["n"]["0"]
+    entry = crosscheck.hand_pole(element, report.NODE_FBB, report.NODE_TEMP)
+    reported = results[NAME]["nodes"]["n"]["poles"]
+    print(f"[test]   reported {reported[0]:.5g} Hz, hand {entry['hand']:.5g} Hz")
+    assert len(reported) == 1
+    assert reported[0] == pytest.approx(entry["hand"], rel=0.05)
+
+
+def cell_of(steps):
+    """A cell whose n-well states carry blocks of unequal charge step, and none on the p-well."""
+    wells = {"n": {}, "p": {}}
+    for state, ground in steps.items():
+        nodes = one_node()
+        nodes["ground_fF"] = [ground]
+        wells["n"][state] = Element.from_dict(dict(REFERENCE_VALUES, nodes=nodes))
+        wells["p"][state] = Element.from_dict(REFERENCE_VALUES)
+    return report.CellData("sky130_fd_sc_hd__nor3_4", list(steps), wells, [])
+
+
+@pytest.mark.parametrize("grounds", [(30.0, 3.0), (3.0, 30.0)])
+def test_largest_step_in_both_orders(grounds):
+    print(f"[test] report: states with {grounds[0]} and {grounds[1]} fF to ground; the larger "
+          f"charge step is picked")
+    cell = cell_of(dict(zip(("01", "10"), grounds)))
+    steps = {state: report.charge_step(cell.wells["n"][state]) for state in cell.states}
+    print(f"[test]   steps {steps}")
+    assert abs(steps["01"]) != pytest.approx(abs(steps["10"]), rel=0.05, abs=0)
+    picked = report.largest_step(cell, "n")
+    assert abs(steps[picked]) == max(abs(value) for value in steps.values())
+
+    # the node with less charge to ground holds the larger step
+    assert picked == ("01" if grounds[0] < grounds[1] else "10")
+    assert report.largest_step(cell, "p") is None
+    assert report.node_states(cell, "n") == ["01", "10"]
+
+
+def test_largest_step_without_nodes_in_one_state():
+    print("[test] report: a state without internal nodes is never the largest step")
+    cell = cell_of({"01": 3.0, "10": 30.0})
+    cell.wells["n"]["10"] = Element.from_dict(REFERENCE_VALUES)
+    assert report.node_states(cell, "n") == ["01"]
+    assert report.largest_step(cell, "n") == "01"
+
+
+@pytest.mark.parametrize("order", [(0.3, 0.7), (0.7, 0.3)])
+def test_state_worst_in_both_orders(order):
+    print(f"[test] report: held-out C(f) {order} of state 0 and the worse mean; the worst of "
+          f"state 0 is kept")
+    labels = ["n-well, state 0, 25 C, FBB n=0.275 p=0.275 V, 125.9 Hz",
+              "n-well, state 0, 85 C, FBB n=0.275 p=0.275 V, 125.9 Hz",
+              "n-well, mean, 25 C, FBB n=0.275 p=0.275 V, 125.9 Hz",
+              "n-well, state 00, 25 C, FBB n=0.275 p=0.275 V, 125.9 Hz"]
+    charge = ["n-well, state 0, 25 C, FBB n=0.275 p=0.275 V",
+              "n-well, state 0, 85 C, FBB n=0.275 p=0.275 V"]
+    errors = {"current": ([0.1], ["n-well, state 0, a"]),
+              "capacitance": (list(order[::-1]) + list(order) + [0.9, 0.95],
+                              charge + labels),
+              "sweep": (list(order) + [0.9, 0.95], labels)}
+    assert report.state_worst(errors, "n", "0") == {"charge": 0.7, "sweep": 0.7}
+
+
+def test_poles_of_two_nodes():
+    print("[test] report: a two-node block gives two rising poles")
+    element = Element.from_dict(dict(REFERENCE_VALUES, nodes=stack_nodes()))
+    found = report.poles(element)
+    print(f"[test]   {found}")
+    assert len(found) == 2 and 0 < found[0] < found[1]
 
 
 def test_roll_off_of_a_report_without_buf_8(folders):
@@ -390,8 +474,8 @@ def two_cells(folders):
     data["cell"] = other
     (models / f"{other}.json").write_text(json.dumps(data))
     shutil.copy(build / f"{NAME}.csv", build / f"{other}.csv")
-    shutil.copy(measure.sweep_path(build / f"{NAME}.csv"),
-                measure.sweep_path(build / f"{other}.csv"))
+    for beside in (measure.sweep_path, measure.groups_path):
+        shutil.copy(beside(build / f"{NAME}.csv"), beside(build / f"{other}.csv"))
     return models, build, pending, other
 
 

@@ -7,6 +7,7 @@ import shutil
 from collections import Counter
 
 import networkx as nx
+import numpy as np
 import pytest
 from conftest import REFERENCE_VALUES
 
@@ -15,15 +16,50 @@ from gatebiasnet.island import tree
 from gatebiasnet.island.tree import TreeError
 from gatebiasnet.kit import KitError, get_kit
 from gatebiasnet.wells import cells, model
-from test_stack import PATH
 
 # buf_8 and inv_1 are the only cells with both wells published
 MIX = [("buf_8", "0"), ("inv_1", "1")]
 
-# stand-in cell with a stack path
-STACK_CELL = "sky130_fd_sc_hd__nor3_4"
-STACK_STATES = [f"{index:03b}" for index in range(8)]
-STACK_ELEMENT = dict(REFERENCE_VALUES, stack=[PATH])
+# stand-in cell for nor3_4, whose n-well is withdrawn
+STAND_IN_CELL = "sky130_fd_sc_hd__nor3_4"
+STAND_IN_STATES = [f"{index:03b}" for index in range(8)]
+
+
+class StandInLaw:
+    """A junction of 1e-14 A and N 1.25 with a fixed charge, and no GIDL."""
+
+    def junction(self, vf, temp):
+        nvt = 1.25 * model.K_OVER_Q * (np.asarray(temp, dtype=float) + model.CELSIUS_TO_KELVIN)
+        grown = np.exp(np.minimum(np.asarray(vf, dtype=float) / nvt, 80.0))
+        return 1e-14 * (grown - 1), 1e-14 * grown / nvt
+
+    def capacitance(self, vf, temp, width):
+        return np.full(np.shape(np.asarray(vf) + np.asarray(temp)), 2e-16 * width / 1e-6)
+
+    def gidl(self, vdg, vdb, width):
+        zeros = np.zeros(np.shape(np.asarray(vdg) + np.asarray(vdb)))
+        return zeros, zeros, zeros
+
+
+# one stack node between the rail and the far side, with the stand-in law on its junction
+NODE_VALUES = {
+    "names": ["x"],
+    "junctions": [{"node": "x", "device": "p", "count": 4, "width": 4e-6}],
+    "channels": [{"group": group, "device": "p", "gate": 0.0, "width": 1e-6,
+                  "device_widths": [1e-6], "ends": ends,
+                  "parameters": {"ISP": 1e-7, "EAI": 0.2, "VTO": 0.9, "TCV": 1e-3,
+                                 "GAMMA": 0.3, "PHI": 0.8, "NSUB": 1.5, "SIGMA": 0.05}}
+                 for group, ends in (("A", [0.0, "x"]), ("B", ["x", 1.8]))],
+    "ground_fF": [1.0],
+    "well_fF": [0.5],
+    "between": [],
+}
+
+
+def element_with_nodes():
+    """The reference element with one internal node, built without the device-law table."""
+    return model.Element.from_dict(dict(REFERENCE_VALUES, nodes=NODE_VALUES),
+                                   laws={"p": StandInLaw()})
 
 
 def small(kit, **changes):
@@ -37,22 +73,26 @@ def hand(cases):
     return json.loads((cases / "tree_small.json").read_text())
 
 
-def stand_in_models(folder):
-    """The published cell files, with nor3_4 replaced by a cell file whose wells carry a
-    stack path."""
-    # The folder stands in for a cell whose published model has a stack path, because no
-    # published cell with both wells has one now.
+def stand_in_models(folder, nodes=None):
+    """The published cell files, with nor3_4 replaced by a cell file of the reference element
+    on both wells. nodes maps a well to the states whose element has internal nodes."""
     folder.mkdir(parents=True, exist_ok=True)
     for path in cells.MODELS.glob("*.json"):
         shutil.copy(path, folder)
 
     # write the stand-in cell file
-    elements = {state: {"parameters": STACK_ELEMENT} for state in STACK_STATES}
-    elements["mean"] = {"average_of": STACK_STATES}
-    well = {"elements": elements, "status": "pass"}
-    data = {"cell": STACK_CELL, "kit": "sky130hd", "view": cells.VIEW, "inputs": ["A", "B", "C"],
-            "states": STACK_STATES, "tnom": model.TNOM, "wells": {"n": well, "p": well}}
-    (folder / f"{STACK_CELL}.json").write_text(json.dumps(data, indent=1))
+    with_nodes = element_with_nodes().to_dict()
+    wells = {}
+    for well in ("n", "p"):
+        chosen = (nodes or {}).get(well, ())
+        elements = {state: {"parameters": with_nodes if state in chosen else REFERENCE_VALUES}
+                    for state in STAND_IN_STATES}
+        elements["mean"] = {"average_of": STAND_IN_STATES}
+        wells[well] = {"elements": elements, "status": "pass"}
+    data = {"cell": STAND_IN_CELL, "kit": "sky130hd", "view": cells.VIEW,
+            "inputs": ["A", "B", "C"], "states": STAND_IN_STATES, "tnom": model.TNOM,
+            "wells": wells}
+    (folder / f"{STAND_IN_CELL}.json").write_text(json.dumps(data, indent=1))
     return folder
 
 
@@ -204,7 +244,7 @@ def test_hand_tree(cases, stand_in):
     assert resistance["w4"] == pytest.approx(0.125 * (40 / 0.28 + 60 / 0.5 + 20 / 0.2), rel=1e-6)
     pairs = tree.elements(result, stand_in)
     assert [type(pair["n"]) for pair in pairs] == [model.Element] * 3
-    assert [len(pair[well].stack) for pair in pairs for well in ("n", "p")] == [0, 0, 1, 1, 0, 0]
+    assert all(pair[well].nodes is None for pair in pairs for well in ("n", "p"))
 
 
 def test_withdrawn_model(cases, stand_in):
@@ -217,9 +257,11 @@ def test_withdrawn_model(cases, stand_in):
                      r"no n-well model in .*sky130_fd_sc_hd__nor3_4\.json$", message)
     assert isinstance(caught.value, TreeError)
 
-    # name the next withdrawn load once nor3_4 has both wells
+    # name the next withdrawn load once nor3_4 has both wells: nand2_1's p-well in state 10
+    # has internal nodes
     with pytest.raises(tree.ModelWithdrawn, match="load x2: cell sky130_fd_sc_hd__nand2_1, "
-                                                  "state 10: no p-well model"):
+                                                  "state 10: the p-well element .* has internal "
+                                                  "nodes"):
         tree.load(cases / "island" / "tree01.json", stand_in)
 
 
@@ -234,7 +276,7 @@ def test_garbled_tree_is_not_withdrawn(tmp_path, cases, stand_in):
     assert not isinstance(caught.value, tree.ModelWithdrawn)
 
     # mark the stand-in's n-well as a miss
-    path = stand_in / f"{STACK_CELL}.json"
+    path = stand_in / f"{STAND_IN_CELL}.json"
     cell = json.loads(path.read_text())
     cell["wells"]["n"]["status"] = "miss"
     path.write_text(json.dumps(cell))
@@ -242,6 +284,44 @@ def test_garbled_tree_is_not_withdrawn(tmp_path, cases, stand_in):
     with pytest.raises(TreeError, match="load x1: .*n-well model .* status 'miss'") as caught:
         tree.load(garbled(tmp_path, hand), stand_in)
     assert not isinstance(caught.value, tree.ModelWithdrawn)
+
+
+def test_internal_nodes_are_withdrawn(tmp_path, cases):
+    print("[test] tree: a load whose element has internal nodes is withdrawn naming the well")
+    models = stand_in_models(tmp_path / "models", nodes={"p": ["100"]})
+    with pytest.raises(tree.ModelWithdrawn) as caught:
+        tree.load(cases / "tree_small.json", models)
+    message = str(caught.value)
+    print(f"[test]   {message}")
+    assert re.search(r"tree_small\.json: load x1: cell sky130_fd_sc_hd__nor3_4, state 100: the "
+                     r"p-well element in .*sky130_fd_sc_hd__nor3_4\.json has internal nodes, "
+                     r"which the island does not carry yet$", message)
+
+    # the same refusal where the elements are built
+    hand = json.loads((cases / "tree_small.json").read_text())
+    with pytest.raises(tree.ModelWithdrawn, match="load x1: cell sky130_fd_sc_hd__nor3_4, "
+                                                  "state 100: the p-well element"):
+        tree.elements(hand, models)
+
+
+def test_state_mean_with_internal_nodes_is_withdrawn(tmp_path, cases):
+    print("[test] tree: a state mean with one member that has internal nodes is withdrawn")
+    models = stand_in_models(tmp_path / "models", nodes={"n": ["011"]})
+    hand = json.loads((cases / "tree_small.json").read_text())
+    assert len(tree.elements(tree.load(garbled(tmp_path, hand), models), models)) == 3
+    hand["loads"][1]["state"] = "mean"
+    with pytest.raises(tree.ModelWithdrawn, match="load x1: cell sky130_fd_sc_hd__nor3_4, "
+                                                  "state mean: the n-well element .* internal "
+                                                  "nodes"):
+        tree.load(garbled(tmp_path, hand), models)
+
+
+def test_element_with_internal_nodes():
+    print("[test] tree: the stand-in element with internal nodes is what the model builds")
+    element = element_with_nodes()
+    assert element.nodes is not None and element.nodes.names == ("x",)
+    assert model.Average((model.Element.from_dict(REFERENCE_VALUES), element)).nodes is not None
+    assert model.Average((model.Element.from_dict(REFERENCE_VALUES),)).nodes is None
 
 
 @pytest.mark.parametrize("where, value, key", [

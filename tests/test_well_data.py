@@ -151,11 +151,11 @@ def test_split_reaches_the_fit_points_only():
                       node_n=1.75, direct_p=2e-9, reverse_p=0.0, internal_p=0.0),
             split_row("held", 0.45, -8e-9, 3e-9)]
     data = fit.well_data(rows, "n", "110")
-    assert data.stacked
+    assert data.node is not None
     assert data.direct.tolist() == pytest.approx([4.1e-9])
     assert data.internal.tolist() == [6e-10] and data.node.tolist() == pytest.approx([0.05])
     mean = fit.well_data(rows, "n")
-    assert not mean.stacked and mean.internal.tolist() == [6e-10]
+    assert mean.node is None and mean.internal.tolist() == [6e-10]
     held = fit.well_data(rows, "n", "110", purposes=("held",))
     assert held.current.tolist() == [8e-9]
-    assert held.direct is None and held.leak is None and not held.stacked
+    assert held.direct is None and held.leak is None and held.node is None

@@ -77,9 +77,9 @@ def fit_and_write(kit, cell, rows, build):
     started = time.time()
     state_list = measure.states(kit.inputs(cell))
     devices = nodes.transistors(kit.subckt(cell), kit.scale())
-    slow = {(well, state): nodes.slow_nodes(devices, kit.inputs(cell), state, well)
-            for well in fit.WELLS for state in state_list}
-    wells = fit.fit_cell(name, rows, state_list, slow)
+    skeletons = {(well, state): nodes.state_block(devices, kit.inputs(cell), state, well)
+                 for well in fit.WELLS for state in state_list}
+    wells = fit.fit_cell(name, rows, state_list, skeletons)
     print(f"[wells] {name}: fitted in {time.time() - started:.0f} s", flush=True)
     result = {
         "generated": GENERATED.format(view=cells.VIEW),
@@ -91,11 +91,10 @@ def fit_and_write(kit, cell, rows, build):
         "tnom": model.TNOM,
         "laws": {"IS": "SPICE (EG, XTI)", "CJO, VJ": "linear (CTA, TPB)",
                  "C0": "linear (TC0)", "IR": "Arrhenius (EA)",
-                 "slow CS, VJS": "linear (TCS, TPS)",
-                 "slow GS": "two Arrhenius terms (EAS1, EAS2), the second exponential in FBB "
-                            "(NS, TNS)"},
-        "slow_nodes": {f"{well}:{state}": found for (well, state), found in slow.items()
-                       if found},
+                 "channel ISP": "Arrhenius (EAI)", "channel VTO": "linear (TCV)",
+                 "junctions of internal nodes": "the device law in models/devices.json"},
+        "internal_nodes": {f"{well}:{state}": skeleton["nodes"]
+                           for (well, state), skeleton in skeletons.items() if skeleton},
         "bounds": {"current": [model.CURRENT_REL, model.CURRENT_ABS],
                    "capacitance": [model.CAP_REL, model.CAP_ABS]},
         "entry": fit.ENTRY,
@@ -205,26 +204,28 @@ def report_command(args):
     print(f"[report] hand calculation, internal sum of {checks['internal']['cell']}: "
           f"{checks['internal']['difference']:+.2%}", flush=True)
 
-    # run the slow-charge checks on nor3_4, the element one on the branch of the rebuild
-    point = crosscheck.SLOW_POINT
+    # run the slow-ramp check on the nor3_4 circuit
     checks["slow_circuit"] = crosscheck.slow_circuit(folder / "slow_circuit", kit=kit)
-    print(f"[report] slow charge difference against AC at "
+    print(f"[report] charge difference over slow ramps against AC at "
           f"{checks['slow_circuit']['frequency']:g} Hz, {checks['slow_circuit']['cell']} "
           f"{checks['slow_circuit']['well']}-well: {checks['slow_circuit']['difference']:+.2%}",
           flush=True)
-    source = cells.build_json(point.cell)
-    branch = crosscheck.committed_branch(source, point.state, crosscheck.SLOW_WELL)
-    if branch is None:
-        raise report.ReportError(f"{display(source)}: the {crosscheck.SLOW_WELL}-well element "
-                                 f"of state {point.state} carries no slow branch, so the slow "
-                                 f"element check has nothing to run")
-    checks["slow_element"] = crosscheck.slow_element(branch, point.temp, point.fbb,
-                                                     folder / "slow_element",
-                                                     well=crosscheck.SLOW_WELL)
-    checks["slow_element"].update(cell=point.cell, state=point.state)
-    print(f"[report] slow branch of {point.cell} state {point.state} against ngspice at "
-          f"{checks['slow_element']['frequency']:.4g} Hz: "
-          f"{checks['slow_element']['difference']:+.2%}", flush=True)
+
+    # run the node-block and hand-pole checks on the rebuild's nor3_4 elements
+    source = cells.build_json(crosscheck.ELEMENT_POINT.cell)
+    checks["element"] = crosscheck.element_check(source, folder / "element")
+    for point in checks["element"]["points"]:
+        print(f"[report] node block of {display(source)}, state "
+              f"{checks['element']['state']} at {point['frequency']:.4g} Hz: model "
+              f"{point['model'] * 1e15:.4f} fF, ngspice {point['ngspice'] * 1e15:.4f} fF, "
+              f"{point['difference']:+.2%}", flush=True)
+    print(f"[report] node block DC levels: worst {checks['element']['dc_difference'] * 1e6:+.2f} "
+          f"uV at {checks['element']['dc_node']}", flush=True)
+    source = cells.build_json(crosscheck.POLE_CELL)
+    checks["pole"] = crosscheck.pole_check(source)
+    print(f"[report] hand pole of {display(source)}, state {checks['pole']['state']}: "
+          f"{checks['pole']['hand']:.4g} Hz by hand, C(f) halfway at "
+          f"{checks['pole']['halfway']:.4g} Hz, {checks['pole']['difference']:+.2%}", flush=True)
 
     # the reference gate from its cells' own sessions
     gate = reference.measured_gate(kit, Path(args.plots) / "reference")

@@ -68,6 +68,16 @@ def main():
     write(kept, fields, target)
     print(f"{target.name}: {len(kept)} of {len(sweeps)} sweep rows of state {STATE}, "
           f"{len(counts)} sweeps at one frequency per decade, {target.stat().st_size / 1e3:.0f} kB")
+
+    # copy the channel group rows of the state; buf_8 has no internal node, so none is expected
+    with measure.groups_path(SOURCE).open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        groups = [row for row in reader if row["state"] == STATE]
+        fields = reader.fieldnames
+    if groups:
+        raise SystemExit(f"{measure.groups_path(SOURCE)}: buf_8 state {STATE} has group rows")
+    write(groups, fields, measure.groups_path(TARGET))
+    print(f"{measure.groups_path(TARGET).name}: no group rows, as buf_8 has no internal node")
     return 0
 
 

@@ -5,35 +5,36 @@ import subprocess
 import sys
 from pathlib import Path
 
+from gatebiasnet.island.tree import has_nodes
+
 HERE = Path(__file__).resolve().parent
 FOLDER = HERE / "island"
 MODELS = HERE.parents[1] / "models" / "wells" / "plain"
 CELL_PREFIX = "sky130_fd_sc_hd__"
 
-# mixes of cells and states; the last has no stack path, so its trees stay below rho 1 under
-# the dropped-companion fault
-STACKS = "buf_8:0,nor3_4:101,nand2_1:10,nor2_1:01,inv_1:1"
-OTHER_STACKS = "buf_8:1,nor3_4:011,nand2_1:00,nor2_1:11,inv_1:0"
-NO_STACKS = "buf_8:0,inv_1:1,nand2_1:01,nor2_1:00,nor3_4:100"
+# mixes of the mapping floor with buf_8 and nor3_4
+FLOOR = "buf_8:0,nor3_4:101,nand2_1:10,nor2_1:01,inv_1:1"
+OTHER_FLOOR = "buf_8:1,nor3_4:011,nand2_1:00,nor2_1:11,inv_1:0"
+THIRD_FLOOR = "buf_8:0,inv_1:1,nand2_1:01,nor2_1:00,nor3_4:100"
 
-# buf_8 and inv_1 alone, whose wells both stay published with the slow branch
+# buf_8 and inv_1 alone, the cells with both wells published
 PUBLISHED = "buf_8:0,inv_1:1,buf_8:1,inv_1:0"
 
 TREES = [
-    "--seed 1 --loads 10 --rth 10 --fbb 0.25 --temp 25 --mix " + STACKS,
-    "--seed 2 --loads 10 --rth 1000 --fbb 0.5 --temp -40 --mix " + OTHER_STACKS,
-    "--seed 3 --loads 10 --rth 10000 --fbb 0.5 --temp 125 --mix " + STACKS,
-    "--seed 4 --loads 50 --rth 1000 --fbb 0.25 --temp 125 --mix " + OTHER_STACKS,
-    "--seed 5 --loads 50 --rth 10000 --fbb 0.5 --temp 25 --mix " + STACKS,
-    "--seed 6 --loads 50 --rth 10 --fbb 0.5 --temp -40 --mix " + NO_STACKS,
+    "--seed 1 --loads 10 --rth 10 --fbb 0.25 --temp 25 --mix " + FLOOR,
+    "--seed 2 --loads 10 --rth 1000 --fbb 0.5 --temp -40 --mix " + OTHER_FLOOR,
+    "--seed 3 --loads 10 --rth 10000 --fbb 0.5 --temp 125 --mix " + FLOOR,
+    "--seed 4 --loads 50 --rth 1000 --fbb 0.25 --temp 125 --mix " + OTHER_FLOOR,
+    "--seed 5 --loads 50 --rth 10000 --fbb 0.5 --temp 25 --mix " + FLOOR,
+    "--seed 6 --loads 50 --rth 10 --fbb 0.5 --temp -40 --mix " + THIRD_FLOOR,
     "--seed 7 --loads 200 --rth 1000 --fbb 0.5 --temp 25 --mix buf_8:0",
     "--seed 8 --loads 200 --rth 10000 --fbb 0.5 --temp 25 --mix buf_8:0",
     "--seed 9 --loads 200 --rth 10 --fbb 0.5 --temp 25 --mix buf_8:0 --split 1,10",
-    "--seed 10 --loads 200 --rth 1000 --fbb 0.25 --temp -40 --mix " + STACKS,
-    "--seed 11 --loads 200 --rth 10 --fbb 0.25 --temp 125 --mix " + OTHER_STACKS,
-    "--seed 12 --loads 30 --rth 10000 --fbb 0.25 --temp -40 --mix " + NO_STACKS,
-    "--seed 13 --loads 50 --rth 10000 --fbb 0.25 --temp -40 --mix " + NO_STACKS,
-    "--seed 14 --loads 170 --rth 10000 --fbb 0.25 --temp -40 --mix " + NO_STACKS,
+    "--seed 10 --loads 200 --rth 1000 --fbb 0.25 --temp -40 --mix " + FLOOR,
+    "--seed 11 --loads 200 --rth 10 --fbb 0.25 --temp 125 --mix " + OTHER_FLOOR,
+    "--seed 12 --loads 30 --rth 10000 --fbb 0.25 --temp -40 --mix " + THIRD_FLOOR,
+    "--seed 13 --loads 50 --rth 10000 --fbb 0.25 --temp -40 --mix " + THIRD_FLOOR,
+    "--seed 14 --loads 170 --rth 10000 --fbb 0.25 --temp -40 --mix " + THIRD_FLOOR,
     "--seed 15 --loads 10 --rth 10 --fbb 0.25 --temp 25 --mix " + PUBLISHED,
     "--seed 16 --loads 10 --rth 1000 --fbb 0.5 --temp -40 --mix " + PUBLISHED,
     "--seed 17 --loads 10 --rth 10000 --fbb 0.5 --temp 125 --mix " + PUBLISHED,
@@ -49,15 +50,19 @@ TREES = [
 
 
 def published(arguments):
-    """True when every cell of the tree's mix has both wells in models/."""
+    """True when every cell of the tree's mix has both wells in models/, and no element of its
+    states has internal nodes, which the island does not carry yet."""
     words = arguments.split()
     mix = words[words.index("--mix") + 1]
     for item in mix.split(","):
-        path = MODELS / f"{CELL_PREFIX}{item.split(':')[0]}.json"
+        cell, state = item.split(":")
+        path = MODELS / f"{CELL_PREFIX}{cell}.json"
         if not path.is_file():
             return False
         wells = json.loads(path.read_text())["wells"]
         if sorted(wells) != ["n", "p"]:
+            return False
+        if any(has_nodes(wells[well]["elements"], state) for well in wells):
             return False
     return True
 

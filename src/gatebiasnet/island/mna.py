@@ -121,25 +121,6 @@ class Circuit:
         self.src_b = np.array([self.node(s.b) for s in netlist.sources], dtype=int)
         self.src_i = np.array([s.i for s in netlist.sources])
 
-        # stack feeds and drains
-        stacks = netlist.stacks
-        self.sx = np.array([self.node(s.x) for s in stacks], dtype=int)
-        self.sw = np.array([self.node(s.well) for s in stacks], dtype=int)
-        self.sr = np.array([self.node(s.rail) for s in stacks], dtype=int)
-        self.sf = np.array([self.node(s.far) for s in stacks], dtype=int)
-        self.ssign = np.array([s.sign for s in stacks], dtype=float)
-        self.sIF = np.array([s.IF for s in stacks])
-        self.sNF = np.array([s.NF for s in stacks])
-        self.sID = np.array([s.ID for s in stacks])
-        self.sND = np.array([s.ND for s in stacks])
-        self.sNU = np.array([s.NU for s in stacks])
-        positive = self.ssign > 0
-        # feed out of feed_out into feed_in, drain out of drain_out into drain_in
-        self.feed_out = np.where(positive, self.sx, self.sr)
-        self.feed_in = np.where(positive, self.sr, self.sx)
-        self.drain_out = np.where(positive, self.sf, self.sx)
-        self.drain_in = np.where(positive, self.sx, self.sf)
-
         self.structure()
 
     def rail_masks(self):
@@ -165,10 +146,9 @@ class Circuit:
         total = self.branch_sense @ branch_current + self.resistor_sense @ resistor_current
         return dict(zip(self.generators, total))
 
-    def branch_currents(self, full, jc, ji, ci):
+    def branch_currents(self, jc, ji, ci):
         """Every branch current in the order of branch_out and branch_in."""
-        feed, _, _, drain, _, _ = self.stack(full)
-        return np.concatenate([jc + ji, ci, self.src_i, feed, drain])
+        return np.concatenate([jc + ji, ci, self.src_i])
 
     def charge_node(self, index):
         """The unknown node of a charge, junction charges first, then the capacitors."""
@@ -192,20 +172,13 @@ class Circuit:
 
         blocks = [block(self.res_a, self.res_b), block(self.dp, self.dc),
                   block(self.cap_a, self.cap_b)]
-        # a controlled source has a row at each end and a column at each controlling node
-        for out_node, in_node in ((self.feed_out, self.feed_in), (self.drain_out, self.drain_in)):
-            r = np.stack([out_node] * 3 + [in_node] * 3, axis=1).ravel()
-            c = np.stack([self.sw, self.sx, self.sr] * 2, axis=1).ravel()
-            blocks.append([r, c])
         sizes = [len(b[0]) for b in blocks]
         edges = np.concatenate([[0], np.cumsum(sizes)])
         self.spans = [slice(int(edges[i]), int(edges[i + 1])) for i in range(len(sizes))]
         self.values = np.zeros(int(edges[-1]))
         np.multiply.outer(self.res_g, CONDUCTANCE, out=self.values[self.spans[0]].reshape(-1, 4))
-        self.branch_out = np.concatenate([self.dp, self.cap_a, self.src_a, self.feed_out,
-                                          self.drain_out]).astype(int)
-        self.branch_in = np.concatenate([self.dc, self.cap_b, self.src_b, self.feed_in,
-                                         self.drain_in]).astype(int)
+        self.branch_out = np.concatenate([self.dp, self.cap_a, self.src_a]).astype(int)
+        self.branch_in = np.concatenate([self.dc, self.cap_b, self.src_b]).astype(int)
         self.rail_masks()
         rows = np.concatenate([b[0] for b in blocks]).astype(int)
         cols = np.concatenate([b[1] for b in blocks]).astype(int)
@@ -308,37 +281,14 @@ class Circuit:
                                        czof2 * (self.F3[k] + self.M[k] * vk / self.VJ[k]))
         return current, conductance, charge, capacitance
 
-    def stack(self, v):
-        """Feed and drain currents and their slopes in V and u."""
-        rail = v[self.sr]
-        V = self.ssign * (v[self.sw] - rail)
-        u = self.ssign * (v[self.sx] - rail)
-        vt = self.vt
-        lift = self.sIF * np.exp(V / (self.sNF * vt))
-        fall = np.exp(-u / vt)
-        feed = lift * (1 - fall)
-        feed_V = feed / (self.sNF * vt)
-        feed_u = lift * fall / vt
-        drain = self.sID * np.exp((V / self.sND - u / self.sNU) / vt)
-        drain_V = drain / (self.sND * vt)
-        drain_u = -drain / (self.sNU * vt)
-        return feed, feed_V, feed_u, drain, drain_V, drain_u
-
     # Newton
-    def assemble(self, v, fixed, vd, jc, jg, cap_g, cap_i, junction_g, junction_i, stack):
+    def assemble(self, v, fixed, vd, jc, jg, cap_g, cap_i, junction_g, junction_i):
         """Matrix data and right-hand side of one Newton step, linearised at v and the junction
         voltages vd."""
-        feed, feed_V, feed_u, drain, drain_V, drain_u = stack
         values = self.values
         spans = self.spans
         np.multiply.outer(jg + junction_g, CONDUCTANCE, out=values[spans[1]].reshape(-1, 4))
         np.multiply.outer(cap_g, CONDUCTANCE, out=values[spans[2]].reshape(-1, 4))
-        for span, slope_V, slope_u in ((spans[3], feed_V, feed_u), (spans[4], drain_V, drain_u)):
-            block = values[span].reshape(-1, 6)
-            block[:, 0] = self.ssign * slope_V
-            block[:, 1] = self.ssign * slope_u
-            block[:, 2] = -(block[:, 0] + block[:, 1])
-            block[:, 3:] = -block[:, :3]
 
         data = np.bincount(self.slots, weights=values[self.to_matrix], minlength=self.nonzeros)
         full = np.concatenate([v, fixed])
@@ -346,15 +296,9 @@ class Circuit:
                            minlength=len(full))
 
         # constant parts of the linearised branch currents, each leaving one node for another
-        parts = [jc + junction_i - (jg + junction_g) * vd,
-                 cap_i - cap_g * (full[self.cap_a] - full[self.cap_b]),
-                 self.src_i]
-        if len(self.sx):
-            rail = full[self.sr]
-            V = self.ssign * (full[self.sw] - rail)
-            u = self.ssign * (full[self.sx] - rail)
-            parts += [feed - feed_V * V - feed_u * u, drain - drain_V * V - drain_u * u]
-        current = np.concatenate(parts)
+        current = np.concatenate([jc + junction_i - (jg + junction_g) * vd,
+                                  cap_i - cap_g * (full[self.cap_a] - full[self.cap_b]),
+                                  self.src_i])
         rhs += np.bincount(self.branch_in, weights=current, minlength=len(full))
         rhs -= np.bincount(self.branch_out, weights=current, minlength=len(full))
         return data, rhs[:self.count]
@@ -421,8 +365,7 @@ class Circuit:
                 cap_v = full[self.cap_a] - full[self.cap_b]
                 cap_g = integration.ag0 * self.cap_c
                 cap_i = integration.ag0 * self.cap_c * (cap_v - history["cv"]) + history["ci"]
-            data, rhs = self.assemble(v, fixed, vd, jc, jg, cap_g, cap_i, junction_g,
-                                      junction_i, self.stack(full))
+            data, rhs = self.assemble(v, fixed, vd, jc, jg, cap_g, cap_i, junction_g, junction_i)
             previous = {"v": v, "jc": jc, "jg": jg, "vd": vd}
             v = self.solve(data, rhs, time)
             vd_old = vd
@@ -479,8 +422,8 @@ def transient(netlist, newton_limit=NEWTON_LIMIT, reject_limit=REJECT_LIMIT):
     flows = [np.zeros_like(charges[0])]
     times = [0.0]
     stored = [full.copy()]
-    delivered = [circuit.delivered(full, circuit.branch_currents(
-        full, jc, history["ji"], history["ci"]))]
+    delivered = [circuit.delivered(full, circuit.branch_currents(jc, history["ji"],
+                                                                 history["ci"]))]
 
     # start at a hundredth of the ramp, as ngspice does
     time = 0.0
@@ -527,8 +470,8 @@ def transient(netlist, newton_limit=NEWTON_LIMIT, reject_limit=REJECT_LIMIT):
         time = new_time
         times.append(time)
         stored.append(full_new.copy())
-        delivered.append(circuit.delivered(full_new, circuit.branch_currents(
-            full_new, jc_new, ji_new, ci_new)))
+        delivered.append(circuit.delivered(full_new, circuit.branch_currents(jc_new, ji_new,
+                                                                             ci_new)))
         charges.append(charge)
         flows.append(flow)
         steps += 1
@@ -605,11 +548,11 @@ def loop_gain(netlist, iterations=200):
     """
     circuit = Circuit(netlist)
     time = max(g.rise for g in netlist.generators.values())
-    v, _, (vd, jc, jq, full) = circuit.operating_point(time)
+    v, _, (vd, jc, _, _) = circuit.operating_point(time)
     fixed = circuit.fixed_values(time)
     zeros = np.zeros_like(vd)
     data, _ = circuit.assemble(v, fixed, vd, jc, zeros, np.zeros_like(circuit.cap_c),
-                               np.zeros_like(circuit.cap_c), zeros, zeros, circuit.stack(full))
+                               np.zeros_like(circuit.cap_c), zeros, zeros)
     vte = circuit.vte
     forward = vd >= -3 * vte
     gdb = np.where(forward, circuit.IS * np.exp(np.minimum(vd / vte, 700.0)) / vte, 0.0)

@@ -75,27 +75,6 @@ class Source:
 
 
 @dataclass(frozen=True)
-class Stack:
-    """Feed and drain of a stack node x in its well's coordinates.
-
-    sign is +1 on the p-well (rail VGND, far side VPWR) and -1 on the n-well (rail VPWR,
-    far side VGND), so that V = sign (v(well) - v(rail)) and u = sign (v(x) - v(rail)).
-    """
-
-    name: str
-    x: str
-    well: str
-    rail: str
-    far: str
-    sign: int
-    IF: float
-    NF: float
-    ID: float
-    ND: float
-    NU: float
-
-
-@dataclass(frozen=True)
 class Generator:
     """The bias generator of one net: a ramp from v0 to v1 over rise, behind rth."""
 
@@ -122,11 +101,9 @@ class Netlist:
     capacitors: list = field(default_factory=list)
     sources: list = field(default_factory=list)
     diodes: list = field(default_factory=list)
-    stacks: list = field(default_factory=list)
     loads: dict = field(default_factory=dict)
     order: list = field(default_factory=list)
     tstop: float = 0.0
-    slow_left_out: list = field(default_factory=list)
 
     @property
     def vt(self):
@@ -203,11 +180,11 @@ def add_element(netlist, net, load, node, element, temp):
     if not isinstance(element, model.Element):
         raise NetlistError(f"load {load}: its {net}-well model is a state mean, not the element "
                            f"of one input state")
+    if element.nodes is not None:
+        raise NetlistError(f"load {load}: its {net}-well element carries internal nodes, which "
+                           f"the island netlist does not carry yet")
     p = element.at(temp)
-    if net == "n":
-        rail, far, sign = SUPPLY, GROUND, -1
-    else:
-        rail, far, sign = GROUND, SUPPLY, 1
+    rail = SUPPLY if net == "n" else GROUND
 
     # main and second diode, forward from the rail into the n-well and from the p-well to VGND
     ends = (rail, node) if net == "n" else (node, rail)
@@ -226,22 +203,6 @@ def add_element(netlist, net, load, node, element, temp):
     if p["IR"] > 0:
         netlist.resistors.append(Resistor(f"rl{net}_{load}", ends[0], ends[1], p["VR"] / p["IR"]))
         netlist.sources.append(Source(f"il{net}_{load}", ends[1], ends[0], p["IR"]))
-
-    # stack paths, each on a node of its own
-    for index, path in enumerate(element.stack):
-        s = path.at(temp)
-        x = f"{node}_x{index}"
-        netlist.stacks.append(Stack(f"{net}_{load}_x{index}", x, node, rail, far, sign,
-                                    s["IF"], s["NF"], s["ID"], s["ND"], s["NU"]))
-        junction = (x, node) if net == "n" else (node, x)
-        netlist.diodes.append(Diode(f"{base}_x{index}", *junction, IS=s["ISJ"], N=s["NJ"]))
-        inner.append(x)
-
-    # Slow branches are not written yet: both simulators see the fast element alone, so the
-    # island bench compares like with like, and the branch's node joins with the
-    # transistor-level islands.
-    if element.slow:
-        netlist.slow_left_out.append(f"{net}_{load}")
     return inner
 
 
@@ -352,20 +313,6 @@ def deck(netlist, data_file="island.dat"):
         lines.append(f"{c.name} {c.a} {c.b} {number(c.c)}")
     for s in netlist.sources:
         lines.append(f"{s.name} {s.a} {s.b} dc {number(s.i)}")
-    vt = number(netlist.vt)
-    for s in netlist.stacks:
-        if s.sign > 0:
-            v = f"v({s.well})"
-            u = f"v({s.x})"
-            feed, drain = f"{s.x} {s.rail}", f"{s.far} {s.x}"
-        else:
-            v = f"v({s.rail},{s.well})"
-            u = f"v({s.rail},{s.x})"
-            feed, drain = f"{s.rail} {s.x}", f"{s.x} {s.far}"
-        lines.append(f"bf{s.name} {feed} i = {number(s.IF)} * exp({v} / ({number(s.NF)} * {vt}))"
-                     f" * (1 - exp(-{u} / {vt}))")
-        lines.append(f"bd{s.name} {drain} i = {number(s.ID)} * exp(({v} / {number(s.ND)} - "
-                     f"{u} / {number(s.NU)}) / {vt})")
     for index, d in enumerate(netlist.diodes):
         lines.append(f"{d.name} {d.anode} {d.cathode} dm{index}")
         lines.append(f".model dm{index} d (is={number(d.IS)} n={number(d.N)} rs={number(d.RS)} "

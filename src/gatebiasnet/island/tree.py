@@ -57,7 +57,8 @@ class TreeError(ValueError):
 
 
 class ModelWithdrawn(TreeError):
-    """A load whose cell has no published model on one of its wells."""
+    """A load whose cell has no published model on one of its wells, or one that the island
+    cannot carry yet."""
 
 
 # generation
@@ -283,8 +284,32 @@ def well_entries(models, cell, state, files):
         if not isinstance(entry.get("elements"), dict) or state not in entry["elements"]:
             raise TreeError(f"cell {cell}, state {state}: the {well}-well model in {path} has "
                             f"no element for the state")
+        if has_nodes(entry["elements"], state):
+            raise ModelWithdrawn(f"cell {cell}, state {state}: the {well}-well element in {path} "
+                                 f"has internal nodes, which the island does not carry yet")
         entries[well] = entry
     return entries
+
+
+def has_nodes(elements, state):
+    """Whether the element of a state, or any member of its state mean, has internal nodes.
+
+    The table is read as it stands, because building a node block needs the device laws.
+    A malformed entry is left to model.element_of to name.
+    """
+    entry = elements.get(state)
+    if not isinstance(entry, dict):
+        return False
+    members = [state]
+    if "parameters" not in entry and isinstance(entry.get("average_of"), list):
+        members = [member for member in entry["average_of"] if isinstance(member, str)]
+    for member in members:
+        parameters = elements.get(member)
+        if isinstance(parameters, dict):
+            parameters = parameters.get("parameters")
+        if isinstance(parameters, dict) and parameters.get("nodes") is not None:
+            return True
+    return False
 
 
 def elements(tree, models=None):
@@ -299,7 +324,7 @@ def elements(tree, models=None):
             try:
                 entries = well_entries(models, *key, files)
             except TreeError as error:
-                raise TreeError(f"load {load['name']}: {error}") from None
+                raise type(error)(f"load {load['name']}: {error}") from None
             pair = {}
             for well in WELLS:
                 try:

@@ -1,4 +1,5 @@
 # Well element fit
+import dataclasses
 import math
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
@@ -7,10 +8,9 @@ import lmfit
 import numpy as np
 
 from gatebiasnet.spice import worker_count
-from gatebiasnet.wells import measure, paths
+from gatebiasnet.wells import measure, nodefit, paths
 from gatebiasnet.wells.paths import forward
-from gatebiasnet.wells.model import (CAP_ABS, CELSIUS_TO_KELVIN, K_OVER_Q, Average, Element,
-                                     ModelError, SlowBranch, StackPath, arrhenius, element_of,
+from gatebiasnet.wells.model import (Average, Element, ModelError, element_of, window_centre,
                                      cap_allowance, current_allowance, excess, worst)
 
 WELLS = ("n", "p")
@@ -79,62 +79,12 @@ BOUNDS = {
     "tied": (0.0, 1.0),
     "EA": (-2.0, 2.0),
     "VR": (0.05, 1e3),
-    "branch": (0.0, 1.0),
-    "CS_fF": (0.0, 1000.0),
-    "VJS": (0.1, 3.0),
-    "MS": (0.02, 0.98),
-    "TCS": (-0.01, 0.01),
-    "TPS": (-0.01, 0.01),
-    "log_GS1": (-22.0, -2.0),
-    "EAS1": (-1.0, 2.0),
-    "log_GS2": (-30.0, -2.0),
-    "EAS_step": (0.0, 3.0),
-    "NS": (0.5, 50.0),
-    "TNS": (-0.004, 0.05),
 }
-
-# Slow branch. The two Arrhenius terms are ordered (EAS2 = EAS1 + EAS_step), so that they
-# cannot swap, and held near the energies seen on nor3_4 (0.1 eV cold, 0.6 eV hot) where one
-# term is enough.
-SLOW_PARAMS = ("CS_fF", "VJS", "MS", "TCS", "TPS", "log_GS1", "EAS1", "log_GS2", "EAS_step",
-               "NS", "TNS")
-SLOW_ANCHORS = {"VJS": (0.8, 1.0), "MS": (0.5, 0.5), "TCS": (0.0, 0.01), "TPS": (0.0, 0.01),
-                "EAS1": (0.1, 1.0), "EAS_step": (0.5, 1.0), "TNS": (0.0, 0.01)}
-
-# a conductance this close to its upper bound (in decades) counts as on it
-GS_MARGIN = 1e-6
-
-# the sweep's step is read between these two frequencies for the branch's start
-STEP_BAND = (1.0, 1e9)
-
 
 # Each part of the split is fitted relative to its own size down to this resolution, so that
 # a part of a few pA is not left free under the class bound's 1 pA floor.
 PART_REL = 0.05
 RESOLUTION = 1e-15
-
-# Stack path: a node 5 mV off moves its junction current by about 12% at 125 C.
-NODE_TOLERANCE = 5e-3
-STACK_BOUNDS = {
-    "log_IF": (-22, -6),
-    "NF": (0.3, 50.0),
-    "EAF": (-2.0, 3.0),
-    "log_ID": (-22, -6),
-    "ND": (0.3, 50.0),
-    "NU": (0.3, 50.0),
-    "EAD": (-2.0, 3.0),
-    "log_ISJ": (-20, -8),
-    "NJ": (0.8, 3.0),
-    "EGJ": (-3.0, 3.0),
-    "XTIJ": (-40.0, 40.0),
-}
-
-# Feed and drain trade activation energies along a valley when the internal sum is below the
-# resolution at -40 C, so the node is set by two temperatures only. On mux2i_2's n-well in
-# state 101 the free fit ran to EAF 2.1 and EAD 2.9 eV and missed the held-out internal sum by
-# a factor of 100 at 0 and 85 C, with the same residual on the fit points.
-STACK_ANCHORS = {"EGJ": (0.0, 1.0), "XTIJ": (0.0, 10.0), "EAF": (0.5, 1.0), "EAD": (0.5, 1.0)}
-
 
 class FitError(RuntimeError):
     pass
@@ -165,6 +115,12 @@ class WellData:
     sweep_f: np.ndarray = None
     sweep: np.ndarray = None
     sweep_labels: list = field(default_factory=list)
+    well_name: str = ""
+    block: object = None
+    block_pin: np.ndarray = None
+    block_gidl: np.ndarray = None
+    linear: dict = field(default_factory=dict)
+    memo: dict = field(default_factory=dict)
 
     def check(self, what):
         if self.current.size < 4 or self.cap.size < 4:
@@ -181,11 +137,6 @@ class WellData:
                                f"splits the pin current by conduction path")
             if not np.all(np.isfinite(values)):
                 raise FitError(f"{what}: a measured {name} value is not finite")
-
-    @property
-    def stacked(self):
-        """True when the well has a floating stack node in this state."""
-        return self.node is not None
 
 
 def parts(row, well, vdd=paths.VDD):
@@ -264,13 +215,13 @@ def well_data(rows, well, state=None, purposes=("fit",), both_wells=True):
         "sweep_labels": [f"{'mean' if state is None else 'state ' + state}, {k[0]:g} C, "
                          f"FBB n={k[1]:g} p={k[2]:g} V, {k[3]:.4g} Hz" for k in keys],
     }
-    return WellData(cv, ct, cy, kv, kt, ky, clabels, klabels, *split(currents), **sweep)
+    return WellData(cv, ct, cy, kv, kt, ky, clabels, klabels, *split(currents), **sweep,
+                    well_name=well)
 
 
-def element_from(params, stack=()):
+def element_from(params, block=None):
     values = {name: params[name].value for name in params
-              if not name.startswith("log_") and not name.endswith(("_fF", "_ps"))
-              and name not in SLOW_PARAMS}
+              if not name.startswith(("log_", "NG", "NW", "NB")) and not name.endswith(("_fF", "_ps"))}
     for name in ("IS", "IS2", "CJO", "IR"):
         values[name] = 10 ** params["log_" + name].value
     values["C0"] = params["C0_fF"].value * 1e-15
@@ -278,17 +229,11 @@ def element_from(params, stack=()):
     if values.pop("tied") > 0.5:
         for name in ("N", "EG", "XTI"):
             values[name + "2"] = values[name]
-    slow = (slow_branch(params),) if values.pop("branch") > 0.5 else ()
-    return Element(**values, stack=tuple(stack), slow=slow)
-
-
-def slow_branch(params):
-    return SlowBranch(CS=params["CS_fF"].value * 1e-15, VJS=params["VJS"].value,
-                      MS=params["MS"].value, TCS=params["TCS"].value, TPS=params["TPS"].value,
-                      GS1=10 ** params["log_GS1"].value, EAS1=params["EAS1"].value,
-                      GS2=10 ** params["log_GS2"].value,
-                      EAS2=params["EAS1"].value + params["EAS_step"].value, NS=params["NS"].value,
-                      TNS=params["TNS"].value)
+    nodes = None
+    if block is not None:
+        nodes = nodefit.with_caps(block, {name: params[name].value
+                                          for name in nodefit.cap_names(block)})
+    return Element(**values, nodes=nodes)
 
 
 CURRENT_PARAMS = ("log_IS", "N", "RS", "EG", "XTI")
@@ -308,9 +253,6 @@ def anchors(params):
     if params["log_IS2"].vary and params["tied"].value > 0.5:
         ratio = params["log_IS2"].value - params["log_IS"].value
         terms.append(ANCHOR_WEIGHT * (ratio - TIED_SHARE[0]) / TIED_SHARE[1])
-    if params["branch"].value > 0.5:
-        terms += [ANCHOR_WEIGHT * (params[name].value - value) / scale
-                  for name, (value, scale) in SLOW_ANCHORS.items() if params[name].vary]
     return np.array(terms)
 
 
@@ -321,7 +263,8 @@ def part_residual(model, measured):
 
 def residuals(params, data, classes=("current", "cap"), anchored=False):
     """Both diodes against the forward junctions on driven nodes, and the capacitance."""
-    element = element_from(params)
+    element = element_from(params, data.block)
+    fast = dataclasses.replace(element, nodes=None)
     parts = []
     for temp in np.unique(np.concatenate([data.current_t, data.cap_t])):
         pick = data.current_t == temp
@@ -330,11 +273,13 @@ def residuals(params, data, classes=("current", "cap"), anchored=False):
             parts.append(part_residual(main[1] + second[1], data.direct[pick]))
         pick = data.cap_t == temp
         if "cap" in classes and pick.any():
-            model = element.ramp_capacitance(data.cap_v[pick], temp, measure.RAMP)
+            model = fast.capacitance(data.cap_v[pick], temp) + block_part(data, element, "cap",
+                                                                          temp)
             parts.append((model - data.cap[pick]) / cap_allowance(data.cap[pick]))
         pick = data.sweep_t == temp
         if "sweep" in classes and pick.any():
-            model = element.capacitance_at(data.sweep_v[pick], temp, data.sweep_f[pick])
+            model = fast.capacitance_at(data.sweep_v[pick], temp, data.sweep_f[pick])
+            model = model + block_part(data, element, "sweep", temp)
             parts.append((model - data.sweep[pick]) / cap_allowance(data.sweep[pick]))
     # keep VJ and CJO sane over the whole temperature range
     element_low = []
@@ -342,10 +287,6 @@ def residuals(params, data, classes=("current", "cap"), anchored=False):
         p = element.at(temp)
         element_low.append(max(0.0, GUARD_VJ - p["VJ"]) * 100)
         element_low.append(max(0.0, -p["CJO"]) * 1e17)
-        for slow in element.slow:
-            q = slow.at(temp)
-            element_low.append(max(0.0, GUARD_VJ - q["VJ"]) * 100)
-            element_low.append(max(0.0, -q["CJO"]) * 1e17)
     parts.append(np.array(element_low))
     if anchored:
         parts.append(anchors(params))
@@ -353,6 +294,60 @@ def residuals(params, data, classes=("current", "cap"), anchored=False):
     if not np.all(np.isfinite(result)):
         return np.full_like(result, 1e6)
     return result
+
+
+def block_part(data, element, kind, temp):
+    """The node block's share of the charge differences or of the sweep at one temperature.
+
+    The stages that fit the fast parts hold the block's capacitances, so each set of them is
+    evaluated once and kept, keyed by its values.
+    """
+    block = element.nodes
+    if block is None:
+        return 0.0
+    key = (kind, temp, block.ground, block.well, tuple(c for _, _, c in block.between))
+    if key not in data.memo:
+        linear = data.linear[(kind, temp)]
+        if kind == "cap":
+            value = block.ramp_capacitance(linear, measure.RAMP)
+        else:
+            pick = data.sweep_t == temp
+            biases, index = np.unique(data.sweep_v[pick], return_inverse=True)
+            omega = 2 * np.pi * data.sweep_f[pick]
+            value = block.admittance(linear, omega, index).imag / omega
+        if len(data.memo) >= MEMO_SIZE:
+            data.memo.clear()
+        data.memo[key] = value
+    return data.memo[key]
+
+
+# block evaluations kept per well at most
+MEMO_SIZE = 64
+
+
+def prepare(data, block):
+    """The node block's DC solution and small-signal terms at every point that a capacitance
+    is fitted at, computed once, since the channels are fixed before the capacitances are
+    fitted; and the block's pin current at every current point."""
+    data.block = block
+    data.linear = {}
+    data.memo = {}
+    data.block_pin = np.zeros_like(data.current)
+    data.block_gidl = np.zeros_like(data.current)
+    if block is None:
+        return
+    data.block_gidl = np.zeros_like(data.current)
+    for temp in np.unique(data.current_t):
+        pick = data.current_t == temp
+        linear = block.linearised(data.current_v[pick], temp)
+        data.block_pin[pick] = linear.pin
+        data.block_gidl[pick] = linear.gidl
+    for temp in np.unique(data.cap_t):
+        pick = data.cap_t == temp
+        data.linear[("cap", temp)] = block.linearised(window_centre(data.cap_v[pick]), temp)
+    for temp in np.unique(data.sweep_t):
+        pick = data.sweep_t == temp
+        data.linear[("sweep", temp)] = block.linearised(np.unique(data.sweep_v[pick]), temp)
 
 
 def start(data):
@@ -377,74 +372,18 @@ def start(data):
         "log_CJO": math.log10(max(0.5 * c_zero, 1e-17)),
         "VJ": 0.7, "M": GRADING, "FC": 0.5, "EG": 0.1, "XTI": 0.0, "CTA": 0.0, "TPB": 0.0,
         "C0_fF": 0.5 * c_zero * 1e15, "TC0": 0.0, "log_IR": math.log10(min(max(leak, 1e-17), 1e-9)),
-        "EA": 0.05, "VR": 1.0, "tied": 0.0, "branch": 0.0,
-        "CS_fF": 0.0, "VJS": 0.8, "MS": 0.5, "TCS": 0.0, "TPS": 0.0, "log_GS1": -12.0, "EAS1": 0.1,
-        "log_GS2": -12.0, "EAS_step": 0.5, "NS": 5.0, "TNS": 0.0,
+        "EA": 0.05, "VR": 1.0, "tied": 0.0,
     }
 
 
-def slow_start(data):
-    """Branch values from the sweep: its charge is the drop from the lowest frequency to the
-    top of the band, and its conductance 2 pi f C where half of it is left.
-
-    The flat term takes the coldest temperature's median conductance with 0.1 eV. The
-    exponential term takes a line through the hottest temperature's conductance less the flat
-    term, where the step is widest in frequency, with 0.6 eV.
-    Returns None where no fit point shows a drop above the capacitance floor.
-    """
-    points = {}
-    for index in range(data.sweep.size):
-        key = (data.sweep_t[index], data.sweep_v[index])
-        points.setdefault(key, []).append(index)
-    estimates = []
-    for (temp, v), members in sorted(points.items()):
-        members = sorted(members, key=lambda k: data.sweep_f[k])
-        f = data.sweep_f[members]
-        c = data.sweep[members]
-        band = (f >= STEP_BAND[0]) & (f <= STEP_BAND[1])
-        if band.sum() < 2:
-            continue
-        low, high = c[band][0], c[band][-1]
-        drop = low - high
-        if drop <= CAP_ABS:
-            continue
-        half = high + 0.5 * drop
-        above = np.flatnonzero(c[band] < half)
-        if above.size == 0 or above[0] == 0:
-            continue
-        k = above[0]
-        fb, cb = np.log(f[band]), c[band]
-        step = math.exp(fb[k - 1] + (half - cb[k - 1]) / (cb[k] - cb[k - 1]) * (fb[k] - fb[k - 1]))
-        estimates.append((temp, v, drop, 2 * math.pi * step * drop))
-    if not estimates:
-        return None
-    table = np.array(estimates)
-    temps = np.unique(table[:, 0])
-
-    # flat term from the coldest temperature, exponential term from the hottest
-    cold = table[table[:, 0] == temps[0]]
-    gs1 = float(np.median(cold[:, 3])) / arrhenius(1.0, 0.1, temps[0] + CELSIUS_TO_KELVIN)
-    hottest = table[table[:, 0] == temps[-1]]
-    kelvin = temps[-1] + CELSIUS_TO_KELVIN
-    rest = hottest[:, 3] - arrhenius(gs1, 0.1, kelvin)
-    ns, g2 = 5.0, float(np.median(hottest[:, 3]))
-    keep = rest > 0
-    if keep.sum() >= 2 and np.ptp(hottest[keep, 1]) > 0.1:
-        slope, offset = np.polyfit(hottest[keep, 1], np.log(rest[keep]), 1)
-        if slope > 0:
-            ns = float(np.clip(1 / (slope * K_OVER_Q * kelvin), 1.0, 40.0))
-            g2 = math.exp(offset)
-    gs2 = g2 / arrhenius(1.0, 0.6, kelvin)
-    nominal = table[np.abs(table[:, 0] - 25) == np.min(np.abs(table[:, 0] - 25))]
-    return {"CS_fF": float(np.median(nominal[:, 2])) * 1e15, "VJS": 0.8, "MS": 0.5, "TCS": 0.0,
-            "TPS": 0.0, "log_GS1": math.log10(gs1), "EAS1": 0.1, "log_GS2": math.log10(gs2),
-            "EAS_step": 0.5, "NS": ns, "TNS": 0.0, "branch": 1.0}
-
-
-def make_params(values):
+def make_params(values, block=None):
     params = lmfit.Parameters()
     for name, (low, high) in BOUNDS.items():
         params.add(name, value=float(np.clip(values[name], low, high)), min=low, max=high)
+    if block is not None:
+        low, high = nodefit.CAP_BOUND
+        for name, value in nodefit.cap_values(block).items():
+            params.add(name, value=float(np.clip(value, low, high)), min=low, max=high)
     return params
 
 
@@ -471,79 +410,19 @@ def stage(params, data, names, classes, what="well"):
     return fitted, float(np.sum(result.residual ** 2))
 
 
-# Stack path
-def stack_path(params):
-    return StackPath(IF=10 ** params["log_IF"].value, NF=params["NF"].value,
-                     EAF=params["EAF"].value, ID=10 ** params["log_ID"].value,
-                     ND=params["ND"].value, NU=params["NU"].value, EAD=params["EAD"].value,
-                     ISJ=10 ** params["log_ISJ"].value, NJ=params["NJ"].value,
-                     EGJ=params["EGJ"].value, XTIJ=params["XTIJ"].value)
-
-
-def stack_residuals(params, data):
-    """The path's junction current against the internal sum, and its node against the measured."""
-    path = stack_path(params)
-    v = data.current_v
-    node = path.node(v, data.current_t)
-    p = path.at(data.current_t)
-    current = p["ISJ"] * np.expm1((v - node) / (p["NJ"] * p["VT"]))
-    parts = [part_residual(current, data.internal), (node - data.node) / NODE_TOLERANCE]
-    parts.append(np.array([ANCHOR_WEIGHT * (params[name].value - value) / scale
-                           for name, (value, scale) in STACK_ANCHORS.items()]))
-    result = np.concatenate(parts)
-    if not np.all(np.isfinite(result)):
-        return np.full_like(result, 1e6)
-    return result
-
-
-def stack_start(data):
-    """Junction law from the hottest points that conduct, and a feed and drain that balance
-    at the node's distance from the rail at low bias there."""
-    hottest = data.current_t == np.max(data.current_t)
-    kelvin = float(np.max(data.current_t)) + CELSIUS_TO_KELVIN
-    thermal = K_OVER_Q * kelvin
-    forward = data.current_v - data.node
-    conducting = hottest & (data.internal > 1e-13)
-    isj, nj = 1e-13, 1.25
-    if conducting.sum() >= 2:
-        slope, offset = np.polyfit(forward[conducting], np.log(data.internal[conducting]), 1)
-        nj = float(np.clip(1 / (slope * thermal), 0.9, 2.9))
-        isj = float(np.clip(math.exp(offset), 1e-19, 1e-9))
-    low = hottest & (data.current_v < 0.15)
-    rest = float(np.median(data.node[low])) if low.any() else 0.05
-    rest = max(rest, 1e-3)
-    feed = 1e-10
-    drain = feed * -math.expm1(-rest / thermal) * math.exp(rest / (1.5 * thermal))
-    return {"log_IF": -10.0, "NF": 5.0, "EAF": 0.5, "log_ID": math.log10(drain), "ND": 5.0,
-            "NU": 1.5, "EAD": 0.5, "log_ISJ": math.log10(isj), "NJ": nj, "EGJ": 0.0,
-            "XTIJ": 0.0}
-
-
-def fit_stack(data, what="well"):
-    """The stack path of one state, fitted to the internal sum and the node voltage."""
-    params = lmfit.Parameters()
-    values = stack_start(data)
-    for name, (low, high) in STACK_BOUNDS.items():
-        params.add(name, value=float(np.clip(values[name], low, high)), min=low, max=high)
-    result = settle(stack_residuals, params, (data,), what, "the stack path fit")
-    path = stack_path(result.params)
-    try:
-        path.validate()
-    except ModelError as error:
-        raise FitError(f"{what}: fitted stack path is not valid: {error}") from None
-    worst_part = float(np.max(np.abs(stack_residuals(result.params, data)[:-len(STACK_ANCHORS)])))
-    return path, worst_part
-
-
 # Leakage branch
 def leak_residuals(params, data):
+    """The leakage branch against the reverse junctions and the remainder, less the GIDL that
+    the node block carries. The block's junctions stay out of it, so that their error is not
+    fitted away here."""
     element = element_from(params)
     parts = []
     for temp in np.unique(data.current_t):
         pick = data.current_t == temp
         p = element.at(temp)
         model = -p["IR"] * (1 - data.current_v[pick] / p["VR"])
-        parts.append(part_residual(model, data.leak[pick]))
+        target = data.leak[pick] - data.block_gidl[pick]
+        parts.append(part_residual(model, target))
     return np.concatenate(parts)
 
 
@@ -603,15 +482,16 @@ ENOUGH = 0.8
 UNDECIDED = 0.01
 
 
-def fit_role(params, data, cap_names, names, stack=(), what="well"):
+def fit_role(params, data, cap_names, names, what="well"):
     """Each capacitance start, then both classes together; the lowest cost is kept.
 
     A start whose stages do not meet their tolerance is dropped, because it has no end point
     to compare, and the role is unsettled only when every start is. The score is the whole
-    element's worst error on the fit points against the class bounds, with the stack path and
-    the leakage branch in place, over the currents and the charge differences.
+    element's worst error on the fit points against the class bounds, with the internal nodes
+    and the leakage branch in place, over the currents and the charge differences.
     """
-    c_zero = float(np.median(data.cap[np.abs(data.cap_v) < 0.11]))
+    low = np.abs(data.cap_v) < 0.11
+    c_zero = max(float(np.median((data.cap - block_ramp(data))[low])), 2 * CAP_FLOOR)
     best = None
     failures = []
     for vj, share in CAP_STARTS:
@@ -629,69 +509,123 @@ def fit_role(params, data, cap_names, names, stack=(), what="well"):
             best = (cost, trial)
     if best is None:
         raise UnsettledFit(failures[0])
-    judged = judge(element_from(best[1], stack), data, sweep=False)
+    judged = judge(element_from(best[1], data.block), data, sweep=False)
     return max(judged["current_excess"], judged["capacitance_excess"]), best[1], failures
 
 
-def choose(scores):
+# the fast parts start from at least this capacitance
+CAP_FLOOR = 1e-17
+
+
+def block_ramp(data):
+    """The node block's share of each charge difference at its starting capacitances."""
+    share = np.zeros_like(data.cap)
+    if data.block is None:
+        return share
+    for temp in np.unique(data.cap_t):
+        pick = data.cap_t == temp
+        share[pick] = data.block.ramp_capacitance(data.linear[("cap", temp)], measure.RAMP)
+    return share
+
+
+def choose(scores, same=None):
     """Index of the first role whose score holds ENOUGH, else of the lowest score.
 
     A score within UNDECIDED of ENOUGH, or two lowest scores within UNDECIDED of each other,
-    could be chosen the other way on another host, so neither is decided here.
+    could be chosen the other way on another host. Where same(i, j) says that the two roles'
+    elements are one element, it does not matter and the simpler role (the earlier one) is
+    kept; otherwise neither is decided here.
     """
+    same = same or (lambda first, second: False)
     for index, score in enumerate(scores):
         if abs(score - ENOUGH) < UNDECIDED:
+            others = [k for k in range(len(scores)) if k != index]
+            if others and all(same(index, k) for k in others):
+                return min([index] + others)
             raise UnsettledFit(f"role choice undecided: score {score:.4f} lies within "
                                f"{UNDECIDED:g} of {ENOUGH:g}")
         if score <= ENOUGH:
             return index
-    order = np.argsort(scores)
+    order = [int(k) for k in np.argsort(scores, kind="stable")]
     if len(scores) > 1 and scores[order[1]] - scores[order[0]] < UNDECIDED:
+        if same(order[0], order[1]):
+            return min(order[0], order[1])
         raise UnsettledFit(f"role choice undecided: the two lowest scores "
                            f"{scores[order[0]]:.4f} and {scores[order[1]]:.4f} lie within "
                            f"{UNDECIDED:g} of each other")
-    return int(order[0])
+    return order[0]
 
 
-def fit_well(data, what="well", slow=False):
+# two roles whose elements differ by no more than this share of the allowance at every fit
+# point are one element
+TIE = 0.01
+
+
+def agree(first, second, data):
+    """True when two elements differ by at most TIE of the allowance at every fit point,
+    over the currents, the charge differences and the sweep."""
+    for name in ("current", "cap", "sweep"):
+        values = getattr(data, name)
+        for temp in np.unique(getattr(data, f"{name}_t")):
+            pick = getattr(data, f"{name}_t") == temp
+            v = getattr(data, f"{name}_v")[pick]
+            if name == "current":
+                a, b = first.current(v, temp), second.current(v, temp)
+                allowance = current_allowance(values[pick])
+            elif name == "cap":
+                linear = data.linear.get(("cap", temp))
+                a = first.ramp_capacitance(v, temp, measure.RAMP, linear=linear)
+                b = second.ramp_capacitance(v, temp, measure.RAMP, linear=linear)
+                allowance = cap_allowance(values[pick])
+            else:
+                linear = data.linear.get(("sweep", temp))
+                f = data.sweep_f[pick]
+                a = first.capacitance_at(v, temp, f, linear=linear)
+                b = second.capacitance_at(v, temp, f, linear=linear)
+                allowance = cap_allowance(values[pick])
+            if np.any(np.abs(a - b) / allowance > TIE):
+                return False
+    return True
+
+
+def fit_well(data, what="well", skeleton=None, group_rows=(), laws=None):
     """Fit one element part by part, then the capacitance with the diodes, since RS enters both.
 
-    The stack path takes the junctions on floating stack nodes, the leakage branch the reverse
-    junctions and the remainder, and the main diode the forward junctions on driven nodes.
-    Roles for the second diode are tried from the simplest, and the first that holds ENOUGH on
-    the fit points is taken, because the freer roles follow the fit temperatures but stray
-    between them. A freer role whose fit does not meet its tolerance is dropped with its
-    reason, because its diodes trade temperature laws along a valley that ends on the bounds.
-    The tied role must converge. With slow, the state has a weakly driven node on the well,
-    and a slow branch is fitted with the capacitance wherever the sweep shows its step.
+    With a skeleton, the state has internal nodes on this well: each channel is fitted to its
+    group's current, gm, gds and gmbs first, and the node block's junctions, channels and GIDL
+    then set the nodes and their share of the pin current. The leakage branch takes the reverse
+    junctions and the remainder less what the block carries, and the main diode the forward
+    junctions on driven nodes. Roles for the second diode are tried from the simplest, and the
+    first that holds ENOUGH on the fit points is taken, because the freer roles follow the fit
+    temperatures but stray between them. A freer role whose fit does not meet its tolerance is
+    dropped with its reason, because its diodes trade temperature laws along a valley that ends
+    on the bounds. The tied role must converge.
     Returns the element and the role, the scores, the dropped roles and the parts' worst errors.
     """
     data.check(what)
     worst_parts = {}
-    stack = ()
-    if data.stacked:
-        path, worst_parts["stack"] = fit_stack(data, what)
-        stack = (path,)
-    params = fit_leak(make_params(start(data)), data, what)
+    block = None
+    detail_nodes = "no internal node on this well"
+    if skeleton is not None:
+        try:
+            block, channel_errors = nodefit.build_block(skeleton, group_rows, data.well_name,
+                                                        laws, what)
+            nodes_off = nodefit.node_errors(block, group_rows, data.well_name)
+        except (nodefit.NodeFitError, ModelError) as error:
+            raise UnsettledFit(f"{what}: {error}") from None
+        worst_parts["channels"] = channel_errors
+        worst_parts["nodes_v"] = {node: {"volts": value, "at": where}
+                                  for node, (value, where) in nodes_off.items()}
+        detail_nodes = f"{len(block.names)} internal nodes, {len(block.channels)} channels"
+    try:
+        prepare(data, block)
+    except ModelError as error:
+        raise UnsettledFit(f"{what}: {error}") from None
+    params = fit_leak(make_params(start(data), block), data, what)
     worst_parts["leak"] = float(np.max(np.abs(leak_residuals(params, data))))
     current, _ = stage(params, data, CURRENT_PARAMS, ("current",), what)
 
-    # branch start from the sweep's step
-    slow_names = ()
-    branch_note = "no weakly driven node on this well"
-    if slow:
-        values = slow_start(data)
-        if values is None:
-            branch_note = (f"dropped: the sweep drops by no more than {CAP_ABS * 1e15:g} fF "
-                           f"at any fit point")
-        else:
-            for name, value in values.items():
-                low, high = BOUNDS[name]
-                current[name].value = float(np.clip(value, low, high))
-            # the branch joins at the sweep stage, since a 2 ns ramp barely sees it
-            current["branch"].value = 0.0
-            slow_names = SLOW_PARAMS
-            branch_note = "fitted"
+    node_caps = tuple(nodefit.cap_names(block)) if block is not None else ()
     names = []
     scores = []
     fitted = []
@@ -700,7 +634,7 @@ def fit_well(data, what="well", slow=False):
     for role, setup in roles(current, data, what):
         try:
             params, cap_names, fit_names = setup()
-            score, params, failures = fit_role(params, data, cap_names, fit_names, stack, what)
+            score, params, failures = fit_role(params, data, cap_names, fit_names, what)
         except UnsettledFit as error:
             if role == "tied":
                 raise
@@ -711,26 +645,22 @@ def fit_well(data, what="well", slow=False):
         fitted.append(params)
         if failures:
             dropped_starts[role] = failures
-        if score <= ENOUGH:
+        if score <= ENOUGH - UNDECIDED:
             break
-    # The capacitance parameters, which carry no current, and the slow branch are fitted to the
-    # charge difference and the sweep together once the role is chosen. The sweep has some
-    # forty points for each charge difference, so it stays out of the role's stages, where it
-    # would outweigh the currents through RS.
+
+    # The capacitance parameters, which carry no current, are fitted to the charge difference
+    # and the sweep together once the role is chosen. The sweep has some forty points for each
+    # charge difference, so it stays out of the role's stages, where it would outweigh the
+    # currents through RS.
+    def same(first, second):
+        return agree(element_from(fitted[first], block), element_from(fitted[second], block),
+                     data)
+
     try:
-        index = choose(scores)
-        chosen = fitted[index].copy()
-        chosen["branch"].value = 1.0 if slow_names else 0.0
-        chosen, _ = stage(chosen, data, CAP_PARAMS + slow_names, ("cap", "sweep"), what)
-        if slow_names:
-            conductance_limit(chosen, what)
-        if slow_names and below_floor(slow_branch(chosen), data):
-            chosen = chosen.copy()
-            chosen["branch"].value = 0.0
-            chosen, _ = stage(chosen, data, CAP_PARAMS, ("cap", "sweep"), what)
-            branch_note = (f"dropped: its charge stays below {CAP_ABS * 1e15:g} fF at every "
-                           f"fit point")
-        element = element_from(chosen, stack)
+        index = choose(scores, same)
+        chosen, _ = stage(fitted[index].copy(), data, CAP_PARAMS + node_caps, ("cap", "sweep"),
+                          what)
+        element = element_from(chosen, block)
         element.validate()
     except UnsettledFit as error:
         raise UnsettledFit(f"{what}: {error}") from None
@@ -741,28 +671,16 @@ def fit_well(data, what="well", slow=False):
     order = np.concatenate([np.flatnonzero(data.current_t == t) for t in np.unique(data.current_t)])
     direct = np.concatenate([m[1] + s[1] for m, s in zip(main, second)])
     worst_parts["direct"] = float(np.max(np.abs(part_residual(direct, data.direct[order]))))
+    if block is not None:
+        worst_parts["internal"] = float(np.max(np.abs(part_residual(data.block_pin,
+                                                                     data.internal))))
     detail = {"role": names[index], "scores": dict(zip(names, scores)), "dropped": dropped,
-              "dropped_starts": dropped_starts, "parts": worst_parts, "slow": branch_note}
+              "dropped_starts": dropped_starts, "parts": worst_parts, "nodes": detail_nodes}
     return element, detail
-
-
-def conductance_limit(params, what):
-    """A branch conductance on the upper end of its range has not settled: the optimum lies
-    past the fit's limit, and the step would sit where the bound put it."""
-    for name in ("log_GS1", "log_GS2"):
-        high = BOUNDS[name][1]
-        if params[name].value >= high - GS_MARGIN:
-            raise UnsettledFit(f"{what}: the slow branch's {name[4:]} ran to the fit's limit "
-                               f"of 1e{high:g} S")
 
 
 def current_worst_of(ratio, data, order):
     return worst(ratio, [data.current_labels[k] for k in order])
-
-
-def below_floor(branch, data):
-    """True when the branch's charge stays below the capacitance floor at every fit point."""
-    return bool(np.all(branch.charge_capacitance(data.cap_v, data.cap_t) < CAP_ABS))
 
 
 def judge(element, data, sweep=True):
@@ -822,14 +740,15 @@ def summary(judged):
 
 def fit_one(job):
     """One element, or the reason it could not be settled, which keeps its well out of models/."""
-    rows, well, state, cell, slow = job
+    rows, well, state, cell, skeleton = job
     what = f"{cell} {well}-well, state {state}"
     data = well_data(rows, well, state)
+    group_rows = [row for row in rows if row["kind"] == "group" and row["well"] == well]
     points = {"current": int(data.current.size), "capacitance": int(data.cap.size),
               "sweep": int(data.sweep.size),
               "temps": sorted({float(t) for t in data.current_t})}
     try:
-        element, detail = fit_well(data, what, slow)
+        element, detail = fit_well(data, what, skeleton, group_rows)
     except UnsettledFit as error:
         return {"unsettled": str(error), "fit_points": points}
     return {
@@ -862,17 +781,17 @@ def mean_entry(rows, well, state_list, elements):
     }
 
 
-def fit_cell(cell, rows, state_list, slow, workers=None):
+def fit_cell(cell, rows, state_list, skeletons, workers=None):
     """Every state's element and the state mean, for both wells; a well passes only whole.
 
-    slow names the wells and states whose switch-level evaluation finds a weakly driven node,
-    as {(well, state): nodes}; those elements may carry a slow branch.
+    skeletons gives the node block of each well and state, {(well, state): skeleton}, None
+    where the state has no internal node on that well.
     """
     workers = workers or worker_count()
     by_state = {}
     for row in rows:
         by_state.setdefault(row["state"], []).append(row)
-    jobs = [(by_state.get(state, []), well, state, cell, bool(slow[(well, state)]))
+    jobs = [(by_state.get(state, []), well, state, cell, skeletons[(well, state)])
             for well in WELLS for state in state_list]
     results = pool(fit_one, jobs, workers)
 
@@ -913,11 +832,14 @@ def errors_at(wells, rows, temp, biases):
                 element = element_of(entry["elements"], state)
                 data = well_data(rows, well, None if state == "mean" else state,
                                  purposes=("fit", "held"))
+                def charge(v, temp, element=element):
+                    return element.ramp_capacitance(v, temp, measure.RAMP)
+
                 for name, v, t, y, model_of, allowance in (
                         ("current", data.current_v, data.current_t, data.current,
                          element.current, current_allowance),
-                        ("capacitance", data.cap_v, data.cap_t, data.cap,
-                         element.capacitance, cap_allowance)):
+                        ("capacitance", data.cap_v, data.cap_t, data.cap, charge,
+                         cap_allowance)):
                     pick = (np.abs(v - bias) < 1e-9) & (t == temp)
                     if pick.any():
                         ratios[name].extend(excess(model_of(v[pick], temp), y[pick], allowance))

@@ -39,6 +39,9 @@ ROW_FIELDS = ["purpose", "kind", "state", "temp", "well", "fbb_n", "fbb_p",
 SWEEP_FIELDS = ["purpose", "state", "temp", "well", "fbb_n", "fbb_p", "frequency", "c"]
 RAW_FIELDS = ["state", "temp", "fbb_n", "fbb_p", "well", "device", "quantity", "node", "class",
               "value"]
+GROUP_FIELDS = ["state", "temp", "well", "fbb_n", "fbb_p", "group", "node_a", "node_b",
+                "v_a", "v_b", "i", "gm", "gds", "gmbs", "gidl_a", "gidl_b"]
+GROUP_VALUES = ["v_a", "v_b", "i", "gm", "gds", "gmbs", "gidl_a", "gidl_b"]
 
 
 class MeasurementError(RuntimeError):
@@ -168,7 +171,7 @@ def point_step(point, state, probes=None):
     if point.kind == "dc":
         lines, names = probes if point.split and probes else ([], [])
         if lines:
-            lines = ["* junction currents and node voltages"] + lines
+            lines = ["* junction currents, channel values and node voltages"] + lines
         return spice.render_template("dc_point.ctl", state=state, fbb_n=point.fbb_n,
                                      fbb_p=point.fbb_p, probes="\n".join(lines),
                                      probe_names="".join(" " + name for name in names))
@@ -201,7 +204,7 @@ def cell_paths(cell, kit, state_list, netlist=None):
 
 
 def probe_lines(plan, kit, cell):
-    """Deck lines and vector names of every junction current and node voltage of a cell."""
+    """Deck lines and vector names of every instance value and node voltage of a cell."""
     instances = {}
     for model in sorted({probe.model for probe in plan.probes}):
         instances[model] = kit.device_instance(model)
@@ -247,13 +250,14 @@ def run_session(cell, temp, points, folder, kit=None, models=None, netlist=None,
     except spice.SimulationError as error:
         raise MeasurementError(f"{cell} at {temp} C: {error}") from None
     raw = []
-    rows = collect(cell, temp, points, state_list, output, plan, raw)
+    rows = collect(cell, temp, points, state_list, output, plan, raw, vdd)
     if raw:
         write_table(raw, RAW_FIELDS, folder / "junctions.csv")
     return rows
 
 
-def collect(cell, temp, points, state_list, output, plan=None, raw=None):
+def collect(cell, temp, points, state_list, output, plan=None, raw=None, vdd=paths.VDD):
+    """Rows of every point, each split point followed by the rows of its channel groups."""
     records = {}
     for record in spice.parse_records(output):
         kind = record["kind"]
@@ -295,16 +299,19 @@ def collect(cell, temp, points, state_list, output, plan=None, raw=None):
                 row["c"] = -(values["q_up"] - values["q_down"]) / (2 * CAP_DV)
             else:
                 row["c"] = values["c_ac"]
+            groups = []
             if point.split and plan is not None:
                 try:
-                    sums = plan.sums(state, values, where)
+                    row.update(plan.sums(state, values, where))
+                    groups = plan.group_values(state, values, where, vdd)
                 except paths.PathError as error:
                     raise MeasurementError(str(error)) from None
-                row.update(sums)
                 if raw is not None:
                     raw += [dict(item, state=state, temp=temp, fbb_n=point.fbb_n,
                                  fbb_p=point.fbb_p) for item in plan.raw(state, values)]
             rows.append(row)
+            rows += [dict(entry, purpose=point.purpose, kind="group", state=state, temp=temp,
+                          fbb_n=point.fbb_n, fbb_p=point.fbb_p) for entry in groups]
     if records:
         raise MeasurementError(f"{cell} at {temp} C: unexpected records {sorted(records)[:3]}")
     return rows
@@ -354,11 +361,20 @@ def sweep_path(path):
     return path.with_name(path.stem + ".sweep.csv")
 
 
+def groups_path(path):
+    """The channel group table beside a measurement file."""
+    path = Path(path)
+    return path.with_name(path.stem + ".groups.csv")
+
+
 def write_rows(rows, path):
-    """Points to the measurement file, and the AC sweep rows to the sweep table beside it."""
-    write_table([row for row in rows if row["kind"] != "sweep"], ROW_FIELDS, path)
+    """Points to the measurement file, the AC sweep rows and the channel group rows to the
+    tables beside it."""
+    write_table([row for row in rows if row["kind"] not in ("sweep", "group")], ROW_FIELDS, path)
     sweep = [{name: row[name] for name in SWEEP_FIELDS} for row in rows if row["kind"] == "sweep"]
     write_table(sweep, SWEEP_FIELDS, sweep_path(path))
+    groups = [{name: row[name] for name in GROUP_FIELDS} for row in rows if row["kind"] == "group"]
+    write_table(groups, GROUP_FIELDS, groups_path(path))
 
 
 def write_table(rows, fields, path):
@@ -371,11 +387,27 @@ def write_table(rows, fields, path):
 
 
 def read_rows(path, sweep=True):
-    """The points of a measurement file, and with sweep the rows of the sweep table beside it."""
+    """The points of a measurement file, and with sweep the rows of the sweep and channel group
+    tables beside it, both of which must be there."""
     rows = read_points(path)
     if sweep:
         rows += read_sweep(sweep_path(path))
+        rows += read_groups(groups_path(path))
     return rows
+
+
+def read_groups(path):
+    def parse(row):
+        for name in ["temp", "fbb_n", "fbb_p"] + GROUP_VALUES:
+            row[name] = float(row[name])
+        if (not all(math.isfinite(row[name]) for name in GROUP_VALUES)
+                or row["well"] not in WELLS
+                or not all(row[name] for name in ("state", "group", "node_a", "node_b"))):
+            raise ValueError("not a group row")
+        row["purpose"] = "fit"
+        row["kind"] = "group"
+
+    return read_table(path, GROUP_FIELDS, "group table", parse)
 
 
 def read_sweep(path):

@@ -1,6 +1,6 @@
 # Junction element of one well
 import math
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, field, fields
 
 import numpy as np
 from scipy.special import wrightomega
@@ -23,16 +23,6 @@ class ModelError(ValueError):
     pass
 
 
-# stack node solution in volts from the well's rail: halvings of the bracket, then Newton
-# steps inside it until the node moves by a few rounding units of itself
-STACK_SPAN = 2.0
-STACK_HALVINGS = 12
-STACK_STEPS = 50
-STACK_BISECTION = 64
-STACK_REL = 4 * np.finfo(float).eps
-STACK_ABS = 1e-20
-
-
 class Part:
     """A group of an element's parameters, read from and written to a model file as a table."""
 
@@ -48,194 +38,428 @@ class Part:
         return {f.name: getattr(self, f.name) for f in fields(self)}
 
 
-@dataclass
-class StackPath(Part):
-    """A floating node of a transistor stack, in the coordinates of its well.
+# Internal nodes: the PMOS stack nodes of an n-well, the NMOS ones of a p-well, in mirrored
+# coordinates where u is a node's distance from the well's own rail and the well sits at its FBB
+VDD = 1.8
 
-    u is the node's distance from the well's own rail and V the well's FBB. The off
-    transistors on the rail's side feed the node, IF exp(V / (NF VT)) (1 - exp(-u / VT)),
-    so the feed grows as the body effect lowers their threshold. Those on the far side
-    drain it, ID exp((V / ND - u / NU) / VT). The node's junctions conduct to the well,
-    ISJ (exp((V - u) / (NJ VT)) - 1), and that is all the pin sees. IF and ID follow an
-    Arrhenius law (EAF, EAD) and ISJ SPICE's diode law (EGJ, XTIJ).
-    """
+# DC solution of the node block
+NODE_STEP = 0.1
+NODE_ITERATIONS = 200
+NODE_SETTLED = 1e-9
+NODE_RANGE = (-0.5, VDD + 0.5)
 
-    IF: float
-    NF: float
-    EAF: float
-    ID: float
-    ND: float
-    NU: float
-    EAD: float
-    ISJ: float
-    NJ: float
-    EGJ: float
-    XTIJ: float
+# the body-effect root stays real a little below PHI
+ROOT_FLOOR = 1e-3
 
-    WHAT = "stack path"
-
-    def validate(self):
-        if min(self.IF, self.ID, self.ISJ) <= 0:
-            raise ModelError("stack path IF, ID and ISJ must be positive")
-        if min(self.NF, self.ND, self.NU, self.NJ) <= 0:
-            raise ModelError("stack path NF, ND, NU and NJ must be positive")
-
-    def at(self, temp):
-        """Parameters at one temperature, or at one per point for an array."""
-        kelvin = temp + CELSIUS_TO_KELVIN
-        return {
-            "IF": arrhenius(self.IF, self.EAF, kelvin),
-            "NF": self.NF,
-            "ID": arrhenius(self.ID, self.EAD, kelvin),
-            "ND": self.ND,
-            "NU": self.NU,
-            "ISJ": saturation(self.ISJ, self.NJ, self.EGJ, self.XTIJ, kelvin),
-            "NJ": self.NJ,
-            "VT": K_OVER_Q * kelvin,
-        }
-
-    def balance(self, u, v, p):
-        """Feed less drain less junction current at the node, and its slope in u (positive)."""
-        vt = p["VT"]
-        feed = p["IF"] * np.exp(v / (p["NF"] * vt))
-        drain = p["ID"] * np.exp((v / p["ND"] - u / p["NU"]) / vt)
-        junction = p["ISJ"] * np.exp((v - u) / (p["NJ"] * vt))
-        value = feed * -np.expm1(-u / vt) - drain - (junction - p["ISJ"])
-        slope = feed * np.exp(-u / vt) / vt + drain / (p["NU"] * vt) + junction / (p["NJ"] * vt)
-        return value, slope
-
-    def node(self, fbb, temp):
-        """Distance of the node from the rail where its currents balance.
-
-        temp may be one temperature or one per bias point. The balance rises with u, so the
-        bracket [0, STACK_SPAN] is halved first and Newton steps that would leave it are
-        replaced by halvings. Where the steps do not settle, the bracket is halved to the end
-        instead, as the fit's early trials can ask for.
-        """
-        temps = np.asarray(temp, dtype=float)
-        v = np.asarray(fbb, dtype=float)
-        p = self.at(temps)
-        low = np.zeros(np.broadcast(v, temps).shape)
-        high = np.full_like(low, STACK_SPAN)
-        low, high = self.halve(low, high, v, p, STACK_HALVINGS)
-        u = 0.5 * (low + high)
-        for _ in range(STACK_STEPS):
-            value, slope = self.balance(u, v, p)
-            low = np.where(value < 0, u, low)
-            high = np.where(value > 0, u, high)
-            step = u - value / slope
-            inside = (step >= low) & (step <= high)
-            moved = np.where(value == 0, u, np.where(inside, step, 0.5 * (low + high)))
-            settled = np.all(np.abs(moved - u) <= STACK_REL * np.abs(u) + STACK_ABS)
-            u = moved
-            if settled:
-                return u
-        low = np.zeros_like(u)
-        high = np.full_like(u, STACK_SPAN)
-        low, high = self.halve(low, high, v, p, STACK_BISECTION)
-        return 0.5 * (low + high)
-
-    def halve(self, low, high, v, p, count):
-        """The bracket of the node after count halvings."""
-        for _ in range(count):
-            middle = 0.5 * (low + high)
-            rising = self.balance(middle, v, p)[0] < 0
-            low = np.where(rising, middle, low)
-            high = np.where(rising, high, middle)
-        return low, high
-
-    def current(self, fbb, temp):
-        """Forward current of the node's junctions into the well."""
-        p = self.at(temp)
-        v = np.asarray(fbb, dtype=float)
-        u = self.node(v, temp)
-        return p["ISJ"] * np.expm1((v - u) / (p["NJ"] * p["VT"]))
+# a mode this slow against the ramp counts as r^2 / 3
+RAMP_SLOW = 1e-4
 
 
-# the slow branch's depletion law is linear above this fraction of VJS, as SPICE's FC
-SLOW_FC = 0.5
+def softplus(x):
+    return np.logaddexp(0.0, x)
+
+
+def logistic(x):
+    return 0.5 * (1 + np.tanh(0.5 * x))
 
 
 @dataclass
-class SlowBranch(Part):
-    """Charge of weakly driven internal nodes, which follows the well through a subthreshold
-    channel.
+class Channel(Part):
+    """One group of parallel devices that share a gate, in EKV's pinch-off form.
 
-    A depletion charge sits on a node of its own, with SPICE's linear temperature laws
-    (CJO = CS (1 + TCS (T - TNOM)), VJ = VJS - TPS (T - TNOM), M = MS, FC = SLOW_FC). It is
-    reached from the well through GS = GS1 A(EAS1) + GS2 A(EAS2) exp(V / (NS VT (1 + TNS
-    (T - TNOM)))), with A an Arrhenius factor about TNOM. The second term is the subthreshold
-    channel whose threshold the FBB lowers, which takes over when hot. Its slope in FBB is not
-    that of a fixed emission coefficient (nor3_4 n-well, state 100: 75 mV per e-fold at 25 C,
-    118 mV at 85 C and 141 mV at 125 C), hence TNS. The first term holds the conductance cold,
-    where it barely moves with FBB (same state, -40 C: 3.7 pS at 0 V and 3.5 pS at 0.55 V).
-    No current flows through the branch at DC, so its node rests at the well's FBB and its
-    small-signal admittance is j w CS GS / (GS + j w CS).
+    With the well (the bulk) at V and both ends at ua and ub,
+    I = IS_T (F((VP - ua + V) / VT) - F((VP - ub + V) / VT)), F(x) = ln(1 + e^(x/2))^2, and
+    VP = (g - V - VTO_T - GAMMA (sqrt(PHI - V) - sqrt(PHI)) + SIGMA |ub - ua|) / NSUB.
+    The specific current follows an Arrhenius law (EAI) and the threshold a linear one (TCV).
+    I is the current into end a.
     """
 
-    CS: float
-    VJS: float
-    MS: float
-    TCS: float
-    TPS: float
-    GS1: float
-    EAS1: float
-    GS2: float
-    EAS2: float
-    NS: float
-    TNS: float
+    ISP: float
+    EAI: float
+    VTO: float
+    TCV: float
+    GAMMA: float
+    PHI: float
+    NSUB: float
+    SIGMA: float
 
-    WHAT = "slow branch"
+    WHAT = "channel"
 
     def validate(self):
-        if self.CS < 0 or self.VJS <= 0 or not 0 < self.MS < 1:
-            raise ModelError("slow branch CS must not be negative, VJS must be positive and MS "
-                             "lie in (0, 1)")
-        if self.GS1 <= 0 or self.GS2 < 0 or self.NS <= 0:
-            raise ModelError("slow branch GS1 and NS must be positive and GS2 not negative")
+        if self.ISP <= 0 or self.NSUB < 1 or self.PHI <= 0 or self.GAMMA < 0 or self.SIGMA < 0:
+            raise ModelError("channel ISP and PHI must be positive, NSUB at least 1, GAMMA and "
+                             "SIGMA not negative")
 
-    def at(self, temp):
+    def current(self, ua, ub, gate, v, temp):
+        """Current into end a and its derivatives in ua, ub, gate and V."""
         kelvin = np.asarray(temp, dtype=float) + CELSIUS_TO_KELVIN
-        delta = np.asarray(temp, dtype=float) - TNOM
+        vt = K_OVER_Q * kelvin
+        specific = arrhenius(self.ISP, self.EAI, kelvin)
+        threshold = self.VTO - self.TCV * (kelvin - CELSIUS_TO_KELVIN - TNOM)
+        root = np.sqrt(np.maximum(self.PHI - v, ROOT_FLOOR))
+        sense = np.sign(ub - ua)
+        vp = (gate - v - threshold - self.GAMMA * (root - math.sqrt(self.PHI))
+              + self.SIGMA * np.abs(ub - ua)) / self.NSUB
+        xa = (vp - ua + v) / vt
+        xb = (vp - ub + v) / vt
+        la = softplus(0.5 * xa)
+        lb = softplus(0.5 * xb)
+        fa = la * logistic(0.5 * xa) * specific / vt
+        fb = lb * logistic(0.5 * xb) * specific / vt
+        current = specific * (la * la - lb * lb)
+
+        # derivatives through VP and the ends
+        vp_a = -self.SIGMA * sense / self.NSUB
+        vp_v = (-1 + self.GAMMA / (2 * root)) / self.NSUB
+        d_a = fa * (vp_a - 1) - fb * vp_a
+        d_b = -fa * vp_a - fb * (-vp_a - 1)
+        d_gate = (fa - fb) / self.NSUB
+        d_v = (fa - fb) * (vp_v + 1)
+        return current, d_a, d_b, d_gate, d_v
+
+    def measured_form(self, ua, ub, gate, v, temp):
+        """Channel current and BSIM4's gm, gds and gmbs, with the source at the lower end."""
+        current, d_a, d_b, d_gate, d_v = self.current(ua, ub, gate, v, temp)
+        forward = ua <= ub
+        sign = np.where(forward, 1.0, -1.0)
+        gds = np.where(forward, d_b, -d_a)
+        return sign * current, sign * d_gate, gds, sign * d_v
+
+
+@dataclass
+class NodeBlock:
+    """The internal nodes of one state and well, joined as the cell joins them.
+
+    Each node carries its junctions to the well (the device law's conduction times their
+    count, its charge times their width), linear
+    capacitances to AC ground and to the well, and the ends of the channels that tie it to its
+    neighbours and rails. An end is a node name or a fixed distance from the well's rail. GIDL
+    of every device end on a node flows from the node into the well.
+    """
+
+    names: tuple
+    junctions: tuple
+    channels: tuple
+    ground: tuple
+    well: tuple
+    between: tuple = ()
+    laws: dict = field(default=None, repr=False, compare=False)
+
+    @classmethod
+    def from_dict(cls, values, laws=None):
+        if not isinstance(values, dict):
+            raise ModelError(f"internal nodes are not a table: {values!r}")
+        known = {"names", "junctions", "channels", "ground_fF", "well_fF", "between"}
+        missing = sorted(known - set(values))
+        unknown = sorted(set(values) - known)
+        if missing or unknown:
+            raise ModelError(f"internal nodes: missing {missing}, unknown {unknown}")
+        names = values["names"]
+        if (not isinstance(names, list) or not names or len(set(names)) != len(names)
+                or not all(isinstance(name, str) for name in names)):
+            raise ModelError("internal nodes: names is not a list of distinct node names")
+        if laws is None:
+            from gatebiasnet.wells import devices
+            try:
+                laws = devices.read_laws()
+            except ValueError as error:
+                raise ModelError(f"internal nodes: {error}") from None
+
+        def end(value, what):
+            if isinstance(value, str):
+                if value not in names:
+                    raise ModelError(f"internal nodes: {what} names unknown node {value!r}")
+                return value
+            if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                    or not math.isfinite(value):
+                raise ModelError(f"internal nodes: {what} is neither a node nor a potential")
+            return float(value)
+
+        junctions = []
+        for entry in values["junctions"]:
+            if (not isinstance(entry, dict) or set(entry) != {"node", "device", "count", "width"}
+                    or entry["node"] not in names or entry["device"] not in laws
+                    or not isinstance(entry["count"], int) or entry["count"] <= 0
+                    or isinstance(entry["width"], bool)
+                    or not isinstance(entry["width"], (int, float))
+                    or not math.isfinite(entry["width"]) or entry["width"] <= 0):
+                raise ModelError(f"internal nodes: unreadable junction entry {entry!r}")
+            junctions.append((entry["node"], entry["device"], entry["count"],
+                              float(entry["width"])))
+        channels = []
+        for entry in values["channels"]:
+            keys = {"group", "device", "gate", "width", "device_widths", "ends", "parameters"}
+            if not isinstance(entry, dict) or set(entry) != keys:
+                raise ModelError(f"internal nodes: unreadable channel entry {entry!r}")
+            if entry["device"] not in laws:
+                raise ModelError(f"internal nodes: channel {entry['group']} has unknown device "
+                                 f"{entry['device']!r}")
+            ends = entry["ends"]
+            if not isinstance(ends, list) or len(ends) != 2:
+                raise ModelError(f"internal nodes: channel {entry['group']} needs two ends")
+            width = entry["width"]
+            gate = entry["gate"]
+            if not all(isinstance(x, (int, float)) and not isinstance(x, bool)
+                       and math.isfinite(x) for x in (width, gate)) or width <= 0:
+                raise ModelError(f"internal nodes: channel {entry['group']} has no valid gate "
+                                 f"and width")
+            widths = entry["device_widths"]
+            if (not isinstance(widths, list) or not widths
+                    or not all(isinstance(x, (int, float)) and not isinstance(x, bool)
+                               and math.isfinite(x) and x > 0 for x in widths)):
+                raise ModelError(f"internal nodes: channel {entry['group']} has no device widths")
+            channels.append(ChannelEntry(str(entry["group"]), entry["device"], float(gate),
+                                         float(width),
+                                         tuple(end(x, f"channel {entry['group']}") for x in ends),
+                                         Channel.from_dict(entry["parameters"]),
+                                         tuple(float(x) for x in widths)))
+        caps = []
+        for key in ("ground_fF", "well_fF"):
+            row = values[key]
+            if (not isinstance(row, list) or len(row) != len(names)
+                    or not all(isinstance(x, (int, float)) and not isinstance(x, bool)
+                               and math.isfinite(x) and x >= 0 for x in row)):
+                raise ModelError(f"internal nodes: {key} is not one capacitance per node")
+            caps.append(tuple(float(x) * 1e-15 for x in row))
+        between = []
+        for entry in values["between"]:
+            if (not isinstance(entry, dict) or set(entry) != {"ends", "fF"}
+                    or not isinstance(entry["ends"], list) or len(entry["ends"]) != 2
+                    or not all(x in names for x in entry["ends"])
+                    or entry["ends"][0] == entry["ends"][1]
+                    or not isinstance(entry["fF"], (int, float)) or entry["fF"] < 0):
+                raise ModelError(f"internal nodes: unreadable capacitance entry {entry!r}")
+            between.append((entry["ends"][0], entry["ends"][1], float(entry["fF"]) * 1e-15))
+        block = cls(tuple(names), tuple(junctions), tuple(channels), caps[0], caps[1],
+                    tuple(between), laws)
+        block.validate()
+        return block
+
+    def to_dict(self):
         return {
-            "CJO": self.CS * (1 + self.TCS * delta),
-            "VJ": self.VJS - self.TPS * delta,
-            "M": self.MS,
-            "FC": SLOW_FC,
-            "G1": arrhenius(self.GS1, self.EAS1, kelvin),
-            "G2": arrhenius(self.GS2, self.EAS2, kelvin),
-            "SLOPE": self.NS * K_OVER_Q * kelvin * (1 + self.TNS * delta),
+            "names": list(self.names),
+            "junctions": [{"node": node, "device": device, "count": count, "width": width}
+                          for node, device, count, width in self.junctions],
+            "channels": [{"group": entry.group, "device": entry.device, "gate": entry.gate,
+                          "width": entry.width, "device_widths": list(entry.device_widths),
+                          "ends": list(entry.ends),
+                          "parameters": entry.channel.to_dict()} for entry in self.channels],
+            "ground_fF": [value * 1e15 for value in self.ground],
+            "well_fF": [value * 1e15 for value in self.well],
+            "between": [{"ends": [a, b], "fF": value * 1e15} for a, b, value in self.between],
         }
 
-    def charge_capacitance(self, fbb, temp):
-        """Small-signal capacitance of the branch's charge at the well's FBB."""
-        return depletion(fbb, self.at(temp))
+    def validate(self):
+        if len(self.ground) != len(self.names) or len(self.well) != len(self.names):
+            raise ModelError("internal nodes: one ground and one well capacitance per node")
+        if min(self.ground + self.well + tuple(c for _, _, c in self.between) or (0.0,)) < 0:
+            raise ModelError("internal nodes: a capacitance is negative")
+        for entry in self.channels:
+            entry.channel.validate()
+        reached = {end for entry in self.channels for end in entry.ends if isinstance(end, str)}
+        lone = [name for name in self.names if name not in reached]
+        if lone:
+            raise ModelError(f"internal nodes: node {lone[0]} is reached by no channel")
 
-    def conductance(self, fbb, temp):
-        p = self.at(temp)
-        return p["G1"] + p["G2"] * np.exp(np.asarray(fbb, dtype=float) / p["SLOPE"])
+    def with_caps(self, ground, well, between):
+        """The same block with other linear capacitances, in farads."""
+        pairs = tuple((a, b, c) for (a, b, _), c in zip(self.between, between))
+        return NodeBlock(self.names, self.junctions, self.channels, tuple(ground), tuple(well),
+                         pairs, self.laws)
 
-    def admittance(self, fbb, temp, frequency):
-        omega = 2 * np.pi * np.asarray(frequency, dtype=float)
-        capacitance = self.charge_capacitance(fbb, temp)
-        conductance = self.conductance(fbb, temp)
-        return 1j * omega * capacitance * conductance / (conductance + 1j * omega * capacitance)
+    # node equations
+    def index(self, end):
+        return self.names.index(end) if isinstance(end, str) else None
 
-    def ramp_share(self, fbb, temp, ramp):
-        """Capacitance that a charge difference over an up and a down ramp of ramp seconds
-        each sees of the branch.
+    def equations(self, u, v, temp):
+        """Currents into each node and into the pin (forward), their derivatives, and the GIDL
+        share of the pin current.
 
-        The branch lags the well by tau = C / G. Over a symmetric triangle its charge in the
-        up ramp less that in the down ramp, over twice the window, is
-        C (1 - (1 - e^-r) (3 - e^-r) / (2 r)) with r = ramp / tau, which falls as r^2 / 3
-        when the branch is slow.
+        u has one row per point and one column per node; v and temp give one value per point.
         """
-        capacitance = self.charge_capacitance(fbb, temp)
-        ratio = ramp * self.conductance(fbb, temp) / np.maximum(capacitance, 1e-30)
-        lag = -np.expm1(-ratio)
-        share = np.where(ratio < 1e-4, np.minimum(ratio, 1e-4) ** 2 / 3,
-                         1 - lag * (3 - np.exp(-ratio)) / (2 * np.maximum(ratio, 1e-300)))
-        return capacitance * share
+        points, count = u.shape
+        into = np.zeros((points, count))
+        into_u = np.zeros((points, count, count))
+        into_v = np.zeros((points, count))
+        pin = np.zeros(points)
+        pin_u = np.zeros((points, count))
+        pin_v = np.zeros(points)
+
+        # junctions, forward from the well into the node
+        gidl = np.zeros(points)
+        for node, device, number, _ in self.junctions:
+            k = self.names.index(node)
+            current, conductance = self.laws[device].junction(v - u[:, k], temp)
+            into[:, k] += number * current
+            into_u[:, k, k] -= number * conductance
+            into_v[:, k] += number * conductance
+            pin += number * current
+            pin_u[:, k] -= number * conductance
+            pin_v += number * conductance
+
+        for entry in self.channels:
+            a, b = (self.index(end) for end in entry.ends)
+            ua = u[:, a] if a is not None else np.full(points, entry.ends[0])
+            ub = u[:, b] if b is not None else np.full(points, entry.ends[1])
+
+            # channel current, into a and out of b
+            current, d_a, d_b, _, d_v = entry.channel.current(ua, ub, entry.gate, v, temp)
+            for k, sign in ((a, 1.0), (b, -1.0)):
+                if k is None:
+                    continue
+                into[:, k] += sign * current
+                into_v[:, k] += sign * d_v
+                if a is not None:
+                    into_u[:, k, a] += sign * d_a
+                if b is not None:
+                    into_u[:, k, b] += sign * d_b
+
+            # GIDL of each device end on a node, from the node into the well; the law holds
+            # one amplitude per device width, since the kit bins GIDL by width
+            for k, uk in ((a, ua), (b, ub)):
+                if k is None:
+                    continue
+                leak = d_gate = d_bulk = 0.0
+                for width in entry.device_widths:
+                    values = self.laws[entry.device].gidl(uk - entry.gate, uk - v, width)
+                    leak, d_gate, d_bulk = (leak + values[0], d_gate + values[1],
+                                            d_bulk + values[2])
+                into[:, k] -= leak
+                into_u[:, k, k] -= d_gate + d_bulk
+                into_v[:, k] += d_bulk
+                gidl -= leak
+                pin -= leak
+                pin_u[:, k] -= d_gate + d_bulk
+                pin_v += d_bulk
+        return into, into_u, into_v, pin, pin_u, pin_v, gidl
+
+    def start(self, v):
+        """Every node at the well's FBB, where its junctions would pull it."""
+        return np.repeat(np.asarray(v, dtype=float)[:, None], len(self.names), axis=1)
+
+    def solve(self, fbb, temp, start=None):
+        """DC solution of every node, with steps limited to NODE_STEP.
+
+        Each step is limited per node, so a node that starts a whole FBB from where it settles
+        needs a few tens of steps, and no exponential sees more than one step's change.
+        """
+        v = np.atleast_1d(np.asarray(fbb, dtype=float))
+        temps = np.broadcast_to(np.asarray(temp, dtype=float), v.shape)
+        u = self.start(v) if start is None else np.array(start, dtype=float)
+        for _ in range(NODE_ITERATIONS):
+            into, into_u = self.equations(u, v, temps)[:2]
+            try:
+                step = -np.linalg.solve(into_u, into[..., None])[..., 0]
+            except np.linalg.LinAlgError:
+                raise ModelError("internal nodes: the node equations are singular") from None
+            if not np.all(np.isfinite(step)):
+                raise ModelError("internal nodes: a Newton step is not finite")
+            step = np.clip(step, -NODE_STEP, NODE_STEP)
+            u = np.clip(u + step, *NODE_RANGE)
+            if np.max(np.abs(step)) < NODE_SETTLED:
+                return u
+        raise ModelError(f"internal nodes: the DC solution did not settle in {NODE_ITERATIONS} "
+                         f"steps")
+
+    def linearised(self, fbb, temp):
+        """The DC solution and the node equations' small-signal terms at each point."""
+        v = np.atleast_1d(np.asarray(fbb, dtype=float))
+        temps = np.broadcast_to(np.asarray(temp, dtype=float), v.shape)
+        u = self.solve(v, temps)
+        _, into_u, into_v, pin, pin_u, pin_v, gidl = self.equations(u, v, temps)
+        junction = np.zeros_like(u)
+        for node, device, _, width in self.junctions:
+            k = self.names.index(node)
+            junction[:, k] += self.laws[device].capacitance(v - u[:, k], temps, width)
+        return Linear(u, into_u, into_v, pin, pin_u, pin_v, junction, gidl)
+
+    def matrices(self, linear):
+        """Capacitance matrix of the nodes and each node's capacitance to the well."""
+        count = len(self.names)
+        well = linear.junction + np.array(self.well)
+        matrix = np.zeros(linear.u.shape + (count,))
+        for k in range(count):
+            matrix[:, k, k] = well[:, k] + self.ground[k]
+        for a, b, value in self.between:
+            i, j = self.names.index(a), self.names.index(b)
+            matrix[:, i, i] += value
+            matrix[:, j, j] += value
+            matrix[:, i, j] -= value
+            matrix[:, j, i] -= value
+        return matrix, well
+
+    def admittance(self, linear, omega, index=None):
+        """Small-signal admittance of the block seen from the pin, at each point's omega.
+
+        index picks the linearisation of each point, so that a sweep reuses one DC solution
+        per bias.
+        """
+        matrix, well = self.matrices(linear)
+        pick = slice(None) if index is None else index
+        s = 1j * np.asarray(omega, dtype=float)
+        system = s[:, None, None] * matrix[pick] - linear.into_u[pick]
+        drive = linear.into_v[pick] + s[:, None] * well[pick]
+        response = np.linalg.solve(system, drive[..., None])[..., 0]
+        return (linear.pin_v[pick] + s * well[pick].sum(axis=1)
+                + np.sum((linear.pin_u[pick] - s[:, None] * well[pick]) * response, axis=1))
+
+    def ramp_capacitance(self, linear, ramp):
+        """What a charge difference over two ramps of ramp seconds sees of the block.
+
+        Each mode of the node equations lags the well with its own time constant, so its
+        charge counts as a branch of that time constant would (see ramp_share).
+        """
+        matrix, well = self.matrices(linear)
+        rate = np.linalg.solve(matrix, -linear.into_u)
+        poles, vectors = np.linalg.eig(rate)
+        inverse = np.linalg.inv(vectors)
+        scaled = np.linalg.solve(matrix, np.stack([linear.into_v, well], axis=-1))
+        c0 = np.einsum("pmk,pk->pm", inverse, scaled[..., 0])
+        c1 = np.einsum("pmk,pk->pm", inverse, scaled[..., 1])
+        a0 = np.einsum("pk,pkm->pm", linear.pin_u, vectors)
+        a1 = np.einsum("pk,pkm->pm", -well, vectors)
+        fast = well.sum(axis=1) + np.sum(a1 * c1, axis=1)
+        remainder = a0 * c0 - poles * (a0 * c1 + a1 * c0) + a1 * c1 * poles ** 2
+        step = -remainder / poles ** 2
+        total = fast + np.sum(step * ramp_share(ramp * poles), axis=1)
+        return np.real(total)
+
+
+def ramp_share(ratio):
+    """Share of a mode's charge that a charge difference sees at ramp over time constant ratio.
+
+    Over a symmetric triangle the charge in the up ramp less that in the down ramp, over twice
+    the window, is 1 - (1 - e^-r) (3 - e^-r) / (2 r), which falls as r^2 / 3 for a slow mode.
+    """
+    ratio = np.asarray(ratio)
+    small = np.abs(ratio) < RAMP_SLOW
+    safe = np.where(small, 1.0, ratio)
+    lag = -np.expm1(-safe)
+    share = 1 - lag * (3 - np.exp(-safe)) / (2 * safe)
+    return np.where(small, ratio ** 2 / 3, share)
+
+
+@dataclass(frozen=True)
+class ChannelEntry:
+    group: str
+    device: str
+    gate: float
+    width: float
+    ends: tuple
+    channel: Channel
+    device_widths: tuple = ()
+
+
+@dataclass
+class Linear:
+    u: np.ndarray
+    into_u: np.ndarray
+    into_v: np.ndarray
+    pin: np.ndarray
+    pin_u: np.ndarray
+    pin_v: np.ndarray
+    junction: np.ndarray
+    gidl: np.ndarray = None
 
 
 def checked(kind, values, what, skip=()):
@@ -267,8 +491,8 @@ def arrhenius(value, energy, kelvin):
 
 @dataclass
 class Element:
-    """Two diodes in parallel, a bias-free capacitor, a reverse-leakage branch and the stack
-    paths of the state's floating nodes, if it has any.
+    """Two diodes in parallel, a bias-free capacitor, a reverse-leakage branch and the state's
+    internal nodes, if it has any.
 
     V is the well's FBB and every current is the forward current, so both wells share it.
     The main diode (IS, N, RS, EG, XTI) carries the junctions on driven nodes and the diffusion
@@ -277,7 +501,8 @@ class Element:
     rolls off, apart from the RS that the current needs. IS follows SPICE's diode law.
     CJO and VJ follow SPICE's linear law (tlevc=1: CTA, TPB) and C0 a linear coefficient
     TC0, because the plain view's well capacitance falls with temperature, which the
-    default law (tlevc=0) cannot give.
+    default law (tlevc=0) cannot give. The node block carries the junctions on floating and
+    weakly driven stack nodes, with the channels and GIDL that set their level.
     """
 
     IS: float
@@ -302,34 +527,29 @@ class Element:
     IR: float
     EA: float
     VR: float
-    stack: tuple = ()
-    slow: tuple = ()
+    nodes: object = None
 
     @classmethod
-    def from_dict(cls, values):
+    def from_dict(cls, values, laws=None):
         if not isinstance(values, dict):
             raise ModelError(f"model parameters are not a table: {values!r}")
+        old = sorted({"stack", "slow"} & set(values))
+        if old:
+            raise ModelError(f"model parameters carry {' and '.join(old)}, the stack path and slow "
+                             f"branch of the old model format, which internal nodes replace; fit "
+                             f"the cell again with `gatebiasnet fit`")
         values = dict(values)
-        parts = {}
-        for name, kind in (("stack", StackPath), ("slow", SlowBranch)):
-            if name not in values:
-                raise ModelError(f"model parameters missing: {name}")
-            entries = values.pop(name)
-            if not isinstance(entries, list):
-                raise ModelError(f"model parameter {name} is not a list: {entries!r}")
-            parts[name] = tuple(kind.from_dict(entry) for entry in entries)
-        if len(parts["slow"]) > 1:
-            raise ModelError("an element carries at most one slow branch")
-        parsed = checked(cls, values, "model", skip=("stack", "slow"))
-        element = cls(**parsed, **parts)
+        if "nodes" not in values:
+            raise ModelError("model parameters missing: nodes")
+        block = values.pop("nodes")
+        block = None if block is None else NodeBlock.from_dict(block, laws)
+        element = cls(**checked(cls, values, "model", skip=("nodes",)), nodes=block)
         element.validate()
         return element
 
     def to_dict(self):
-        values = {f.name: getattr(self, f.name) for f in fields(self)
-                  if f.name not in ("stack", "slow")}
-        values["stack"] = [path.to_dict() for path in self.stack]
-        values["slow"] = [branch.to_dict() for branch in self.slow]
+        values = {f.name: getattr(self, f.name) for f in fields(self) if f.name != "nodes"}
+        values["nodes"] = None if self.nodes is None else self.nodes.to_dict()
         return values
 
     def validate(self):
@@ -339,10 +559,8 @@ class Element:
             raise ModelError("IS2 and N2 must be positive, RS2 and TT not negative")
         if not 0 < self.M < 1 or not 0 < self.FC < 1 or self.VJ <= 0 or self.CJO < 0:
             raise ModelError("M and FC must lie in (0, 1), VJ positive and CJO not negative")
-        for path in self.stack:
-            path.validate()
-        for branch in self.slow:
-            branch.validate()
+        if self.nodes is not None:
+            self.nodes.validate()
 
     # temperature laws
     def at(self, temp):
@@ -377,42 +595,53 @@ class Element:
         second = branch(v, p["IS2"], p["N2"] * p["VT"], p["RS2"])
         return main, second, p
 
-    def current(self, fbb, temp):
+    def fast_current(self, fbb, temp):
+        """Both diodes less the leakage branch, without the internal nodes."""
         v = np.asarray(fbb, dtype=float)
         main, second, p = self.junctions(v, temp)
-        total = main[1] + second[1] - p["IR"] * (1 - v / p["VR"])
-        for path in self.stack:
-            total = total + path.current(v, temp)
+        return main[1] + second[1] - p["IR"] * (1 - v / p["VR"])
+
+    def current(self, fbb, temp):
+        total = self.fast_current(fbb, temp)
+        if self.nodes is not None:
+            v = np.asarray(fbb, dtype=float)
+            pin = self.nodes.linearised(v.ravel(), temp).pin
+            total = total + pin.reshape(v.shape)
         return total
 
     def capacitance(self, fbb, temp):
-        """Terminal capacitance: each diode's charge seen through its own RS, plus C0."""
+        """Terminal capacitance of the fast parts: each diode's charge seen through its own RS,
+        plus C0."""
         main, second, p = self.junctions(fbb, temp)
         diffusion = p["TT"] * main[2] / (1 + p["RS"] * main[2]) ** 2
         junction = depletion(second[0], p) / (1 + p["RS2"] * second[2]) ** 2
         return diffusion + junction + p["C0"]
 
-    def ramp_capacitance(self, fbb, temp, ramp):
+    def ramp_capacitance(self, fbb, temp, ramp, linear=None):
         """What a charge difference over ramps of ramp seconds sees: the fast capacitance and
-        the share of the slow branch that keeps up."""
+        the share of each internal mode that keeps up."""
         total = self.capacitance(fbb, temp)
-        for slow in self.slow:
-            total = total + slow.ramp_share(fbb, temp, ramp)
+        if self.nodes is not None:
+            v = np.atleast_1d(np.asarray(fbb, dtype=float))
+            linear = linear or self.nodes.linearised(window_centre(v), temp)
+            total = total + self.nodes.ramp_capacitance(linear, ramp)
         return total
 
-    def capacitance_at(self, fbb, temp, frequency):
+    def capacitance_at(self, fbb, temp, frequency, linear=None):
         """C(f) = Im(Y) / (2 pi f) of the small-signal admittance at the well's FBB.
 
         Each diode is its junction conductance and charge behind its own RS, so the fast part
-        rolls off where w C RS nears one, and tends to capacitance() at low frequency. The
-        slow branch adds its charge below its step. Bias and frequency broadcast together.
+        rolls off where w C RS nears one. The internal nodes add their charge through the
+        linearised node equations, one small complex solve per point. Bias and frequency
+        broadcast together.
         """
         v, f = np.broadcast_arrays(np.asarray(fbb, dtype=float),
                                    np.asarray(frequency, dtype=float))
         omega = 2 * np.pi * f
 
-        # junctions once per bias, since a sweep repeats each bias at every frequency
+        # junctions and nodes once per bias, since a sweep repeats each bias at every frequency
         biases, index = np.unique(v, return_inverse=True)
+        index = index.reshape(v.shape)
         main, second, p = self.junctions(biases, temp)
         diffusion = (p["TT"] * main[2])[index]
         junction = depletion(second[0], p)[index]
@@ -421,9 +650,21 @@ class Element:
                                                  (second[2][index], junction, p["RS2"])):
             inner = conductance + 1j * omega * charge
             admittance = admittance + inner / (1 + resistance * inner)
-        for slow in self.slow:
-            admittance = admittance + slow.admittance(v, temp, f)
+        if self.nodes is not None:
+            linear = linear or self.nodes.linearised(biases, temp)
+            flat = self.nodes.admittance(linear, omega.ravel(), index.ravel())
+            admittance = admittance + flat.reshape(v.shape)
         return admittance.imag / omega
+
+
+def window_centre(fbb):
+    """Bias at the centre of a charge difference's window, which starts at 0 V at zero FBB."""
+    v = np.asarray(fbb, dtype=float)
+    return np.where(v <= 0, 0.5 * WINDOW, v)
+
+
+# the charge difference's window, as the measurement takes it
+WINDOW = 0.01
 
 
 @dataclass(frozen=True)
@@ -449,6 +690,12 @@ class Average:
     def capacitance_at(self, fbb, temp, frequency):
         return sum(member.capacitance_at(fbb, temp, frequency)
                    for member in self.members) / len(self.members)
+
+    @property
+    def nodes(self):
+        """The first member's internal nodes, so that a mean with any is refused where an
+        element with internal nodes is."""
+        return next((member.nodes for member in self.members if member.nodes is not None), None)
 
 
 def element_of(elements, name):

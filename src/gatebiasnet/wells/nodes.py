@@ -1,4 +1,5 @@
 # Switch-level node levels and well junctions
+from collections import Counter
 from dataclasses import dataclass
 from decimal import Decimal
 
@@ -13,6 +14,9 @@ WELL_KINDS = {"n": "pfet", "p": "nfet"}
 
 # the rail level that a forward-biased junction of each well sits at
 FORWARD_LEVELS = {"n": 1, "p": 0}
+
+# the testbench supply, as paths.VDD
+VDD = 1.8
 
 
 class NodeError(RuntimeError):
@@ -54,6 +58,20 @@ class Junction:
         if self.level is None:
             return "floating"
         return "forward" if self.level == FORWARD_LEVELS[self.well] else "reverse"
+
+
+@dataclass(frozen=True)
+class Group:
+    """Devices of one well that share a gate and a pair of channel nodes."""
+
+    name: str
+    devices: tuple
+    node_a: str
+    node_b: str
+    gate: str
+    kind: str
+    model: str
+    width: float
 
 
 def device_kind(model):
@@ -175,8 +193,8 @@ def joined(nodes, conducting):
     return list(groups.values())
 
 
-def well_junctions(devices, level, well):
-    """Drain and source junctions on one well, with the level of the node each one sits on."""
+def well_devices(devices, well):
+    """Transistors with their bulk on one well, each of the well's own kind."""
     bulk = WELL_BULKS[well]
     found = []
     for device in devices:
@@ -184,6 +202,14 @@ def well_junctions(devices, level, well):
             continue
         if device.kind != WELL_KINDS[well]:
             raise NodeError(f"{device.name} is a {device.kind} with its bulk on {bulk}")
+        found.append(device)
+    return found
+
+
+def well_junctions(devices, level, well):
+    """Drain and source junctions on one well, with the level of the node each one sits on."""
+    found = []
+    for device in well_devices(devices, well):
         for terminal in ("drain", "source"):
             node = getattr(device, terminal)
             found.append(Junction(device, terminal, node, level[node], well))
@@ -223,9 +249,88 @@ def weak_nodes(devices, inputs, state):
     return sorted(channel - strong)
 
 
-def slow_nodes(devices, inputs, state, well):
-    """Weakly driven or floating nodes that carry a junction of the well."""
+def internal_nodes(devices, inputs, state, well):
+    """Channel nodes of the well's devices that are weakly driven or floating.
+
+    These nodes belong to the well element in this state. A node with a logic level is
+    internal too when only weakly passing devices reach it, such as nor3_4's PMOS stack in
+    state 100, which the on B and C devices pull towards Y's 0 only to within a threshold.
+    """
     weak = set(weak_nodes(devices, inputs, state))
+    return sorted({node for device in well_devices(devices, well)
+                   for node in (device.drain, device.source) if node in weak})
+
+
+def device_groups(devices, well):
+    """The well's devices grouped by gate and by the unordered pair of their channel nodes."""
+    members = {}
+    for device in well_devices(devices, well):
+        node_a, node_b = sorted((device.drain, device.source))
+        members.setdefault((node_a, node_b, device.gate), []).append(device)
+
+    groups = []
+    for (node_a, node_b, gate), found in sorted(members.items()):
+        found.sort(key=lambda device: device.name)
+        name = "+".join(device.name for device in found)
+        models = sorted({device.model for device in found})
+        if len(models) != 1:
+            raise NodeError(f"group {name} mixes the devices {', '.join(models)}")
+        width = float(sum(Decimal(repr(device.w)) for device in found))
+        groups.append(Group(name, tuple(found), node_a, node_b, gate, WELL_KINDS[well],
+                            models[0], width))
+    return groups
+
+
+def mirrored(level, well):
+    """Distance of a logic level from the well's own rail, in volts."""
+    return 0.0 if level == FORWARD_LEVELS[well] else VDD
+
+
+def state_block(devices, inputs, state, well):
+    """Internal nodes, their junctions and the channels that touch them, or None without any.
+
+    Potentials are given as distances from the well's own rail (VPWR for the n-well, VGND
+    for the p-well). A channel end on an internal node is given by the node's name.
+    """
+    inside = internal_nodes(devices, inputs, state, well)
+    if not inside:
+        return None
     level = levels(devices, inputs, state)
-    return sorted({junction.node for junction in well_junctions(devices, level, well)
-                   if junction.node in weak})
+    weak = set(weak_nodes(devices, inputs, state))
+
+    # count the junctions on each internal node, and sum their widths for the depletion charge
+    tally = Counter()
+    widths = Counter()
+    for junction in well_junctions(devices, level, well):
+        if junction.node in inside:
+            key = (junction.node, junction.transistor.model)
+            tally[key] += 1
+            widths[key] += Decimal(str(junction.transistor.w))
+    junctions = [{"node": node, "device": model, "count": count,
+                  "width": float(widths[(node, model)])}
+                 for (node, model), count in sorted(tally.items())]
+
+    # take every channel with an end inside
+    channels = []
+    for group in device_groups(devices, well):
+        if group.node_a not in inside and group.node_b not in inside:
+            continue
+        where = f"state {state}, {well}-well group {group.name}"
+
+        # A gate away from its rail would put the channel at the wrong bias, so a weak or
+        # floating gate is refused on either well.
+        if group.gate in weak or level.get(group.gate) is None:
+            raise NodeError(f"{where}: gate {group.gate} is weakly driven or floating")
+        ends = []
+        for node in (group.node_a, group.node_b):
+            if node in inside:
+                ends.append(node)
+            elif level.get(node) is None:
+                raise NodeError(f"{where}: end {node} has no logic level")
+            else:
+                ends.append(mirrored(level[node], well))
+        channels.append({"group": group.name, "device": group.model,
+                         "gate": mirrored(level[group.gate], well), "width": group.width,
+                         "device_widths": sorted(device.w for device in group.devices),
+                         "ends": ends})
+    return {"nodes": inside, "junctions": junctions, "channels": channels}

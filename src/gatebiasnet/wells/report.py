@@ -5,8 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from gatebiasnet.wells import cells, figures, fit, measure, reference
-from gatebiasnet.wells.model import Average, ModelError, element_of, worst
+from gatebiasnet.wells import cells, crosscheck, figures, fit, measure, reference
+from gatebiasnet.wells.model import ModelError, element_of, worst
 
 BINS = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0)
 DOC = cells.ROOT / "doc" / "wells_report.md"
@@ -21,7 +21,11 @@ THESIS = "Body bias aware digital design"
 CLASSES = {"current": "current", "capacitance": "capacitance", "sweep": "C(f) alone"}
 
 COLOURS = {-40.0: "tab:blue", 25.0: "tab:green", 125.0: "tab:red"}
-SHARE_TEMP = 25.0
+
+# the internal nodes' charge step, C(1 Hz) - C(1 GHz), and poles at this bias and temperature
+NODE_FBB = figures.TOP
+NODE_TEMP = 25.0
+STEP_FREQUENCIES = (1.0, 1e9)
 
 # buf_8 n-well roll-off above the judged band, read from its sweep rows
 ROLLOFF = {"cell": "buf_8", "well": "n", "state": "0", "temp": 25.0}
@@ -189,65 +193,62 @@ def charge_worst(errors, well):
     return worst([ratio for ratio, _ in own], [label for _, label in own])[0]
 
 
-# Slow branch
-def slow_share(element, fbb=figures.TOP, temp=SHARE_TEMP):
-    """Charge of an element's slow branch over its fast capacitance, 0 without a branch."""
-    branches = getattr(element, "slow", ())
-    if not branches:
-        return 0.0
-    charge = sum(branch.charge_capacitance(fbb, temp) for branch in branches)
-    return float(charge / element.capacitance(fbb, temp))
+# Internal nodes
+def charge_step(element, fbb=NODE_FBB, temp=NODE_TEMP):
+    """C(1 Hz) - C(1 GHz) of an element, the part of its capacitance that lags at speed."""
+    low, high = element.capacitance_at(fbb, temp, np.array(STEP_FREQUENCIES))
+    return float(low - high)
 
 
-def slow_limit(element, fbb, temp):
-    """Low-frequency capacitance: the fast one with every slow branch fully charged."""
-    if isinstance(element, Average):
-        return sum(slow_limit(member, fbb, temp)
-                   for member in element.members) / len(element.members)
-    total = element.capacitance(fbb, temp)
-    for branch in element.slow:
-        total = total + branch.charge_capacitance(fbb, temp)
-    return total
+def node_states(cell, well):
+    """The states of a well whose element has internal nodes."""
+    return [state for state in cell.states if cell.wells[well][state].nodes is not None]
 
 
-def step_frequency(element, fbb, temp):
-    """GS / (2 pi CS) of the element's slow branch, or None without one."""
-    branches = getattr(element, "slow", ())
-    if not branches:
+def largest_step(cell, well):
+    """The state whose internal nodes hold the largest charge step in absolute value, or None
+    where no state has internal nodes."""
+    found = node_states(cell, well)
+    if not found:
         return None
-    branch = branches[0]
-    return float(branch.conductance(fbb, temp)
-                 / (2 * np.pi * branch.charge_capacitance(fbb, temp)))
+    steps = {state: abs(charge_step(cell.wells[well][state])) for state in found}
+    return max(found, key=lambda state: steps[state])
 
 
-def slow_growth(element, temp):
-    low, high = slow_limit(element, np.array([0.0, figures.TOP]), temp)
-    if not (np.isfinite(low) and np.isfinite(high)) or low <= 0:
-        raise ReportError(f"the low-frequency capacitance at 0 V and {temp:g} C is not usable")
-    return float(high / low - 1)
+def poles(element, fbb=NODE_FBB, temp=NODE_TEMP):
+    """Pole frequencies of an element's node block, rising."""
+    try:
+        linear = element.nodes.linearised(np.array([fbb]), temp)
+        return [float(value) for value in crosscheck.pole_frequencies(element.nodes, linear)]
+    except (ModelError, crosscheck.CrossCheckError) as error:
+        raise ReportError(f"poles at {fbb:g} V and {temp:g} C: {error}") from None
 
 
-def slowest_state(cell, well):
-    """The state whose slow branch holds the largest share at 0.55 V and 25 C, else the mean."""
-    elements = cell.wells[well]
-    shares = {state: slow_share(elements[state]) for state in cell.states}
-    state = max(cell.states, key=lambda name: shares[name])
-    return state if shares[state] > 0 else "mean"
+def state_worst(errors, well, state):
+    """Worst held-out charge difference and C(f) of one state's element."""
+    prefix = f"{well}-well, state {state}, "
+    swept = set(errors["sweep"][1])
+    charge = [(ratio, label) for ratio, label in zip(*errors["capacitance"])
+              if label.startswith(prefix) and label not in swept]
+    sweep = [(ratio, label) for ratio, label in zip(*errors["sweep"]) if label.startswith(prefix)]
+    return {name: worst([ratio for ratio, _ in pairs], [label for _, label in pairs])[0]
+            for name, pairs in (("charge", charge), ("sweep", sweep))}
 
 
-def slow_summary(cell, errors):
-    """Per well, the state with the largest slow share, its step frequencies and held-out worst."""
+def node_summary(cell, errors):
+    """Per well, the states with internal nodes and the one with the largest charge step."""
     summary = {}
     for well in sorted(cell.wells):
-        state = slowest_state(cell, well)
-        element = cell.wells[well][state]
-        summary[well] = {
-            "state": state,
-            "share": slow_share(element),
-            "steps": {temp: step_frequency(element, figures.TOP, temp) for temp in FIT_TEMPS},
-            "charge": charge_worst(errors, well),
-            "sweep": well_worst(errors, well)["sweep"],
-        }
+        state = largest_step(cell, well)
+        entry = {"states": len(node_states(cell, well)), "state": state}
+        if state is not None:
+            element = cell.wells[well][state]
+            try:
+                entry["poles"] = poles(element)
+            except ReportError as error:
+                raise ReportError(f"{cell.name} {well}-well, state {state}: {error}") from None
+            entry.update(step=charge_step(element), **state_worst(errors, well, state))
+        summary[well] = entry
     return summary
 
 
@@ -357,8 +358,8 @@ def plot_cell(cell, folder, errors=None):
 
 
 def plot_sweep(plt, cell, well, folder):
-    """C(f) at 0.55 V of the state with the largest slow share, measured and fitted."""
-    state = slowest_state(cell, well)
+    """C(f) at 0.55 V of the state with the largest charge step, measured and fitted."""
+    state = largest_step(cell, well) or "mean"
     element = cell.wells[well][state]
     line = np.logspace(*measure.SWEEP_DECADES, 201)
     figure, axis = plt.subplots(figsize=(8, 5))
@@ -375,20 +376,17 @@ def plot_sweep(plt, cell, well, folder):
                       color=colour, lw=1)
         axis.axhline(float(element.capacitance(figures.TOP, temp)) * 1e15, color=colour,
                      ls="--", lw=0.8)
-        axis.axhline(float(slow_limit(element, figures.TOP, temp)) * 1e15, color=colour,
-                     ls=(0, (1.5, 1.5)), lw=0.8)
-        step = step_frequency(element, figures.TOP, temp)
-        if step is not None:
-            axis.axvline(step, color=colour, ls="-.", lw=0.8)
+        if element.nodes is not None:
+            for pole in poles(element, figures.TOP, temp):
+                axis.axvline(pole, color=colour, ls="-.", lw=0.8)
     axis.axvline(measure.JUDGED_MAX, color="black", lw=1.2,
                  label=f"{hertz(measure.JUDGED_MAX)}, top of the judged band")
 
     # legend entries for the line styles shared by every temperature
     axis.plot([], [], "-", color="gray", lw=1, label="fitted capacitance_at")
-    axis.plot([], [], "--", color="gray", lw=0.8, label="fast limit")
-    axis.plot([], [], ls=(0, (1.5, 1.5)), color="gray", lw=0.8, label="slow limit")
-    if step_frequency(element, figures.TOP, SHARE_TEMP) is not None:
-        axis.plot([], [], "-.", color="gray", lw=0.8, label="step frequency GS / (2 pi CS)")
+    axis.plot([], [], "--", color="gray", lw=0.8, label="fast parts, without internal nodes")
+    if element.nodes is not None:
+        axis.plot([], [], "-.", color="gray", lw=0.8, label="poles of the internal nodes")
     shown = "state mean" if state == "mean" else f"state {state}"
     axis.set(xlabel="frequency (Hz)", ylabel="C(f) = Im(Y) / (2 pi f) (fF)",
              title=f"{cell.name} {well}-well, {shown}, {figures.TOP:g} V FBB on both wells")
@@ -537,7 +535,7 @@ def render(cells_data, results, checks, listed, plots_folder, gate):
                       f"Worst {value:.3f} at {where}, {len(ratios)} points.", "", "```"]
             lines += histogram(ratios)
             lines += ["```", ""]
-    lines += slow_lines(cells_data, results)
+    lines += node_lines(cells_data, results)
     lines += [
         "## Research figures",
         "",
@@ -603,10 +601,11 @@ def render(cells_data, results, checks, listed, plots_folder, gate):
         "I-V curve of each well (log magnitude, filled where the current is forward and open "
         "where it is reverse) and its C-V curve at -40, 25 and 125 C, with the measured points "
         "and the state mean of the fitted elements, the C(f) curve of each well, and the "
-        "held-out error histograms of each cell. The C(f) plot shows the state of the Slow "
-        "charge table at 0.55 V on both wells and -40, 25 and 125 C: the measured sweep up to "
-        "10 GHz, the fitted element's C(f), its fast and slow limits as dashed lines, its step "
-        "frequency, and the top of the judged band at 1 GHz.",
+        "held-out error histograms of each cell. The C(f) plot shows the state of the Internal "
+        "nodes table (the state mean where the well has no internal nodes) at 0.55 V on both "
+        "wells and -40, 25 and 125 C: the measured sweep up to 10 GHz, the fitted element's "
+        "C(f), the capacitance of its fast parts as dashed lines, the poles of its internal "
+        "nodes, and the top of the judged band at 1 GHz.",
         "",
         "| file | contents |",
         "|---|---|",
@@ -615,44 +614,47 @@ def render(cells_data, results, checks, listed, plots_folder, gate):
         for well in sorted(cell.wells):
             lines.append(f"| {cell.name}_{well}well.png | I-V and C-V, {well}-well |")
         for well in sorted(cell.wells):
-            state = results[cell.name]["slow"][well]["state"]
-            shown = "state mean" if state == "mean" else f"state {state}"
+            state = results[cell.name]["nodes"][well]["state"]
+            shown = "state mean" if state is None else f"state {state}"
             lines.append(f"| {cell.name}_{well}well_cf.png | C(f), {well}-well, {shown} |")
         lines.append(f"| {cell.name}_histogram.png | held-out error: current, capacitance and "
                      f"C(f) alone |")
     return "\n".join(lines) + "\n"
 
 
-def slow_lines(cells_data, results):
-    """The Slow charge section: each well's slowest state and the judged band."""
-    temps = " | ".join(f"step at {temp:g} C" for temp in FIT_TEMPS)
+def node_lines(cells_data, results):
+    """The Internal nodes section: each well's largest charge step and the judged band."""
     lines = [
-        "## Slow charge",
+        "## Internal nodes",
         "",
-        "In some input states an internal node is weakly driven, and its charge follows the "
-        "well only through a subthreshold channel. The fitted element holds that charge as a "
-        "slow branch, a capacitance CS reached through a conductance GS. A charge difference "
-        "over 2 ns ramps sees almost none of it. An AC sweep sees all of it well below the "
-        "step frequency GS / (2 pi CS) and none of it well above.",
+        "In some input states a stack node is left floating or weakly driven, and its charge "
+        "follows the well only through subthreshold channels, its junctions and GIDL. The "
+        "fitted element holds these nodes as a node block: each node with the device law's "
+        "junction, the fitted channels to its neighbours and rails, and its linear "
+        "capacitances. A charge difference over 2 ns ramps sees little of their charge. An AC "
+        "sweep sees all of it well below the block's poles and none of it well above.",
         "",
-        "The table gives, for each well, the state whose branch holds the largest share "
-        "CS / C of the fast capacitance at 0.55 V and 25 C (the state mean where no state has "
-        "a branch) and its step frequency at 0.55 V. The held-out columns are the worst over "
-        "every element of the well, for the charge differences and for C(f) separately.",
+        f"The table gives, for each well, the number of states with internal nodes and the "
+        f"state whose nodes hold the largest charge step C({hertz(STEP_FREQUENCIES[0])}) - "
+        f"C({hertz(STEP_FREQUENCIES[1])}) of its element, in absolute value, at "
+        f"{NODE_FBB:g} V and {NODE_TEMP:g} C, with the block's poles at that point. The "
+        f"held-out columns are the worst of that state's element, for the charge differences "
+        f"and for C(f) separately.",
         "",
-        f"| cell | well | state | CS / C at 0.55 V, 25 C | {temps} | held-out charge "
-        f"difference | held-out C(f) |",
-        "|---|---|---|---|" + "---|" * len(FIT_TEMPS) + "---|---|",
+        f"| cell | well | states with internal nodes | largest step | "
+        f"C({hertz(STEP_FREQUENCIES[0])}) - C({hertz(STEP_FREQUENCIES[1])}) | poles | "
+        f"held-out charge difference | held-out C(f) |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for cell in cells_data:
-        for well, entry in results[cell.name]["slow"].items():
-            if entry["state"] == "mean":
-                state, share = "mean", "no branch"
-            else:
-                state, share = entry["state"], f"{100 * entry['share']:.1f}%"
-            steps = " | ".join("none" if entry["steps"][temp] is None
-                               else hertz(entry["steps"][temp]) for temp in FIT_TEMPS)
-            lines.append(f"| {short(cell.name)} | {well}-well | {state} | {share} | {steps} | "
+        for well, entry in results[cell.name]["nodes"].items():
+            if entry["state"] is None:
+                lines.append(f"| {short(cell.name)} | {well}-well | {entry['states']} | none | "
+                             f"| | | |")
+                continue
+            shown = ", ".join(hertz(pole) for pole in entry["poles"])
+            lines.append(f"| {short(cell.name)} | {well}-well | {entry['states']} | "
+                         f"{entry['state']} | {entry['step'] * 1e15:.3f} fF | {shown} | "
                          f"{entry['charge']:.2f} | {entry['sweep']:.2f} |")
 
     case = ROLLOFF
@@ -700,31 +702,40 @@ def check_rows(checks):
                 f"{inner['fbb']:g} V | {amps(inner['measured'])} | {amps(inner['predicted'])} | "
                 f"{100 * inner['difference']:+.2f}% | {100 * inner['limit']:g}% |")
     slow = checks["slow_circuit"]
-    rows.append(f"| slow charge difference over {slow['ramp'] * 1e6:g} us ramps against AC at "
-                f"{hertz(slow['frequency'])}, where the slow branch keeps up | "
+    rows.append(f"| charge difference over {slow['ramp'] * 1e6:g} us ramps against AC at "
+                f"{hertz(slow['frequency'])}, where the weakly driven stack node keeps up | "
                 f"{short(slow['cell'])} {slow['well']}-well, state {slow['state']}, "
                 f"{slow['temp']:g} C, {slow['fbb']:g} V | {slow['charge'] * 1e15:.3f} fF | "
                 f"{slow['ac'] * 1e15:.3f} fF | {100 * slow['difference']:+.2f}% | "
                 f"{100 * slow['limit']:g}% |")
-    branch = checks["slow_element"]
-    rows.append(f"| slow branch of build/wells/plain/, C = Im(Y) / (2 pi f) of the model against "
-                f"ngspice AC of the branch as the island netlist writes it, at its step "
-                f"frequency | "
-                f"{short(branch['cell'])} {branch['well']}-well, state {branch['state']}, "
-                f"{branch['temp']:g} C, {branch['fbb']:g} V, {hertz(branch['frequency'])} | "
-                f"{branch['model'] * 1e15:.3f} fF | {branch['ngspice'] * 1e15:.3f} fF | "
-                f"{100 * branch['difference']:+.2f}% | {100 * branch['limit']:g}% |")
+    block = checks["element"]
+    shown = ", ".join(hertz(point["frequency"]) for point in block["points"])
+    rows.append(f"| node block of build/wells/plain/, C = Im(Y) / (2 pi f) of the model against "
+                f"ngspice AC of the block written out as diodes, EKV and GIDL B sources and "
+                f"capacitors, at its poles ({shown}), worst shown. DC levels within "
+                f"{abs(block['dc_difference']) * 1e6:.1f} uV (limit {block['dc_limit'] * 1e3:g} "
+                f"mV) | {short(block['cell'])} {block['well']}-well, state {block['state']}, "
+                f"{block['temp']:g} C, {block['fbb']:g} V, {hertz(block['frequency'])} | "
+                f"{block['model'] * 1e15:.3f} fF | {block['ngspice'] * 1e15:.3f} fF | "
+                f"{100 * block['difference']:+.2f}% | {100 * block['limit']:g}% |")
+    pole = checks["pole"]
+    rows.append(f"| frequency where the element's C(f) is halfway through its step, against "
+                f"the pole of its one internal node by hand, G / (2 pi C) from the junction law, "
+                f"channel and GIDL derivatives over junction, ground and well capacitance | "
+                f"{short(pole['cell'])} {pole['well']}-well, state {pole['state']}, "
+                f"{pole['temp']:g} C, {pole['fbb']:g} V | {hertz(pole['halfway'])} | "
+                f"{hertz(pole['hand'])} | {100 * pole['difference']:+.2f}% | "
+                f"{100 * pole['limit']:g}% |")
     return rows
 
 
 def trend_notes(cells_data, results):
     """The state mean of every well beside the thesis, and the sense of each trend."""
     lines = ["| well (state mean) | sign change at 25 C (V) | sign change, -40 to 125 C | "
-             "growth at 25 C | -40 to 125 C at 0.55 V | C growth at 25 C, fast | "
-             "C growth at 25 C, slow |",
-             "|---|---|---|---|---|---|---|",
+             "growth at 25 C | -40 to 125 C at 0.55 V | C growth at 25 C, fast |",
+             "|---|---|---|---|---|---|",
              "| thesis, reference gate | about 0.1 V | lower when hotter | 6 decades | "
-             "+7 decades | up to about 60% | up to about 60% |"]
+             "+7 decades | up to about 60% |"]
     for cell in cells_data:
         for well, table in results[cell.name]["figures"].items():
             mean = table["mean"]
@@ -737,10 +748,9 @@ def trend_notes(cells_data, results):
                 moves = (f"{figures.describe_crossings(cold)} to "
                          f"{figures.describe_crossings(hot)}")
             at_25 = figures.describe_crossings(mean["crossings"][25.0])
-            slow = slow_growth(cell.wells[well]["mean"], SHARE_TEMP)
             lines.append(f"| {short(cell.name)} {well}-well | {at_25} | {moves} | "
                          f"{mean['growth'][0]:.2f} decades | {mean['span']:+.2f} decades | "
-                         f"{100 * mean['cap_growth'][SHARE_TEMP]:.1f}% | {100 * slow:.1f}% |")
+                         f"{100 * mean['cap_growth'][NODE_TEMP]:.1f}% |")
     lines += [
         "",
         "A sign change marked (up) moves up with temperature, the opposite of the thesis. A "
@@ -748,10 +758,8 @@ def trend_notes(cells_data, results):
         "thesis reports a rise. Both follow from the fixed 1e-14 A junction current of the "
         "plain view, under which the forward current falls as temperature rises.",
         "",
-        "The fast capacitance growth is that of the capacitance a 2 ns charge difference sees. "
-        "The slow one is that of the low-frequency limit, with every slow branch charged "
-        "(for the state mean, the mean of its states' limits). The thesis gives one "
-        "capacitance growth, which is set beside both.",
+        "The capacitance growth is that of the element's fast parts, without its internal "
+        "nodes.",
         "",
     ]
     return lines
@@ -773,7 +781,7 @@ def build(models=cells.MODELS, build_folder=cells.BUILD, only=None):
         errors = held_errors(cell)
         worst_of = {well: well_worst(errors, well) for well in cell.wells}
         results[cell.name] = {"figures": table, "halving": moves, "errors": errors,
-                              "worst": worst_of, "slow": slow_summary(cell, errors)}
+                              "worst": worst_of, "nodes": node_summary(cell, errors)}
     return cells_data, results
 
 

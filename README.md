@@ -45,24 +45,34 @@ Each cell is placed in a testbench with its own sources on VPWR, VGND, VPB, VNB 
 
 Decks set `gmin=1e-15`, `abstol=1e-15` and `reltol=1e-5`, because ngspice's default gmin puts about 1.8 pA on every reverse-biased junction. The capacitance is taken by charge difference. The well is ramped up and down by 10 mV across the same 4 ns window, and C = (Q_up - Q_down) / (2 dV), so that the conduction charge cancels. At 0 V the window runs from 0 to 10 mV rather than from -5 to +5 mV, because the kit's body charge steps at zero bias (on the buf_8 n-well at 25 C, 9.44 fF just below and 8.15 fF just above) and a centred window would average the two sides. Every capacitance point also carries an AC sweep from the same DC operating point, C(f) = Im(Y) / (2 pi f), written to `build/wells/plain/CELL.sweep.csv` beside the points file. A sweep at 0 V runs at 5 mV, the centre of the charge difference's window, because an AC analysis at exactly 0 V falls on the reverse side of the same step. One ngspice session per cell and temperature loads the models once and loops over states and points. Sessions run in a pool of `nproc` workers, single-threaded, each in its own folder under `build/wells/plain/runs/`.
 
-Each well and input state gets one element, built from ngspice's own parts between the well node and its rail:
+Each well and input state gets one element between the well node and its rail:
 
 | part | parameters | role |
 |---|---|---|
 | main diode | IS, N, RS, EG, XTI, TT | the forward junctions on driven nodes and their series resistance |
 | second diode | IS2, N2, RS2, EG2, XTI2, CJO, VJ, M, FC, CTA, TPB | the depletion charge behind its own resistance |
-| stack path | IF, NF, EAF, ID, ND, NU, EAD, ISJ, NJ, EGJ, XTIJ | the junctions on a floating node of a transistor stack |
+| internal nodes | one node per internal stack node, with its junctions, channels, GIDL and linear capacitances | the junctions on floating and weakly driven stack nodes, at DC and at every rate |
 | capacitor | C0, TC0 | the bias-free capacitance |
-| slow branch | CS, VJS, MS, TCS, TPS, GS1, EAS1, GS2, EAS2, NS, TNS | the charge of weakly driven and floating nodes, which follows the well only through a subthreshold channel |
 | leakage | IR, EA, VR | I_r = IR (1 - V / VR), opposite to the forward current |
 
-IS, IS2 and ISJ follow SPICE's diode law with TNOM at 25 C. CJO and VJ follow the linear law (tlevc=1), C0 a linear coefficient, and IR, IF and ID an Arrhenius law. The terminal capacitance is TT g1 / (1 + RS g1)^2 + Cj(Vj2) / (1 + RS2 g2)^2 + C0, where g1 and g2 are the two junction conductances. The second diode lets the well capacitance roll off where the conduction grows, which the plain view shows at -40 C and 0 C above 0.45 V, without forcing the RS that the current needs. On the plain view EG and EA are fitting parameters and may be negative, because the junction current falls with temperature.
+IS and IS2 follow SPICE's diode law with TNOM at 25 C. CJO and VJ follow the linear law (tlevc=1), C0 a linear coefficient, and IR an Arrhenius law. The fast part's terminal capacitance is TT g1 / (1 + RS g1)^2 + Cj(Vj2) / (1 + RS2 g2)^2 + C0, where g1 and g2 are the two junction conductances. The second diode lets the well capacitance roll off where the conduction grows, which the plain view shows at -40 C and 0 C above 0.45 V, without forcing the RS that the current needs. On the plain view EG and EA are fitting parameters and may be negative, because the junction current falls with temperature.
 
-The stack path has a node of its own. In the well's coordinates, with u the node's distance from the well's rail and V the FBB, the off transistors on the rail's side feed it with IF exp(V / (NF V_T)) (1 - exp(-u / V_T)), which grows as the body effect lowers their threshold, those on the far side drain it with ID exp((V / ND - u / NU) / V_T), and its junctions conduct ISJ (exp((V - u) / (NJ V_T)) - 1) into the well. The node settles where the three balance, and the element finds it by halving the bracket from 0 to 2 V twelve times and then taking Newton steps inside it. The feed and drain are DC controlled currents with no charge on them, so ngspice runs the path as two B sources and a `D` element, and `tests/test_stack_ngspice.py` holds ngspice's node voltage and junction current to the element's own solution. A state with no floating node has no stack path.
+### Internal nodes
 
-### Slow charge
+A stack node is internal in a state when no path of conducting transistors ties it to a rail or to a driven output, or when the stack passes it only at its weak level (a PMOS passing a 0, an NMOS passing a 1). `nodes.internal_nodes` applies this rule from the netlist and the input vector, and the junction split and the element use the same rule (case X6 of `doc/design_review.rst`). Such a node's level is set by leakage, and its charge follows the well only as fast as that leakage allows, so a 2 ns ramp sees part of it and the AC sweep shows the rest. On nor3_4's n-well in state 111 at 85 C, C(f) falls from 9.90 fF below 300 Hz to 7.29 fF above 20 kHz at 0.005 V, and at 0.5 V dips and comes back, because its two stack nodes give steps of opposite sign. The element therefore carries the nodes themselves, joined as the cell joins them.
 
-Where a stack passes the level that its type passes weakly (a PMOS passing a 0, an NMOS passing a 1), or leaves a node floating, the node's junction charge follows the well only as fast as a subthreshold channel or a leakage path lets it. A 2 ns ramp sees the fast part alone. On nor3_4's n-well in state 100 at 125 C and 0.55 V the sweep gives 9.80 fF at 1 Hz and 7.25 fF above a step near 5 MHz, and the step moves to about 300 Hz at -40 C. The switch-level evaluation `nodes.slow_nodes` finds these nodes from the netlist and the input vector, and the element of such a state carries a slow branch: a depletion charge on a node of its own (CJO = CS (1 + TCS dT), VJ = VJS - TPS dT, M = MS, FC = 0.5), reached from the well through GS = GS1 A(EAS1) + GS2 A(EAS2) exp(V / (NS V_T (1 + TNS dT))), with A an Arrhenius factor about 25 C. The first term holds the nearly flat conductance seen cold, and the second the channel whose threshold the FBB lowers. No current flows through the branch at DC, so its small-signal admittance is j w C GS / (GS + j w C). `Element.capacitance(fbb, temp)` stays the fast value, `Element.capacitance_at(fbb, temp, frequency)` gives C(f) with both diodes behind their series resistances and the branch, and a charge difference is compared with the fast value plus the branch's share over the two ramps. A branch whose charge stays below 0.05 fF at every fit point is dropped and named in the build file. ngspice runs the branch as a DC controlled current and a `D` element with charge only, and the report holds ngspice's AC analysis of that netlist to `SlowBranch.admittance` at the step frequency within 2%.
+The node block works in mirrored volts: u is a node's distance from the well's own rail (u = 1.8 V - v on the n-well, u = v on the p-well) and the well sits at its FBB V, so both wells share one form.
+
+| part | law | source |
+|---|---|---|
+| junctions of a node | SPICE's diode law per junction (IS 1e-14 A and N 1.2556 for the pfet, 1.2928 for the nfet, the same at every temperature), times their count; the depletion charge per metre of width on both sides of zero bias, times their width, with the kit's step at zero spread over 10 uV | `models/devices.json`, measured once per device type by `scripts/device_laws.py` on `decks/device_laws.sp` |
+| channel of a device group (parallel devices with one gate between the same two nodes) | I = IS_T (F((VP - ua + V) / V_T) - F((VP - ub + V) / V_T)), F(x) = ln(1 + e^(x/2))^2, VP = (g - V - VTO_T - GAMMA (sqrt(PHI - V) - sqrt(PHI)) + SIGMA abs(ub - ua)) / NSUB, with an Arrhenius law on ISP (EAI) and a linear one on VTO (TCV) | fitted per state and group to BSIM4's current, gm, gds and gmbs at every DC fit point |
+| GIDL of every device end on a node | BSIM4's form, W AG x exp(-BG / x) vdb^3 / (CG + vdb^3) with x = vdg - EGIDL, one AG per device width because the kit bins it by width; zero on the nfet | `models/devices.json` |
+| charges | a linear capacitance from each node to AC ground and to the well, and one between two internal nodes that a channel joins | fitted to the charge difference and the sweep |
+
+The DC solution is a Newton iteration on the node block that starts every node at the well's FBB and limits each node's step to 0.1 V, so a node that settles a whole FBB away needs a few tens of steps and no exponential sees more than one step's change. It fails after 200 steps. C(f) comes from the node equations linearised at the DC solution, one small complex solve per point. A charge difference sees each mode of those equations as a charge behind its own time constant, counted with the share of a triangle ramp that it keeps up with, which falls as r^2 / 3 for a mode slower than the ramp.
+
+`Element.current(fbb, temp)` is the fast part and the node block's junction and GIDL current, `Element.capacitance(fbb, temp)` the fast part's capacitance, `Element.ramp_capacitance(fbb, temp, ramp)` what a charge difference sees, and `Element.capacitance_at(fbb, temp, frequency)` C(f). A model file of the format before the internal nodes (with a stack path or slow branch) is refused with a message that asks for a new fit.
 
 The state mean, for island work, is the average of the state elements, each at 1 / states. A single element fitted to the mean of the states' capacitances missed on nor3_4's n-well (1.35 of the allowance at 0 C and 0.55 V, case B14 of `doc/design_review.rst`), because the mean of curves that roll off at different currents is not the curve of one element.
 
@@ -73,21 +83,21 @@ The pin current of a well is the sum of its transistors' junction currents and a
 | sum | junctions | fitted by |
 |---|---|---|
 | forward | on a node driven to the well's own rail level (VPWR for the n-well, VGND for the p-well) | both diodes |
-| reverse | on a node driven to the other level | the leakage branch, with the remainder |
-| internal | on a node that no path of conducting transistors ties to a rail or an output | the stack path, with the node's voltage |
+| reverse | on a node driven strongly to the other level | the leakage branch, with the remainder less the node block's GIDL |
+| internal | on an internal node | the node block, whose junctions and channels set the node |
 
-The class of a node is set once per state from the netlist and the input vector, never from a voltage, because a driven output sags at high current (buf_8's X sits 33 mV below VPWR at -40 C and 0.55 V). `build/wells/plain/CELL.csv` holds the direct sum (forward and reverse), the reverse sum, the internal sum and the mean voltage of the internal nodes of each well at every fit point, and the raw per-transistor values stay in `junctions.csv` in each run folder. Held-out points record the pin current only, which is all that is judged.
+For every device group with an end on an internal node, the deck also records BSIM4's `id`, `gm`, `gds`, `gmbs`, `igidl` and `igisl` (igidl belongs to the netlist drain, igisl to the netlist source), and the measurement writes the group's channel current, gm, gds, gmbs, the GIDL at each end and both ends' voltages to `build/wells/plain/CELL.groups.csv`. The class of a node is set once per state from the netlist and the input vector, never from a voltage, because a driven output sags at high current (buf_8's X sits 33 mV below VPWR at -40 C and 0.55 V). Held-out points record the pin current only, which is all that is judged.
 
 ### Fit
 
-Each part is fitted to its own sum at the three fit temperatures, with residuals relative to the sum down to a resolution of 1e-15 A, so that a part of a few pA is not left free under the class bound's 1 pA floor: the stack path to the internal sum and its node's distance from the rail (to 5 mV), the leakage branch to the reverse sum and the remainder, and the diodes to the forward sum together with the terminal capacitance, whose residuals are scaled by the capacitance bound, because RS enters both. The whole element is then judged on the pin current. Every stage takes steps scaled by the Jacobian and ends when its tolerance (1e-10, relative) is met. A stage that reaches 100000 evaluations first is unsettled, never a result. The fit is built so that its optimum is unique.
+Each channel is fitted first, to its group's current, gm, gds and gmbs at every DC fit point, with residuals relative to each value (5% per unit) down to floors of 1e-22 A and 1e-21 S, because a cold node is set by currents of 1e-20 A. Three threshold starts are tried and the lowest cost is kept. The junction and GIDL laws come from the device table, so the node block's DC solution and its share of the pin current follow without further fitting. The leakage branch is fitted to the reverse sum and the remainder, less the block's GIDL, and the diodes to the forward sum together with the terminal capacitance, whose residuals are scaled by the capacitance bound, because RS enters both. The whole element is then judged on the pin current. Every stage takes steps scaled by the Jacobian and ends when its tolerance (1e-10, relative) is met. A stage that reaches 100000 evaluations first (20000 for a channel) is unsettled, never a result.
 
 - The grading coefficient M is held at 0.98. Left free, it ran to its upper bound in every element, where M and VJ trade along a valley towards an exponential law.
-- Weak anchors hold the parameters that trade against each other along valleys (CJO against C0 and their temperature coefficients, RS2 against IS2, the tied copy's IS2 at a tenth of IS, FC, TT, the second diode's own temperature law, the stack junction's EGJ and XTIJ, and the activation energies EAF and EAD of the stack path's feed and drain, which trade against each other when the internal sum at -40 C lies below the resolution). A parameter one anchor scale away costs as much as a point 0.03 of its allowance off.
-- The capacitance parameters start from three points, each start is carried through the joint stage, and the lowest cost is kept. A start whose stages do not meet their tolerance is dropped and named in the build file, and the role is unsettled only when every start is.
-- Once the role is chosen, the capacitance parameters that carry no current and the slow branch are fitted to the charge difference and the sweep up to 1 GHz together, with every residual scaled by the capacitance bound. The sweep stays out of the role's own stages, where its forty-odd points per bias would outweigh the currents through RS. The branch starts from the sweep: its charge is the drop from 1 Hz to 1 GHz, and its conductance 2 pi f C where half the drop is left. A branch conductance that ends on the upper end of its range is unsettled.
+- Weak anchors hold the parameters that trade against each other along valleys (CJO against C0 and their temperature coefficients, RS2 against IS2, the tied copy's IS2 at a tenth of IS, FC, TT and the second diode's own temperature law). A parameter one anchor scale away costs as much as a point 0.03 of its allowance off.
+- The capacitance parameters start from three points, each start is carried through the joint stage, and the lowest cost is kept. A start whose stages do not meet their tolerance is dropped and named in the build file, and the role is unsettled only when every start is. These stages hold the node block's capacitances at their starts.
+- Once the role is chosen, the fast part's capacitance parameters and the node block's capacitances are fitted to the charge difference and the sweep up to 1 GHz together, with every residual scaled by the capacitance bound. The sweep stays out of the role's own stages, where its forty-odd points per bias would outweigh the currents through RS.
 
-The fit tries the second diode in three roles, simplest first: tied to the main diode's N, EG and XTI, with its own law, and as a conduction path of its own. It takes the first role whose whole element has a worst normalised error on the fit points of 0.8 or less, because the freer roles follow the three fit temperatures but stray between them. A score within 0.01 of 0.8, or two lowest scores within 0.01 of each other, would be decided the other way on a host whose numeric kernels differ, so the element is left unsettled. A freer role whose fit does not meet its tolerance is dropped, and the tied role must settle. `build/wells/plain/CELL.json` records the role, the scores and the dropped roles of every element.
+The fit tries the second diode in three roles, simplest first: tied to the main diode's N, EG and XTI, with its own law, and as a conduction path of its own. It takes the first role whose whole element has a worst normalised error on the fit points of 0.8 or less, because the freer roles follow the three fit temperatures but stray between them. A score within 0.01 of 0.8, or two lowest scores within 0.01 of each other, would be decided the other way on a host whose numeric kernels differ. Where the roles involved give elements that agree within 0.01 of the allowance at every fit point (current, charge difference and sweep), they are one element and the simpler role is kept (case B22); otherwise the element is left unsettled. A freer role whose fit does not meet its tolerance is dropped, and the tied role must settle. `build/wells/plain/CELL.json` records the role, the scores, the dropped roles, each channel's worst fit error per quantity and each node's worst distance from its measured voltage.
 
 | class | bound at every held-out point |
 |---|---|
@@ -100,7 +110,7 @@ A well passes only when every state's element settles and every element and the 
 
 numpy's vector kernels and OpenBLAS's kernels differ between processors, so a rebuild does not give the same parameter digits. It must give the same model. `make check` rebuilds the CI sample (below) and `gatebiasnet compare` evaluates the rebuilt and the committed element of every well and state at every fit and held-out point. It fails when a current or capacitance moved by more than 0.05 of its allowance, or when a well passes in one and not in the other, and it names the cell, well, state and point. `tests/test_fit_kernels.py` fits both wells of buf_8 in state 0 under the default kernels and under numpy's baseline kernels with OpenBLAS on its Sandybridge core and four threads, and holds the two within 0.01 of the allowance.
 
-Two elements with a slow branch were also fitted again from the measurements of the `make` run that wrote `models/` under numpy's baseline kernels with OpenBLAS on its Sandybridge core and four threads (NPY_DISABLE_CPU_FEATURES="X86_V4 X86_V3", OPENBLAS_CORETYPE=Sandybridge and OPENBLAS_NUM_THREADS=4), in a one-off run: nor3_4's n-well in state 100 and nand2_1's p-well in state 10. `compare.differences` found no change above 1e-4 of the allowance at any fit or held-out point, current, charge difference or sweep. The other elements were not refitted that way in this release.
+Elements with internal nodes have not been fitted again under numpy's baseline kernels in this release. `make check` compares the sample's rebuilt elements, nor3_4's and mux2i_2's internal nodes among them, with the committed ones on the CI host.
 
 ### The CI sample
 
@@ -109,57 +119,51 @@ Two elements with a slow branch were also fitted again from the measurements of 
 | cell | why it is in the sample |
 |---|---|
 | buf_8 | the cell of the swapped-wells fault, with both wells passing |
-| nor3_4 | floating PMOS-stack nodes in its n-well, the first stack path |
-| mux2i_2 | stacks and slow branches in both wells, and the fewest input states of the four cells with them; both its wells miss with the slow branch, so the sample checks that a rebuild misses them too |
+| nor3_4 | internal PMOS-stack nodes in its n-well, one or two per state, both floating and weakly driven |
+| mux2i_2 | internal nodes in both wells, and the fewest input states of the cells with them; its n-well misses, so the sample checks that a rebuild misses it too |
 
 For a sample cell, CI compares the rebuilt models with the committed ones at every fit and held-out point, the signoff bench judges the rebuilt model, and the report's part of that cell is held to the committed report. For every other cell the signoff bench judges the committed model in `models/wells/plain/` at the held-out points of each corner, which it simulates itself, and `gatebiasnet pending --models` refuses a miss row for a well that is in `models/`. Only `make` checks a miss row's worst error against the fit of a cell outside the sample, and only `make` writes that cell's part of the report.
 
 ## Results
 
-The figures below are the held-out worst errors, as a fraction of the allowance, printed by `gatebiasnet wells` in the run that wrote the committed `models/wells/plain/` with the slow branch, and read from its build files: the current, the charge difference and C(f) up to 1 GHz. A well whose worst figure is over 0.95, or one of whose states does not settle, is left out of `models/` and stands in `signoff/pending` with its error, state and point.
+The figures below are the held-out worst errors, as a fraction of the allowance, printed by `gatebiasnet fit` in the run that wrote the committed `models/wells/plain/` with internal nodes, from the measurements of this release, and read from its build files: the current, the charge difference and C(f) up to 1 GHz. A well whose worst figure is over 0.95, or one of whose states does not settle, is left out of `models/` and stands in `signoff/pending` with its error, state and point.
 
-| cell | well | current | charge difference | C(f) | status |
-|---|---|---|---|---|---|
-| buf_8 | n-well | 0.41 | 0.40 | 0.42 | in `models/` |
-| buf_8 | p-well | 0.19 | 0.13 | 0.15 | in `models/` |
-| nor3_4 | n-well | 0.51 | 1.47 | 4.33 | listed |
-| nor3_4 | p-well | 0.37 | 0.43 | 0.45 | in `models/` |
-| inv_1 | n-well | 0.08 | 0.15 | 0.16 | in `models/` |
-| inv_1 | p-well | 0.06 | 0.05 | 0.05 | in `models/` |
-| nand2_1 | n-well | 0.14 | 0.24 | 0.26 | in `models/` |
-| nand2_1 | p-well | 0.17 | 0.55 | 1.45 | listed |
-| nor2_1 | n-well | 0.25 | 0.96 | 2.41 | listed |
-| nor2_1 | p-well | 0.09 | 0.23 | 0.25 | in `models/` |
-| a2bb2o_1 | n-well | 0.20 | 0.85 | 0.95 | listed: 10 of 16 states do not settle |
-| a2bb2o_1 | p-well | 0.17 | 0.78 | 0.88 | in `models/` |
-| mux2i_2 | n-well | 0.31 | 0.81 | 1.49 | listed: 3 of 8 states do not settle |
-| mux2i_2 | p-well | 0.24 | 0.62 | 1.02 | listed |
-| fa_1 | n-well | 0.31 | 1.67 | 2.01 | listed: 2 of 8 states do not settle |
-| fa_1 | p-well | 0.29 | 1.07 | 1.59 | listed |
-| o311ai_1 | n-well | 2.12 | 0.94 | 2.21 | listed: 11 of 32 states do not settle |
-| o311ai_1 | p-well | 0.38 | 1.50 | 3.85 | listed |
+| cell | well | current | charge difference | C(f) | states with internal nodes | status |
+|---|---|---|---|---|---|---|
+| buf_8 | n-well | 0.41 | 0.40 | 0.42 | 0 of 2 | in `models/` |
+| buf_8 | p-well | 0.19 | 0.13 | 0.15 | 0 of 2 | in `models/` |
+| nor3_4 | n-well | 0.75 | 0.97 | 1.06 | 6 of 8 | listed |
+| nor3_4 | p-well | 0.37 | 0.43 | 0.45 | 0 of 8 | in `models/` |
+| inv_1 | n-well | 0.08 | 0.15 | 0.16 | 0 of 2 | in `models/` |
+| inv_1 | p-well | 0.06 | 0.05 | 0.05 | 0 of 2 | in `models/` |
+| nand2_1 | n-well | 0.14 | 0.24 | 0.26 | 0 of 4 | in `models/` |
+| nand2_1 | p-well | 0.35 | 0.19 | 0.44 | 2 of 4 | in `models/` |
+| nor2_1 | n-well | 0.37 | 0.21 | 0.36 | 2 of 4 | in `models/` |
+| nor2_1 | p-well | 0.09 | 0.23 | 0.25 | 0 of 4 | in `models/` |
+| a2bb2o_1 | n-well | 1.73 | 3.30 | 3.30 | 10 of 16 | listed: 3 of 16 states do not settle |
+| a2bb2o_1 | p-well | 0.17 | 0.68 | 0.82 | 7 of 16 | in `models/` |
+| mux2i_2 | n-well | 0.31 | 1.31 | 1.39 | 6 of 8 | listed: 1 of 8 states does not settle |
+| mux2i_2 | p-well | 0.24 | 0.42 | 0.62 | 6 of 8 | in `models/` |
+| fa_1 | n-well | 0.33 | 2.01 | 2.10 | 6 of 8 | listed |
+| fa_1 | p-well | 0.29 | 1.21 | 1.21 | 6 of 8 | listed |
+| o311ai_1 | n-well | 0.39 | 3.03 | 3.02 | 18 of 32 | listed: 1 of 32 states does not settle |
+| o311ai_1 | p-well | 0.39 | 0.40 | 0.68 | 18 of 32 | in `models/` |
 
-Eight wells pass. Judged on C(f), every well with a floating stack node misses: the charge of such a node does not follow one step (nor3_4's n-well in state 111 at 125 C and 0.55 V dips from 9.62 fF at 1 kHz to 9.36 fF near 400 kHz and climbs back to 9.48 fF, case B31 of `doc/design_review.rst`), and the slow branch, a single step, cannot follow it. That takes out nor3_4's and nor2_1's n-wells and nand2_1's p-well, which passed on the charge difference alone, and the p-wells of mux2i_2 and o311ai_1. States whose nodes are only weakly driven fit well (nand2_1's p-well in state 10 holds 0.21 on C(f)), though nor3_4's state 100 reaches 1.12 near its step at 85 C. The misses of the first cell release stand as well: o311ai_1's stack path for two floating nodes in series (case B21) and the undecided role choice on a2bb2o_1's n-well (case B22).
+Twelve wells pass, six of them of the six specified cells (buf_8's two and the p-wells of nor3_4, a2bb2o_1, mux2i_2 and o311ai_1), against four with the slow branch. With the stack's nodes in the element, C(f) of a floating or weakly driven node follows the measurement, steps of opposite sign included: nor3_4's state 111 holds 0.42 at the held-out points (4.33 with the slow branch), and nor2_1's n-well and the p-wells of nand2_1, mux2i_2 and o311ai_1 now stand in `models/`. Every well that still misses does so at 0 C, the held-out temperature between -40 and 25 C, on the fast part's capacitance at or near 0.55 V (case B20 of `doc/design_review.rst`): the measured capacitance at 0.55 V is not monotonic in temperature (nor3_4's n-well in state 011 reads 10.22, 10.79 and 11.38 fF at -40, 0 and 25 C, mux2i_2's in state 101 8.46, 7.71 and 8.35 fF), and the element's roll-off behind RS2 does not follow it between the fit temperatures. The role choice stays undecided on a few states whose tied roles give elements that differ (case B35).
 
-The island trees whose loads need a withdrawn well are kept and listed as not run, and tree15 to tree25 repeat their sizes, resistances, biases and temperatures with buf_8 and inv_1, the two cells whose wells both pass.
+The island trees whose loads need a withdrawn well or an element with internal nodes are kept and listed as not run, and tree15 to tree25 repeat their sizes, resistances, biases and temperatures with buf_8 and inv_1, whose wells both pass and have no internal nodes.
 
 ### Run time
 
-`gatebiasnet wells` prints what each cell cost, as measured with `getrusage` over itself and every ngspice process and fit worker it waited for, and `make cost` runs `make` around it. These are the figures of the run that wrote `models/`, on this host with 8 cores, shared with test runs for part of it.
+`gatebiasnet wells` prints what each cell cost, as measured with `getrusage` over itself and every ngspice process and fit worker it waited for, and `make cost` runs `make` around it. The committed models were written by a measurement of every cell and `gatebiasnet fit`, which print no such line, so the table holds the cells that this release also ran through `gatebiasnet wells`, on this host with 8 cores shared with other fits.
 
 | cell | state-temperature runs | measuring (s of one core) | fitting (s of one core) | s of one core per state and temperature |
 |---|---|---|---|---|
-| buf_8 | 10 | 80 | 42 | 12.21 |
-| nor3_4 | 40 | 202 | 684 | 22.16 |
-| inv_1 | 10 | 56 | 75 | 13.04 |
-| nand2_1 | 20 | 73 | 114 | 9.35 |
-| nor2_1 | 20 | 55 | 140 | 9.77 |
-| a2bb2o_1 | 80 | 235 | 1269 | 18.81 |
-| mux2i_2 | 40 | 180 | 1328 | 37.70 |
-| fa_1 | 40 | 190 | 1548 | 43.43 |
-| o311ai_1 | 160 | 368 | 4024 | 27.45 |
+| inv_1 | 10 | 51 | 59 | 10.98 |
+| nand2_1 | 20 | 93 | 130 | 11.15 |
+| nor2_1 | 20 | 78 | 191 | 13.42 |
 
-Every cell is over the specification's budget of 4 s of one core per input state and temperature, so the budget stands in `signoff/pending` (case B19). Each ngspice session loads the kit's models in about 7 s, and the fit, which now also fits the capacitance and the slow branch to the sweep, takes the rest.
+The cells with more internal nodes cost more in the fit: `gatebiasnet fit` took 13 s of wall time on buf_8, 155 s on nor2_1, 182 s on nor3_4, 232 s on mux2i_2, 253 s on a2bb2o_1, 664 s on fa_1 and about 30 minutes on o311ai_1 (64 elements), with 8 workers. Every cell is over the specification's budget of 4 s of one core per input state and temperature, so the budget stands in `signoff/pending` (case B19). Each ngspice session loads the kit's models in about 7 s, and the fit, with finite-difference Jacobians in every channel and capacitance stage, takes the rest.
 
 ## The well-load report
 
@@ -169,13 +173,16 @@ The research figures are the sign-change bias of each state at the five temperat
 
 The report also sets the thesis's reference gate beside its Table 4.1 (section 4.2.2): the mean of nand2_1 and nor2_1 over their eight input states at 0.5 V FBB and 25 C, per well current and capacitance, with the mean cell area from the kit's Liberty file, and scaled to a 1 mm2 circuit. The report command simulates that one point of both cells in its own ngspice session, so it does not depend on which cells a run has characterised. The thesis's gate runs at 1.2 V in a 90 nm process and sky130's at 1.8 V, and the plain view's fixed junction current makes sky130's well currents about a thousand times larger, so none of it is a pass mark.
 
-The report command also runs three cross-checks, which the tests run too:
+The report command also runs these cross-checks, which the tests run too:
 
 | check | point | limit |
 |---|---|---|
 | charge-difference capacitance against AC, C = Im(Y) / (2 pi f) | buf_8 n-well, state 0, -40 C, 0.55 V | 2% |
 | forward current against the forward-biased junctions x 1e-14 A x exp(V / (NJS V_T)), NJS from the kit's model bin | buf_8 both wells, state 1, 25 C, 0.55 V | 5% |
 | internal junction sum against the junctions on the floating stack nodes x 1e-14 A x exp(V_node / (NJS V_T)), each at its node's own forward voltage | nor3_4 n-well, state 101, 125 C, 0.55 V | 5% |
+| charge difference over 2 us ramps against AC at 1 kHz, where the stack nodes keep up | nor3_4 n-well, state 010, 125 C, 0.55 V | 2% |
+| the node block's C(f) against ngspice's AC analysis of a netlist of the block (`decks/node_block_ac.sp`: each channel a B source with the EKV expression written out, each junction group a `D` element with its charge at the DC point, GIDL a B source), at each pole frequency, and the DC node levels | nor3_4 n-well, state 111, 85 C, 0.005 V, from the rebuild | 2%, 1 mV |
+| a one-node state's pole by hand, its conductance over its capacitance, against the frequency where the element's C(f) is halfway through its step | the first one-node state of nor3_4's rebuild, 25 C, 0.55 V | 5% |
 
 `make check` writes the part of the report that covers the CI sample again into `build/reports/`, from the rebuilt measurements, and holds the same part of the committed report to it: every line outside the sections, table rows and plots of the other cells. Its text must match, and each number must lie within two units of its last printed digit or 1% of its value, whichever is larger.
 
@@ -192,7 +199,7 @@ gatebiasnet island tree.json
 
 ### The netlist
 
-Each load's element becomes ngspice's own parts between the load node and its rail: the main diode (IS, N, RS, TT) and the second diode (IS2, N2, RS2, CJO, VJ, M, FC) as `D` elements, C0 as a capacitor, the leakage branch as a resistor VR / IR beside a current source IR, and each stack path as a `D` element from its own node with two B sources for the feed and the drain. The n-well element has its anode on VPWR and its cathode on the load node, and the p-well element its anode on the load node and its cathode on VGND. Every temperature law is evaluated at the tree's temperature in Python, and each model is written with TNOM equal to that temperature, so ngspice scales nothing. No B source carries a charge. A load's slow branch is not written yet, in either simulator, so both run the fast element alone (`Netlist.slow_left_out` names the loads), and it stands in `signoff/pending` with the transistor-level islands. A fitted RS below 1 uohm is written as 0, because its conductance would swamp the matrix (nor2_1's p-well in state 01 fits 3.5e-36 ohm). The run is 15 times the largest Elmore time constant of the tree, with the loads' fast capacitance at the generator's FBB and no conduction, and no step is longer than 1/200 of it. ngspice runs with `gmin=1e-15 abstol=1e-15 vntol=1e-7 chgtol=1e-16 reltol=1e-5 method=trap`, and its closing `op` gives the operating point at the final FBB.
+Each load's element becomes ngspice's own parts between the load node and its rail: the main diode (IS, N, RS, TT) and the second diode (IS2, N2, RS2, CJO, VJ, M, FC) as `D` elements, C0 as a capacitor, and the leakage branch as a resistor VR / IR beside a current source IR. The n-well element has its anode on VPWR and its cathode on the load node, and the p-well element its anode on the load node and its cathode on VGND. Every temperature law is evaluated at the tree's temperature in Python, and each model is written with TNOM equal to that temperature, so ngspice scales nothing. The island does not carry internal nodes yet, in either simulator: a load whose element has them is refused by name (`tree.ModelWithdrawn`), and its tree stays listed in `signoff/pending` with the transistor-level islands. A fitted RS below 1 uohm is written as 0, because its conductance would swamp the matrix (nor2_1's p-well in state 01 fits 3.5e-36 ohm). The run is 15 times the largest Elmore time constant of the tree, with the loads' fast capacitance at the generator's FBB and no conduction, and no step is longer than 1/200 of it. ngspice runs with `gmin=1e-15 abstol=1e-15 vntol=1e-7 chgtol=1e-16 reltol=1e-5 method=trap`, and its closing `op` gives the operating point at the final FBB.
 
 ### The own solver
 
@@ -201,7 +208,6 @@ Each load's element becomes ngspice's own parts between the load node and its ra
 | part | method |
 |---|---|
 | junctions | ngspice's diode equations, with its reverse branch below -3 N V_T and gmin across every junction; Newton with SPICE's companion stamps (G in the matrix, I(v) - G v on the right-hand side) and SPICE's `pnjlim` on every junction |
-| stack feed and drain | the B sources' currents, stamped with their slopes in the well and node voltages |
 | integration | trapezoidal on charge, backward Euler on the first step after each breakpoint (time zero and the end of the ramp) |
 | convergence | every node moves by less than 1e-6 relative plus 1 uV, and every junction current agrees with its linear prediction within 1e-6 relative plus 1e-15 A |
 | step size | SPICE's truncation test on every charge, with the tolerances written to ngspice (trtol 7) |
@@ -209,7 +215,7 @@ Each load's element becomes ngspice's own parts between the load node and its ra
 
 The island current is the current that each generator delivers into its net, summed from what the net passes to VGND and VPWR. The difference across R_th would lose it in rounding at 10 ohm. The settling time of a node is the last time it leaves the band of 1% of its final FBB around its final value, by linear interpolation between stored points. The final value is the operating point at the final FBB, and a run whose last point lies more than 0.1 mV from it is an error.
 
-The loop gain rho of a net is the spectral radius of the iteration that a solver without the junctions' companion conductance would run, found by power iteration at the final operating point. For loads that share one resistance R to the generator it is R sum(G) v / (N V_T). A stack node closes a loop of its own through its junction, whose only other conductances are the feed's and the drain's slopes, so one load can set rho whatever R_th is. Ten nor3_4 loads in state 101 alone give 10.9 behind 10 ohm at 0.25 V and 25 C, while buf_8, inv_1, nand2_1 (10) and nor2_1 (01) on the same tree give 2.6e-4.
+The loop gain rho of a net is the spectral radius of the iteration that a solver without the junctions' companion conductance would run, found by power iteration at the final operating point. For loads that share one resistance R to the generator it is R sum(G) v / (N V_T). With the one-node stack path of the earlier element, a stack node closed a loop of its own through its junction, so one load could set rho whatever R_th was (ten nor3_4 loads in state 101 alone gave 10.9 behind 10 ohm at 0.25 V and 25 C, case B27).
 
 ### Agreement with ngspice
 
@@ -221,7 +227,7 @@ The loop gain rho of a net is the spectral radius of the iteration that a solver
 
 Both simulators' stored points are interpolated onto the output times. The island current at the end of the run is the mean of the last two stored points in both, because the trapezoidal rule leaves an alternating error on the current of a stiff node after its voltage has settled (about 13% of a 1.2 nA island current on tree04, in both simulators).
 
-The fixed tree set is in `tests/cases/island/`, written by `tests/cases/make_island_trees.py` with `gatebiasnet tree`. The figures below are from one `gatebiasnet island tests/cases/island/*.json` run on this host, each figure as a fraction of its bound. The stack mix holds buf_8 (0), nor3_4 (101), nand2_1 (10), nor2_1 (01) and inv_1 (1), the other stack mix buf_8 (1), nor3_4 (011), nand2_1 (00), nor2_1 (11) and inv_1 (0), and the mix without stacks buf_8 (0), inv_1 (1), nand2_1 (01), nor2_1 (00) and nor3_4 (100).
+The fixed tree set is in `tests/cases/island/`, written by `tests/cases/make_island_trees.py` with `gatebiasnet tree`. The figures below are from one `gatebiasnet island tests/cases/island/*.json` run on this host, made with the cell release's models, when every load's well stood in `models/`, each figure as a fraction of its bound. The trees whose loads now need an element with internal nodes, or a well that is not in `models/`, are listed in `signoff/pending` and not run by the island bench until the island carries internal nodes. The first mix holds buf_8 (0), nor3_4 (101), nand2_1 (10), nor2_1 (01) and inv_1 (1), the second buf_8 (1), nor3_4 (011), nand2_1 (00), nor2_1 (11) and inv_1 (0), and the third buf_8 (0), inv_1 (1), nand2_1 (01), nor2_1 (00) and nor3_4 (100).
 
 | tree | loads | R_th | FBB | temperature | loads' mix | rho | slowest settling, own / ngspice | voltage | settling | current |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -246,7 +252,7 @@ tree09 puts the first 100 loads on one well square and the other 100 on ten, beh
 
 ## Sign-off
 
-`signoff run signoff/wells.toml` re-simulates the held-out points of each corner (-40, 0, 25, 85 and 125 C), with their AC sweeps, from the netlist and header that signoff supplies, with the same deck templates, and `benches/wells.py` prints `current_excess` and `capacitance_excess` per cell for the wells that passed. The capacitance figure is the worst over the charge difference and C(f) up to 1 GHz, and `run.log` gives the worst of each alone. The spec rows hold both at 1 or less. A cell of the CI sample is judged on the model that `make check` has just rebuilt, and every other cell on its committed model in `models/wells/plain/`. A cell whose wells all miss (mux2i_2, fa_1 and o311ai_1 in this release) has no bench, and its wells stand in `signoff/pending`. The bench writes the worst point and a text histogram of the normalised errors to `run.log` in its folder under `build/signoff/wells/`. Another model file can be given as the bench's second argument.
+`signoff run signoff/wells.toml` re-simulates the held-out points of each corner (-40, 0, 25, 85 and 125 C), with their AC sweeps, from the netlist and header that signoff supplies, with the same deck templates, and `benches/wells.py` prints `current_excess` and `capacitance_excess` per cell for the wells that passed. The capacitance figure is the worst over the charge difference and C(f) up to 1 GHz, and `run.log` gives the worst of each alone. The spec rows hold both at 1 or less. A cell of the CI sample is judged on the model that `make check` has just rebuilt, and every other cell on its committed model in `models/wells/plain/`. A cell whose wells all miss (fa_1 in this release) has no bench, and its wells stand in `signoff/pending`. The bench writes the worst point and a text histogram of the normalised errors to `run.log` in its folder under `build/signoff/wells/`. Another model file can be given as the bench's second argument.
 
 The locked limits hold the class bounds as four spec rows on the bench `wells_bounds` (`benches/wells_bounds.py`). It prints `current_bound_pct`, `current_floor_pa`, `capacitance_bound_pct` and `capacitance_floor_af` from the constants in `src/gatebiasnet/wells/model.py` that every cell bench judges with, and it runs whether or not a cell has a model. The locked rows hold them at 5, 1, 5 and 50.
 

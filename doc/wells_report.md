@@ -17,9 +17,13 @@ The kit's plain netlists carry no junction areas or perimeters (ad, as, pd and p
 | buf_8 | p-well | 211 uA | 2.56 uA | 40.1 nA |
 | inv_1 | n-well | 25.8 uA | 376 nA | 5.26 nA |
 | inv_1 | p-well | 19.2 uA | 233 nA | 3.64 nA |
+| mux2i_2 | p-well | 113 uA | 1.91 uA | 30.8 nA |
 | nand2_1 | n-well | 52.7 uA | 869 nA | 12.3 nA |
+| nand2_1 | p-well | 22.8 uA | 346 nA | 5.54 nA |
+| nor2_1 | n-well | 27.1 uA | 547 nA | 7.96 nA |
 | nor2_1 | p-well | 41.1 uA | 541 nA | 8.5 nA |
 | nor3_4 | p-well | 254 uA | 3.48 uA | 54.6 nA |
+| o311ai_1 | p-well | 69.8 uA | 1.16 uA | 18.6 nA |
 
 The extracted view, which carries Magic's junction geometry and gives the physical trend, is not characterised yet, so no two-view figure is given here.
 
@@ -29,24 +33,24 @@ The report covers every well in models/wells/plain/. A well that misses its clas
 
 | cell | well | states | held-out current | held-out capacitance |
 |---|---|---|---|---|
-| a2bb2o_1 | p-well | 16 and the mean | 0.17 | 0.88 |
+| a2bb2o_1 | p-well | 16 and the mean | 0.17 | 0.82 |
 | buf_8 | n-well | 2 and the mean | 0.41 | 0.42 |
 | buf_8 | p-well | 2 and the mean | 0.19 | 0.15 |
 | inv_1 | n-well | 2 and the mean | 0.08 | 0.16 |
 | inv_1 | p-well | 2 and the mean | 0.06 | 0.05 |
+| mux2i_2 | p-well | 8 and the mean | 0.24 | 0.62 |
 | nand2_1 | n-well | 4 and the mean | 0.14 | 0.26 |
+| nand2_1 | p-well | 4 and the mean | 0.35 | 0.44 |
+| nor2_1 | n-well | 4 and the mean | 0.37 | 0.36 |
 | nor2_1 | p-well | 4 and the mean | 0.09 | 0.25 |
 | nor3_4 | p-well | 8 and the mean | 0.37 | 0.45 |
-| a2bb2o_1 | n-well | left out, listed in signoff/pending | worst 0.95 | |
-| fa_1 | n-well | left out, listed in signoff/pending | worst 2.01 | |
-| fa_1 | p-well | left out, listed in signoff/pending | worst 1.59 | |
-| mux2i_2 | n-well | left out, listed in signoff/pending | worst 1.49 | |
-| mux2i_2 | p-well | left out, listed in signoff/pending | worst 1.02 | |
-| nand2_1 | p-well | left out, listed in signoff/pending | worst 1.45 | |
-| nor2_1 | n-well | left out, listed in signoff/pending | worst 2.41 | |
-| nor3_4 | n-well | left out, listed in signoff/pending | worst 4.33 | |
-| o311ai_1 | n-well | left out, listed in signoff/pending | worst 2.21 | |
-| o311ai_1 | p-well | left out, listed in signoff/pending | worst 3.85 | |
+| o311ai_1 | p-well | 32 and the mean | 0.39 | 0.68 |
+| a2bb2o_1 | n-well | left out, listed in signoff/pending | worst 3.30 | |
+| fa_1 | n-well | left out, listed in signoff/pending | worst 2.10 | |
+| fa_1 | p-well | left out, listed in signoff/pending | worst 1.21 | |
+| mux2i_2 | n-well | left out, listed in signoff/pending | worst 1.39 | |
+| nor3_4 | n-well | left out, listed in signoff/pending | worst 1.06 | |
+| o311ai_1 | n-well | left out, listed in signoff/pending | worst 3.03 | |
 
 ## Held-out error
 
@@ -59,8 +63,8 @@ The capacitance class holds the charge differences and the AC sweep, C(f) = Im(Y
 Worst 0.171 at p-well, state 0001, 0 C, FBB n=0.55 p=0.55 V, 2822 points.
 
 ```
-    0.0-0.1  2803 ##################################################
-    0.1-0.2    19 #
+    0.0-0.1  2808 ##################################################
+    0.1-0.2    14 #
     0.2-0.3     0 
     0.3-0.4     0 
     0.4-0.5     0 
@@ -74,36 +78,36 @@ Worst 0.171 at p-well, state 0001, 0 C, FBB n=0.55 p=0.55 V, 2822 points.
 
 ### a2bb2o_1, capacitance
 
-Worst 0.879 at p-well, state 0000, -40 C, FBB n=0.525 p=0.525 V, 794.3 Hz, 69598 points.
+Worst 0.816 at p-well, state 0000, -40 C, FBB n=0.525 p=0.525 V, 1.259 Hz, 69598 points.
 
 ```
-    0.0-0.1 55713 ##################################################
-    0.1-0.2  9887 #########
-    0.2-0.3  2056 ##
-    0.3-0.4  1052 #
-    0.4-0.5   527 #
-    0.5-0.6   255 #
-    0.6-0.7    16 #
-    0.7-0.8    86 #
-    0.8-0.9     6 #
+    0.0-0.1 61725 ##################################################
+    0.1-0.2  6721 ######
+    0.2-0.3   462 #
+    0.3-0.4   380 #
+    0.4-0.5   192 #
+    0.5-0.6    72 #
+    0.6-0.7    27 #
+    0.7-0.8     6 #
+    0.8-0.9    13 #
     0.9-1.0     0 
       > 1.0     0 
 ```
 
 ### a2bb2o_1, C(f) alone
 
-Worst 0.879 at p-well, state 0000, -40 C, FBB n=0.525 p=0.525 V, 794.3 Hz, 68085 points.
+Worst 0.816 at p-well, state 0000, -40 C, FBB n=0.525 p=0.525 V, 1.259 Hz, 68085 points.
 
 ```
-    0.0-0.1 54499 ##################################################
-    0.1-0.2  9628 #########
-    0.2-0.3  2033 ##
-    0.3-0.4  1043 #
-    0.4-0.5   523 #
-    0.5-0.6   254 #
-    0.6-0.7    14 #
-    0.7-0.8    85 #
-    0.8-0.9     6 #
+    0.0-0.1 60439 ##################################################
+    0.1-0.2  6518 ######
+    0.2-0.3   453 #
+    0.3-0.4   370 #
+    0.4-0.5   189 #
+    0.5-0.6    71 #
+    0.6-0.7    26 #
+    0.7-0.8     6 #
+    0.8-0.9    13 #
     0.9-1.0     0 
       > 1.0     0 
 ```
@@ -216,15 +220,69 @@ Worst 0.160 at n-well, state 1, 125 C, FBB n=0.55 p=0 V, 1.995e+05 Hz, 24030 poi
       > 1.0     0 
 ```
 
-### nand2_1, current
+### mux2i_2, current
 
-Worst 0.139 at n-well, state 11, -40 C, FBB n=0.0125 p=0.0125 V, 830 points.
+Worst 0.243 at p-well, state 010, -40 C, FBB n=0.5125 p=0.5125 V, 1494 points.
 
 ```
-    0.0-0.1   823 #################################################
-    0.1-0.2     7 #
-    0.2-0.3     0 
+    0.0-0.1  1452 #################################################
+    0.1-0.2    34 ##
+    0.2-0.3     8 #
     0.3-0.4     0 
+    0.4-0.5     0 
+    0.5-0.6     0 
+    0.6-0.7     0 
+    0.7-0.8     0 
+    0.8-0.9     0 
+    0.9-1.0     0 
+      > 1.0     0 
+```
+
+### mux2i_2, capacitance
+
+Worst 0.617 at p-well, state 101, -40 C, FBB n=0.525 p=0.525 V, 3162 Hz, 36846 points.
+
+```
+    0.0-0.1 31296 ##################################################
+    0.1-0.2  4776 ########
+    0.2-0.3   480 #
+    0.3-0.4   226 #
+    0.4-0.5    33 #
+    0.5-0.6    21 #
+    0.6-0.7    14 #
+    0.7-0.8     0 
+    0.8-0.9     0 
+    0.9-1.0     0 
+      > 1.0     0 
+```
+
+### mux2i_2, C(f) alone
+
+Worst 0.617 at p-well, state 101, -40 C, FBB n=0.525 p=0.525 V, 3162 Hz, 36045 points.
+
+```
+    0.0-0.1 30637 ##################################################
+    0.1-0.2  4653 ########
+    0.2-0.3   467 #
+    0.3-0.4   221 #
+    0.4-0.5    32 #
+    0.5-0.6    21 #
+    0.6-0.7    14 #
+    0.7-0.8     0 
+    0.8-0.9     0 
+    0.9-1.0     0 
+      > 1.0     0 
+```
+
+### nand2_1, current
+
+Worst 0.355 at p-well, state 00, 125 C, FBB n=0 p=0.55 V, 1660 points.
+
+```
+    0.0-0.1  1647 ##################################################
+    0.1-0.2     9 #
+    0.2-0.3     1 #
+    0.3-0.4     3 #
     0.4-0.5     0 
     0.5-0.6     0 
     0.6-0.7     0 
@@ -236,14 +294,14 @@ Worst 0.139 at n-well, state 11, -40 C, FBB n=0.0125 p=0.0125 V, 830 points.
 
 ### nand2_1, capacitance
 
-Worst 0.261 at n-well, state 10, 125 C, FBB n=0.55 p=0 V, 1.995 Hz, 20470 points.
+Worst 0.440 at p-well, state 00, 85 C, FBB n=0.075 p=0.075 V, 1.259 Hz, 40940 points.
 
 ```
-    0.0-0.1 16353 ##################################################
-    0.1-0.2  3589 ###########
-    0.2-0.3   528 ##
-    0.3-0.4     0 
-    0.4-0.5     0 
+    0.0-0.1 36289 ##################################################
+    0.1-0.2  4090 ######
+    0.2-0.3   542 #
+    0.3-0.4     2 #
+    0.4-0.5    17 #
     0.5-0.6     0 
     0.6-0.7     0 
     0.7-0.8     0 
@@ -254,14 +312,14 @@ Worst 0.261 at n-well, state 10, 125 C, FBB n=0.55 p=0 V, 1.995 Hz, 20470 points
 
 ### nand2_1, C(f) alone
 
-Worst 0.261 at n-well, state 10, 125 C, FBB n=0.55 p=0 V, 1.995 Hz, 20025 points.
+Worst 0.440 at p-well, state 00, 85 C, FBB n=0.075 p=0.075 V, 1.259 Hz, 40050 points.
 
 ```
-    0.0-0.1 16012 ##################################################
-    0.1-0.2  3500 ###########
-    0.2-0.3   513 ##
-    0.3-0.4     0 
-    0.4-0.5     0 
+    0.0-0.1 35509 ##################################################
+    0.1-0.2  3995 ######
+    0.2-0.3   527 #
+    0.3-0.4     2 #
+    0.4-0.5    17 #
     0.5-0.6     0 
     0.6-0.7     0 
     0.7-0.8     0 
@@ -272,13 +330,13 @@ Worst 0.261 at n-well, state 10, 125 C, FBB n=0.55 p=0 V, 1.995 Hz, 20025 points
 
 ### nor2_1, current
 
-Worst 0.095 at p-well, state 00, 125 C, FBB n=0.2875 p=0.2875 V, 830 points.
+Worst 0.369 at n-well, state 11, 125 C, FBB n=0.3625 p=0.3625 V, 1660 points.
 
 ```
-    0.0-0.1   830 #################################################
-    0.1-0.2     0 
-    0.2-0.3     0 
-    0.3-0.4     0 
+    0.0-0.1  1634 ##################################################
+    0.1-0.2    14 #
+    0.2-0.3     8 #
+    0.3-0.4     4 #
     0.4-0.5     0 
     0.5-0.6     0 
     0.6-0.7     0 
@@ -290,13 +348,13 @@ Worst 0.095 at p-well, state 00, 125 C, FBB n=0.2875 p=0.2875 V, 830 points.
 
 ### nor2_1, capacitance
 
-Worst 0.250 at p-well, state 10, -40 C, FBB n=0.525 p=0.525 V, 1.259 Hz, 20470 points.
+Worst 0.365 at n-well, state 11, 125 C, FBB n=0.025 p=0.025 V, 5.012e+04 Hz, 40940 points.
 
 ```
-    0.0-0.1 20052 ##################################################
-    0.1-0.2   326 #
-    0.2-0.3    92 #
-    0.3-0.4     0 
+    0.0-0.1 38722 ##################################################
+    0.1-0.2  1997 ###
+    0.2-0.3   219 #
+    0.3-0.4     2 #
     0.4-0.5     0 
     0.5-0.6     0 
     0.6-0.7     0 
@@ -308,13 +366,13 @@ Worst 0.250 at p-well, state 10, -40 C, FBB n=0.525 p=0.525 V, 1.259 Hz, 20470 p
 
 ### nor2_1, C(f) alone
 
-Worst 0.250 at p-well, state 10, -40 C, FBB n=0.525 p=0.525 V, 1.259 Hz, 20025 points.
+Worst 0.365 at n-well, state 11, 125 C, FBB n=0.025 p=0.025 V, 5.012e+04 Hz, 40050 points.
 
 ```
-    0.0-0.1 19620 ##################################################
-    0.1-0.2   315 #
-    0.2-0.3    90 #
-    0.3-0.4     0 
+    0.0-0.1 37880 ##################################################
+    0.1-0.2  1953 ###
+    0.2-0.3   215 #
+    0.3-0.4     2 #
     0.4-0.5     0 
     0.5-0.6     0 
     0.6-0.7     0 
@@ -378,22 +436,80 @@ Worst 0.455 at p-well, state 100, -40 C, FBB n=0.525 p=0.525 V, 1.259 Hz, 36045 
       > 1.0     0 
 ```
 
-## Slow charge
+### o311ai_1, current
 
-In some input states an internal node is weakly driven, and its charge follows the well only through a subthreshold channel. The fitted element holds that charge as a slow branch, a capacitance CS reached through a conductance GS. A charge difference over 2 ns ramps sees almost none of it. An AC sweep sees all of it well below the step frequency GS / (2 pi CS) and none of it well above.
+Worst 0.391 at p-well, state 00010, 125 C, FBB n=0 p=0.55 V, 5478 points.
 
-The table gives, for each well, the state whose branch holds the largest share CS / C of the fast capacitance at 0.55 V and 25 C (the state mean where no state has a branch) and its step frequency at 0.55 V. The held-out columns are the worst over every element of the well, for the charge differences and for C(f) separately.
+```
+    0.0-0.1  5351 ##################################################
+    0.1-0.2    98 #
+    0.2-0.3    18 #
+    0.3-0.4    11 #
+    0.4-0.5     0 
+    0.5-0.6     0 
+    0.6-0.7     0 
+    0.7-0.8     0 
+    0.8-0.9     0 
+    0.9-1.0     0 
+      > 1.0     0 
+```
 
-| cell | well | state | CS / C at 0.55 V, 25 C | step at -40 C | step at 25 C | step at 125 C | held-out charge difference | held-out C(f) |
-|---|---|---|---|---|---|---|---|---|
-| a2bb2o_1 | p-well | 1001 | 3.2% | 3.67 kHz | 208 kHz | 8.96 MHz | 0.78 | 0.88 |
-| buf_8 | n-well | mean | no branch | none | none | none | 0.40 | 0.42 |
-| buf_8 | p-well | mean | no branch | none | none | none | 0.13 | 0.15 |
-| inv_1 | n-well | mean | no branch | none | none | none | 0.15 | 0.16 |
-| inv_1 | p-well | mean | no branch | none | none | none | 0.05 | 0.05 |
-| nand2_1 | n-well | mean | no branch | none | none | none | 0.24 | 0.26 |
-| nor2_1 | p-well | mean | no branch | none | none | none | 0.23 | 0.25 |
-| nor3_4 | p-well | mean | no branch | none | none | none | 0.43 | 0.45 |
+### o311ai_1, capacitance
+
+Worst 0.678 at p-well, state 00100, -40 C, FBB n=0.525 p=0.525 V, 1.259 Hz, 135102 points.
+
+```
+    0.0-0.1 109168 ##################################################
+    0.1-0.2 23207 ###########
+    0.2-0.3  1612 #
+    0.3-0.4   820 #
+    0.4-0.5   218 #
+    0.5-0.6    41 #
+    0.6-0.7    36 #
+    0.7-0.8     0 
+    0.8-0.9     0 
+    0.9-1.0     0 
+      > 1.0     0 
+```
+
+### o311ai_1, C(f) alone
+
+Worst 0.678 at p-well, state 00100, -40 C, FBB n=0.525 p=0.525 V, 1.259 Hz, 132165 points.
+
+```
+    0.0-0.1 106865 ##################################################
+    0.1-0.2 22639 ###########
+    0.2-0.3  1566 #
+    0.3-0.4   801 #
+    0.4-0.5   217 #
+    0.5-0.6    41 #
+    0.6-0.7    36 #
+    0.7-0.8     0 
+    0.8-0.9     0 
+    0.9-1.0     0 
+      > 1.0     0 
+```
+
+## Internal nodes
+
+In some input states a stack node is left floating or weakly driven, and its charge follows the well only through subthreshold channels, its junctions and GIDL. The fitted element holds these nodes as a node block: each node with the device law's junction, the fitted channels to its neighbours and rails, and its linear capacitances. A charge difference over 2 ns ramps sees little of their charge. An AC sweep sees all of it well below the block's poles and none of it well above.
+
+The table gives, for each well, the number of states with internal nodes and the state whose nodes hold the largest charge step C(1 Hz) - C(1 GHz) of its element, in absolute value, at 0.55 V and 25 C, with the block's poles at that point. The held-out columns are the worst of that state's element, for the charge differences and for C(f) separately.
+
+| cell | well | states with internal nodes | largest step | C(1 Hz) - C(1 GHz) | poles | held-out charge difference | held-out C(f) |
+|---|---|---|---|---|---|---|---|
+| a2bb2o_1 | p-well | 7 | 1001 | 0.096 fF | 169 kHz | 0.37 | 0.47 |
+| buf_8 | n-well | 0 | none | | | | |
+| buf_8 | p-well | 0 | none | | | | |
+| inv_1 | n-well | 0 | none | | | | |
+| inv_1 | p-well | 0 | none | | | | |
+| mux2i_2 | p-well | 6 | 101 | 0.289 fF | 247 kHz | 0.35 | 0.62 |
+| nand2_1 | n-well | 0 | none | | | | |
+| nand2_1 | p-well | 2 | 10 | 0.139 fF | 223 kHz | 0.09 | 0.28 |
+| nor2_1 | n-well | 2 | 10 | 0.331 fF | 14.8 kHz | 0.10 | 0.21 |
+| nor2_1 | p-well | 0 | none | | | | |
+| nor3_4 | p-well | 0 | none | | | | |
+| o311ai_1 | p-well | 18 | 00011 | 0.435 fF | 248 kHz, 1.14 MHz | 0.15 | 0.48 |
 
 C(f) is judged up to 1 GHz, the top of the judged band. Above it, C(f) is measured up to 10 GHz and shown in the plots, and it is not judged. The n-well of buf_8 shows the roll-off. Its sweep rows from the `gatebiasnet wells` run in build/wells/plain/ (state 0, 0.55 V on both wells, 25 C, fit points) give 11.38 fF at 1 kHz and 9.51 fF at 10 GHz.
 
@@ -430,23 +546,23 @@ Growth, temperature span and capacitance growth:
 
 | state | growth at 25 C (decades) | -40 to 125 C at 0.55 V (decades) | C growth -40 C | C growth 25 C | C growth 125 C |
 |---|---|---|---|---|---|
-| 0000 | 7.48 | -3.67 | 30.5% | 43.0% | 41.7% |
+| 0000 | 7.48 | -3.67 | 33.7% | 47.5% | 48.9% |
 | 0001 | 7.59 | -3.59 | 28.5% | 42.9% | 48.0% |
 | 0010 | 7.59 | -3.63 | 22.1% | 46.4% | 50.0% |
 | 0011 | 7.59 | -3.63 | 19.5% | 46.9% | 50.8% |
-| 0100 | 7.56 | -3.66 | 15.9% | 45.2% | 43.1% |
-| 0101 | 7.42 | -3.67 | 14.9% | 45.3% | 47.9% |
+| 0100 | 7.56 | -3.66 | 17.9% | 47.6% | 50.2% |
+| 0101 | 7.42 | -3.67 | 14.7% | 46.5% | 49.6% |
 | 0110 | 7.81 | -3.62 | 8.4% | 48.4% | 52.0% |
 | 0111 | 8.15 | -3.56 | 24.2% | 44.6% | 51.8% |
-| 1000 | 7.56 | -3.66 | 16.0% | 45.2% | 43.1% |
-| 1001 | 7.42 | -3.67 | 14.9% | 45.3% | 47.9% |
+| 1000 | 7.56 | -3.66 | 18.0% | 47.6% | 50.2% |
+| 1001 | 7.42 | -3.67 | 14.7% | 46.5% | 49.6% |
 | 1010 | 7.81 | -3.62 | 8.5% | 48.4% | 52.0% |
 | 1011 | 8.15 | -3.56 | 24.3% | 44.6% | 51.8% |
-| 1100 | 7.56 | -3.68 | 9.8% | 46.0% | 43.9% |
-| 1101 | 7.42 | -3.69 | 8.8% | 48.1% | 49.2% |
+| 1100 | 7.56 | -3.68 | 11.7% | 49.9% | 51.0% |
+| 1101 | 7.42 | -3.69 | 8.2% | 48.9% | 50.5% |
 | 1110 | 7.81 | -3.64 | 2.7% | 51.1% | 52.9% |
 | 1111 | 8.15 | -3.57 | 20.7% | 45.9% | 52.0% |
-| mean | 7.66 | -3.63 | 16.9% | 46.1% | 48.7% |
+| mean | 7.66 | -3.63 | 17.4% | 47.1% | 50.7% |
 
 Halving the grid of a2bb2o_1 moves a sign change by at most 2.75 mV and a decade figure by at most 0.000.
 
@@ -526,6 +642,38 @@ Growth, temperature span and capacitance growth:
 
 Halving the grid of inv_1 moves a sign change by at most 3.70 mV and a decade figure by at most 0.000.
 
+### mux2i_2, p-well
+
+Sign-change bias (V):
+
+| state | -40 C | 0 C | 25 C | 85 C | 125 C |
+|---|---|---|---|---|---|
+| 000 | 0.013 | 0.017 | 0.021 | 0.029 | 0.043 |
+| 001 | 0.010 | 0.014 | 0.018 | 0.024 | 0.034 |
+| 010 | 0.019 | 0.023 | 0.026 | 0.033 | 0.047 |
+| 011 | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V |
+| 100 | 0.002 | 0.002 | 0.002 | 0.003 | 0.007 |
+| 101 | 0.016 | 0.019 | 0.021 | 0.027 | 0.038 |
+| 110 | 0.001 | 0.002 | 0.002 | 0.003 | 0.007 |
+| 111 | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V |
+| mean | 0.007 | 0.009 | 0.010 | 0.013 | 0.020 |
+
+Growth, temperature span and capacitance growth:
+
+| state | growth at 25 C (decades) | -40 to 125 C at 0.55 V (decades) | C growth -40 C | C growth 25 C | C growth 125 C |
+|---|---|---|---|---|---|
+| 000 | 7.19 | -3.66 | 23.0% | 46.7% | 47.4% |
+| 001 | 7.30 | -3.65 | 12.3% | 47.6% | 48.5% |
+| 010 | 7.12 | -3.67 | 18.6% | 44.7% | 46.3% |
+| 011 | 9.33 (from resolution) | -3.54 | 10.1% | 46.8% | 51.9% |
+| 100 | 8.22 | -3.54 | 20.4% | 45.8% | 50.2% |
+| 101 | 7.22 | -3.66 | 11.4% | 45.1% | 47.0% |
+| 110 | 8.33 | -3.45 | 15.2% | 42.3% | 51.5% |
+| 111 | 9.43 (from resolution) | -3.46 | 6.6% | 43.0% | 52.6% |
+| mean | 7.59 | -3.57 | 14.5% | 45.1% | 49.6% |
+
+Halving the grid of mux2i_2 moves a sign change by at most 2.82 mV and a decade figure by at most 0.000.
+
 ### nand2_1, n-well
 
 Sign-change bias (V):
@@ -548,7 +696,51 @@ Growth, temperature span and capacitance growth:
 | 11 | 5.22 | -3.81 | 42.6% | 44.0% | 39.3% |
 | mean | 6.06 | -3.63 | 10.8% | 39.1% | 42.4% |
 
-Halving the grid of nand2_1 moves a sign change by at most 2.40 mV and a decade figure by at most 0.000.
+### nand2_1, p-well
+
+Sign-change bias (V):
+
+| state | -40 C | 0 C | 25 C | 85 C | 125 C |
+|---|---|---|---|---|---|
+| 00 | 0.020 | 0.029 | 0.037 | 0.047 | 0.052 |
+| 01 | 0.008 | 0.010 | 0.011 | 0.016 | 0.031 |
+| 10 | 0.039 | 0.045 | 0.050 | 0.060 | 0.069 |
+| 11 | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V |
+| mean | 0.013 | 0.016 | 0.019 | 0.025 | 0.032 |
+
+Growth, temperature span and capacitance growth:
+
+| state | growth at 25 C (decades) | -40 to 125 C at 0.55 V (decades) | C growth -40 C | C growth 25 C | C growth 125 C |
+|---|---|---|---|---|---|
+| 00 | 6.76 | -3.72 | 40.6% | 43.4% | 43.0% |
+| 01 | 7.59 | -3.61 | 5.5% | 47.1% | 49.8% |
+| 10 | 6.65 | -3.77 | 30.7% | 37.6% | 39.2% |
+| 11 | 8.79 (from resolution) | -3.53 | 3.9% | 48.8% | 53.6% |
+| mean | 7.27 | -3.61 | 17.2% | 45.1% | 47.6% |
+
+Halving the grid of nand2_1 moves a sign change by at most 2.71 mV and a decade figure by at most 0.000.
+
+### nor2_1, n-well
+
+Sign-change bias (V):
+
+| state | -40 C | 0 C | 25 C | 85 C | 125 C |
+|---|---|---|---|---|---|
+| 00 | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V |
+| 01 | 0.095 | 0.111 | 0.120 | 0.143 | 0.158 |
+| 10 | 0.042 | 0.059 | 0.075 | 0.102 | 0.112 |
+| 11 | 0.121 | 0.141 | 0.153 | 0.173 | 0.187 |
+| mean | 0.086 | 0.100 | 0.109 | 0.129 | 0.142 |
+
+Growth, temperature span and capacitance growth:
+
+| state | growth at 25 C (decades) | -40 to 125 C at 0.55 V (decades) | C growth -40 C | C growth 25 C | C growth 125 C |
+|---|---|---|---|---|---|
+| 00 | 8.98 (from resolution) | -3.36 | 15.8% | 24.9% | 44.4% |
+| 01 | 5.69 | -3.47 | 6.1% | 35.2% | 40.4% |
+| 10 | 6.42 | -3.81 | 34.8% | 36.6% | 32.2% |
+| 11 | 5.22 | -3.77 | 54.3% | 47.7% | 38.5% |
+| mean | 5.85 | -3.53 | 26.2% | 35.5% | 39.6% |
 
 ### nor2_1, p-well
 
@@ -572,7 +764,7 @@ Growth, temperature span and capacitance growth:
 | 11 | 8.79 (from resolution) | -3.69 | 1.6% | 52.5% | 53.8% |
 | mean | 7.96 | -3.69 | 14.4% | 49.5% | 51.9% |
 
-Halving the grid of nor2_1 moves a sign change by at most 2.46 mV and a decade figure by at most 0.000.
+Halving the grid of nor2_1 moves a sign change by at most 2.57 mV and a decade figure by at most 0.000.
 
 ### nor3_4, p-well
 
@@ -606,23 +798,107 @@ Growth, temperature span and capacitance growth:
 
 Halving the grid of nor3_4 moves a sign change by at most 1.90 mV and a decade figure by at most 0.000.
 
+### o311ai_1, p-well
+
+Sign-change bias (V):
+
+| state | -40 C | 0 C | 25 C | 85 C | 125 C |
+|---|---|---|---|---|---|
+| 00000 | 0.008 | 0.014 | 0.017 | 0.018 | 0.021 |
+| 00001 | 0.019 | 0.025 | 0.029 | 0.034 | 0.037 |
+| 00010 | 0.008 | 0.015 | 0.023 | 0.029 | 0.032 |
+| 00011 | 0.033 | 0.039 | 0.043 | 0.052 | 0.059 |
+| 00100 | 0.003 | 0.007 | 0.010 | 0.013 | 0.015 |
+| 00101 | 0.010 | 0.013 | 0.013 | 0.016 | 0.018 |
+| 00110 | 0.003 | 0.003 | 0.004 | 0.006 | 0.013 |
+| 00111 | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V |
+| 01000 | 0.003 | 0.007 | 0.010 | 0.013 | 0.015 |
+| 01001 | 0.010 | 0.013 | 0.013 | 0.016 | 0.018 |
+| 01010 | 0.003 | 0.003 | 0.004 | 0.006 | 0.013 |
+| 01011 | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V |
+| 01100 | 0.003 | 0.007 | 0.010 | 0.013 | 0.015 |
+| 01101 | 0.010 | 0.013 | 0.013 | 0.016 | 0.018 |
+| 01110 | 0.003 | 0.003 | 0.004 | 0.006 | 0.013 |
+| 01111 | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V |
+| 10000 | 0.003 | 0.007 | 0.010 | 0.013 | 0.015 |
+| 10001 | 0.010 | 0.013 | 0.013 | 0.016 | 0.018 |
+| 10010 | 0.003 | 0.003 | 0.004 | 0.006 | 0.013 |
+| 10011 | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V |
+| 10100 | 0.003 | 0.007 | 0.010 | 0.013 | 0.015 |
+| 10101 | 0.010 | 0.013 | 0.013 | 0.016 | 0.018 |
+| 10110 | 0.003 | 0.003 | 0.004 | 0.006 | 0.013 |
+| 10111 | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V |
+| 11000 | 0.003 | 0.007 | 0.010 | 0.013 | 0.015 |
+| 11001 | 0.010 | 0.013 | 0.013 | 0.016 | 0.018 |
+| 11010 | 0.003 | 0.003 | 0.004 | 0.006 | 0.013 |
+| 11011 | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V |
+| 11100 | 0.003 | 0.007 | 0.010 | 0.013 | 0.015 |
+| 11101 | 0.010 | 0.013 | 0.013 | 0.016 | 0.018 |
+| 11110 | 0.003 | 0.003 | 0.004 | 0.006 | 0.013 |
+| 11111 | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V | no crossing in 0 to 0.55 V |
+| mean | 0.005 | 0.006 | 0.008 | 0.011 | 0.014 |
+
+Growth, temperature span and capacitance growth:
+
+| state | growth at 25 C (decades) | -40 to 125 C at 0.55 V (decades) | C growth -40 C | C growth 25 C | C growth 125 C |
+|---|---|---|---|---|---|
+| 00000 | 7.18 | -3.72 | 40.9% | 45.6% | 44.5% |
+| 00001 | 6.92 | -3.72 | 36.9% | 42.3% | 42.8% |
+| 00010 | 7.02 | -3.72 | 40.1% | 43.3% | 44.1% |
+| 00011 | 6.76 | -3.77 | 33.6% | 41.9% | 43.8% |
+| 00100 | 7.60 | -3.58 | 18.1% | 45.0% | 47.7% |
+| 00101 | 7.49 | -3.59 | 9.9% | 43.8% | 47.6% |
+| 00110 | 8.06 | -3.50 | 8.8% | 44.3% | 50.5% |
+| 00111 | 9.18 (from resolution) | -3.46 | 20.5% | 43.5% | 52.2% |
+| 01000 | 7.60 | -3.58 | 18.1% | 45.0% | 47.7% |
+| 01001 | 7.49 | -3.59 | 10.0% | 43.8% | 47.6% |
+| 01010 | 8.06 | -3.50 | 8.8% | 44.3% | 50.5% |
+| 01011 | 9.18 (from resolution) | -3.46 | 20.7% | 43.5% | 52.2% |
+| 01100 | 7.60 | -3.63 | 13.1% | 48.6% | 50.3% |
+| 01101 | 7.49 | -3.64 | 5.4% | 47.6% | 49.8% |
+| 01110 | 8.06 | -3.56 | 2.3% | 47.2% | 51.7% |
+| 01111 | 9.18 (from resolution) | -3.52 | 12.1% | 46.8% | 53.2% |
+| 10000 | 7.60 | -3.58 | 18.1% | 45.0% | 47.7% |
+| 10001 | 7.49 | -3.59 | 10.0% | 43.8% | 47.6% |
+| 10010 | 8.06 | -3.50 | 8.8% | 44.3% | 50.5% |
+| 10011 | 9.18 (from resolution) | -3.46 | 20.8% | 43.5% | 52.2% |
+| 10100 | 7.60 | -3.63 | 13.1% | 48.6% | 50.3% |
+| 10101 | 7.49 | -3.64 | 5.4% | 47.6% | 49.8% |
+| 10110 | 8.06 | -3.56 | 2.3% | 47.2% | 51.7% |
+| 10111 | 9.18 (from resolution) | -3.52 | 12.1% | 46.8% | 53.2% |
+| 11000 | 7.60 | -3.63 | 13.1% | 48.6% | 50.3% |
+| 11001 | 7.49 | -3.64 | 5.4% | 47.6% | 49.8% |
+| 11010 | 8.06 | -3.56 | 2.3% | 47.2% | 51.7% |
+| 11011 | 9.18 (from resolution) | -3.52 | 12.3% | 46.8% | 53.2% |
+| 11100 | 7.60 | -3.66 | 9.1% | 49.5% | 50.4% |
+| 11101 | 7.49 | -3.66 | 1.5% | 48.3% | 49.9% |
+| 11110 | 8.07 | -3.59 | -2.4% | 48.4% | 52.1% |
+| 11111 | 9.18 (from resolution) | -3.55 | 6.3% | 48.1% | 53.5% |
+| mean | 7.71 | -3.57 | 12.7% | 45.9% | 50.1% |
+
+Halving the grid of o311ai_1 moves a sign change by at most 2.78 mV and a decade figure by at most 0.000.
+
 ### Against the thesis
 
-| well (state mean) | sign change at 25 C (V) | sign change, -40 to 125 C | growth at 25 C | -40 to 125 C at 0.55 V | C growth at 25 C, fast | C growth at 25 C, slow |
-|---|---|---|---|---|---|---|
-| thesis, reference gate | about 0.1 V | lower when hotter | 6 decades | +7 decades | up to about 60% | up to about 60% |
-| a2bb2o_1 p-well | 0.009 | 0.006 to 0.018 V (up) | 7.66 decades | -3.63 decades | 46.1% | 46.0% |
-| buf_8 n-well | 0.120 | 0.095 to 0.158 V (up) | 5.70 decades | -3.69 decades | 39.4% | 39.4% |
-| buf_8 p-well | 0.011 | 0.008 to 0.031 V (up) | 7.59 decades | -3.72 decades | 48.9% | 48.9% |
-| inv_1 n-well | 0.120 | 0.095 to 0.158 V (up) | 5.70 decades | -3.69 decades | 41.0% | 41.0% |
-| inv_1 p-well | 0.013 | 0.008 to 0.031 V (up) | 7.59 decades | -3.72 decades | 49.0% | 49.0% |
-| nand2_1 n-well | 0.095 | 0.075 to 0.126 V (up) | 6.06 decades | -3.63 decades | 39.1% | 39.1% |
-| nor2_1 p-well | 0.005 | 0.003 to 0.015 V (up) | 7.96 decades | -3.69 decades | 49.5% | 49.5% |
-| nor3_4 p-well | 0.002 | 0.002 to 0.007 V (up) | 8.29 decades | -3.67 decades | 50.2% | 50.2% |
+| well (state mean) | sign change at 25 C (V) | sign change, -40 to 125 C | growth at 25 C | -40 to 125 C at 0.55 V | C growth at 25 C, fast |
+|---|---|---|---|---|---|
+| thesis, reference gate | about 0.1 V | lower when hotter | 6 decades | +7 decades | up to about 60% |
+| a2bb2o_1 p-well | 0.009 | 0.006 to 0.018 V (up) | 7.66 decades | -3.63 decades | 47.1% |
+| buf_8 n-well | 0.120 | 0.095 to 0.158 V (up) | 5.70 decades | -3.69 decades | 39.4% |
+| buf_8 p-well | 0.011 | 0.008 to 0.031 V (up) | 7.59 decades | -3.72 decades | 48.9% |
+| inv_1 n-well | 0.120 | 0.095 to 0.158 V (up) | 5.70 decades | -3.69 decades | 41.0% |
+| inv_1 p-well | 0.013 | 0.008 to 0.031 V (up) | 7.59 decades | -3.72 decades | 49.0% |
+| mux2i_2 p-well | 0.010 | 0.007 to 0.020 V (up) | 7.59 decades | -3.57 decades | 45.1% |
+| nand2_1 n-well | 0.095 | 0.075 to 0.126 V (up) | 6.06 decades | -3.63 decades | 39.1% |
+| nand2_1 p-well | 0.019 | 0.013 to 0.032 V (up) | 7.27 decades | -3.61 decades | 45.1% |
+| nor2_1 n-well | 0.109 | 0.086 to 0.142 V (up) | 5.85 decades | -3.53 decades | 35.5% |
+| nor2_1 p-well | 0.005 | 0.003 to 0.015 V (up) | 7.96 decades | -3.69 decades | 49.5% |
+| nor3_4 p-well | 0.002 | 0.002 to 0.007 V (up) | 8.29 decades | -3.67 decades | 50.2% |
+| o311ai_1 p-well | 0.008 | 0.005 to 0.014 V (up) | 7.71 decades | -3.57 decades | 45.9% |
 
 A sign change marked (up) moves up with temperature, the opposite of the thesis. A negative span means that the current at 0.55 V falls from -40 to 125 C, where the thesis reports a rise. Both follow from the fixed 1e-14 A junction current of the plain view, under which the forward current falls as temperature rises.
 
-The fast capacitance growth is that of the capacitance a 2 ns charge difference sees. The slow one is that of the low-frequency limit, with every slow branch charged (for the state mean, the mean of its states' limits). The thesis gives one capacitance growth, which is set beside both.
+The capacitance growth is that of the element's fast parts, without its internal nodes.
 
 ### Reference gate
 
@@ -638,7 +914,7 @@ The reference gate is the mean of nand2_1 and nor2_1 over their 8 input states a
 
 ## Cross-checks
 
-Six figures are checked against a second calculation at one point each, in the report command and in the tests.
+Seven figures are checked against a second calculation at one point each, in the report command and in the tests.
 
 | check | point | result | second calculation | difference | limit |
 |---|---|---|---|---|---|
@@ -646,12 +922,13 @@ Six figures are checked against a second calculation at one point each, in the r
 | forward current against 19 junctions x 1e-14 A x exp(V / (NJS V_T)), NJS 1.2556 (phighvt_model.32) | buf_8 n-well, state 1, 25 C, 0.55 V | 4.75 uA | 4.82 uA | -1.38% | 5% |
 | forward current against 14 junctions x 1e-14 A x exp(V / (NJS V_T)), NJS 1.2928 (nshort_model.40) | buf_8 p-well, state 1, 25 C, 0.55 V | 2.17 uA | 2.17 uA | -0.15% | 5% |
 | internal junction sum against 16 junctions on floating stack nodes x 1e-14 A x exp(V_node / (NJS V_T)), V_node 0.391, 0.391 V above the well, NJS 1.2556 (phighvt_model.32) | nor3_4 n-well, state 101, 125 C, 0.55 V | 1.41 nA | 1.41 nA | +0.03% | 5% |
-| slow charge difference over 2 us ramps against AC at 1 kHz, where the slow branch keeps up | nor3_4 n-well, state 010, 125 C, 0.55 V | 11.045 fF | 11.067 fF | -0.20% | 2% |
-| slow branch of build/wells/plain/, C = Im(Y) / (2 pi f) of the model against ngspice AC of the branch as the island netlist writes it, at its step frequency | nor3_4 n-well, state 010, 125 C, 0.55 V, 8.76 MHz | 0.737 fF | 0.737 fF | -0.00% | 2% |
+| charge difference over 2 us ramps against AC at 1 kHz, where the weakly driven stack node keeps up | nor3_4 n-well, state 010, 125 C, 0.55 V | 11.045 fF | 11.067 fF | -0.20% | 2% |
+| node block of build/wells/plain/, C = Im(Y) / (2 pi f) of the model against ngspice AC of the block written out as diodes, EKV and GIDL B sources and capacitors, at its poles (1.08 kHz, 1.93 kHz), worst shown. DC levels within 4.6 uV (limit 1 mV) | nor3_4 n-well, state 111, 85 C, 0.005 V, 1.93 kHz | 1.499 fF | 1.499 fF | -0.00% | 2% |
+| frequency where the element's C(f) is halfway through its step, against the pole of its one internal node by hand, G / (2 pi C) from the junction law, channel and GIDL derivatives over junction, ground and well capacitance | nor3_4 n-well, state 010, 25 C, 0.55 V | 14.2 kHz | 14.2 kHz | +0.00% | 5% |
 
 ## Plots
 
-`gatebiasnet report` writes these plots under build/reports/ (not committed): the I-V curve of each well (log magnitude, filled where the current is forward and open where it is reverse) and its C-V curve at -40, 25 and 125 C, with the measured points and the state mean of the fitted elements, the C(f) curve of each well, and the held-out error histograms of each cell. The C(f) plot shows the state of the Slow charge table at 0.55 V on both wells and -40, 25 and 125 C: the measured sweep up to 10 GHz, the fitted element's C(f), its fast and slow limits as dashed lines, its step frequency, and the top of the judged band at 1 GHz.
+`gatebiasnet report` writes these plots under build/reports/ (not committed): the I-V curve of each well (log magnitude, filled where the current is forward and open where it is reverse) and its C-V curve at -40, 25 and 125 C, with the measured points and the state mean of the fitted elements, the C(f) curve of each well, and the held-out error histograms of each cell. The C(f) plot shows the state of the Internal nodes table (the state mean where the well has no internal nodes) at 0.55 V on both wells and -40, 25 and 125 C: the measured sweep up to 10 GHz, the fitted element's C(f), the capacitance of its fast parts as dashed lines, the poles of its internal nodes, and the top of the judged band at 1 GHz.
 
 | file | contents |
 |---|---|
@@ -668,12 +945,22 @@ Six figures are checked against a second calculation at one point each, in the r
 | sky130_fd_sc_hd__inv_1_nwell_cf.png | C(f), n-well, state mean |
 | sky130_fd_sc_hd__inv_1_pwell_cf.png | C(f), p-well, state mean |
 | sky130_fd_sc_hd__inv_1_histogram.png | held-out error: current, capacitance and C(f) alone |
+| sky130_fd_sc_hd__mux2i_2_pwell.png | I-V and C-V, p-well |
+| sky130_fd_sc_hd__mux2i_2_pwell_cf.png | C(f), p-well, state 101 |
+| sky130_fd_sc_hd__mux2i_2_histogram.png | held-out error: current, capacitance and C(f) alone |
 | sky130_fd_sc_hd__nand2_1_nwell.png | I-V and C-V, n-well |
+| sky130_fd_sc_hd__nand2_1_pwell.png | I-V and C-V, p-well |
 | sky130_fd_sc_hd__nand2_1_nwell_cf.png | C(f), n-well, state mean |
+| sky130_fd_sc_hd__nand2_1_pwell_cf.png | C(f), p-well, state 10 |
 | sky130_fd_sc_hd__nand2_1_histogram.png | held-out error: current, capacitance and C(f) alone |
+| sky130_fd_sc_hd__nor2_1_nwell.png | I-V and C-V, n-well |
 | sky130_fd_sc_hd__nor2_1_pwell.png | I-V and C-V, p-well |
+| sky130_fd_sc_hd__nor2_1_nwell_cf.png | C(f), n-well, state 10 |
 | sky130_fd_sc_hd__nor2_1_pwell_cf.png | C(f), p-well, state mean |
 | sky130_fd_sc_hd__nor2_1_histogram.png | held-out error: current, capacitance and C(f) alone |
 | sky130_fd_sc_hd__nor3_4_pwell.png | I-V and C-V, p-well |
 | sky130_fd_sc_hd__nor3_4_pwell_cf.png | C(f), p-well, state mean |
 | sky130_fd_sc_hd__nor3_4_histogram.png | held-out error: current, capacitance and C(f) alone |
+| sky130_fd_sc_hd__o311ai_1_pwell.png | I-V and C-V, p-well |
+| sky130_fd_sc_hd__o311ai_1_pwell_cf.png | C(f), p-well, state 00011 |
+| sky130_fd_sc_hd__o311ai_1_histogram.png | held-out error: current, capacitance and C(f) alone |

@@ -6,11 +6,10 @@ These inputs belong to the tests of this project.
 |---|---|---|
 | `buf_8_state0.csv` | every fit and held-out point of buf_8 in state 0, with the junction sums of the fit points, as `gatebiasnet wells` measured them | `make_buf_8_state0.py`, run after `make` |
 | `buf_8_state0.sweep.csv` | the AC sweeps of buf_8 in state 0 beside `buf_8_state0.csv`, thinned to one frequency per decade (1 Hz to 10 GHz at the fit points, 1.26 Hz to 1.26 GHz at the held-out points) to keep the file near 150 kB | `make_buf_8_state0.py`, run after `make` |
+| `buf_8_state0.groups.csv` | the channel group table beside `buf_8_state0.csv`, with no rows, because buf_8 has no internal node | `make_buf_8_state0.py`, run after `make` |
 | `nor3_4_dc.csv` | the DC points of nor3_4 in states 000 and 011 at equal bias on both wells, with the junction sums of the fit points, as `gatebiasnet wells` measured them | `make_nor3_4_dc.py`, run after `make` |
-| `mux2i_2_state101.csv` | the fit points of mux2i_2 in state 101 as `gatebiasnet wells` measured them, and DC points split by conduction path at 0 and 85 C from two ngspice sessions of the same deck, marked held | `make_mux2i_2_state101.py`, run after `make` |
-| `stack_path.sp` | a deck template that runs one stack path in the n-well and the p-well orientation, with two B sources and a `D` element | fixed text |
 | `buf_8_wells.json` | a cell file with a missed n-well (1.54) and a passing p-well, for the pending check | fixed text |
 | `pending_valid` | a list of unmet figures that the pending check accepts | fixed text |
 | `two_points.out` | ngspice output of one DC and one charge-difference point | fixed text |
 | `tree_small.json` | an island tree of four wires (met1 and met2) and three loads (buf_8, nor3_4 and inv_1) with the sky130hd layer and well values, which the tree tests read and then garble | fixed text |
-| `island/tree01.json` to `island/tree25.json` | the fixed island tree set: 10, 50, 170 and 200 loads behind 10 ohm, 1 kohm and 10 kohm at 0.25 and 0.5 V FBB and -40, 25 and 125 C, each file with its seed and the `gatebiasnet tree` command that wrote it. tree15 to tree25 take buf_8 and inv_1 only. The script writes a tree again only when every cell of its mix has both wells in `models/`, and keeps the committed file of any other (tree01 to tree06 and tree10 to tree14 need wells withdrawn with the slow branch) | `make_island_trees.py`, run with the venv's `gatebiasnet` on PATH from the project's root |
+| `island/tree01.json` to `island/tree25.json` | the fixed island tree set: 10, 50, 170 and 200 loads behind 10 ohm, 1 kohm and 10 kohm at 0.25 and 0.5 V FBB and -40, 25 and 125 C, each file with its seed and the `gatebiasnet tree` command that wrote it. tree15 to tree25 take buf_8 and inv_1 only. The script writes a tree again only when every cell of its mix has both wells in `models/`, and whose states carry no internal nodes, and keeps the committed file of any other (tree01 to tree06 and tree10 to tree14 need nor3_4's n-well, which is not in `models/`, or elements with internal nodes) | `make_island_trees.py`, run with the venv's `gatebiasnet` on PATH from the project's root |
