@@ -183,3 +183,73 @@ def test_channel_fit_recovers_known_parameters():
     fitted, errors = nodefit.fit_channel(data, 1.8, "synthetic")
     print(f"[test]   worst errors {errors}")
     assert max(errors.values()) < 1e-3
+
+
+def group_rows(levels):
+    """Group rows of the stand-in block's B channel at 25 C, with the given measured levels."""
+    return [{"well": "p", "group": "B", "node_a": "n1", "node_b": "n2", "v_a": a, "v_b": b,
+             "fbb_n": v, "fbb_p": v, "temp": 25.0}
+            for v, (a, b) in levels.items()]
+
+
+@pytest.mark.parametrize("order", [(0.0, 0.5), (0.5, 0.0)])
+def test_node_errors_keep_the_worst_point(order):
+    print(f"[test] node block: the worst node distance is kept whatever the order of the biases "
+          f"{order}")
+    block = stack_block()
+    solution = block.solve(np.array(order), 25.0)
+
+    # put n1 2 mV off at the first bias and 5 mV off at the second, n2 on its solution
+    offsets = dict(zip(order, (2e-3, 5e-3)))
+    levels = {v: (solution[k, 0] + offsets[v], solution[k, 1]) for k, v in enumerate(order)}
+    worst = nodefit.node_errors(block, group_rows(levels), "p")
+    print(f"[test]   {worst}")
+    assert worst["n1"][0] == pytest.approx(5e-3, rel=1e-6)
+    assert worst["n1"][1] == f"25 C, {order[1]:g} V"
+    assert worst["n2"][0] < 1e-9
+
+
+@pytest.mark.parametrize("costs", [(3.0, 1.0, 2.0), (1.0, 2.0, 3.0), (2.0, 3.0, 1.0)])
+def test_channel_fit_keeps_the_cheapest_start(monkeypatch, costs):
+    print(f"[test] node block: start costs {costs} keep the cheapest channel start")
+    truth = Channel(**CHANNEL)
+    rows = []
+    for v in (0.0, 0.3):
+        i, gm, gds, gmbs = truth.measured_form(0.1, 1.2, 1.8, v, 25.0)
+        rows.append({"well": "p", "group": "A", "v_a": 0.1, "v_b": 1.2, "fbb_n": v, "fbb_p": v,
+                     "temp": 25.0, "i": i, "gm": gm, "gds": gds, "gmbs": gmbs, "gidl_a": 0.0,
+                     "gidl_b": 0.0})
+    data = nodefit.group_data(rows, "p", "A")
+
+    # give each threshold start its cost and keep its start as the result
+    class Result:
+        def __init__(self, x, cost):
+            self.x, self.cost, self.success, self.nfev, self.message = x, cost, True, 1, ""
+
+    by_start = dict(zip(nodefit.CHANNEL_STARTS, costs))
+    monkeypatch.setattr(nodefit, "least_squares",
+                        lambda function, x, **options: Result(x, by_start[x[2]]))
+    fitted, _ = nodefit.fit_channel(data, 1.8, "picked")
+    cheapest = nodefit.CHANNEL_STARTS[int(np.argmin(costs))]
+    print(f"[test]   kept VTO {fitted.VTO:g} V, cheapest start {cheapest:g} V")
+    assert fitted.VTO == cheapest
+
+
+def test_channel_fit_that_never_settles_fails(monkeypatch):
+    print("[test] node block: a channel fit whose every start stops early is refused")
+
+    class Result:
+        x, cost, success, nfev, message = None, 0.0, False, 20000, "limit"
+
+    monkeypatch.setattr(nodefit, "least_squares", lambda function, x, **options: Result())
+    rows = [{"well": "p", "group": "A", "v_a": 0.1, "v_b": 1.2, "fbb_n": 0.1, "fbb_p": 0.1,
+             "temp": 25.0, "i": 1e-12, "gm": 1e-11, "gds": 1e-13, "gmbs": 1e-12, "gidl_a": 0.0,
+             "gidl_b": 0.0}]
+    with pytest.raises(nodefit.NodeFitError, match="no start of the channel fit met its tolerance"):
+        nodefit.fit_channel(nodefit.group_data(rows, "p", "A"), 1.8, "stuck")
+
+
+def test_group_without_points_fails():
+    print("[test] node block: a group with no measured points is refused")
+    with pytest.raises(nodefit.NodeFitError, match="group B of the p-well has no measured points"):
+        nodefit.group_data([], "p", "B")

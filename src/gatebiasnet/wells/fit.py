@@ -221,7 +221,8 @@ def well_data(rows, well, state=None, purposes=("fit",), both_wells=True):
 
 def element_from(params, block=None):
     values = {name: params[name].value for name in params
-              if not name.startswith(("log_", "NG", "NW", "NB")) and not name.endswith(("_fF", "_ps"))}
+              if not name.startswith(("log_", "NG", "NW", "NB"))
+              and not name.endswith(("_fF", "_ps"))}
     for name in ("IS", "IS2", "CJO", "IR"):
         values[name] = 10 ** params["log_" + name].value
     values["C0"] = params["C0_fF"].value * 1e-15
@@ -336,7 +337,6 @@ def prepare(data, block):
     data.block_gidl = np.zeros_like(data.current)
     if block is None:
         return
-    data.block_gidl = np.zeros_like(data.current)
     for temp in np.unique(data.current_t):
         pick = data.current_t == temp
         linear = block.linearised(data.current_v[pick], temp)

@@ -200,7 +200,7 @@ def node_errors(block, group_rows, well):
             for k, node in enumerate(block.names):
                 if (temp, fbb, node) in measured:
                     error = abs(solution[row, k] - measured[(temp, fbb, node)])
-                    if error > worst.get(node, (0.0, None))[0]:
+                    if node not in worst or error > worst[node][0]:
                         worst[node] = (float(error), f"{temp:g} C, {fbb:g} V")
     return worst
 
