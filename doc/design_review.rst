@@ -393,7 +393,7 @@ Cases of the internal-node change
      - ``tests/test_paths.py`` and ``tests/test_nodes.py`` on nor3_4 state 100's classes and block.
    * - B33
      - moderate
-     - The device law leaves out the kit's series resistance of each junction (259 ohm on a 1 um pfet, 783 ohm on a 0.42 um one, with 31 ohm of body network), because the law is fitted against the internal junction voltage. At -40 C and 0.55 V a 0.42 um pfet junction sits 13 mV below the terminal bias, and the law at the terminal voltage overstates its current about 1.7 times.
+     - The device law leaves out the kit's series resistance of each junction (259 ohm on a 1 um pfet, 783 ohm on a 0.42 um one, with 31 ohm of body network, in the ``scripts/device_laws.py`` run that wrote ``models/devices.json``), because the law is fitted against the internal junction voltage. At -40 C and 0.55 V a 0.42 um pfet junction sits 13 mV below the terminal bias, and the law at the terminal voltage overstates its current about 1.7 times.
      - None needed for the internal nodes, whose junctions carry at most nanoamps. The fast part carries the series resistance of the driven junctions in RS and RS2.
      - The fit errors of ``models/devices.json``; the held-out current of every well with internal nodes.
    * - B34

@@ -2,9 +2,8 @@
 import numpy as np
 from scipy.optimize import least_squares
 
-from gatebiasnet.wells.model import Channel, ChannelEntry, ModelError, NodeBlock
-
-VDD = 1.8
+from gatebiasnet.wells.model import Channel, ModelError, NodeBlock
+from gatebiasnet.wells.nodes import VDD
 
 # channel parameters as fitted: log10 of ISP, then the rest as they are
 CHANNEL_NAMES = ("log_ISP", "EAI", "VTO", "TCV", "GAMMA", "PHI", "NSUB", "SIGMA")

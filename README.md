@@ -59,7 +59,7 @@ IS and IS2 follow SPICE's diode law with TNOM at 25 C. CJO and VJ follow the lin
 
 ### Internal nodes
 
-A stack node is internal in a state when no path of conducting transistors ties it to a rail or to a driven output, or when the stack passes it only at its weak level (a PMOS passing a 0, an NMOS passing a 1). `nodes.internal_nodes` applies this rule from the netlist and the input vector, and the junction split and the element use the same rule (case X6 of `doc/design_review.rst`). Such a node's level is set by leakage, and its charge follows the well only as fast as that leakage allows, so a 2 ns ramp sees part of it and the AC sweep shows the rest. On nor3_4's n-well in state 111 at 85 C, C(f) falls from 9.90 fF below 300 Hz to 7.29 fF above 20 kHz at 0.005 V, and at 0.5 V dips and comes back, because its two stack nodes give steps of opposite sign. The element therefore carries the nodes themselves, joined as the cell joins them.
+A stack node is internal in a state when no path of conducting transistors ties it to a rail or to a driven output, or when the stack passes it only at its weak level (a PMOS passing a 0, an NMOS passing a 1). `nodes.internal_nodes` applies this rule from the netlist and the input vector, and the junction split and the element use the same rule (case X6 of `doc/design_review.rst`). Such a node's level is set by leakage, and its charge follows the well only as fast as that leakage allows, so a 2 ns ramp sees part of it and the AC sweep shows the rest. In this release's measurement of nor3_4's n-well in state 111 at 85 C, C(f) falls from 9.90 fF below 50 Hz to 7.30 fF above 30 kHz at 0.005 V, and at 0.5 V dips and comes back, because its two stack nodes give steps of opposite sign. The element therefore carries the nodes themselves, joined as the cell joins them.
 
 The node block works in mirrored volts: u is a node's distance from the well's own rail (u = 1.8 V - v on the n-well, u = v on the p-well) and the well sits at its FBB V, so both wells share one form.
 
