@@ -39,7 +39,7 @@ Cases of the plan's review
      - serious
      - An n-well stored as -I_fwd(FBB) in FBB coordinates gives a negative conductance, and ngspice sees the same wrong element.
      - Every net is in volts. In the testbench each well source holds that well's FBB and the forward current is minus the source current on both wells. The island netlist places the n-well element with its anode on VPWR and its cathode on the load node, and the n-well generator steps from VDD down to VDD - FBB.
-     - ``tests/test_island_solver.py`` checks the orientation of every n-well diode and the direction of both generators. The transistor-level island, which alone can see a wrong orientation that both simulators share, is pending: ``unbuilt:island:transistor_level``.
+     - ``tests/test_island_solver.py`` checks the orientation of every n-well diode and the direction of both generators. The bench ``island_transistor`` of ``signoff/island.toml`` holds the own solver with the fitted elements to ten transistor-level buf_8 cells on real VPB and VNB nets, which alone can see a wrong orientation that both simulators share.
    * - D6
      - moderate
      - Growth to 0.55 V measured from the minimum of abs(I), which is zero at the sign change, depends on the grid.
@@ -357,7 +357,7 @@ Cases of the slow-charge review
      - serious
      - Judged up to 10 GHz, the element misses the kit's body-network roll-off (buf_8's n-well from 11.38 fF at 1 kHz to 9.51 fF at 10 GHz) by 1.26.
      - The fast capacitance parameters are fitted to the sweep with the charge difference, C(f) is judged up to 1 GHz, and the report states the roll-off above it from the measured sweep.
-     - The held-out C(f) rows; the band statement of ``doc/wells_report.md``. The transistor-level islands, which must keep their time constants above 1 ns, are pending.
+     - The held-out C(f) rows; the band statement of ``doc/wells_report.md``. The bench ``island_transistor`` keeps the island's own time constant near 1.5 ns with R_th of 10 kohm (case B40).
    * - V10
      - moderate
      - A second simulation at 1 kHz cannot see the conductance that sets a slow node: doubling it moves C by 0.15% there, against 8.7% at the step.
@@ -384,8 +384,8 @@ Cases of the internal-node change
    * - X2
      - serious
      - Internal nodes started at the generator's voltage need 41 to 67 Newton steps to fall 0.8 to 1.4 V, and the one-node stack path overflowed this way.
-     - In the element, the node block's DC solution starts every node at the well's FBB and limits each node's step to 0.1 V, the junction law continues linearly above an exponent of 80 and the channel form uses a softplus, so no exponential overflows. The island start at the element's own DC solution belongs to the island's internal-node work.
-     - ``tests/test_node_block.py`` (nodes started at either rail reach the same solution at -40 and 125 C). The island part is pending: ``unbuilt:island:transistor_level``.
+     - In the element, the node block's DC solution starts every node at the well's FBB and limits each node's step to 0.1 V, the junction law continues linearly above an exponent of 80 and the channel form uses a softplus, so no exponential overflows. In the island, every internal node starts at its element's own DC solution for the generator's voltage, each channel end's gate voltage and each GIDL field voltage is limited by SPICE's ``fetlim``, the deck's softplus takes y + e^-y above 30 and its GIDL is zero where the exponent falls below -700.
+     - ``tests/test_node_block.py`` (nodes started at either rail reach the same solution at -40 and 125 C). ``tests/test_island_nodes.py``: ten nor3_4 in states 100 and 110 at -40 C and 0.5 V reach their DC point in 3 iterations at zero FBB and 6 at the final FBB, and ``fetlim`` is held to SPICE's branches worked by hand.
    * - X6
      - low
      - Two rules for "internal": in nor3_4 state 100 the stack nodes reach Y through the on B and C devices, so the split called them direct while the element carried them, and their reverse current (about 1.6e-13 A at 125 C) was counted twice.
@@ -406,4 +406,57 @@ Cases of the internal-node change
      - Tied roles whose elements differ: on a2bb2o_1's n-well (states 0011, 1101 and 1110) the two lowest scores agree to four digits (0.9999 and 1.6617), but the elements differ by more than 0.01 of the allowance somewhere on the fit points, so the tie rule of case B22 cannot settle them.
      - None in this release. Such a state is unsettled and its well stands in ``signoff/pending``.
      - ``tests/test_fit.py`` (tied roles whose elements differ stay undecided); the ``not settled`` lines of ``gatebiasnet fit``.
+
+Cases of the island's internal nodes
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 28 22
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - V9
+     - moderate
+     - Ten-load transistor-level islands cannot see the slow charge in their voltages. On ten nor3_4 in state 100 at 125 C the stack nodes still draw 62 nA at 0.4 us against 43 nA at the DC point, while the well nodes stand within 0.3 mV.
+     - The generator's delivered charge is judged at every output time, within 5% of it plus 0.05 fF times the FBB per load. The ten-nor3_4 island is one of the three transistor-level islands.
+     - The charge row of the bench ``island_transistor``. The ten-nor3_4 island needs nor3_4's n-well and stays listed (``miss:island:transistor:nor34``). With the n-well elements of that fit, ``tests/test_island_internal_charge.py`` shows 10.3 and 4.7 fC arriving after 10 ns at 0.5 and 0.25 V on the circuit (2.1 and 2.7 times the allowance), holds the island at 0.134 and 0.152 on charge, and fails it at 3.0 and 3.9 under ``tests/faults/drop_internal_charge.patch``, which leaves the internal charges out.
+   * - X3
+     - moderate
+     - The dropped-companion fault on an internal node: a junction-to-rest conductance ratio above 1 makes the faulted DC point diverge, so a low-rho tree with such a load would fail the fault's test on a solver error.
+     - ``gatebiasnet tree`` prints each internal-node gain beside rho (nor2_1's n-well in state 11 at 25 C and 0.5 V: 90). The fault's trees hold only buf_8 and inv_1. Under the fault the node-mix trees with gains above 1 (tree26, tree28) end on a non-finite internal node, which counts as a solver error, and a block that goes non-finite is named.
+     - ``tests/test_island_nodes.py`` (the gain against a hand calculation from the channels' derivatives, in both orders of two nodes; tree17 and tree23 hold only gains below 0.5); the dropped-companion fault of ``signoff/island.toml``.
+   * - X4
+     - moderate
+     - The island current at the end of a run is not the DC current where an internal charge still flows, and a linear grid over a slow pole misses the nanosecond response.
+     - The island current is compared at both simulators' DC operating point at the final FBB (ngspice's closing ``op``, the own solver's DC point after one more Newton solve). The run lasts 12 times the slowest internal pole of any load, and the output is stored at 100 points per decade from a tenth of the rise.
+     - The current rows of both island benches; ``tests/test_island_nodes.py`` holds a one-load tree's DC island current to the element's current at its node within 1e-12 (3e-15 in the last run) and a capacitor's delivered charge to C times the step within 0.5%.
+   * - B36
+     - moderate
+     - The device law's junction capacitance steps down by 37% at zero bias, and a ``D`` element cannot step.
+     - None exact. The island's junction charge follows the law's reverse side exactly and continues above a 5 uV knee with SPICE's linear extension, up to 60% above the law's forward side, so a node that stands forward of its well carries more charge in the island than in the element. Both simulators carry the same charge.
+     - The transistor-level islands, which judge the island's charge against the cells. The nor2_1 and nand2_1 stack states of the node mix stand reverse of their wells.
+   * - B37
+     - serious
+     - The slowest internal pole at the final bias set too short a run: on ten nor3_4 in state 100 at 125 C it is 34 ns at 0.5 V, the run ended at 0.41 us, and the transistor-level cells still stood 0.19 mV from their DC point.
+     - The run takes the slowest pole over 11 biases from zero to the FBB (1.1 us at zero bias there), so the same island runs 13.7 us and both simulators end on their DC points.
+     - ``agree.final_check`` on both simulators in both island benches; ``tests/test_island_internal_charge.py``.
+   * - B38
+     - low
+     - The DC island current carried 1e-9 of Newton tolerance, and on the n-well 1e-11 of rounding through an RS that hangs on VPWR, because the RS current is the difference of two voltages near 1.8 V.
+     - The DC point is solved once more from the converged point, and a diode whose RS hangs on a rail is counted by its own branch current, which equals the RS current at every converged point.
+     - ``tests/test_island_nodes.py`` (the one-load hand check at 1e-12).
+   * - B39
+     - low
+     - With the island current compared at the DC point, the dropped-companion fault is no longer seen on tree15 (rho 3e-4): the fault's error of G v per junction stays under the 1 pA per load floor there, and the figures stay at 0.017, 0.011 and 0.005. At the end of the run the current stood at 143.
+     - None. The fault is caught on tree17, tree21 and tree23 (current 9.1, 3.7 and 6.3 in the last run), where rho lies between 0.1 and 0.5, and ends on the Newton limit where rho is above 1.
+     - ``tests/test_island_ngspice.py`` keeps the tree15 case as a strict expected failure, listed as ``miss:island:fault_tree15``; ``test_fault_runaway`` (tree16) and ``test_fault_misses`` (tree23, tree17).
+   * - B40
+     - low
+     - A 1 kohm tap in front of about 11 fF of well gives each transistor-level load a pole near 11 ps, far below the 1 ns of case V8.
+     - None for the taps. R_th of 10 kohm gives the root a time constant near 1.5 ns, which filters the 1 ps step, so the taps follow the root with no fast response to carry (the buf_8 island's worst voltage error is 0.040 of its bound, at 9.7 ps).
+     - The voltage row of the bench ``island_transistor``.
 

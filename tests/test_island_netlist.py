@@ -7,7 +7,7 @@ import pytest
 from gatebiasnet import spice
 from gatebiasnet.island import mna, netlist as netlists, tree as trees
 from gatebiasnet.wells import model
-from test_tree import element_with_nodes, stand_in_models
+from test_tree import stand_in_models
 
 
 @pytest.fixture
@@ -100,19 +100,6 @@ def test_state_mean_is_refused(cases, stand_in):
         netlists.build(loaded, pairs)
 
 
-def test_internal_nodes_are_refused(cases, stand_in):
-    print("[test] build: an element with internal nodes is refused naming the load and well")
-    loaded = trees.load(cases / "tree_small.json", stand_in)
-    pairs = trees.elements(loaded, stand_in)
-    pairs[2] = {"n": pairs[2]["n"], "p": element_with_nodes()}
-    with pytest.raises(netlists.NetlistError) as caught:
-        netlists.build(loaded, pairs)
-    message = str(caught.value)
-    print(f"[test]   {message}")
-    assert message == ("load x2: its p-well element carries internal nodes, which the island "
-                       "netlist does not carry yet")
-
-
 def test_ngspice_data_that_is_missing_or_garbled_fails(tmp_path):
     print("[test] ngspice data: missing, garbled and short files fail")
     built = one_diode()
@@ -133,8 +120,10 @@ def test_ngspice_data_that_is_missing_or_garbled_fails(tmp_path):
     result = netlists.read_data(path, built)
     assert np.allclose(result.currents["n"], -1.0)
     operating = tmp_path / "op.dat"
-    operating.write_text(" vpwr v(n_root) v(p_root)\n 1.8 1.55 0.25\n")
-    assert netlists.read_operating(operating, built) == {"n_root": 1.55, "p_root": 0.25}
-    operating.write_text(" vpwr v(n_root)\n 1.8 1.55\n")
+    operating.write_text(" vpwr i(vgn) i(vgp) v(n_root) v(p_root)\n 1.8 2e-9 -3e-9 1.55 0.25\n")
+    voltages, currents = netlists.read_operating(operating, built)
+    assert voltages == {"n_root": 1.55, "p_root": 0.25}
+    assert currents == {"n": -2e-9, "p": 3e-9}
+    operating.write_text(" vpwr i(vgn) i(vgp) v(n_root)\n 1.8 2e-9 -3e-9 1.55\n")
     with pytest.raises(spice.SimulationError, match="one row"):
         netlists.read_operating(operating, built)

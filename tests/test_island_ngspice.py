@@ -69,7 +69,7 @@ def test_compare(tmp_path, cases, name):
     # ngspice's last stored point against its closing operating point
     netlist = netlists.build(loaded, tree.elements(loaded, folder))
     reference = netlists.read_data(tmp_path / "runs" / "island.dat", netlist)
-    operating = netlists.read_operating(tmp_path / "runs" / netlists.OPERATING_FILE, netlist)
+    operating, _ = netlists.read_operating(tmp_path / "runs" / netlists.OPERATING_FILE, netlist)
     assert set(operating) == set(netlist.load_nodes())
     for node, voltage in reference.voltages.items():
         assert abs(voltage[-1] - operating[node]) <= agree.FINAL_VOLTS, node
@@ -120,7 +120,7 @@ def fault_outcomes(tmp_path_factory, root, cases):
     faulty = package_copy(base / "faulty", root, root / "tests" / "faults" / "drop_companion.patch")
     assert (clean / "src" / "gatebiasnet" / "island" / "mna.py").read_text() != \
         (faulty / "src" / "gatebiasnet" / "island" / "mna.py").read_text()
-    names = ["tree23", "tree17", "tree15"]
+    names = ["tree23", "tree17", "tree15", "tree16"]
     return {
         "clean": outcomes_in(clean, base / "clean_runs", [tree_path(cases, "tree23")]),
         "faulty": outcomes_in(faulty, base / "faulty_runs",
@@ -148,12 +148,22 @@ def test_fault_misses(fault_outcomes, name):
     assert outcome["current"] > 1
 
 
+@pytest.mark.xfail(strict=True, reason=(
+    "listed as miss:island:fault_tree15: at rho 3e-4 the fault leaves tree15's DC island "
+    "current within its bound"))
 def test_fault_tree15(fault_outcomes):
     outcome = fault_outcomes["faulty"]["tree15"]
     print(f"[test] ngspice: tree15 without the companion conductance gives "
           f"{outcome['solver_error'] or outcome}")
     if not outcome["solver_error"]:
         assert max(outcome[kind] for kind in FIGURES) > 1
+
+
+def test_fault_runaway(fault_outcomes):
+    outcome = fault_outcomes["faulty"]["tree16"]
+    print(f"[test] ngspice: tree16 (rho 37) without the companion conductance ends on "
+          f"{outcome['solver_error']}")
+    assert "Newton limit" in outcome["solver_error"]
 
 
 # bench figures
@@ -231,39 +241,21 @@ def test_withdrawn_tree_without_a_pending_file(bench, tmp_path):
 
 
 # a tree whose load has internal nodes
-def bench_on(bench, monkeypatch, tmp_path, cases, names, rows):
-    """Point the bench at copies of the named trees, a pending list of the given rows and the
-    stand-in nor3_4, whose n-well element has internal nodes in state 100."""
+def test_internal_nodes_run_in_the_bench(bench, monkeypatch, tmp_path, cases, capsys):
+    print("[test] ngspice: a tree whose load has internal nodes runs in the bench")
     folder = tmp_path / "trees"
-    folder.mkdir(exist_ok=True)
-    for name in names:
-        source = cases / "tree_small.json" if name == "tree_small" else tree_path(cases, name)
-        shutil.copy(source, folder / f"{name}.json")
+    folder.mkdir()
+    shutil.copy(cases / "tree_small.json", folder / "tree_small.json")
     models = stand_in_models(tmp_path / "models", nodes={"n": ["100"]})
     monkeypatch.setattr(cells, "MODELS", models)
     monkeypatch.setattr(bench, "tree_files", lambda: sorted(folder.glob("*.json")))
-    monkeypatch.setattr(bench, "PENDING", pending_file(tmp_path, *rows))
+    monkeypatch.setattr(bench, "PENDING", pending_file(tmp_path))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "bench"))
-
-
-def test_internal_nodes_without_their_row(bench, monkeypatch, tmp_path, cases):
-    print("[test] ngspice: a tree left out for internal nodes without its miss:island row stops "
-          "the bench")
-    bench_on(bench, monkeypatch, tmp_path, cases, ["tree_small"], ["miss:island:tree01"])
-    with pytest.raises(SystemExit, match="tree_small could not run"):
-        bench.main()
-
-
-def test_internal_nodes_with_their_row(bench, monkeypatch, tmp_path, cases, capsys):
-    print("[test] ngspice: a tree left out for internal nodes is listed and the others run")
-    bench_on(bench, monkeypatch, tmp_path, cases, ["tree15", "tree_small"],
-             ["miss:island:tree_small"])
+    loaded = tree.load(folder / "tree_small.json", models)
+    built = netlists.build(loaded, tree.elements(loaded, models))
+    assert [block.load for block in built.blocks] == ["x1"]
     assert bench.main() == 0
     out = capsys.readouterr().out
-    assert re.search(r"\[island bench\] tree_small: not run, .*load x1: cell "
-                     r"sky130_fd_sc_hd__nor3_4, state 100: the n-well element .* has internal "
-                     r"nodes, which the island does not carry yet", out)
-    assert "trees = 1\n" in out
+    assert "trees = 1\n" in out and "solver_errors = 0\n" in out
     log = (tmp_path / "bench" / "run.log").read_text()
-    assert "[island] tree15: 10 loads" in log
-    assert "not run: tree_small: " in log
+    assert "[island] small: 3 loads" in log

@@ -106,19 +106,6 @@ def test_resample_outside(time, grid):
         settle.resample(time, np.linspace(0.0, 1.0, len(time)), np.array(grid))
 
 
-# end current
-def test_end_current_mean():
-    print("[test] settle: the end current is the mean of the last two points")
-    assert agree.end_current(np.array([1.0, 2.0, 3.0, 5.0])) == pytest.approx(4.0, rel=1e-15)
-    assert agree.end_current(np.array([-2e-9, -1e-9])) == pytest.approx(-1.5e-9, rel=1e-15)
-
-
-def test_end_current_one_point():
-    print("[test] settle: one stored point has no end current")
-    with pytest.raises(agree.AgreementError):
-        agree.end_current(np.array([1.0]))
-
-
 def test_resample_refuses_output_times_that_do_not_rise():
     print("[test] resample: output times out of order fail")
     with pytest.raises(settle.SettleError, match="do not rise"):

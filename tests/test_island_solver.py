@@ -123,7 +123,8 @@ def test_hand_current(hand_run, net):
     expected_level = level + (FBB if net == "p" else -FBB) * LOADS[net][0] / (RTH + LOADS[net][0])
     assert operating[f"{net}_root"] == pytest.approx(expected_level, rel=1e-9)
     assert current_error(run, net, expected_current(net)) < CURRENT_TOLERANCE
-    assert abs(agree.end_current(run.currents[net]) / expected_current(net) - 1) < CURRENT_TOLERANCE
+    dc = mna.island_current(hand_netlist())[net]
+    assert abs(dc / expected_current(net) - 1) < CURRENT_TOLERANCE
 
 
 def test_hand_check_catches_errors(hand_run):
@@ -147,7 +148,7 @@ def test_hand_check_catches_errors(hand_run):
 def test_newton_limit(built15):
     print("[test] solver: tree15 end-of-ramp operating point passes at n + 1 and fails at n")
     time = built15.generators["n"].rise
-    _, solves, _ = mna.Circuit(built15).operating_point(time)
+    _, solves, _, _ = mna.Circuit(built15).operating_point(time)
     print(f"[test]   {solves} linear solves")
     assert solves >= 1
 

@@ -28,6 +28,19 @@ STAND_IN_STATES = [f"{index:03b}" for index in range(8)]
 class StandInLaw:
     """A junction of 1e-14 A and N 1.25 with a fixed charge, and no GIDL."""
 
+    N = 1.25
+    VJR = 1e6
+    MJR = 0.5
+
+    def saturation(self, temp):
+        return 1e-14
+
+    def sides(self, temp):
+        return 2e-10, 2e-10, 0.0
+
+    def amplitude(self, width):
+        return np.zeros(np.shape(width))
+
     def junction(self, vf, temp):
         nvt = 1.25 * model.K_OVER_Q * (np.asarray(temp, dtype=float) + model.CELSIUS_TO_KELVIN)
         grown = np.exp(np.minimum(np.asarray(vf, dtype=float) / nvt, 80.0))
@@ -41,11 +54,13 @@ class StandInLaw:
         return zeros, zeros, zeros
 
 
+PFET = "sky130_fd_pr__pfet_01v8_hvt"
+
 # one stack node between the rail and the far side, with the stand-in law on its junction
 NODE_VALUES = {
     "names": ["x"],
-    "junctions": [{"node": "x", "device": "p", "count": 4, "width": 4e-6}],
-    "channels": [{"group": group, "device": "p", "gate": 0.0, "width": 1e-6,
+    "junctions": [{"node": "x", "device": PFET, "count": 4, "width": 4e-6}],
+    "channels": [{"group": group, "device": PFET, "gate": 0.0, "width": 1e-6,
                   "device_widths": [1e-6], "ends": ends,
                   "parameters": {"ISP": 1e-7, "EAI": 0.2, "VTO": 0.9, "TCV": 1e-3,
                                  "GAMMA": 0.3, "PHI": 0.8, "NSUB": 1.5, "SIGMA": 0.05}}
@@ -59,7 +74,7 @@ NODE_VALUES = {
 def element_with_nodes():
     """The reference element with one internal node, built without the device-law table."""
     return model.Element.from_dict(dict(REFERENCE_VALUES, nodes=NODE_VALUES),
-                                   laws={"p": StandInLaw()})
+                                   laws={PFET: StandInLaw()})
 
 
 def small(kit, **changes):
@@ -257,12 +272,9 @@ def test_withdrawn_model(cases, stand_in):
                      r"no n-well model in .*sky130_fd_sc_hd__nor3_4\.json$", message)
     assert isinstance(caught.value, TreeError)
 
-    # name the next withdrawn load once nor3_4 has both wells: nand2_1's p-well in state 10
-    # has internal nodes
-    with pytest.raises(tree.ModelWithdrawn, match="load x2: cell sky130_fd_sc_hd__nand2_1, "
-                                                  "state 10: the p-well element .* has internal "
-                                                  "nodes"):
-        tree.load(cases / "island" / "tree01.json", stand_in)
+    # with nor3_4 on both wells the tree loads, nand2_1's p-well in state 10 with its nodes
+    pairs = tree.elements(tree.load(cases / "island" / "tree01.json", stand_in), stand_in)
+    assert pairs[2]["p"].nodes is not None
 
 
 def test_garbled_tree_is_not_withdrawn(tmp_path, cases, stand_in):
@@ -286,34 +298,13 @@ def test_garbled_tree_is_not_withdrawn(tmp_path, cases, stand_in):
     assert not isinstance(caught.value, tree.ModelWithdrawn)
 
 
-def test_internal_nodes_are_withdrawn(tmp_path, cases):
-    print("[test] tree: a load whose element has internal nodes is withdrawn naming the well")
+def test_internal_nodes_are_carried(tmp_path, cases):
+    print("[test] tree: a load whose element has internal nodes loads with its node block")
     models = stand_in_models(tmp_path / "models", nodes={"p": ["100"]})
-    with pytest.raises(tree.ModelWithdrawn) as caught:
-        tree.load(cases / "tree_small.json", models)
-    message = str(caught.value)
-    print(f"[test]   {message}")
-    assert re.search(r"tree_small\.json: load x1: cell sky130_fd_sc_hd__nor3_4, state 100: the "
-                     r"p-well element in .*sky130_fd_sc_hd__nor3_4\.json has internal nodes, "
-                     r"which the island does not carry yet$", message)
-
-    # the same refusal where the elements are built
-    hand = json.loads((cases / "tree_small.json").read_text())
-    with pytest.raises(tree.ModelWithdrawn, match="load x1: cell sky130_fd_sc_hd__nor3_4, "
-                                                  "state 100: the p-well element"):
-        tree.elements(hand, models)
-
-
-def test_state_mean_with_internal_nodes_is_withdrawn(tmp_path, cases):
-    print("[test] tree: a state mean with one member that has internal nodes is withdrawn")
-    models = stand_in_models(tmp_path / "models", nodes={"n": ["011"]})
-    hand = json.loads((cases / "tree_small.json").read_text())
-    assert len(tree.elements(tree.load(garbled(tmp_path, hand), models), models)) == 3
-    hand["loads"][1]["state"] = "mean"
-    with pytest.raises(tree.ModelWithdrawn, match="load x1: cell sky130_fd_sc_hd__nor3_4, "
-                                                  "state mean: the n-well element .* internal "
-                                                  "nodes"):
-        tree.load(garbled(tmp_path, hand), models)
+    loaded = tree.load(cases / "tree_small.json", models)
+    pairs = tree.elements(loaded, models)
+    assert pairs[1]["p"].nodes is not None and pairs[1]["p"].nodes.names == ("x",)
+    assert pairs[1]["n"].nodes is None
 
 
 def test_element_with_internal_nodes():

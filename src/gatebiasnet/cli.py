@@ -267,15 +267,19 @@ def tree_command(args):
     trunk = tree.parse_pair(args.trunk, int, "--trunk") if args.trunk else tree.TRUNK_SEGMENTS
     result = tree.generate(kit, seed=args.seed, loads=args.loads, rth=args.rth, fbb=args.fbb,
                            temp=args.temp, mix=tree.parse_mix(args.mix), squares=args.squares,
-                           split=split, trunk=trunk, rise=args.rise, name=args.name,
-                           out=args.out)
+                           split=split, trunk=trunk, rise=args.rise, tap=args.tap,
+                           name=args.name, out=args.out)
     tree.write(result, Path(args.out) if args.out else tree.TREES / f"{result['name']}.json")
     print(tree.describe(result), flush=True)
 
-    # loop gain that the dropped-companion fault meets on this tree
-    gains = mna.loop_gain(netlist.build(result, tree.elements(result)))
+    # loop gains that the dropped-companion fault meets on this tree
+    built = netlist.build(result, tree.elements(result))
+    gains = mna.loop_gain(built)
     print(f"[tree] {result['name']}: rho n-well {gains['n']:.4g}, p-well {gains['p']:.4g}",
           flush=True)
+    for (cell, state, net), gain in tree.internal_gains(result, built).items():
+        print(f"[tree] {result['name']}: internal-node gain {cell}:{state} {net}-well "
+              f"{gain:.4g}", flush=True)
     return 0
 
 
@@ -373,6 +377,8 @@ def main(argv=None):
     tree_parser.add_argument("--trunk", help="MIN,MAX trunk segments (default: 4,12)")
     tree_parser.add_argument("--rise", type=float, default=1e-12,
                              help="generator rise time in s (default: %(default)s)")
+    tree_parser.add_argument("--tap", type=float,
+                             help="tap resistance in ohm on both wells, in place of --squares")
     tree_parser.add_argument("--name", help="tree name (default: from the parameters)")
     tree_parser.add_argument("--out", help="tree file (default: build/island/trees/NAME.json)")
     tree_parser.add_argument("--kit", default=argparse.SUPPRESS,

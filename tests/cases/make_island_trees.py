@@ -5,8 +5,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-from gatebiasnet.island.tree import has_nodes
-
 HERE = Path(__file__).resolve().parent
 FOLDER = HERE / "island"
 MODELS = HERE.parents[1] / "models" / "wells" / "plain"
@@ -19,6 +17,9 @@ THIRD_FLOOR = "buf_8:0,inv_1:1,nand2_1:01,nor2_1:00,nor3_4:100"
 
 # buf_8 and inv_1 alone, the cells with both wells published
 PUBLISHED = "buf_8:0,inv_1:1,buf_8:1,inv_1:0"
+
+# the published states with internal nodes (nand2_1's p-well, nor2_1's n-well) and buf_8
+NODES = "nand2_1:10,nor2_1:10,nand2_1:00,nor2_1:11,buf_8:0"
 
 TREES = [
     "--seed 1 --loads 10 --rth 10 --fbb 0.25 --temp 25 --mix " + FLOOR,
@@ -46,12 +47,14 @@ TREES = [
     "--seed 23 --loads 30 --rth 10000 --fbb 0.25 --temp -40 --mix " + PUBLISHED,
     "--seed 24 --loads 50 --rth 10000 --fbb 0.25 --temp -40 --mix " + PUBLISHED,
     "--seed 25 --loads 170 --rth 10000 --fbb 0.25 --temp -40 --mix " + PUBLISHED,
+    "--seed 26 --loads 10 --rth 1000 --fbb 0.5 --temp 85 --mix " + NODES,
+    "--seed 27 --loads 50 --rth 10000 --fbb 0.25 --temp 125 --mix " + NODES,
+    "--seed 28 --loads 50 --rth 10 --fbb 0.5 --temp 125 --mix " + NODES,
 ]
 
 
 def published(arguments):
-    """True when every cell of the tree's mix has both wells in models/, and no element of its
-    states has internal nodes, which the island does not carry yet."""
+    """True when every cell of the tree's mix has both wells in models/."""
     words = arguments.split()
     mix = words[words.index("--mix") + 1]
     for item in mix.split(","):
@@ -61,8 +64,6 @@ def published(arguments):
             return False
         wells = json.loads(path.read_text())["wells"]
         if sorted(wells) != ["n", "p"]:
-            return False
-        if any(has_nodes(wells[well]["elements"], state) for well in wells):
             return False
     return True
 

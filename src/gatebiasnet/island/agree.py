@@ -60,16 +60,6 @@ def current_excess(own, reference, loads):
     return abs(own - reference) / (CURRENT_BOUND * abs(reference) + CURRENT_FLOOR * loads)
 
 
-def end_current(current):
-    """Mean of the last two stored points. The trapezoidal rule leaves an alternating error on
-    the current of a stiff node long after its voltage has settled (about 13% of a 1.2 nA island
-    current in both simulators on one tree), and two neighbouring points carry it with opposite
-    signs."""
-    if len(current) < 2:
-        raise AgreementError("a run with fewer than two stored points has no end current")
-    return 0.5 * (current[-1] + current[-2])
-
-
 def settling_times(netlist, time, voltages, operating):
     times = {}
     for node, voltage in voltages.items():
@@ -96,6 +86,7 @@ def compare(tree, folder, models=None):
         own = mna.transient(netlist)
         outcome.seconds["own"] = clock.perf_counter() - started
         operating, _, _ = mna.operating_point(netlist)
+        own_currents = mna.island_current(netlist)
     except mna.SolverError as error:
         outcome.solver_error = str(error)
         return outcome
@@ -135,16 +126,21 @@ def compare(tree, folder, models=None):
     outcome.settling_times = {"node": slowest, "own": own_times[slowest],
                               "ngspice": reference_times[slowest]}
 
-    # island current at the end of the run, per net
+    # island current at both simulators' DC point at the final bias, per net
+    outcome.current = model.worst(*dc_currents(own_currents, reference.operating_currents, loads))
+    return outcome
+
+
+def dc_currents(own, reference, loads):
+    """Island-current excess of each net at the DC point, with its label."""
     ratios, labels = [], []
     for net in netlists.NETS:
-        own_current = end_current(own.currents[net])
-        reference_current = end_current(reference.currents[net])
-        ratios.append(current_excess(own_current, reference_current, loads))
-        labels.append(f"{net}-well net: own {own_current:.6g} A, ngspice {reference_current:.6g} A "
-                      f"at {grid[-1] * 1e12:.5g} ps")
-    outcome.current = model.worst(ratios, labels)
-    return outcome
+        if net not in own or net not in reference:
+            raise AgreementError(f"no DC island current of the {net}-well net")
+        ratios.append(current_excess(own[net], reference[net], loads))
+        labels.append(f"{net}-well net at the DC point: own {own[net]:.6g} A, ngspice "
+                      f"{reference[net]:.6g} A")
+    return ratios, labels
 
 
 def summary(outcome):

@@ -21,10 +21,22 @@ OPTIONS = "gmin=1e-15 abstol=1e-15 vntol=1e-7 chgtol=1e-16 reltol=1e-5 method=tr
 
 RS_FLOOR = 1e-6
 
-# run length in estimated time constants, and the output grid
+# run length in estimated time constants of the tree and of the slowest internal pole
 RUN_TAUS = 15.0
-OUTPUT_POINTS = 1001
+POLE_TAUS = 12.0
 STEP_DIVISIONS = 200
+
+# biases from zero to the FBB at which the internal poles and gains are taken
+POLE_POINTS = 11
+GAIN_POINTS = 5
+
+# output grid: time zero, then logarithmic from a tenth of the generator's rise to the end
+POINTS_PER_DECADE = 100
+FIRST_OUTPUT = 0.1
+
+# The depletion charge of an internal node's junctions is SPICE's, with the reverse side of
+# the device law and its knee this far above zero bias.
+KNEE = 5e-6
 
 
 class NetlistError(ValueError):
@@ -90,6 +102,63 @@ class Generator:
         return self.v0 + (self.v1 - self.v0) * np.clip(np.asarray(time) / self.rise, 0.0, 1.0)
 
 
+@dataclass(frozen=True)
+class Channel:
+    """A channel group of an internal node block as a B source: its current, into end a in the
+    element's mirrored frame, flows from b into a. Each end is a node of the netlist; fixed is
+    the mirrored potential of an end on a rail, or None on a node.
+
+    The mirrored voltage of a node is sense (V - rail), so that sense is 1 on the p-well and
+    -1 on the n-well, whose rail is VPWR, and every current in the mirrored frame is sense
+    times the current in the netlist.
+    """
+
+    name: str
+    a: str
+    b: str
+    well: str
+    sense: float
+    rail: float
+    fixed: tuple
+    specific: float
+    vt: float
+    gate: float
+    threshold: float
+    GAMMA: float
+    PHI: float
+    SIGMA: float
+    NSUB: float
+
+
+@dataclass(frozen=True)
+class Gidl:
+    """GIDL of the device ends on one internal node, from the node into the well in the
+    mirrored frame."""
+
+    name: str
+    node: str
+    well: str
+    sense: float
+    rail: float
+    amplitude: float
+    gate: float
+    EGIDL: float
+    BG: float
+    CG: float
+
+
+@dataclass(frozen=True)
+class Block:
+    """The internal nodes of one load's element, which touch the tree only at its well node."""
+
+    load: str
+    net: str
+    well: str
+    nodes: tuple
+    element: object
+    temp: float
+
+
 @dataclass
 class Netlist:
     name: str
@@ -101,6 +170,9 @@ class Netlist:
     capacitors: list = field(default_factory=list)
     sources: list = field(default_factory=list)
     diodes: list = field(default_factory=list)
+    channels: list = field(default_factory=list)
+    gidl: list = field(default_factory=list)
+    blocks: list = field(default_factory=list)
     loads: dict = field(default_factory=dict)
     order: list = field(default_factory=list)
     tstop: float = 0.0
@@ -118,6 +190,9 @@ class Netlist:
 
     def load_nodes(self):
         return [node for net in NETS for node in self.loads[net]]
+
+    def internal_nodes(self):
+        return [node for block in self.blocks for node in block.nodes]
 
 
 def node_name(net, name):
@@ -176,13 +251,11 @@ def build(tree, elements):
 
 
 def add_element(netlist, net, load, node, element, temp):
-    """One well element between a load node and its rail; returns its inner nodes."""
+    """One well element between a load node and its rail; returns its own nodes, the internal
+    ones first."""
     if not isinstance(element, model.Element):
         raise NetlistError(f"load {load}: its {net}-well model is a state mean, not the element "
                            f"of one input state")
-    if element.nodes is not None:
-        raise NetlistError(f"load {load}: its {net}-well element carries internal nodes, which "
-                           f"the island netlist does not carry yet")
     p = element.at(temp)
     rail = SUPPLY if net == "n" else GROUND
 
@@ -203,7 +276,79 @@ def add_element(netlist, net, load, node, element, temp):
     if p["IR"] > 0:
         netlist.resistors.append(Resistor(f"rl{net}_{load}", ends[0], ends[1], p["VR"] / p["IR"]))
         netlist.sources.append(Source(f"il{net}_{load}", ends[1], ends[0], p["IR"]))
-    return inner
+    if element.nodes is None:
+        return inner
+    return add_block(netlist, net, load, node, element, temp) + inner
+
+
+def block_node(net, load, index):
+    return node_name(net, f"{load}_i{index + 1}")
+
+
+def add_block(netlist, net, load, node, element, temp):
+    """The internal nodes of an element: junctions as diodes, channels and GIDL as B sources
+    that carry no charge, and the linear capacitances."""
+    block = element.nodes
+    sense, rail_volts = (-1.0, netlist.vdd) if net == "n" else (1.0, 0.0)
+    rail = SUPPLY if net == "n" else GROUND
+    other = GROUND if net == "n" else SUPPLY
+    names = {name: block_node(net, load, k) for k, name in enumerate(block.names)}
+
+    def end(value, what):
+        if isinstance(value, str):
+            return names[value], None
+        if value == 0.0:
+            return rail, 0.0
+        if value == netlist.vdd:
+            return other, float(value)
+        raise NetlistError(f"load {load}: {net}-well channel {what} ends at {value!r} V, which "
+                           f"is neither rail")
+
+    # junctions, forward from the well into the node in the mirrored frame
+    for index, (name, device, count, width) in enumerate(block.junctions):
+        law = block.laws[device]
+        reverse = law.sides(temp)[0]
+        ends = (node, names[name]) if net == "p" else (names[name], node)
+        netlist.diodes.append(Diode(f"d{net}_{load}_j{index + 1}", *ends,
+                                    IS=count * float(law.saturation(temp)), N=law.N,
+                                    CJO=float(reverse) * width, VJ=law.VJR, M=law.MJR,
+                                    FC=KNEE / law.VJR))
+
+    # channels and the GIDL of their ends on a node
+    gidl = {}
+    for index, entry in enumerate(block.channels):
+        c = entry.channel
+        (a, fixed_a), (b, fixed_b) = (end(value, entry.group) for value in entry.ends)
+        specific, vt, threshold = (float(value) for value in c.at(temp))
+        netlist.channels.append(Channel(
+            f"{net}_{load}_c{index + 1}", a, b, node, sense, rail_volts, (fixed_a, fixed_b),
+            specific, vt, entry.gate, threshold, c.GAMMA, c.PHI, c.SIGMA, c.NSUB))
+        law = block.laws[entry.device]
+        amplitude = sum(width * float(law.amplitude(width)) for width in entry.device_widths)
+        for value in entry.ends:
+            if isinstance(value, str) and amplitude > 0:
+                key = (value, entry.gate, entry.device)
+                gidl[key] = gidl.get(key, 0.0) + amplitude
+    for index, ((name, gate, device), amplitude) in enumerate(gidl.items()):
+        law = block.laws[device]
+        netlist.gidl.append(Gidl(f"{net}_{load}_g{index + 1}", names[name], node, sense,
+                                 rail_volts, amplitude, gate, law.EGIDL, law.BG, law.CG))
+
+    # linear capacitances to the rail, to the well and between nodes
+    for k, name in enumerate(block.names):
+        if block.ground[k] > 0:
+            netlist.capacitors.append(Capacitor(f"c{net}_{load}_g{k + 1}", names[name], rail,
+                                                block.ground[k]))
+        if block.well[k] > 0:
+            netlist.capacitors.append(Capacitor(f"c{net}_{load}_w{k + 1}", names[name], node,
+                                                block.well[k]))
+    for index, (first, second, value) in enumerate(block.between):
+        if value > 0:
+            netlist.capacitors.append(Capacitor(f"c{net}_{load}_b{index + 1}", names[first],
+                                                names[second], value))
+    ordered = tuple(names[name] for name in block.names)
+    netlist.blocks.append(Block(load, net, node, ordered, element, temp))
+    return list(ordered)
 
 
 def series(resistance):
@@ -230,8 +375,61 @@ def load_capacitance(netlist, node, diodes):
     return total
 
 
+def slowest_pole(netlist):
+    """Time constant of the slowest internal pole of any load, over the biases that its well
+    passes from zero to the generator's FBB.
+
+    The pole at the final bias alone is too fast: on nor3_4's n-well in state 100 at 125 C it is
+    34 ns at 0.5 V and 1.1 us at zero bias, and the stack nodes take about a microsecond to
+    settle after the step.
+    """
+    slowest = 0.0
+    biases = np.linspace(0.0, netlist.fbb, POLE_POINTS)
+    for block in netlist.blocks:
+        nodes = block.element.nodes
+        try:
+            linear = nodes.linearised(biases, block.temp)
+        except model.ModelError as error:
+            raise NetlistError(f"tree {netlist.name}: load {block.load}, {block.net}-well: "
+                               f"{error}") from None
+        matrix, _ = nodes.matrices(linear)
+
+        # decay rates of the node equations with the well held
+        rates = np.linalg.eigvals(np.linalg.solve(matrix, -linear.into_u))
+        if not np.all(np.real(rates) > 0):
+            raise NetlistError(f"tree {netlist.name}: load {block.load}, {block.net}-well: an "
+                               f"internal pole does not decay between 0 and {netlist.fbb:g} V")
+        slowest = max(slowest, float(1.0 / np.min(np.real(rates))))
+    return slowest
+
+
+def internal_gain(block, fbb, points=GAIN_POINTS):
+    """Loop gain of a block's internal nodes without their junctions' companion conductance:
+    the junction conductance of each node over the rest of its conductance, the largest over
+    the node's DC solutions from zero to the generator's FBB."""
+    nodes = block.element.nodes
+    biases = np.linspace(0.0, fbb, points)
+    linear = nodes.linearised(biases, block.temp)
+    junction = np.zeros_like(linear.u)
+    for name, device, count, _ in nodes.junctions:
+        k = nodes.names.index(name)
+        junction[:, k] += count * nodes.laws[device].junction(biases - linear.u[:, k],
+                                                              block.temp)[1]
+    total = -np.diagonal(linear.into_u, axis1=1, axis2=2)
+    rest = total - junction
+    if not np.all(rest > 0):
+        return math.inf
+    return float(np.max(junction / rest))
+
+
 def run_length(netlist):
-    """RUN_TAUS times the largest Elmore time constant of the tree without its conduction."""
+    """RUN_TAUS times the largest Elmore time constant of the tree without its conduction, or
+    POLE_TAUS times the slowest internal pole, whichever is longer."""
+    return max(RUN_TAUS * tree_delay(netlist), POLE_TAUS * slowest_pole(netlist))
+
+
+def tree_delay(netlist):
+    """The largest Elmore time constant of the tree without its conduction."""
     touching = defaultdict(list)
     for diode in netlist.diodes:
         touching[diode.anode].append(diode)
@@ -276,11 +474,18 @@ def run_length(netlist):
         worst = max(worst, max(delay[node] for node in netlist.loads[net]))
     if not worst > 0:
         raise NetlistError(f"tree {netlist.name}: no time constant to set the run length")
-    return RUN_TAUS * worst
+    return worst
 
 
 def output_times(netlist):
-    return np.linspace(0.0, netlist.tstop, OUTPUT_POINTS)
+    """Time zero, then POINTS_PER_DECADE per decade from a tenth of the rise to the end."""
+    first = FIRST_OUTPUT * min(g.rise for g in netlist.generators.values())
+    if not netlist.tstop > first:
+        raise NetlistError(f"tree {netlist.name}: the run ends before its first output time")
+    decades = math.log10(netlist.tstop / first)
+    count = int(math.ceil(decades * POINTS_PER_DECADE)) + 1
+    return np.concatenate([[0.0], np.logspace(math.log10(first), math.log10(netlist.tstop),
+                                              count)])
 
 
 def max_step(netlist):
@@ -295,6 +500,30 @@ def number(value):
 OPERATING_FILE = "island_op.dat"
 
 
+def mirrored(node, sense, rail):
+    """The mirrored voltage of a node as a B-source expression."""
+    return f"v({node})" if sense > 0 else f"({number(rail)} - v({node}))"
+
+
+def channel_line(channel):
+    ends = [number(fixed) if fixed is not None else mirrored(node, channel.sense, channel.rail)
+            for node, fixed in zip((channel.a, channel.b), channel.fixed)]
+    args = ", ".join(number(x) for x in (channel.specific, channel.vt, channel.gate,
+                                         channel.threshold, channel.GAMMA, channel.PHI,
+                                         channel.SIGMA, channel.NSUB))
+    well = mirrored(channel.well, channel.sense, channel.rail)
+    return (f"b{channel.name} {channel.b} {channel.a} i = {number(channel.sense)} * "
+            f"channel({args}, {ends[0]}, {ends[1]}, {well})")
+
+
+def gidl_line(gidl):
+    node = mirrored(gidl.node, gidl.sense, gidl.rail)
+    well = mirrored(gidl.well, gidl.sense, gidl.rail)
+    return (f"b{gidl.name} {gidl.node} {gidl.well} i = {number(gidl.sense * gidl.amplitude)} * "
+            f"gidl({node} - {number(gidl.gate + gidl.EGIDL)}, {node} - {well}, "
+            f"{number(gidl.BG)}, {number(gidl.CG)})")
+
+
 def deck(netlist, data_file="island.dat"):
     """The netlist as an ngspice deck that writes every load node and both island currents."""
     t = netlist.temp
@@ -302,6 +531,8 @@ def deck(netlist, data_file="island.dat"):
              f".option {OPTIONS}",
              f".temp {number(t)}",
              f"vpwr {SUPPLY} 0 dc {number(netlist.vdd)}"]
+    if netlist.channels or netlist.gidl:
+        lines.append(spice.render_template("node_laws.inc", floor=model.ROOT_FLOOR))
     for net in NETS:
         g = netlist.generators[net]
         # the transient starts from the ramp's first value, the closing op takes the dc one
@@ -318,6 +549,8 @@ def deck(netlist, data_file="island.dat"):
         lines.append(f".model dm{index} d (is={number(d.IS)} n={number(d.N)} rs={number(d.RS)} "
                      f"tt={number(d.TT)} cjo={number(d.CJO)} vj={number(d.VJ)} m={number(d.M)} "
                      f"fc={number(d.FC)} tnom={number(t)})")
+    lines += [channel_line(channel) for channel in netlist.channels]
+    lines += [gidl_line(gidl) for gidl in netlist.gidl]
     vectors = " ".join(f"v({node})" for node in netlist.load_nodes())
     currents = " ".join(f"i(v{netlist.generators[net].node})" for net in NETS)
     lines += [".control",
@@ -329,7 +562,7 @@ def deck(netlist, data_file="island.dat"):
               "rusage totiter",
               f"wrdata {data_file} {currents} {vectors}",
               "op",
-              f"wrdata {OPERATING_FILE} {vectors}",
+              f"wrdata {OPERATING_FILE} {currents} {vectors}",
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
@@ -345,6 +578,7 @@ class Result:
     seconds: float = 0.0
     iterations: int = 0
     operating: dict = field(default_factory=dict)
+    operating_currents: dict = field(default_factory=dict)
 
 
 def run_ngspice(netlist, folder):
@@ -354,7 +588,8 @@ def run_ngspice(netlist, folder):
     output = spice.run_ngspice(deck(netlist), folder, name="island")
     seconds = clock.perf_counter() - started
     result = read_data(folder / "island.dat", netlist)
-    result.operating = read_operating(folder / OPERATING_FILE, netlist)
+    result.operating, result.operating_currents = read_operating(folder / OPERATING_FILE,
+                                                                 netlist)
     result.seconds = seconds
     for line in output.splitlines():
         if "iterations" in line.lower() and "=" in line:
@@ -391,20 +626,25 @@ def read_data(path, netlist):
 
 
 def read_operating(path, netlist):
-    """Load-node voltages of the closing operating point, with every generator at its end."""
+    """Both island currents and the load-node voltages of the closing operating point, with
+    every generator at its end."""
     path = Path(path)
     if not path.is_file():
         raise spice.SimulationError(f"ngspice wrote no {path}")
     lines = path.read_text().splitlines()
     nodes = netlist.load_nodes()
+    names = ([f"i(v{netlist.generators[net].node})" for net in NETS]
+             + [f"v({node})" for node in nodes])
+
     # an operating point has no scale, so wrdata puts another vector first
-    if (len(lines) != 2
-            or [name.lower() for name in lines[0].split()[1:]] != [f"v({node})" for node in nodes]):
-        raise spice.SimulationError(f"{path}: expected one row of {len(nodes)} load nodes")
+    if len(lines) != 2 or [name.lower() for name in lines[0].split()[1:]] != names:
+        raise spice.SimulationError(f"{path}: expected one row of both island currents and "
+                                    f"{len(nodes)} load nodes")
     try:
         values = [float(word) for word in lines[1].split()[1:]]
     except ValueError as error:
         raise spice.SimulationError(f"{path}: unreadable value ({error})") from None
-    if len(values) != len(nodes) or not all(math.isfinite(value) for value in values):
+    if len(values) != len(names) or not all(math.isfinite(value) for value in values):
         raise spice.SimulationError(f"{path}: garbled or non-finite operating point")
-    return dict(zip(nodes, values))
+    currents = {net: -values[index] for index, net in enumerate(NETS)}
+    return dict(zip(nodes, values[len(NETS):])), currents

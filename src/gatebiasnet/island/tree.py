@@ -57,21 +57,21 @@ class TreeError(ValueError):
 
 
 class ModelWithdrawn(TreeError):
-    """A load whose cell has no published model on one of its wells, or one that the island
-    cannot carry yet."""
+    """A load whose cell has no published model on one of its wells."""
 
 
 # generation
 def generate(kit, models=None, *, seed, loads, rth, fbb, temp, mix, squares=1.0, split=None,
-             trunk=TRUNK_SEGMENTS, rise=RISE, name=None, out=None):
+             trunk=TRUNK_SEGMENTS, rise=RISE, tap=None, name=None, out=None):
     """A random bias tree of one island, the same for the same seed on any host.
 
     mix is a list of (cell, state) pairs, given to the loads in turn. split=(a, b) gives
     the first half of the loads a squares of tap and the rest b, in place of squares.
+    tap gives every load a tap of that many ohms on both wells, in place of squares.
     out only goes into the recorded command line.
     """
     models = Path(models) if models is not None else cells.MODELS
-    check_request(seed, loads, rth, fbb, temp, squares, split, trunk, rise)
+    check_request(seed, loads, rth, fbb, temp, squares, split, trunk, rise, tap)
 
     # check the mix against the cell files
     mix = [(kit.full_name(str(cell)), str(state)) for cell, state in mix]
@@ -107,25 +107,27 @@ def generate(kit, models=None, *, seed, loads, rth, fbb, temp, mix, squares=1.0,
     placed = []
     for index in range(loads):
         cell, state = mix[index % len(mix)]
-        if split is None:
-            count = float(squares)
+        if tap is not None:
+            count = {well: float(tap) / sheet[well] for well in WELLS}
+        elif split is None:
+            count = {well: float(squares) for well in WELLS}
         else:
-            count = float(split[0] if index < loads // 2 else split[1])
+            count = {well: float(split[0] if index < loads // 2 else split[1]) for well in WELLS}
         placed.append({
             "name": f"x{index}",
             "cell": cell,
             "state": state,
             "at": nodes[int(rng.integers(len(nodes)))],
-            "squares": {well: count for well in WELLS},
-            "tap": {well: count * sheet[well] for well in WELLS},
+            "squares": count,
+            "tap": {well: count[well] * sheet[well] for well in WELLS},
         })
 
-    name = name or default_name(loads, rth, fbb, temp, seed, squares, split)
+    name = name or default_name(loads, rth, fbb, temp, seed, squares, split, tap)
     tree = {
         "generated": GENERATED,
         "command": command_line(kit, seed=seed, loads=loads, rth=rth, fbb=fbb, temp=temp,
                                 mix=mix, squares=squares, split=split, trunk=trunk, rise=rise,
-                                name=name, out=out),
+                                tap=tap, name=name, out=out),
         "name": name,
         "seed": int(seed),
         "kit": kit.name,
@@ -141,7 +143,7 @@ def generate(kit, models=None, *, seed, loads, rth, fbb, temp, mix, squares=1.0,
     return tree
 
 
-def check_request(seed, loads, rth, fbb, temp, squares, split, trunk, rise):
+def check_request(seed, loads, rth, fbb, temp, squares, split, trunk, rise, tap=None):
     if not is_integer(seed) or seed < 0:
         raise TreeError(f"seed {seed!r} is not a whole number of zero or more")
     if not is_integer(loads):
@@ -161,6 +163,11 @@ def check_request(seed, loads, rth, fbb, temp, squares, split, trunk, rise):
     for count in [squares] if split is None else split:
         if not is_number(count) or count <= 0:
             raise TreeError(f"tap squares {count!r} is not a positive number")
+    if tap is not None:
+        if not is_number(tap) or tap <= 0:
+            raise TreeError(f"tap {tap!r} ohm is not a positive number")
+        if split is not None or squares != 1:
+            raise TreeError("tap replaces squares and split, so it cannot go with either")
     if (len(trunk) != 2 or not all(is_integer(count) for count in trunk)
             or not 1 <= trunk[0] <= trunk[1]):
         raise TreeError(f"trunk {trunk!r} is not a range of segment counts from 1")
@@ -191,11 +198,13 @@ def add_wire(wires, layers, parent, layer, length, width):
     return node
 
 
-def default_name(loads, rth, fbb, temp, seed, squares=1.0, split=None):
+def default_name(loads, rth, fbb, temp, seed, squares=1.0, split=None, tap=None):
     """A name such as t010_r1k_f050_t25_s3 (10 loads, 1 kohm, 0.5 V, 25 C, seed 3)."""
     parts = [f"t{loads:03d}", f"r{ohms(rth)}", f"f{round(fbb * 100):03d}",
              f"t{plain(temp).replace('-', 'm').replace('.', 'p')}"]
-    if split is not None:
+    if tap is not None:
+        parts.append(f"k{ohms(tap)}")
+    elif split is not None:
         parts.append(f"q{plain(split[0])}-{plain(split[1])}".replace(".", "p"))
     elif squares != 1:
         parts.append(f"q{plain(squares)}".replace(".", "p"))
@@ -219,12 +228,14 @@ def plain(value):
 
 
 def command_line(kit, *, seed, loads, rth, fbb, temp, mix, squares, split, trunk, rise, name,
-                 out=None):
+                 tap=None, out=None):
     prefix = kit.library + "__"
     mixed = ",".join(f"{cell.removeprefix(prefix)}:{state}" for cell, state in mix)
     words = ["gatebiasnet", "tree", "--seed", str(seed), "--loads", str(loads),
              "--rth", plain(rth), "--fbb", plain(fbb), "--temp", plain(temp),
              "--mix", mixed, "--squares", plain(squares)]
+    if tap is not None:
+        words += ["--tap", plain(tap)]
     if split is not None:
         words += ["--split", f"{plain(split[0])},{plain(split[1])}"]
     if tuple(trunk) != TRUNK_SEGMENTS:
@@ -284,32 +295,8 @@ def well_entries(models, cell, state, files):
         if not isinstance(entry.get("elements"), dict) or state not in entry["elements"]:
             raise TreeError(f"cell {cell}, state {state}: the {well}-well model in {path} has "
                             f"no element for the state")
-        if has_nodes(entry["elements"], state):
-            raise ModelWithdrawn(f"cell {cell}, state {state}: the {well}-well element in {path} "
-                                 f"has internal nodes, which the island does not carry yet")
         entries[well] = entry
     return entries
-
-
-def has_nodes(elements, state):
-    """Whether the element of a state, or any member of its state mean, has internal nodes.
-
-    The table is read as it stands, because building a node block needs the device laws.
-    A malformed entry is left to model.element_of to name.
-    """
-    entry = elements.get(state)
-    if not isinstance(entry, dict):
-        return False
-    members = [state]
-    if "parameters" not in entry and isinstance(entry.get("average_of"), list):
-        members = [member for member in entry["average_of"] if isinstance(member, str)]
-    for member in members:
-        parameters = elements.get(member)
-        if isinstance(parameters, dict):
-            parameters = parameters.get("parameters")
-        if isinstance(parameters, dict) and parameters.get("nodes") is not None:
-            return True
-    return False
 
 
 def elements(tree, models=None):
@@ -537,6 +524,21 @@ def root_resistance(tree):
     for parent, child in nx.bfs_edges(wires, ROOT_NODE):
         resistance[child] = resistance[parent] + float(wires.edges[parent, child]["r"])
     return resistance
+
+
+def internal_gains(tree, built):
+    """The largest internal-node gain of each cell, state and well of the tree's loads that
+    has internal nodes, from its netlist."""
+    from gatebiasnet.island import netlist as netlists
+    prefix = get_kit(tree["kit"]).library + "__"
+    kind = {load["name"]: (load["cell"].removeprefix(prefix), load["state"])
+            for load in tree["loads"]}
+    gains = {}
+    for block in built.blocks:
+        key = kind[block.load] + (block.net,)
+        if key not in gains:
+            gains[key] = netlists.internal_gain(block, built.fbb)
+    return gains
 
 
 def describe(tree):

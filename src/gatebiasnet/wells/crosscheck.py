@@ -450,7 +450,8 @@ def block_deck(block, point, linear, frequencies, well=ELEMENT_WELL, abstol=ELEM
                    f'echo "@ac {k}"', "print c"]
     return spice.render_template(ELEMENT_DECK, well=well, cell=point.cell, state=point.state,
                                  temp=point.temp, fbb=point.fbb, abstol=abstol,
-                                 floor=ROOT_FLOOR, netlist="\n".join(lines),
+                                 laws=spice.render_template("node_laws.inc", floor=ROOT_FLOOR),
+                                 netlist="\n".join(lines),
                                  steps="\n".join(prints))
 
 

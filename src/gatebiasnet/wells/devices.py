@@ -290,38 +290,42 @@ class DeviceLaw:
 
     def gidl(self, vdg, vdb, width):
         """GIDL of one device of the given width, and its derivatives in vdg and vdb."""
-        vdg = np.asarray(vdg, dtype=float)
-        vdb = np.asarray(vdb, dtype=float)
         width = np.asarray(width, dtype=float)
         scale = width * self.amplitude(width)
-
-        # compute the field term
-        x = vdg - self.EGIDL
-        safe_x = np.where(x > 0, x, 1.0)
-        ratio = self.BG / safe_x
-        active = (x > 0) & (vdb > 0) & (-ratio > GIDL_EXPONENT_FLOOR)
-        decay = np.where(active, np.exp(-np.where(active, ratio, 0.0)), 0.0)
-        field = np.where(active, x, 0.0) * decay
-        d_field = decay * (1 + np.where(active, ratio, 0.0))
-
-        # Compute the bulk term in 1 / vdb^3 above 1 V, so that neither a large nor a small
-        # vdb overflows.
-        big = vdb >= 1
-        large = np.where(big, vdb, 1.0)
-        small = np.where(big | (vdb <= 0), 0.0, vdb)
-        inverse = large ** -3.0
-        cube = small ** 3
-        below = self.CG + cube
-        safe_below = np.where(below > 0, below, 1.0)
-        bulk = np.where(big, 1 / (1 + self.CG * inverse),
-                        np.where(below > 0, cube / safe_below, 1.0))
-        d_bulk = np.where(big, 3 * self.CG * inverse / large / (1 + self.CG * inverse) ** 2,
-                          3 * self.CG * small ** 2 / safe_below ** 2)
-        d_bulk = np.where(active, d_bulk, 0.0)
-
-        current = scale * field * bulk
-        results = np.broadcast_arrays(current, scale * d_field * bulk, scale * field * d_bulk)
+        law, d_x, d_bulk = gidl_law(np.asarray(vdg, dtype=float) - self.EGIDL, vdb, self.BG,
+                                    self.CG)
+        results = np.broadcast_arrays(scale * law, scale * d_x, scale * d_bulk)
         return tuple(scalar(np.array(value)) for value in results)
+
+
+def gidl_law(x, vdb, bg, cg):
+    """BSIM4's GIDL without its amplitude, x (vdg - EGIDL) e^(-BG / x) vdb^3 / (CG + vdb^3),
+    and its derivatives in x and vdb; bg and cg may be arrays."""
+    x = np.asarray(x, dtype=float)
+    vdb = np.asarray(vdb, dtype=float)
+
+    # compute the field term
+    safe_x = np.where(x > 0, x, 1.0)
+    ratio = bg / safe_x
+    active = (x > 0) & (vdb > 0) & (-ratio > GIDL_EXPONENT_FLOOR)
+    decay = np.where(active, np.exp(-np.where(active, ratio, 0.0)), 0.0)
+    field = np.where(active, x, 0.0) * decay
+    d_field = decay * (1 + np.where(active, ratio, 0.0))
+
+    # Compute the bulk term in 1 / vdb^3 above 1 V, so that neither a large nor a small
+    # vdb overflows.
+    big = vdb >= 1
+    large = np.where(big, vdb, 1.0)
+    small = np.where(big | (vdb <= 0), 0.0, vdb)
+    inverse = large ** -3.0
+    cube = small ** 3
+    below = cg + cube
+    safe_below = np.where(below > 0, below, 1.0)
+    bulk = np.where(big, 1 / (1 + cg * inverse), np.where(below > 0, cube / safe_below, 1.0))
+    d_bulk = np.where(big, 3 * cg * inverse / large / (1 + cg * inverse) ** 2,
+                      3 * cg * small ** 2 / safe_below ** 2)
+    d_bulk = np.where(active, d_bulk, 0.0)
+    return field * bulk, d_field * bulk, field * d_bulk
 
 
 def number(value, what):

@@ -90,32 +90,17 @@ class Channel(Part):
             raise ModelError("channel ISP and PHI must be positive, NSUB at least 1, GAMMA and "
                              "SIGMA not negative")
 
+    def at(self, temp):
+        """Specific current, thermal voltage and threshold at a temperature."""
+        kelvin = np.asarray(temp, dtype=float) + CELSIUS_TO_KELVIN
+        return (arrhenius(self.ISP, self.EAI, kelvin), K_OVER_Q * kelvin,
+                self.VTO - self.TCV * (kelvin - CELSIUS_TO_KELVIN - TNOM))
+
     def current(self, ua, ub, gate, v, temp):
         """Current into end a and its derivatives in ua, ub, gate and V."""
-        kelvin = np.asarray(temp, dtype=float) + CELSIUS_TO_KELVIN
-        vt = K_OVER_Q * kelvin
-        specific = arrhenius(self.ISP, self.EAI, kelvin)
-        threshold = self.VTO - self.TCV * (kelvin - CELSIUS_TO_KELVIN - TNOM)
-        root = np.sqrt(np.maximum(self.PHI - v, ROOT_FLOOR))
-        sense = np.sign(ub - ua)
-        vp = (gate - v - threshold - self.GAMMA * (root - math.sqrt(self.PHI))
-              + self.SIGMA * np.abs(ub - ua)) / self.NSUB
-        xa = (vp - ua + v) / vt
-        xb = (vp - ub + v) / vt
-        la = softplus(0.5 * xa)
-        lb = softplus(0.5 * xb)
-        fa = la * logistic(0.5 * xa) * specific / vt
-        fb = lb * logistic(0.5 * xb) * specific / vt
-        current = specific * (la * la - lb * lb)
-
-        # derivatives through VP and the ends
-        vp_a = -self.SIGMA * sense / self.NSUB
-        vp_v = (-1 + self.GAMMA / (2 * root)) / self.NSUB
-        d_a = fa * (vp_a - 1) - fb * vp_a
-        d_b = -fa * vp_a - fb * (-vp_a - 1)
-        d_gate = (fa - fb) / self.NSUB
-        d_v = (fa - fb) * (vp_v + 1)
-        return current, d_a, d_b, d_gate, d_v
+        specific, vt, threshold = self.at(temp)
+        return ekv_current(specific, vt, gate, threshold, self.GAMMA, self.PHI, self.SIGMA,
+                           self.NSUB, ua, ub, v)
 
     def measured_form(self, ua, ub, gate, v, temp):
         """Channel current and BSIM4's gm, gds and gmbs, with the source at the lower end."""
@@ -124,6 +109,30 @@ class Channel(Part):
         sign = np.where(forward, 1.0, -1.0)
         gds = np.where(forward, d_b, -d_a)
         return sign * current, sign * d_gate, gds, sign * d_v
+
+
+def ekv_current(specific, vt, gate, threshold, gamma, phi, sigma, nsub, ua, ub, v):
+    """A channel's current into end a and its derivatives in ua, ub, gate and V, for
+    parameters at one temperature; every argument may be an array."""
+    root = np.sqrt(np.maximum(phi - v, ROOT_FLOOR))
+    sense = np.sign(ub - ua)
+    vp = (gate - v - threshold - gamma * (root - np.sqrt(phi)) + sigma * np.abs(ub - ua)) / nsub
+    xa = (vp - ua + v) / vt
+    xb = (vp - ub + v) / vt
+    la = softplus(0.5 * xa)
+    lb = softplus(0.5 * xb)
+    fa = la * logistic(0.5 * xa) * specific / vt
+    fb = lb * logistic(0.5 * xb) * specific / vt
+    current = specific * (la * la - lb * lb)
+
+    # derivatives through VP and the ends
+    vp_a = -sigma * sense / nsub
+    vp_v = (-1 + gamma / (2 * root)) / nsub
+    d_a = fa * (vp_a - 1) - fb * vp_a
+    d_b = -fa * vp_a - fb * (-vp_a - 1)
+    d_gate = (fa - fb) / nsub
+    d_v = (fa - fb) * (vp_v + 1)
+    return current, d_a, d_b, d_gate, d_v
 
 
 @dataclass

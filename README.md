@@ -199,56 +199,114 @@ gatebiasnet island tree.json
 
 ### The netlist
 
-Each load's element becomes ngspice's own parts between the load node and its rail: the main diode (IS, N, RS, TT) and the second diode (IS2, N2, RS2, CJO, VJ, M, FC) as `D` elements, C0 as a capacitor, and the leakage branch as a resistor VR / IR beside a current source IR. The n-well element has its anode on VPWR and its cathode on the load node, and the p-well element its anode on the load node and its cathode on VGND. Every temperature law is evaluated at the tree's temperature in Python, and each model is written with TNOM equal to that temperature, so ngspice scales nothing. The island does not carry internal nodes yet, in either simulator: a load whose element has them is refused by name (`tree.ModelWithdrawn`), and its tree stays listed in `signoff/pending` with the transistor-level islands. A fitted RS below 1 uohm is written as 0, because its conductance would swamp the matrix (nor2_1's p-well in state 01 fits 3.5e-36 ohm). The run is 15 times the largest Elmore time constant of the tree, with the loads' fast capacitance at the generator's FBB and no conduction, and no step is longer than 1/200 of it. ngspice runs with `gmin=1e-15 abstol=1e-15 vntol=1e-7 chgtol=1e-16 reltol=1e-5 method=trap`, and its closing `op` gives the operating point at the final FBB.
+Each load's element becomes ngspice's own parts between the load node and its rail: the main diode (IS, N, RS, TT) and the second diode (IS2, N2, RS2, CJO, VJ, M, FC) as `D` elements, C0 as a capacitor, and the leakage branch as a resistor VR / IR beside a current source IR. The n-well element has its anode on VPWR and its cathode on the load node, and the p-well element its anode on the load node and its cathode on VGND. Every temperature law is evaluated at the tree's temperature in Python, and each model is written with TNOM equal to that temperature, so ngspice scales nothing. A fitted RS below 1 uohm is written as 0, because its conductance would swamp the matrix (nor2_1's p-well in state 01 fits 3.5e-36 ohm).
+
+An element with internal nodes brings them into the netlist as nodes of its load (`n_x4_i1`, `n_x4_i2` and so on), with the parts below. Every current is written in the element's mirrored frame, where a node's voltage is its distance from the well's own rail (VDD - V on the n-well, V on the p-well), so that both wells share one form.
+
+| part | netlist |
+|---|---|
+| junctions of a node on the well | one `D` element per junction entry, IS the device law's saturation current times the junction count, N the law's, and the depletion charge of the law's reverse side (CJO the reverse capacitance times the width, VJ and M the law's) |
+| channel of each device group | a B source `channel(...)` between its two ends, with ISP, the threshold and V_T evaluated at the tree's temperature; an end on a rail goes to VPWR or VGND |
+| GIDL of the device ends on a node | a B source `gidl(...)` from the node into the well, the amplitudes of the ends that share a gate summed |
+| linear charges | capacitors from the node to its rail, to the load node and between nodes |
+
+The B sources carry no charge and no ddt(). Their functions are `decks/node_laws.inc`, which the element check's deck reads too. Above 30 the softplus is written as y + e^-y, and the GIDL field term is zero where its exponent falls below -700, so no exponential can overflow in either simulator.
+
+Note that the law's capacitance steps down by 37% at zero bias (2.48e-16 F just below, 1.55e-16 F just above, per junction of nor3_4), and a `D` element cannot step. The island's junction charge therefore follows the reverse side exactly and continues above a knee at 5 uV with SPICE's linear extension, which lies up to 60% above the law's forward side. It matters only where a node stands forward of the well.
+
+The run is 15 times the largest Elmore time constant of the tree, with the loads' fast capacitance at the generator's FBB and no conduction, or 12 times the slowest internal pole of any load, whichever is longer, and no step is longer than 1/200 of it. The poles are those of the node equations with the well held, at 11 biases from zero to the FBB, because the pole at the final bias alone is too fast (nor3_4's n-well in state 100 at 125 C: 34 ns at 0.5 V, 1.1 us at zero bias). ngspice runs with `gmin=1e-15 abstol=1e-15 vntol=1e-7 chgtol=1e-16 reltol=1e-5 method=trap`, and its closing `op` gives the operating point and both island currents at the final FBB.
 
 ### The own solver
 
-`src/gatebiasnet/island/mna.py` solves the same netlist by modified nodal analysis. The unknowns are ordered from the leaves to the root (a load's own nodes ahead of the load node, the load nodes ahead of their wire node), so that each unknown couples to one later unknown only, and the matrix, held in scipy.sparse's CSC layout, is eliminated level by level from the leaves without fill-in. A netlist that breaks this is refused. The fixed nodes (VGND, VPWR and the two generators) move to the right-hand side.
+`src/gatebiasnet/island/mna.py` solves the same netlist by modified nodal analysis. The unknowns are ordered from the leaves to the root (a load's internal nodes and series-resistance nodes ahead of the load node, the load nodes ahead of their wire node), so that each unknown outside a load's internal nodes couples to one later unknown only, and the matrix, held in scipy.sparse's CSC layout, is eliminated level by level from the leaves without fill-in. The internal nodes of one load form a dense block that touches the tree only at its load node. Each block is eliminated first into its load node's diagonal and right-hand side, the blocks of one size together, and a block that is singular is an error that names its load. A netlist that breaks this structure is refused. The fixed nodes (VGND, VPWR and the two generators) move to the right-hand side.
 
 | part | method |
 |---|---|
 | junctions | ngspice's diode equations, with its reverse branch below -3 N V_T and gmin across every junction; Newton with SPICE's companion stamps (G in the matrix, I(v) - G v on the right-hand side) and SPICE's `pnjlim` on every junction |
+| channels and GIDL | the element's own equations (`model.ekv_current`, `devices.gidl_law`), stamped with their conductances to both ends and the well; SPICE's `fetlim` on each channel end's gate voltage and on each GIDL field voltage |
+| starting point | every node of a net at its generator's voltage, and every internal node at its element's own DC solution for that voltage |
 | integration | trapezoidal on charge, backward Euler on the first step after each breakpoint (time zero and the end of the ramp) |
-| convergence | every node moves by less than 1e-6 relative plus 1 uV, and every junction current agrees with its linear prediction within 1e-6 relative plus 1e-15 A |
+| convergence | every node moves by less than 1e-6 relative plus 1 uV, no limit acts, and every junction, channel and GIDL current agrees with its linear prediction within 1e-6 relative plus 1e-15 A |
 | step size | SPICE's truncation test on every charge, with the tolerances written to ngspice (trtol 7) |
 | limits | 100 Newton iterations per time point, 500 rejected steps per run, and 200000 steps, each an error that names the tree, the time and the node |
 
-The island current is the current that each generator delivers into its net, summed from what the net passes to VGND and VPWR. The difference across R_th would lose it in rounding at 10 ohm. The settling time of a node is the last time it leaves the band of 1% of its final FBB around its final value, by linear interpolation between stored points. The final value is the operating point at the final FBB, and a run whose last point lies more than 0.1 mV from it is an error.
+Started at the generator's voltage, the two-node nor3_4 element in states 100 and 110 needs 41 to 67 Newton iterations. From the elements' own node levels, ten of them at -40 C and 0.5 V reach their DC point in 3 iterations at zero FBB and 6 at the final FBB (`tests/test_island_nodes.py`).
 
-The loop gain rho of a net is the spectral radius of the iteration that a solver without the junctions' companion conductance would run, found by power iteration at the final operating point. For loads that share one resistance R to the generator it is R sum(G) v / (N V_T). With the one-node stack path of the earlier element, a stack node closed a loop of its own through its junction, so one load could set rho whatever R_th was (ten nor3_4 loads in state 101 alone gave 10.9 behind 10 ohm at 0.25 V and 25 C, case B27).
+The island current is the current that each generator delivers into its net, summed from what the net passes to VGND and VPWR. The difference across R_th would lose it in rounding at 10 ohm. A diode whose RS hangs on VPWR passes its current there through the RS, and its own branch current is taken, because the RS current is the difference of two voltages near VPWR. The DC island current is taken after one more Newton solve from the converged point. The settling time of a node is the last time it leaves the band of 1% of its final FBB around its final value, by linear interpolation between stored points. The final value is the operating point at the final FBB, and a run whose last point lies more than 0.1 mV from it is an error.
+
+The loop gain rho of a net is the spectral radius of the iteration that a solver without the junctions' companion conductance would run, found by power iteration at the final operating point. For loads that share one resistance R to the generator it is R sum(G) v / (N V_T). The internal nodes have a loop of their own, and `gatebiasnet tree` prints each internal-node gain beside rho: the junction conductance of each node over the rest of its conductance, the largest over five biases from zero to the FBB, per cell, state and well. nor2_1's n-well in state 11 reaches 90 at 25 C and 0.5 V, nand2_1's p-well in state 00 reaches 15.6, and the states whose nodes are held by GIDL stay near 1e-14.
 
 ### Agreement with ngspice
 
 | figure | bound |
 |---|---|
-| node voltage, every load node, 1001 output times | 5% of the FBB step |
+| node voltage, every load node and output time | 5% of the FBB step |
 | settling time, every load node | 5% of ngspice's, or 2 ps where that is larger |
-| island current at the end of the run, each net | 5% of ngspice's + 1 pA per load |
+| island current at both simulators' DC operating point at the final FBB, each net | 5% of ngspice's + 1 pA per load |
 
-Both simulators' stored points are interpolated onto the output times. The island current at the end of the run is the mean of the last two stored points in both, because the trapezoidal rule leaves an alternating error on the current of a stiff node after its voltage has settled (about 13% of a 1.2 nA island current on tree04, in both simulators).
+The output times are time zero and 100 per decade from a tenth of the generator's rise to the end of the run, so that a settling time of a few picoseconds and an internal pole of a millisecond are both resolved. Both simulators' stored points are interpolated onto them. The island current is compared at the DC point, not at the end of the run, because an internal charge can still flow there (ten nor3_4 in state 100 at 125 C still draw 62 nA at 0.4 us against 43 nA at the DC point).
 
-The fixed tree set is in `tests/cases/island/`, written by `tests/cases/make_island_trees.py` with `gatebiasnet tree`. The figures below are from one `gatebiasnet island tests/cases/island/*.json` run on this host, made with the cell release's models, when every load's well stood in `models/`, each figure as a fraction of its bound. The trees whose loads now need an element with internal nodes, or a well that is not in `models/`, are listed in `signoff/pending` and not run by the island bench until the island carries internal nodes. The first mix holds buf_8 (0), nor3_4 (101), nand2_1 (10), nor2_1 (01) and inv_1 (1), the second buf_8 (1), nor3_4 (011), nand2_1 (00), nor2_1 (11) and inv_1 (0), and the third buf_8 (0), inv_1 (1), nand2_1 (01), nor2_1 (00) and nor3_4 (100).
+The fixed tree set is in `tests/cases/island/`, written by `tests/cases/make_island_trees.py` with `gatebiasnet tree`. The first mix holds buf_8 (0), nor3_4 (101), nand2_1 (10), nor2_1 (01) and inv_1 (1), the second buf_8 (1), nor3_4 (011), nand2_1 (00), nor2_1 (11) and inv_1 (0), the third buf_8 (0), inv_1 (1), nand2_1 (01), nor2_1 (00) and nor3_4 (100), the published mix buf_8 (0), inv_1 (1), buf_8 (1) and inv_1 (0), and the node mix nand2_1 (10), nor2_1 (10), nand2_1 (00), nor2_1 (11) and buf_8 (0), whose four stack states have internal nodes. tree01 to tree06 and tree10 to tree14 need nor3_4's n-well, which is not in `models/`, so the island bench does not run them and they are listed in `signoff/pending`. The figures below are from one run of `benches/island_trees.py` on this host, each as a fraction of its bound.
 
 | tree | loads | R_th | FBB | temperature | loads' mix | rho | slowest settling, own / ngspice | voltage | settling | current |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tree01 | 10 | 10 ohm | 0.25 V | 25 C | stacks | 10.9 | 112.04 / 112.02 ps | 0.021 | 0.014 | 0.004 |
-| tree02 | 10 | 1 kohm | 0.5 V | -40 C | other stacks | 42 | 294.67 / 294.62 ps | 0.003 | 0.004 | 0.000 |
-| tree03 | 10 | 10 kohm | 0.5 V | 125 C | stacks | 34 | 4466.4 / 4466.4 ps | 0.012 | 0.003 | 0.000 |
-| tree04 | 50 | 1 kohm | 0.25 V | 125 C | other stacks | 0.36 | 1502.4 / 1502.2 ps | 0.014 | 0.005 | 0.004 |
-| tree05 | 50 | 10 kohm | 0.5 V | 25 C | stacks | 34.2 | 9821.1 / 9819.9 ps | 0.010 | 0.003 | 0.000 |
-| tree06 | 50 | 10 ohm | 0.5 V | -40 C | no stacks | 27 | 96.927 / 96.989 ps | 0.015 | 0.024 | 0.000 |
-| tree07 | 200 | 1 kohm | 0.5 V | 25 C | buf_8 (0) | 18.8 | 6877 / 6876.3 ps | 0.022 | 0.019 | 0.000 |
-| tree08 | 200 | 10 kohm | 0.5 V | 25 C | buf_8 (0) | 35.7 | 44109 / 44087 ps | 0.011 | 0.014 | 0.000 |
-| tree09 | 200 | 10 ohm | 0.5 V | 25 C | buf_8 (0), taps of 1 and 10 squares | 6.19 | 1012.9 / 1012.8 ps | 0.009 | 0.010 | 0.000 |
-| tree10 | 200 | 1 kohm | 0.25 V | -40 C | stacks | 7.28 | 5296.6 / 5296.6 ps | 0.002 | 0.001 | 0.000 |
-| tree11 | 200 | 10 ohm | 0.25 V | 125 C | other stacks | 0.36 | 237.85 / 237.84 ps | 0.015 | 0.005 | 0.005 |
-| tree12 | 30 | 10 kohm | 0.25 V | -40 C | no stacks | 0.169 | 8057 / 8057.1 ps | 0.001 | 0.000 | 0.000 |
-| tree13 | 50 | 10 kohm | 0.25 V | -40 C | no stacks | 0.277 | 14235 / 14234 ps | 0.007 | 0.002 | 0.000 |
-| tree14 | 170 | 10 kohm | 0.25 V | -40 C | no stacks | 0.866 | 38275 / 38280 ps | 0.015 | 0.003 | 0.000 |
+| tree07 | 200 | 1 kohm | 0.5 V | 25 C | buf_8 (0) | 18.8 | 6903.5 / 6903.5 ps | 0.022 | 0.016 | 0.000 |
+| tree08 | 200 | 10 kohm | 0.5 V | 25 C | buf_8 (0) | 35.7 | 44269 / 44248 ps | 0.010 | 0.012 | 0.000 |
+| tree09 | 200 | 10 ohm | 0.5 V | 25 C | buf_8 (0), taps of 1 and 10 squares | 6.19 | 1014.1 / 1013.8 ps | 0.012 | 0.011 | 0.000 |
+| tree15 | 10 | 10 ohm | 0.25 V | 25 C | published | 0.000287 | 120.91 / 120.89 ps | 0.017 | 0.009 | 0.000 |
+| tree16 | 10 | 1 kohm | 0.5 V | -40 C | published | 37.1 | 297.2 / 297.33 ps | 0.009 | 0.009 | 0.000 |
+| tree17 | 10 | 10 kohm | 0.5 V | 125 C | published | 0.257 | 4896 / 4896.8 ps | 0.019 | 0.003 | 0.000 |
+| tree18 | 50 | 1 kohm | 0.25 V | 125 C | published | 0.000214 | 1577.8 / 1577.9 ps | 0.009 | 0.003 | 0.000 |
+| tree19 | 50 | 10 kohm | 0.5 V | 25 C | published | 21.8 | 9293.9 / 9297.2 ps | 0.014 | 0.013 | 0.000 |
+| tree20 | 50 | 10 ohm | 0.5 V | -40 C | published | 27.7 | 109.09 / 109.11 ps | 0.006 | 0.008 | 0.000 |
+| tree21 | 200 | 1 kohm | 0.25 V | -40 C | published | 0.145 | 5727.1 / 5727.2 ps | 0.017 | 0.004 | 0.000 |
+| tree22 | 200 | 10 ohm | 0.25 V | 125 C | published | 6.39e-05 | 424.29 / 424.31 ps | 0.008 | 0.003 | 0.000 |
+| tree23 | 30 | 10 kohm | 0.25 V | -40 C | published | 0.208 | 8883.1 / 8882.1 ps | 0.021 | 0.005 | 0.000 |
+| tree24 | 50 | 10 kohm | 0.25 V | -40 C | published | 0.343 | 13965 / 13964 ps | 0.020 | 0.006 | 0.000 |
+| tree25 | 170 | 10 kohm | 0.25 V | -40 C | published | 1.08 | 41678 / 41678 ps | 0.017 | 0.001 | 0.000 |
+| tree26 | 10 | 1 kohm | 0.5 V | 85 C | node mix | 0.0944 | 468.79 / 469.04 ps | 0.029 | 0.115 | 0.000 |
+| tree27 | 50 | 10 kohm | 0.25 V | 125 C | node mix | 0.00108 | 9883.4 / 9909.4 ps | 0.024 | 0.058 | 0.000 |
+| tree28 | 50 | 10 ohm | 0.5 V | 125 C | node mix | 0.0131 | 125.36 / 126.01 ps | 0.023 | 0.121 | 0.000 |
 
-tree09 puts the first 100 loads on one well square and the other 100 on ten, behind 10 ohm. tree04, tree11, tree12 and tree13 have rho between 0.1 and 0.5, and tree14 runs near 0.9 as a control.
+tree09 puts the first 100 loads on one well square and the other 100 on ten, behind 10 ohm. tree17, tree21, tree23 and tree24 have rho between 0.1 and 0.5, and tree25 runs near 1 as a control. Both simulators solve the same DC equations, so the current figures stay near 1e-6 of their bound. The trees of the node mix run 12 times their slowest internal pole, 1.0 ms at 85 C and 0.1 ms at 125 C, on about 1000 output times.
 
 `make island-cost` (`scripts/island_cost.py`) runs ngspice and the own solver one after the other on each 200-load tree and prints the ratio of their wall times. ngspice's time is that of its process, with the deck read and the data written. In one run on this host the own solver took 0.73 to 1.26 times ngspice's time per tree and 0.89 times over the five trees, against the bound of 2. ngspice took 0.6 to 1.5 s and about 600 Newton iterations per tree with the tolerances above.
+
+### Transistor-level islands
+
+The element netlist is held to ngspice on the same elements, so a fault that both simulators share, such as a wrong n-well orientation or a poor fit, can only be seen against the cells themselves. Each island of the transistor-level set is therefore simulated with the kit's plain-netlist cells in place of the elements, and compared with the own solver on the element netlist of the same tree. The wires, taps, R_th and generators are taken by name from the element netlist (`rth`, `rw`, `rt` and `cw` parts), and each load becomes one instance of its cell's subcircuit with VPWR on the supply, VGND on ground, VPB on the load's n-well node, VNB on its p-well node, each input tied to VPWR or VGND by its state bit, and each output on a node of its own. The diodes, C0 and the leakage branch of the elements are left out.
+
+| island | loads' mix | seed |
+|---|---|---|
+| `buf8` | buf_8 (0), buf_8 (1) | 1 |
+| `mix` | buf_8 (0), nor3_4 (100), nor2_1 (10) | 2 |
+| `nor34` | nor3_4 (100) | 3 |
+
+Every island has 10 loads behind 1 kohm taps on both wells and R_th of 10 kohm, and is drawn at 25, 85 and 125 C and at 0.25 and 0.5 V FBB from the same seed, so the six trees of one island share their wires. `tests/cases/make_island_transistor.py` writes them to `tests/cases/island_transistor/` (such as `buf8_t25_f025.json`). An island whose loads need a withdrawn well cannot be drawn, so the script keeps its committed files or, where there are none, prints that it skipped it.
+
+The deck is `decks/island_transistor.sp`, with one `decks/island_condition.ctl` step for each tree. The six trees of an island run in one ngspice session, because most of a session's time goes to loading the kit's models. Each step sets the temperature with `option temp`, moves both generators with `alter`, runs the transient to the element netlist's run length and the closing `op`, and writes both generators' currents and every load node's voltage. On the buf8 island every tree gives exactly the same numbers in the shared session as in a session of its own, and `tests/test_island_transistor.py` checks this for buf8_t125_f050. The session refuses trees whose supply, wires or loads differ.
+
+| figure | bound |
+|---|---|
+| node voltage, every load node and output time | 5% of the FBB step |
+| settling time, every load node, each simulator to its own operating point | 5% of ngspice's, or 2 ps where that is larger |
+| island current at the operating point at the final FBB, each net | 5% of ngspice's + 1 pA per load |
+| charge delivered by each generator since time zero, every output time | 5% of ngspice's + 0.05 fF times the FBB per load |
+
+The delivered charge is integrated by the trapezoidal rule on each simulator's own points and then interpolated onto the output times. As in the element bench, a run whose last point lies more than 0.1 mV from its operating point is an error, and an own run that fails or does not settle counts as a solver error.
+
+On this host a session of one buf8 tree took about 10 s and the session of all six 10.6 to 15.4 s in four bench runs, and the own solver took about 1 s per tree. The figures below are from one of those runs, each as a fraction of its bound.
+
+| tree | slowest settling, own / ngspice | voltage | settling | current | charge |
+|---|---|---|---|---|---|
+| buf8_t25_f025 | 6273.2 / 6257.8 ps | 0.023 | 0.049 | 0.004 | 0.052 |
+| buf8_t25_f050 | 4637.1 / 4613.4 ps | 0.023 | 0.103 | 0.004 | 0.053 |
+| buf8_t85_f025 | 6201.3 / 6183.1 ps | 0.032 | 0.059 | 0.020 | 0.033 |
+| buf8_t85_f050 | 6285.2 / 6255.6 ps | 0.032 | 0.095 | 0.004 | 0.049 |
+| buf8_t125_f025 | 6153.6 / 6150.9 ps | 0.040 | 0.019 | 0.105 | 0.043 |
+| buf8_t125_f050 | 6577.6 / 6576.5 ps | 0.040 | 0.024 | 0.006 | 0.039 |
+
+`mix` and `nor34` need nor3_4's n-well, which is not in `models/`, so neither is drawn yet and both are listed in `signoff/pending`. With the n-well elements of the fit that misses (`tests/cases/nor3_4_nwell.json`, states 100 and 110), ten nor3_4 at 125 C held 0.043 and 0.061 on voltage, 0.033 and 0.147 on settling, 0.027 and 0.017 on current and 0.134 and 0.152 on charge at 0.5 and 0.25 V in `tests/test_island_internal_charge.py`. There the stack nodes carry a charge that arrives after 10 ns: 10.3 fC on the n-well net at 0.5 V and 4.7 fC at 0.25 V by the end of the transistor-level run, beyond what the DC current delivers, which is 2.1 and 2.7 times the charge allowance at its worst time. The test's fault (`tests/faults/drop_internal_charge.patch`) leaves the internal nodes' charges out of the netlist and the own solver, and the charge figure then reaches 3.0 and 3.9.
 
 ## Sign-off
 
@@ -258,7 +316,9 @@ The locked limits hold the class bounds as four spec rows on the bench `wells_bo
 
 `signoff run signoff/island.toml` runs the bench `island_trees` (`benches/island_trees.py`) once, with no corner, because every tree carries its own temperature. It runs both simulators on every tree of the fixed set and prints `voltage_excess`, `settling_excess` and `current_excess`, the worst of each over the trees, the bounds it used (`voltage_bound_pct`, `settling_bound_pct` and `settling_floor_ps`, which the locked rows hold at 5, 5 and 2) and `solver_errors`, the trees that ended on a limit of the own solver, which the project's own row holds at 0. The worst tree, node and time of each figure go to `run.log` in `build/signoff/island/`. A failed ngspice run fails the bench.
 
-The dropped-companion fault (`tests/faults/drop_companion.patch`) leaves the junctions' G out of the matrix and keeps I(v) - G v on the right-hand side, and the island current row must fail under it. Trees with rho above 1 end on the Newton limit under the fault and count as solver errors, which are not the catch. tree04, tree11, tree12 and tree13 complete under it, and their n-well island current changes sign. In one run of a patched copy their current figures were 67, 68, 226 and 258 (tree13: 6.5e-7 A against ngspice's -5.3e-8 A), and tree07 and tree14 ended on the Newton limit.
+The same configuration runs the bench `island_transistor` (`benches/island_transistor.py`), also with no corner, because each island carries its own temperatures and FBB and runs the kit's plain netlists itself. It prints one line for each island and condition and then `voltage_excess`, `settling_excess`, `current_excess` and `charge_excess`, the worst of each over the trees, which the spec rows hold at 1 or less, `islands` and `conditions`, the islands and trees that ran, and `solver_errors`, which is held at 0. An island that cannot run for a withdrawn load model must have its row `miss:island:transistor:NAME` in `signoff/pending`, or the bench fails. The worst tree, node and time of each figure, and each session's wall time, go to `run.log` (`build/island/transistor/` when the bench runs alone).
+
+The dropped-companion fault (`tests/faults/drop_companion.patch`) leaves the junctions' G out of the matrix and keeps I(v) - G v on the right-hand side, and the island current row must fail under it. Trees with rho above 1 end on the Newton limit under the fault and count as solver errors, which are not the catch, and so do the node-mix trees whose internal-node gain is above 1 (tree26 and tree28 end on a non-finite internal node). tree17, tree21 and tree23 complete under it. In the last `signoff run` their current figures were 9.1, 3.7 and 6.3 and their settling figures 6.3, 2.5 and 4.4. On tree15 (rho 3e-4) the fault stays inside every bound, because its error of G v per junction is below the 1 pA per load floor at the DC point, and that case is listed (`miss:island:fault_tree15`).
 
 The swapped-wells fault (`tests/faults/swap_wells.patch`) trades the two well sources in the bias fragment, and the buf_8 current row must fail under it. `gatebiasnet precheck-swap` shows first that the two wells of buf_8 differ in forward-current magnitude by more than twice the allowance in every state at 0.55 V and 25 C, so that the catch does not rest on a sign or a rail.
 
@@ -266,9 +326,9 @@ The swapped-wells fault (`tests/faults/swap_wells.patch`) trades the two well so
 
 | path | contents |
 |---|---|
-| `decks/` | the bias fragment and the DC, charge-difference and AC deck templates |
-| `src/gatebiasnet/` | kit access, ngspice runs, well measurement, element, fit, the comparison of rebuilds and the report, and in `island/` the trees, their netlist, the own solver and the agreement figures |
-| `benches/` | the held-out bench of each cell, the class-bound bench and the island bench, which signoff runs |
+| `decks/` | the bias fragment, the DC, charge-difference and AC deck templates, the node laws of the B sources and the transistor-level island deck |
+| `src/gatebiasnet/` | kit access, ngspice runs, well measurement, element, fit, the comparison of rebuilds and the report, and in `island/` the trees, their netlist, the own solver, the agreement figures and the transistor-level islands |
+| `benches/` | the held-out bench of each cell, the class-bound bench and the two island benches, which signoff runs |
 | `scripts/cost.py` | the characterisation cost of `make` (`make cost`) |
 | `scripts/island_cost.py` | the own solver's wall time over ngspice's on the 200-load trees (`make island-cost`) |
 | `signoff/` | the sign-off configuration, its locked limits and the list of unmet figures |
