@@ -60,13 +60,45 @@ def current_excess(own, reference, loads):
     return abs(own - reference) / (CURRENT_BOUND * abs(reference) + CURRENT_FLOOR * loads)
 
 
-def settling_times(netlist, time, voltages, operating):
+def settling_times(netlist, time, voltages, operating, who):
+    """Settling time of every load node towards its own operating point."""
     times = {}
-    for node, voltage in voltages.items():
+    for node in netlist.load_nodes():
+        if node not in voltages or node not in operating:
+            raise AgreementError(f"tree {netlist.name}: {who} has no load node {node}")
         rail = netlist.vdd if node.startswith("n_") else 0.0
         final = operating[node]
-        times[node] = settle.settling_time(time, voltage, final, final - rail)
+        try:
+            times[node] = settle.settling_time(time, voltages[node], final, final - rail)
+        except settle.SettleError as error:
+            raise AgreementError(f"tree {netlist.name}: {who}, node {node}: {error}") from None
     return times
+
+
+def voltage_figure(netlist, own, reference, grid):
+    """Worst node-voltage excess over every load node and output time, with its place."""
+    ratios, labels = [], []
+    for node in netlist.load_nodes():
+        error = voltage_excess(settle.resample(own.time, own.voltages[node], grid),
+                               settle.resample(reference.time, reference.voltages[node], grid),
+                               netlist.fbb)
+        index = int(np.argmax(error))
+        ratios.append(error[index])
+        labels.append(f"node {node} at {grid[index] * 1e12:.5g} ps")
+    return model.worst(ratios, labels)
+
+
+def settling_figure(netlist, own_times, reference_times):
+    """Worst settling-time excess over every load node with its place, and both simulators'
+    times at ngspice's slowest node."""
+    ratios, labels = [], []
+    for node in netlist.load_nodes():
+        ratios.append(settling_excess(own_times[node], reference_times[node]))
+        labels.append(f"node {node}: own {own_times[node] * 1e12:.5g} ps, ngspice "
+                      f"{reference_times[node] * 1e12:.5g} ps")
+    slowest = max(reference_times, key=reference_times.get)
+    return model.worst(ratios, labels), {"node": slowest, "own": own_times[slowest],
+                                         "ngspice": reference_times[slowest]}
 
 
 def compare(tree, folder, models=None):
@@ -85,8 +117,7 @@ def compare(tree, folder, models=None):
         started = clock.perf_counter()
         own = mna.transient(netlist)
         outcome.seconds["own"] = clock.perf_counter() - started
-        operating, _, _ = mna.operating_point(netlist)
-        own_currents = mna.island_current(netlist)
+        operating, own_currents = mna.dc_point(netlist)
     except mna.SolverError as error:
         outcome.solver_error = str(error)
         return outcome
@@ -100,31 +131,13 @@ def compare(tree, folder, models=None):
         outcome.solver_error = str(error)
         return outcome
 
-    # node voltages at every output time
-    grid = netlists.output_times(netlist)
-    ratios, labels = [], []
-    for node in netlist.load_nodes():
-        error = voltage_excess(settle.resample(own.time, own.voltages[node], grid),
-                               settle.resample(reference.time, reference.voltages[node], grid),
-                               netlist.fbb)
-        index = int(np.argmax(error))
-        ratios.append(error[index])
-        labels.append(f"node {node} at {grid[index] * 1e12:.4g} ps")
-    outcome.voltage = model.worst(ratios, labels)
-
-    # settling time of every load node
-    own_times = settling_times(netlist, own.time, own.voltages, operating)
+    # node voltages at every output time, and the settling time of every load node
+    outcome.voltage = voltage_figure(netlist, own, reference, netlists.output_times(netlist))
+    own_times = settling_times(netlist, own.time, own.voltages, operating, "the own solver")
     reference_times = settling_times(netlist, reference.time, reference.voltages,
-                                     reference.operating)
-    ratios, labels = [], []
-    for node in netlist.load_nodes():
-        ratios.append(settling_excess(own_times[node], reference_times[node]))
-        labels.append(f"node {node}: own {own_times[node] * 1e12:.5g} ps, ngspice "
-                      f"{reference_times[node] * 1e12:.5g} ps")
-    outcome.settling = model.worst(ratios, labels)
-    slowest = max(reference_times, key=reference_times.get)
-    outcome.settling_times = {"node": slowest, "own": own_times[slowest],
-                              "ngspice": reference_times[slowest]}
+                                     reference.operating, "ngspice")
+    outcome.settling, outcome.settling_times = settling_figure(netlist, own_times,
+                                                               reference_times)
 
     # island current at both simulators' DC point at the final bias, per net
     outcome.current = model.worst(*dc_currents(own_currents, reference.operating_currents, loads))

@@ -335,78 +335,39 @@ def charge_excess(own, reference, fbb, loads):
                                       + CHARGE_FLOOR * fbb * loads)
 
 
-def settling(netlist, time, voltages, operating, who):
-    """Settling time of every load node towards its own operating point."""
-    times = {}
-    for node in netlist.load_nodes():
-        if node not in voltages or node not in operating:
-            raise agree.AgreementError(f"tree {netlist.name}: {who} has no load node {node}")
-        rail = netlist.vdd if node.startswith("n_") else 0.0
-        final = operating[node]
-        try:
-            times[node] = settle.settling_time(time, voltages[node], final, final - rail)
-        except settle.SettleError as error:
-            raise agree.AgreementError(f"tree {netlist.name}: {who}, node {node}: "
-                                       f"{error}") from None
-    return times
-
-
 def compare(tree, netlist, reference):
     """The own solver on the element netlist against the transistor-level run of the tree."""
     loads = len(tree["loads"])
     outcome = Outcome(tree["name"], loads, netlist.temp, netlist.fbb)
     outcome.seconds["ngspice"] = reference.seconds
     agree.final_check(tree["name"], "ngspice", reference.voltages, reference.operating)
-    reference_times = settling(netlist, reference.time, reference.voltages, reference.operating,
-                               "ngspice")
+    reference_times = agree.settling_times(netlist, reference.time, reference.voltages,
+                                           reference.operating, "ngspice")
 
     # own solver; a run that fails or does not settle is counted as a solver error
     try:
         started = clock.perf_counter()
         own = mna.transient(netlist)
         outcome.seconds["own"] = clock.perf_counter() - started
-        operating, _, _ = mna.operating_point(netlist)
-        island = mna.island_current(netlist)
+        operating, island = mna.dc_point(netlist)
         agree.final_check(tree["name"], "the own solver", own.voltages, operating)
-        own_times = settling(netlist, own.time, own.voltages, operating, "the own solver")
+        own_times = agree.settling_times(netlist, own.time, own.voltages, operating,
+                                         "the own solver")
     except (mna.SolverError, agree.AgreementError) as error:
         outcome.solver_error = str(error)
         return outcome
 
-    # node voltages at every output time
+    # node voltages at every output time, and the settling time of every load node
     grid = netlists.output_times(netlist)
-    ratios, labels = [], []
-    for node in netlist.load_nodes():
-        error = agree.voltage_excess(settle.resample(own.time, own.voltages[node], grid),
-                                     settle.resample(reference.time, reference.voltages[node],
-                                                     grid), netlist.fbb)
-        index = int(np.argmax(error))
-        ratios.append(error[index])
-        labels.append(f"node {node} at {grid[index] * 1e12:.5g} ps")
-    outcome.voltage = model.worst(ratios, labels)
-
-    # settling time of every load node
-    ratios, labels = [], []
-    for node in netlist.load_nodes():
-        ratios.append(agree.settling_excess(own_times[node], reference_times[node]))
-        labels.append(f"node {node}: own {own_times[node] * 1e12:.5g} ps, ngspice "
-                      f"{reference_times[node] * 1e12:.5g} ps")
-    outcome.settling = model.worst(ratios, labels)
-    slowest = max(reference_times, key=reference_times.get)
-    outcome.settling_times = {"node": slowest, "own": own_times[slowest],
-                              "ngspice": reference_times[slowest]}
+    outcome.voltage = agree.voltage_figure(netlist, own, reference, grid)
+    outcome.settling, outcome.settling_times = agree.settling_figure(netlist, own_times,
+                                                                     reference_times)
 
     # island current at the final bias, and delivered charge over time, per net
-    current_ratios, current_labels, charge_ratios, charge_labels = [], [], [], []
+    outcome.current = model.worst(*agree.dc_currents(island, reference.operating_currents,
+                                                     loads))
+    charge_ratios, charge_labels = [], []
     for net in netlists.NETS:
-        if net not in island or net not in reference.operating_currents:
-            raise agree.AgreementError(f"tree {tree['name']}: no island current of the "
-                                       f"{net}-well net")
-        own_current, reference_current = island[net], reference.operating_currents[net]
-        current_ratios.append(agree.current_excess(own_current, reference_current, loads))
-        current_labels.append(f"{net}-well net: own {own_current:.6g} A, ngspice "
-                              f"{reference_current:.6g} A")
-
         own_charge = delivered_charge(own.time, own.currents[net], grid)
         reference_charge = delivered_charge(reference.time, reference.currents[net], grid)
         error = charge_excess(own_charge, reference_charge, netlist.fbb, loads)
@@ -414,7 +375,6 @@ def compare(tree, netlist, reference):
         charge_ratios.append(error[index])
         charge_labels.append(f"{net}-well net at {grid[index] * 1e12:.5g} ps: own "
                              f"{own_charge[index]:.6g} C, ngspice {reference_charge[index]:.6g} C")
-    outcome.current = model.worst(current_ratios, current_labels)
     outcome.charge = model.worst(charge_ratios, charge_labels)
     return outcome
 
