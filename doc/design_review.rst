@@ -215,7 +215,7 @@ Cases found while building
    * - B20
      - serious
      - mux2i_2's n-well (state 101), fa_1's n-well (state 110 with internal nodes, 101 before) and p-well (state 001), and nor3_4's n-well (state 011) miss the capacitance bound at 0 C and 0.55 V (1.39, 2.10, 1.21 and 1.06 in the fit that wrote ``models/`` with internal nodes) while their fit points hold 0.8, so the elements follow the -40 and 25 C curves but not the roll-off between them. The measured capacitance at 0.55 V is not monotonic in temperature (mux2i_2's state 101 reads 8.46, 7.71 and 8.35 fF at -40, 0 and 25 C), and the fitted CJO and VJ laws (CTA 0.0063, TPB -0.0051 on nor3_4's state 011) put a dip at -20 C that the measurement does not have.
-     - None in this release. The wells stand in ``signoff/pending`` with their errors. In one-off fits with CJO and VJ held constant in temperature, as the device law measures the kit's junction charge (``models/devices.json``, TCJR 0), nor3_4's state 011 held 0.66 and mux2i_2's state 101 0.53, but nor3_4's state 101 rose from 0.97 to 1.13 (charge difference, 0 C, 0 V), buf_8's n-well from 0.42 to 0.83 and fa_1's states still missed (1.65 and 1.12), so the change was not taken.
+     - None in this release. The wells stand in ``signoff/pending`` with their errors. In one-off fits with CJO and VJ held constant in temperature, as the device law measures the kit's junction charge (``models/devices.json``, TCJR 0), nor3_4's state 011 held 0.66 and mux2i_2's state 101 0.53, but nor3_4's state 101 rose from 0.97 to 1.13 (charge difference, 0 C, 0 V), buf_8's n-well from 0.42 to 0.83 and fa_1's states still missed (1.65 and 1.12), so the change was not taken. A later trial traced the miss to the bias shape of the second diode's roll-off rather than its temperature law: at 0.55 V the data's g2 RS2 grows e-fold every 45 mV at 0 C and 55 mV at 25 C against the element's 32 mV (N 1.256), and the RS2 it implies on nor3_4's state 011 runs 1292, 898 and 1127 ohm at -40, 0 and 25 C, which no temperature coefficient follows. Second-order temperature terms on CJO, VJ and C0 (1.02 to 1.20) and a temperature coefficient on RS2 (1.02) did not help. A forward knee current on the second diode (SPICE's IKF) brought nor3_4's state 011 to 0.53 and mux2i_2's state 101 to 0.58, but nor3_4's state 101 stayed at 0.97 from its internal nodes, state 000 became undecided (both roles at 3.7393 on the fit points), and the fits took two to four times as long, so it was not taken in this release either.
      - ``gatebiasnet pending --models`` in ``make`` and ``make check``.
    * - B21
      - serious
