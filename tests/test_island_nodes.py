@@ -280,7 +280,7 @@ def test_fault_trees_hold_low_gain(cases, name):
           f"internal-node gain stays below 0.5")
     loaded = tree.load(cases / "island" / f"{name}.json")
     built = netlists.build(loaded, tree.elements(loaded))
-    gains = tree.internal_gains(loaded, built)
+    gains = netlists.internal_gains(loaded, built)
     print(f"[test]   gains {gains}")
     assert all(gain < 0.5 for gain in gains.values())
 

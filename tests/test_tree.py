@@ -477,3 +477,26 @@ def test_value_within_rounding_of_its_layer(tmp_path, hand, stand_in):
     print("[test] tree: r within the rounding of the stored digits is accepted")
     hand["wires"][2]["r"] *= 1 + 5e-6
     assert tree.load(garbled(tmp_path, hand), stand_in)["wires"][2]["r"] == hand["wires"][2]["r"]
+
+
+def test_tap_in_ohms(kit):
+    print("[test] tree: --tap gives every load that many ohms on both wells and names the tree")
+    made = small(kit, tap=1000.0)
+    assert made["name"] == "t010_r1k_f050_t25_k1k_s3"
+    assert "--tap 1000" in made["command"]
+    for load in made["loads"]:
+        assert load["tap"] == pytest.approx({"n": 1000.0, "p": 1000.0}, rel=1e-12)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"tap": 0.0}, "tap 0.0 ohm is not a positive number"),
+    ({"tap": -1000.0}, "tap -1000.0 ohm is not a positive number"),
+    ({"tap": "1k"}, "tap '1k' ohm is not a positive number"),
+    ({"tap": 1000.0, "split": (1, 10)}, "tap replaces squares and split"),
+    ({"tap": 1000.0, "squares": 2.0}, "tap replaces squares and split"),
+])
+def test_tap_refused(kit, changes, message):
+    print(f"[test] tree: a tap request {changes} is refused")
+    with pytest.raises(TreeError, match=message):
+        small(kit, **changes)
+

@@ -277,7 +277,7 @@ def tree_command(args):
     gains = mna.loop_gain(built)
     print(f"[tree] {result['name']}: rho n-well {gains['n']:.4g}, p-well {gains['p']:.4g}",
           flush=True)
-    for (cell, state, net), gain in tree.internal_gains(result, built).items():
+    for (cell, state, net), gain in netlist.internal_gains(result, built).items():
         print(f"[tree] {result['name']}: internal-node gain {cell}:{state} {net}-well "
               f"{gain:.4g}", flush=True)
     return 0

@@ -9,6 +9,7 @@ import numpy as np
 
 from gatebiasnet import spice
 from gatebiasnet.island import tree as trees
+from gatebiasnet.kit import get_kit
 from gatebiasnet.wells import model
 
 GROUND = "0"
@@ -420,6 +421,20 @@ def internal_gain(block, fbb, points=GAIN_POINTS):
     if not np.all(rest > 0):
         return math.inf
     return float(np.max(junction / rest))
+
+
+def internal_gains(tree, built):
+    """The largest internal-node gain of each cell, state and well of the tree's loads that
+    has internal nodes, from its netlist."""
+    prefix = get_kit(tree["kit"]).library + "__"
+    kind = {load["name"]: (load["cell"].removeprefix(prefix), load["state"])
+            for load in tree["loads"]}
+    gains = {}
+    for block in built.blocks:
+        key = kind[block.load] + (block.net,)
+        if key not in gains:
+            gains[key] = internal_gain(block, built.fbb)
+    return gains
 
 
 def run_length(netlist):

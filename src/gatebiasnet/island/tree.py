@@ -526,21 +526,6 @@ def root_resistance(tree):
     return resistance
 
 
-def internal_gains(tree, built):
-    """The largest internal-node gain of each cell, state and well of the tree's loads that
-    has internal nodes, from its netlist."""
-    from gatebiasnet.island import netlist as netlists
-    prefix = get_kit(tree["kit"]).library + "__"
-    kind = {load["name"]: (load["cell"].removeprefix(prefix), load["state"])
-            for load in tree["loads"]}
-    gains = {}
-    for block in built.blocks:
-        key = kind[block.load] + (block.net,)
-        if key not in gains:
-            gains[key] = netlists.internal_gain(block, built.fbb)
-    return gains
-
-
 def describe(tree):
     resistance = root_resistance(tree)
     farthest = max(resistance[load["at"]] for load in tree["loads"])
