@@ -25,8 +25,7 @@ def tree_files(folder=TREES):
 
 def unlisted_trees(withdrawn, path=None):
     """Trees that could not run and have no miss row of their own."""
-    listed = {key for _, key, _ in pending.read(path or PENDING)}
-    return sorted(name for name in withdrawn if f"miss:island:{name}" not in listed)
+    return pending.unlisted(withdrawn, "miss:island:", path or PENDING)
 
 
 def figures(outcomes):

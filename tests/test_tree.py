@@ -500,3 +500,39 @@ def test_tap_refused(kit, changes, message):
     with pytest.raises(TreeError, match=message):
         small(kit, **changes)
 
+
+
+# mix counts and the model folder
+def test_mix_counts():
+    print("[test] tree: CELL:STATE*COUNT repeats a pair, and the command line writes runs back")
+    mix = tree.parse_mix("buf_8:0*3,nor3_4:100, inv_1:1*1")
+    assert mix == [("buf_8", "0")] * 3 + [("nor3_4", "100"), ("inv_1", "1")]
+    assert tree.mix_text(mix, "") == "buf_8:0*3,nor3_4:100,inv_1:1"
+    assert tree.mix_text(tree.parse_mix("buf_8:0,inv_1:1,buf_8:0"), "") == "buf_8:0,inv_1:1,buf_8:0"
+    for text in ("buf_8:0*0", "buf_8:0*", "buf_8:0*-2", "buf_8:0*2.5", "buf_8*3", "buf_8:0*x"):
+        with pytest.raises(TreeError, match="CELL:STATE|whole number"):
+            tree.parse_mix(text)
+
+
+def test_tree_command_with_counts_and_models(tmp_path, capsys):
+    print("[test] tree: one nor3_4 among buf_8 from a stand-in model folder rebuilds from its "
+          "own command line")
+    models = stand_in_models(tmp_path / "models")
+    out = tmp_path / "v7.json"
+    assert cli.main(["tree", "--seed", "4", "--loads", "12", "--rth", "1000", "--fbb", "0.5",
+                     "--temp", "25", "--mix", "buf_8:0*11,nor3_4:100", "--models", str(models),
+                     "--out", str(out)]) == 0
+    result = tree.load(out, models)
+    assert [load["cell"] for load in result["loads"]].count("sky130_fd_sc_hd__nor3_4") == 1
+    assert "--mix 'buf_8:0*11,nor3_4:100'" in result["command"]
+    first = out.read_text()
+    out.unlink()
+    assert cli.main(shlex.split(result["command"])[1:] + ["--models", str(models)]) == 0
+    assert out.read_text() == first
+
+    # without the stand-in, nor3_4's n-well is missing and the command says so
+    capsys.readouterr()
+    assert cli.main(["tree", "--seed", "4", "--loads", "12", "--rth", "1000", "--fbb", "0.5",
+                     "--temp", "25", "--mix", "buf_8:0*11,nor3_4:100", "--models",
+                     str(tmp_path / "empty"), "--out", str(tmp_path / "none.json")]) == 1
+    assert "no model file" in capsys.readouterr().err

@@ -265,15 +265,15 @@ def tree_command(args):
     kit = get_kit(args.kit)
     split = tree.parse_pair(args.split, float, "--split") if args.split else None
     trunk = tree.parse_pair(args.trunk, int, "--trunk") if args.trunk else tree.TRUNK_SEGMENTS
-    result = tree.generate(kit, seed=args.seed, loads=args.loads, rth=args.rth, fbb=args.fbb,
-                           temp=args.temp, mix=tree.parse_mix(args.mix), squares=args.squares,
-                           split=split, trunk=trunk, rise=args.rise, tap=args.tap,
-                           name=args.name, out=args.out)
+    result = tree.generate(kit, args.models, seed=args.seed, loads=args.loads, rth=args.rth,
+                           fbb=args.fbb, temp=args.temp, mix=tree.parse_mix(args.mix),
+                           squares=args.squares, split=split, trunk=trunk, rise=args.rise,
+                           tap=args.tap, name=args.name, out=args.out)
     tree.write(result, Path(args.out) if args.out else tree.TREES / f"{result['name']}.json")
     print(tree.describe(result), flush=True)
 
     # loop gains that the dropped-companion fault meets on this tree
-    built = netlist.build(result, tree.elements(result))
+    built = netlist.build(result, tree.elements(result, args.models))
     gains = mna.loop_gain(built)
     print(f"[tree] {result['name']}: rho n-well {gains['n']:.4g}, p-well {gains['p']:.4g}",
           flush=True)
@@ -292,6 +292,27 @@ def island_command(args):
         print(agree.summary(outcome), flush=True)
         failed += bool(outcome.solver_error) or max(outcome.voltage[0], outcome.settling[0],
                                                     outcome.current[0]) > 1
+    return 1 if failed else 0
+
+
+def reduce_command(args):
+    from gatebiasnet.island import tree
+    from gatebiasnet.reduce import playback
+    failed = 0
+    for path in args.trees:
+        loaded = tree.load(path)
+        if not args.play:
+            reduction = playback.reduce(loaded)
+            for line in playback.describe_reduction(reduction):
+                print(line, flush=True)
+            if args.nodes:
+                for line in playback.describe_nodes(reduction):
+                    print(line, flush=True)
+            continue
+        outcome = playback.compare(loaded, Path(args.runs) / loaded["name"])
+        for line in playback.describe(outcome):
+            print(line, flush=True)
+        failed += max(outcome.settling_excess[0], outcome.current_excess[0]) > 1
     return 1 if failed else 0
 
 
@@ -369,7 +390,8 @@ def main(argv=None):
     tree_parser.add_argument("--fbb", type=float, required=True, help="generator FBB in volts")
     tree_parser.add_argument("--temp", type=float, required=True, help="temperature in C")
     tree_parser.add_argument("--mix", required=True,
-                             help="cells and states the loads take in turn, e.g. buf_8:0,nor3_4:100")
+                             help="cells and states the loads take in turn, e.g. "
+                                  "buf_8:0,nor3_4:100; CELL:STATE*COUNT repeats a pair")
     tree_parser.add_argument("--squares", type=float, default=1.0,
                              help="well squares of every tap (default: %(default)s)")
     tree_parser.add_argument("--split", help="A,B: taps of A squares on the first half of the "
@@ -381,6 +403,8 @@ def main(argv=None):
                              help="tap resistance in ohm on both wells, in place of --squares")
     tree_parser.add_argument("--name", help="tree name (default: from the parameters)")
     tree_parser.add_argument("--out", help="tree file (default: build/island/trees/NAME.json)")
+    tree_parser.add_argument("--models", default=str(cells.MODELS),
+                             help="folder of the cell files (default: %(default)s)")
     tree_parser.add_argument("--kit", default=argparse.SUPPRESS,
                              help="kit, also accepted before the command")
     tree_parser.set_defaults(run=tree_command)
@@ -391,6 +415,18 @@ def main(argv=None):
     island_parser.add_argument("--runs", default=str(Path("build") / "island" / "runs"),
                                help="folder of the ngspice runs (default: %(default)s)")
     island_parser.set_defaults(run=island_command)
+
+    reduce_parser = commands.add_parser("reduce", help="reduce a tree to pi models and load "
+                                                       "groups, and play it back in ngspice")
+    reduce_parser.add_argument("trees", nargs="+", help="tree files")
+    reduce_parser.add_argument("--play", action="store_true",
+                               help="run the reduced netlist and the full tree in ngspice and "
+                                    "compare their settling and island current")
+    reduce_parser.add_argument("--nodes", action="store_true",
+                               help="print the Elmore delay and voltage moments of every node")
+    reduce_parser.add_argument("--runs", default=str(Path("build") / "island" / "reduction"),
+                               help="folder of the ngspice runs (default: %(default)s)")
+    reduce_parser.set_defaults(run=reduce_command)
 
     args = parser.parse_args(argv)
     try:

@@ -125,6 +125,12 @@ def check(path, build=None, models=None):
     return problems
 
 
+def unlisted(names, prefix, path):
+    """Names that have no row PREFIXNAME in the list at path."""
+    listed = {key for _, key, _ in read(path)}
+    return sorted(name for name in names if f"{prefix}{name}" not in listed)
+
+
 def printout(path):
     rows = read(path)
     lines = [f"signoff/pending: {len(rows)} rows not met or not built"]

@@ -776,7 +776,7 @@ def truncation_step(times, charges, flows, new_time, charge, flow, trapezoidal):
 
 def result(circuit, times, stored, delivered, steps, rejected, iterations, seconds):
     netlist = circuit.netlist
-    voltages = {node: stored[:, circuit.index[node]] for node in netlist.load_nodes()}
+    voltages = {node: stored[:, circuit.index[node]] for node in netlist.written_nodes()}
     currents = {net: np.array([point[net] for point in delivered]) for net in netlist.generators}
     return Run(times, voltages, currents, steps, rejected, iterations, seconds)
 

@@ -177,6 +177,7 @@ class Netlist:
     loads: dict = field(default_factory=dict)
     order: list = field(default_factory=list)
     tstop: float = 0.0
+    probes: list = field(default_factory=list)
 
     @property
     def vt(self):
@@ -195,13 +196,18 @@ class Netlist:
     def internal_nodes(self):
         return [node for block in self.blocks for node in block.nodes]
 
+    def written_nodes(self):
+        """Nodes whose voltage a run writes: the load nodes, then the probes."""
+        return self.load_nodes() + list(self.probes)
+
 
 def node_name(net, name):
     return f"{net}_{name}".lower()
 
 
-def build(tree, elements):
-    """The netlist of a tree whose loads carry the given elements, one {n, p} pair per load."""
+def build(tree, elements, timed=True):
+    """The netlist of a tree whose loads carry the given elements, one {n, p} pair per load.
+    Without timed, the run length is left at zero for a netlist that only a DC solve reads."""
     if len(elements) != len(tree["loads"]):
         raise NetlistError(f"tree {tree['name']}: {len(tree['loads'])} loads but "
                            f"{len(elements)} element pairs")
@@ -247,13 +253,15 @@ def build(tree, elements):
                 netlist.order += own + [node]
                 netlist.loads[net].append(node)
             netlist.order.append(node_name(net, wire_node))
-    netlist.tstop = run_length(netlist)
+    if timed:
+        netlist.tstop = run_length(netlist)
     return netlist
 
 
-def add_element(netlist, net, load, node, element, temp):
+def add_element(netlist, net, load, node, element, temp, count=1):
     """One well element between a load node and its rail; returns its own nodes, the internal
-    ones first."""
+    ones first. count sums that many loads of the element into one: every current, charge and
+    capacitance is scaled by it, and every series resistance divided by it."""
     if not isinstance(element, model.Element):
         raise NetlistError(f"load {load}: its {net}-well model is a state mean, not the element "
                            f"of one input state")
@@ -263,32 +271,34 @@ def add_element(netlist, net, load, node, element, temp):
     # main and second diode, forward from the rail into the n-well and from the p-well to VGND
     ends = (rail, node) if net == "n" else (node, rail)
     base = f"d{net}_{load}"
-    netlist.diodes.append(Diode(f"{base}_m", *ends, IS=p["IS"], N=p["N"],
-                                   RS=series(p["RS"]), TT=p["TT"]))
-    netlist.diodes.append(Diode(f"{base}_s", *ends, IS=p["IS2"], N=p["N2"], RS=series(p["RS2"]),
-                                   CJO=p["CJO"], VJ=p["VJ"], M=p["M"], FC=p["FC"]))
+    netlist.diodes.append(Diode(f"{base}_m", *ends, IS=count * p["IS"], N=p["N"],
+                                   RS=series(p["RS"]) / count, TT=p["TT"]))
+    netlist.diodes.append(Diode(f"{base}_s", *ends, IS=count * p["IS2"], N=p["N2"],
+                                   RS=series(p["RS2"]) / count, CJO=count * p["CJO"], VJ=p["VJ"],
+                                   M=p["M"], FC=p["FC"]))
     inner = []
     for diode in netlist.diodes[-2:]:
         if diode.RS > 0:
             inner.append(internal_node(diode))
 
     # bias-free capacitor and leakage branch
-    netlist.capacitors.append(Capacitor(f"c{net}_{load}", node, rail, p["C0"]))
+    netlist.capacitors.append(Capacitor(f"c{net}_{load}", node, rail, count * p["C0"]))
     if p["IR"] > 0:
-        netlist.resistors.append(Resistor(f"rl{net}_{load}", ends[0], ends[1], p["VR"] / p["IR"]))
-        netlist.sources.append(Source(f"il{net}_{load}", ends[1], ends[0], p["IR"]))
+        netlist.resistors.append(Resistor(f"rl{net}_{load}", ends[0], ends[1],
+                                          p["VR"] / (count * p["IR"])))
+        netlist.sources.append(Source(f"il{net}_{load}", ends[1], ends[0], count * p["IR"]))
     if element.nodes is None:
         return inner
-    return add_block(netlist, net, load, node, element, temp) + inner
+    return add_block(netlist, net, load, node, element, temp, count) + inner
 
 
 def block_node(net, load, index):
     return node_name(net, f"{load}_i{index + 1}")
 
 
-def add_block(netlist, net, load, node, element, temp):
+def add_block(netlist, net, load, node, element, temp, count=1):
     """The internal nodes of an element: junctions as diodes, channels and GIDL as B sources
-    that carry no charge, and the linear capacitances."""
+    that carry no charge, and the linear capacitances, each scaled by count."""
     block = element.nodes
     sense, rail_volts = (-1.0, netlist.vdd) if net == "n" else (1.0, 0.0)
     rail = SUPPLY if net == "n" else GROUND
@@ -306,13 +316,13 @@ def add_block(netlist, net, load, node, element, temp):
                            f"is neither rail")
 
     # junctions, forward from the well into the node in the mirrored frame
-    for index, (name, device, count, width) in enumerate(block.junctions):
+    for index, (name, device, junctions, width) in enumerate(block.junctions):
         law = block.laws[device]
         reverse = law.sides(temp)[0]
         ends = (node, names[name]) if net == "p" else (names[name], node)
         netlist.diodes.append(Diode(f"d{net}_{load}_j{index + 1}", *ends,
-                                    IS=count * float(law.saturation(temp)), N=law.N,
-                                    CJO=float(reverse) * width, VJ=law.VJR, M=law.MJR,
+                                    IS=count * junctions * float(law.saturation(temp)), N=law.N,
+                                    CJO=count * float(reverse) * width, VJ=law.VJR, M=law.MJR,
                                     FC=KNEE / law.VJR))
 
     # channels and the GIDL of their ends on a node
@@ -323,7 +333,7 @@ def add_block(netlist, net, load, node, element, temp):
         specific, vt, threshold = (float(value) for value in c.at(temp))
         netlist.channels.append(Channel(
             f"{net}_{load}_c{index + 1}", a, b, node, sense, rail_volts, (fixed_a, fixed_b),
-            specific, vt, entry.gate, threshold, c.GAMMA, c.PHI, c.SIGMA, c.NSUB))
+            count * specific, vt, entry.gate, threshold, c.GAMMA, c.PHI, c.SIGMA, c.NSUB))
         law = block.laws[entry.device]
         amplitude = sum(width * float(law.amplitude(width)) for width in entry.device_widths)
         for value in entry.ends:
@@ -333,20 +343,20 @@ def add_block(netlist, net, load, node, element, temp):
     for index, ((name, gate, device), amplitude) in enumerate(gidl.items()):
         law = block.laws[device]
         netlist.gidl.append(Gidl(f"{net}_{load}_g{index + 1}", names[name], node, sense,
-                                 rail_volts, amplitude, gate, law.EGIDL, law.BG, law.CG))
+                                 rail_volts, count * amplitude, gate, law.EGIDL, law.BG, law.CG))
 
     # linear capacitances to the rail, to the well and between nodes
     for k, name in enumerate(block.names):
         if block.ground[k] > 0:
             netlist.capacitors.append(Capacitor(f"c{net}_{load}_g{k + 1}", names[name], rail,
-                                                block.ground[k]))
+                                                count * block.ground[k]))
         if block.well[k] > 0:
             netlist.capacitors.append(Capacitor(f"c{net}_{load}_w{k + 1}", names[name], node,
-                                                block.well[k]))
+                                                count * block.well[k]))
     for index, (first, second, value) in enumerate(block.between):
         if value > 0:
             netlist.capacitors.append(Capacitor(f"c{net}_{load}_b{index + 1}", names[first],
-                                                names[second], value))
+                                                names[second], count * value))
     ordered = tuple(names[name] for name in block.names)
     netlist.blocks.append(Block(load, net, node, ordered, element, temp))
     return list(ordered)
@@ -386,7 +396,12 @@ def slowest_pole(netlist):
     """
     slowest = 0.0
     biases = np.linspace(0.0, netlist.fbb, POLE_POINTS)
+    seen = set()
     for block in netlist.blocks:
+        # loads of one cell and state share their element, and so its poles
+        if id(block.element) in seen:
+            continue
+        seen.add(id(block.element))
         nodes = block.element.nodes
         try:
             linear = nodes.linearised(biases, block.temp)
@@ -566,7 +581,7 @@ def deck(netlist, data_file="island.dat"):
                      f"fc={number(d.FC)} tnom={number(t)})")
     lines += [channel_line(channel) for channel in netlist.channels]
     lines += [gidl_line(gidl) for gidl in netlist.gidl]
-    vectors = " ".join(f"v({node})" for node in netlist.load_nodes())
+    vectors = " ".join(f"v({node})" for node in netlist.written_nodes())
     currents = " ".join(f"i(v{netlist.generators[net].node})" for net in NETS)
     lines += [".control",
               "set wr_singlescale",
@@ -624,7 +639,7 @@ def read_data(path, netlist):
         raise spice.SimulationError(f"{path} holds no time points")
     header = lines[0].split()
     expected = (["time"] + [f"i(v{netlist.generators[net].node})" for net in NETS]
-                + [f"v({node})" for node in netlist.load_nodes()])
+                + [f"v({node})" for node in netlist.written_nodes()])
     if [name.lower() for name in header] != [name.lower() for name in expected]:
         raise spice.SimulationError(f"{path}: unexpected columns {header[:4]}...")
     try:
@@ -636,7 +651,7 @@ def read_data(path, netlist):
     time = data[:, 0]
     # the source current is positive into its + terminal, so the delivered current is its negative
     currents = {net: -data[:, 1 + index] for index, net in enumerate(NETS)}
-    voltages = {node: data[:, 3 + index] for index, node in enumerate(netlist.load_nodes())}
+    voltages = {node: data[:, 3 + index] for index, node in enumerate(netlist.written_nodes())}
     return Result(time, voltages, currents)
 
 
@@ -647,14 +662,14 @@ def read_operating(path, netlist):
     if not path.is_file():
         raise spice.SimulationError(f"ngspice wrote no {path}")
     lines = path.read_text().splitlines()
-    nodes = netlist.load_nodes()
+    nodes = netlist.written_nodes()
     names = ([f"i(v{netlist.generators[net].node})" for net in NETS]
              + [f"v({node})" for node in nodes])
 
     # an operating point has no scale, so wrdata puts another vector first
     if len(lines) != 2 or [name.lower() for name in lines[0].split()[1:]] != names:
         raise spice.SimulationError(f"{path}: expected one row of both island currents and "
-                                    f"{len(nodes)} load nodes")
+                                    f"{len(nodes)} node voltages")
     try:
         values = [float(word) for word in lines[1].split()[1:]]
     except ValueError as error:

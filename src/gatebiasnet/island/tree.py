@@ -229,8 +229,7 @@ def plain(value):
 
 def command_line(kit, *, seed, loads, rth, fbb, temp, mix, squares, split, trunk, rise, name,
                  tap=None, out=None):
-    prefix = kit.library + "__"
-    mixed = ",".join(f"{cell.removeprefix(prefix)}:{state}" for cell, state in mix)
+    mixed = mix_text(mix, kit.library + "__")
     words = ["gatebiasnet", "tree", "--seed", str(seed), "--loads", str(loads),
              "--rth", plain(rth), "--fbb", plain(fbb), "--temp", plain(temp),
              "--mix", mixed, "--squares", plain(squares)]
@@ -251,14 +250,34 @@ def command_line(kit, *, seed, loads, rth, fbb, temp, mix, squares, split, trunk
 
 
 def parse_mix(text):
-    """Cell and state pairs from text such as buf_8:0,nor3_4:100."""
+    """Cell and state pairs from text such as buf_8:0,nor3_4:100; CELL:STATE*COUNT repeats a
+    pair, so that buf_8:0*199,nor3_4:100 gives one nor3_4 in 200 loads."""
     mix = []
     for item in text.split(","):
-        cell, colon, state = item.strip().rpartition(":")
+        pair, star, repeat = item.strip().partition("*")
+        cell, colon, state = pair.rpartition(":")
         if not colon or not cell or not state:
-            raise TreeError(f"mix item {item!r} is not CELL:STATE")
-        mix.append((cell, state))
+            raise TreeError(f"mix item {item!r} is not CELL:STATE or CELL:STATE*COUNT")
+        count = 1
+        if star:
+            count = int(repeat) if repeat.isdigit() else 0
+            if count < 1:
+                raise TreeError(f"mix item {item!r} does not repeat a whole number of times "
+                                f"from 1")
+        mix += [(cell, state)] * count
     return mix
+
+
+def mix_text(mix, prefix):
+    """The mix as --mix takes it, each run of one pair written once with its count."""
+    runs = []
+    for cell, state in mix:
+        pair = f"{cell.removeprefix(prefix)}:{state}"
+        if runs and runs[-1][0] == pair:
+            runs[-1][1] += 1
+        else:
+            runs.append([pair, 1])
+    return ",".join(pair if count == 1 else f"{pair}*{count}" for pair, count in runs)
 
 
 def parse_pair(text, kind, what):

@@ -412,6 +412,13 @@ class NodeBlock:
         return (linear.pin_v[pick] + s * well[pick].sum(axis=1)
                 + np.sum((linear.pin_u[pick] - s[:, None] * well[pick]) * response, axis=1))
 
+    def instant_capacitance(self, linear):
+        """Capacitance of the block at the pin above its poles: the nodes move with the well
+        only through their capacitive division, sum(w) - w' M^-1 w."""
+        matrix, well = self.matrices(linear)
+        shares = np.linalg.solve(matrix, well[..., None])[..., 0]
+        return well.sum(axis=1) - np.sum(well * shares, axis=1)
+
     def ramp_capacitance(self, linear, ramp):
         """What a charge difference over two ramps of ramp seconds sees of the block.
 
@@ -625,6 +632,25 @@ class Element:
         diffusion = p["TT"] * main[2] / (1 + p["RS"] * main[2]) ** 2
         junction = depletion(second[0], p) / (1 + p["RS2"] * second[2]) ** 2
         return diffusion + junction + p["C0"]
+
+    def operating(self, fbb, temp):
+        """Current, DC conductance dI/dV and capacitance above the internal poles at the well's
+        FBB, with one DC solution of the internal nodes. Each diode conducts through its own RS
+        beside the leakage branch; above their poles the internal nodes take charge only
+        through their capacitive division."""
+        v = np.asarray(fbb, dtype=float)
+        main, second, p = self.junctions(v, temp)
+        current = self.fast_current(v, temp)
+        conductance = (main[2] / (1 + p["RS"] * main[2]) + second[2] / (1 + p["RS2"] * second[2])
+                       + p["IR"] / p["VR"])
+        capacitance = self.capacitance(v, temp)
+        if self.nodes is not None:
+            linear = self.nodes.linearised(v.ravel(), temp)
+            current = current + linear.pin.reshape(v.shape)
+            conductance = conductance + self.nodes.admittance(
+                linear, np.zeros(v.size)).real.reshape(v.shape)
+            capacitance = capacitance + self.nodes.instant_capacitance(linear).reshape(v.shape)
+        return current, conductance, capacitance
 
     def ramp_capacitance(self, fbb, temp, ramp, linear=None):
         """What a charge difference over ramps of ramp seconds sees: the fast capacitance and

@@ -195,7 +195,7 @@ gatebiasnet tree --seed 7 --loads 200 --rth 1000 --fbb 0.5 --temp 25 --mix buf_8
 gatebiasnet island tree.json
 ```
 
-`gatebiasnet tree` draws the tree from its seed with numpy's generator, so the same command gives the same file on any host, and writes that command into the file. It prints the loop gain rho of each net (below). A tree file is refused where a key is missing or unknown, a value is not a positive finite number, the wires do not form one tree rooted at the generator, a load's cell has no element on one of its wells in its state, or a wire's r and c or a load's tap differ from what its layer or sheet gives by more than 1e-5. `gatebiasnet island` runs the tree in the own solver and in ngspice and prints the three agreement figures.
+`gatebiasnet tree` draws the tree from its seed with numpy's generator, so the same command gives the same file on any host, and writes that command into the file. The loads take the cells and states of `--mix` in turn, and `CELL:STATE*COUNT` repeats one (`--mix buf_8:0*199,nor3_4:100` puts one nor3_4 among 200 loads). `--models` reads the cell files from another folder. It prints the loop gain rho of each net (below). A tree file is refused where a key is missing or unknown, a value is not a positive finite number, the wires do not form one tree rooted at the generator, a load's cell has no element on one of its wells in its state, or a wire's r and c or a load's tap differ from what its layer or sheet gives by more than 1e-5. `gatebiasnet island` runs the tree in the own solver and in ngspice and prints the three agreement figures.
 
 ### The netlist
 
@@ -246,7 +246,7 @@ The loop gain rho of a net is the spectral radius of the iteration that a solver
 
 The output times are time zero and 100 per decade from a tenth of the generator's rise to the end of the run, so that a settling time of a few picoseconds and an internal pole of a millisecond are both resolved. Both simulators' stored points are interpolated onto them. The island current is compared at the DC point, not at the end of the run, because an internal charge can still flow there (ten nor3_4 in state 100 at 125 C still draw 62 nA at 0.4 us against 43 nA at the DC point).
 
-The fixed tree set is in `tests/cases/island/`, written by `tests/cases/make_island_trees.py` with `gatebiasnet tree`. The first mix holds buf_8 (0), nor3_4 (101), nand2_1 (10), nor2_1 (01) and inv_1 (1), the second buf_8 (1), nor3_4 (011), nand2_1 (00), nor2_1 (11) and inv_1 (0), the third buf_8 (0), inv_1 (1), nand2_1 (01), nor2_1 (00) and nor3_4 (100), the published mix buf_8 (0), inv_1 (1), buf_8 (1) and inv_1 (0), and the node mix nand2_1 (10), nor2_1 (10), nand2_1 (00), nor2_1 (11) and buf_8 (0), whose four stack states have internal nodes. tree01 to tree06 and tree10 to tree14 need nor3_4's n-well, which is not in `models/`, so the island bench does not run them and they are listed in `signoff/pending`. The figures below are from one run of `benches/island_trees.py` on this host, each as a fraction of its bound.
+The fixed tree set is in `tests/cases/island/`, written by `tests/cases/make_island_trees.py` with `gatebiasnet tree`. The first mix holds buf_8 (0), nor3_4 (101), nand2_1 (10), nor2_1 (01) and inv_1 (1), the second buf_8 (1), nor3_4 (011), nand2_1 (00), nor2_1 (11) and inv_1 (0), the third buf_8 (0), inv_1 (1), nand2_1 (01), nor2_1 (00) and nor3_4 (100), the published mix buf_8 (0), inv_1 (1), buf_8 (1) and inv_1 (0), and the node mix nand2_1 (10), nor2_1 (10), nand2_1 (00), nor2_1 (11) and buf_8 (0), whose four stack states have internal nodes. tree01 to tree06, tree10 to tree14 and tree29 need nor3_4's n-well, which is not in `models/`, so the island benches do not run them and they are listed in `signoff/pending`. The figures below are from one run of `benches/island_trees.py` on this host, each as a fraction of its bound.
 
 | tree | loads | R_th | FBB | temperature | loads' mix | rho | slowest settling, own / ngspice | voltage | settling | current |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -308,6 +308,77 @@ On this host a session of one buf8 tree took about 10 s and the session of all s
 
 `mix` and `nor34` need nor3_4's n-well, which is not in `models/`, so neither is drawn yet and both are listed in `signoff/pending`. With the n-well elements of the fit that misses (`tests/cases/nor3_4_nwell.json`, states 100 and 110), ten nor3_4 at 125 C held 0.043 and 0.061 on voltage, 0.033 and 0.147 on settling, 0.027 and 0.017 on current and 0.134 and 0.152 on charge at 0.5 and 0.25 V in `tests/test_island_internal_charge.py`. There the stack nodes carry a charge that arrives after 10 ns: 10.3 fC on the n-well net at 0.5 V and 4.7 fC at 0.25 V by the end of the transistor-level run, beyond what the DC current delivers, which is 2.1 and 2.7 times the charge allowance at its worst time. The test's fault (`tests/faults/drop_internal_charge.patch`) leaves the internal nodes' charges out of the netlist and the own solver, and the charge figure then reaches 3.0 and 3.9.
 
+## Reduction
+
+A bias tree with hundreds of nonlinear loads is too large to carry into timing work, so `gatebiasnet reduce` gives each driving point (the root of each well net, behind R_th) a pi model and a reduced netlist that settles and draws current like the tree.
+
+```
+gatebiasnet reduce tests/cases/island/tree07.json
+gatebiasnet reduce --nodes tests/cases/island/tree07.json
+gatebiasnet reduce --play tests/cases/island/tree09.json
+```
+
+The first form prints, for each net, the pi model with the lumped conductance and Norton current, the Elmore delay of the driving point, the wire of the reduced netlist and its load groups. `--nodes` adds the Elmore delay and the voltage moments of every node, and `--play` runs the reduced netlist and the full tree in ngspice and prints both settling times and island currents.
+
+### Linearised loads and moments
+
+Every load is linearised at its own node voltage from the own solver's DC solution of the full tree at the final FBB, not at the generator's FBB, because the IR drop is large (200 buf_8 behind 1 kohm settle at 0.46 V). Each load gets G = dI/dV, the capacitance above its internal poles (the fast parts and the share that its internal nodes take at once through their capacitive division) and the Norton current I(v) - G v, all from one DC solution of its element (`Element.operating`). Before anything is fitted, the linearised tree is folded from the leaves into one linear load on the generator, and its current must agree with the DC island current within the current class bound (5% + 1 pA per load), or the reduction fails and names the tree.
+
+The moments are found by path tracing on the RC tree of wires, taps and the loads' capacitances. The voltage moments m1 to m3 of every node are taken for the generator's step through R_th, so -m1 is each node's Elmore delay, and the admittance moments y1 to y3 at the driving point are those of the tree below it. No conductance enters, and neither do the internal nodes, because the resistance behind their charge is about 1e10 ohm at 25 C and would take over the pi model (case V7). The pi model is O'Brien and Savarino's, C2 = y2^2 / y3, C1 = y1 - C2 and R = -y3^2 / y2^3, with the total load conductance and Norton current lumped at its far node. Moments that admit no pi with positive parts are an error that names the driving point, and a C1 within 1e-9 of y1 from zero is written as 0. These linearised figures serve small-signal work only.
+
+### Playback
+
+A linearised load cannot be played back against a conducting island: 200 buf_8 behind 1 kohm have G = 1.24 mS and a Norton current of -528 uA, so such a netlist rests far from zero before the step (case S1). The reduced netlist therefore keeps the loads' own nonlinear elements.
+
+| part | reduced netlist |
+|---|---|
+| generator | the tree's own, the same step behind the same R_th |
+| load groups | loads whose path resistances lie within 10% of the group's least; each group hangs from the driving point behind the parallel combination of its members' path resistances, with one element per cell and state scaled by its count (every current, charge and capacitance times the count, every series resistance over it) |
+| wire | a pi model fitted to what the groups leave of the driving point's three admittance moments |
+
+The path resistance of a load is its Elmore delay from the driving point over its own capacitance, R_tap + sum(R_e C_e) / C_k over the wires on its path, each with the capacitance below it, so that its charge takes the path it takes in the tree. Grouping by path resistance is what keeps the current of unequal taps: with 100 buf_8 n-well loads on 950 ohm taps and 100 on 9.5 kohm behind 10 ohm (tree09), one summed load behind the pi model draws 16% too little, and the series resistance that would match the DC current is negative (cases V4 and X1). A negative or non-finite resistance anywhere in a reduced netlist is an error that names the tree, never a clamped value. Because the summed elements carry the loads' capacitance, the wire's pi model carries only the wires' own (its C1 + C2 is the wire capacitance), and the reduced netlist keeps the tree's first three admittance moments.
+
+A step charges every load from zero bias, so the groups and the wire are weighed with the charge that the step delivers to each load over its final FBB, the mean of its capacitance from zero to its node voltage (a 16-point Gauss-Legendre rule), and not with the capacitance at the final bias, which is larger. On tree15, whose wires carry 72 fF against 33 fF of loads, this brings the p-well's settling figure from 1.11 to 0.96 of its bound (case B42).
+
+The reduced netlist and the full tree run in ngspice from the same generator step, each for its own run length, and both write the driving points.
+
+| figure | bound |
+|---|---|
+| settling time of each driving point, to the 1% band of its DC point | 10% of the full tree's |
+| island current of each net at ngspice's DC point at the final FBB | 10% of the full tree's |
+
+The Elmore delay of each driving point is printed beside the settling times, with the full tree's 50% delay at the driving point, which it bounds on every tree of the set. It never gates.
+
+### Results
+
+The figures below are from the `signoff run signoff/island.toml` of this release, each excess as a fraction of its bound. The settling figure is the worse of the two nets, and the pi model and Elmore delay are the n-well's.
+
+| tree | groups n / p | pi model, n-well (C1, R, C2) | Elmore delay, n-well | settling, n-well, reduced / full | settling, p-well, reduced / full | settling | current |
+|---|---|---|---|---|---|---|---|
+| tree07 | 7 / 7 | 230.1 fF, 79.53 ohm, 2171 fF | 2400.7 ps | 6809.1 / 6795.3 ps | 4933.3 / 4920.1 ps | 0.027 | 0.047 |
+| tree08 | 7 / 7 | 197.1 fF, 66.43 ohm, 2085 fF | 22820 ps | 44241 / 44187 ps | 31449 / 31453 ps | 0.012 | 0.005 |
+| tree09 | 10 / 8 | 508.1 fF, 72.07 ohm, 1961 fF | 24.689 ps | 336.07 / 342.22 ps | 275.83 / 275.7 ps | 0.180 | 0.116 |
+| tree15 | 6 / 5 | 27.02 fF, 179.1 ohm, 95.71 fF | 1.2273 ps | 28.506 / 28.564 ps | 23.351 / 21.309 ps | 0.958 | 0.000 |
+| tree16 | 5 / 5 | 27.42 fF, 173.5 ohm, 74.28 fF | 101.7 ps | 295.38 / 292.11 ps | 268.02 / 264.71 ps | 0.125 | 0.214 |
+| tree17 | 5 / 5 | 27.36 fF, 163.1 ohm, 82.97 fF | 1103.3 ps | 4878.5 / 4879.3 ps | 4141.9 / 4142.6 ps | 0.002 | 0.000 |
+| tree18 | 13 / 12 | 31.48 fF, 66.55 ohm, 296.7 fF | 328.23 ps | 1550.6 / 1550.8 ps | 1192.9 / 1192.5 ps | 0.003 | 0.000 |
+| tree19 | 9 / 8 | 21.79 fF, 83.63 ohm, 340.4 fF | 3621.9 ps | 9285.7 / 9282 ps | 7283.5 / 7273.3 ps | 0.014 | 0.009 |
+| tree20 | 14 / 11 | 29.01 fF, 85.06 ohm, 310 fF | 3.3899 ps | 53.585 / 52.704 ps | 45.611 / 45.94 ps | 0.167 | 0.779 |
+| tree21 | 14 / 13 | 139.8 fF, 37.61 ohm, 1107 fF | 1247.3 ps | 5673.5 / 5673 ps | 4036.8 / 4036.5 ps | 0.001 | 0.001 |
+| tree22 | 15 / 17 | 136.7 fF, 74.61 ohm, 1014 fF | 11.504 ps | 205.74 / 209.23 ps | 157 / 159.22 ps | 0.167 | 0.000 |
+| tree23 | 6 / 4 | 24.94 fF, 71.3 ohm, 174.2 fF | 1991.3 ps | 8867.6 / 8868 ps | 6454.6 / 6455 ps | 0.001 | 0.000 |
+| tree24 | 12 / 9 | 30.69 fF, 59.41 ohm, 285.5 fF | 3162 ps | 13945 / 13943 ps | 9963.2 / 9965.4 ps | 0.002 | 0.000 |
+| tree25 | 15 / 13 | 111.5 fF, 58.07 ohm, 875.3 fF | 9867.8 ps | 41620 / 41620 ps | 28881 / 28881 ps | 0.000 | 0.000 |
+| tree26 | 7 / 4 | 25.51 fF, 147.9 ohm, 68.3 fF | 93.806 ps | 452.01 / 449.09 ps | 404.79 / 402.99 ps | 0.065 | 0.005 |
+| tree27 | 10 / 9 | 38.44 fF, 70.56 ohm, 179.5 fF | 2179.3 ps | 9842.2 / 9892.7 ps | 7860.6 / 7868.5 ps | 0.051 | 0.000 |
+| tree28 | 12 / 10 | 43.43 fF, 58.78 ohm, 222.4 fF | 2.6585 ps | 40.989 / 42.434 ps | 34.415 / 35.387 ps | 0.341 | 0.001 |
+
+Two trees come close to a bound. tree15 (10 loads behind 10 ohm at 0.25 V) holds 0.96 on settling, because its p-well driving point settles within the 1% band at 21 ps, where the distributed wire and the loads' taps act on one time scale, and three moments of the wire do not follow that tail (case B42). tree20 (50 loads behind 10 ohm at 0.5 V and -40 C) holds 0.78 on current, because the path resistance weighs the shared wires by charge, while inv_1 and buf_8 share current in another ratio (case B41). The other trees hold their island current within 2.2% of the full tree's (tree16, p-well).
+
+tree29 puts one nor3_4 in state 100 among 199 buf_8 behind 1 kohm (case V7). It needs nor3_4's n-well, which is not in `models/`, so neither the solver bench nor the reduction bench runs it, and it is listed in `signoff/pending`. With the n-well elements of the fit that misses (`tests/cases/nor3_4_nwell.json`), a script run gave a pi R of 55.9 ohm on the n-well, where case V7 found 1.29e10 ohm with the slow branch in the moments, and 0.027 on settling and 0.019 on current. tree01 to tree06 and tree10 to tree14 are listed for the same reason.
+
+The reduction of a 200-load tree, with its own DC solution of the full tree, and the reduced netlist's ngspice run take less time than the full tree's ngspice run: at most 0.30 of it over the four 200-load trees in the run above (tree22), with the bench's other workers sharing the cores.
+
 ## Sign-off
 
 `signoff run signoff/wells.toml` re-simulates the held-out points of each corner (-40, 0, 25, 85 and 125 C), with their AC sweeps, from the netlist and header that signoff supplies, with the same deck templates, and `benches/wells.py` prints `current_excess` and `capacitance_excess` per cell for the wells that passed. The capacitance figure is the worst over the charge difference and C(f) up to 1 GHz, and `run.log` gives the worst of each alone. The spec rows hold both at 1 or less. A cell of the CI sample is judged on the model that `make check` has just rebuilt, and every other cell on its committed model in `models/wells/plain/`. A cell whose wells all miss (fa_1 in this release) has no bench, and its wells stand in `signoff/pending`. The bench writes the worst point and a text histogram of the normalised errors to `run.log` in its folder under `build/signoff/wells/`. Another model file can be given as the bench's second argument.
@@ -318,6 +389,8 @@ The locked limits hold the class bounds as four spec rows on the bench `wells_bo
 
 The same configuration runs the bench `island_transistor` (`benches/island_transistor.py`), also with no corner, because each island carries its own temperatures and FBB and runs the kit's plain netlists itself. It prints one line for each island and condition and then `voltage_excess`, `settling_excess`, `current_excess` and `charge_excess`, the worst of each over the trees, which the spec rows hold at 1 or less, `islands` and `conditions`, the islands and trees that ran, and `solver_errors`, which is held at 0. An island that cannot run for a withdrawn load model must have its row `miss:island:transistor:NAME` in `signoff/pending`, or the bench fails. The worst tree, node and time of each figure, and each session's wall time, go to `run.log` (`build/island/transistor/` when the bench runs alone).
 
+The bench `island_reduction` (`benches/island_reduction.py`) reduces every tree of the fixed set whose loads are published and plays it back against the full tree in ngspice, a pool of workers over the trees. It prints `settling_excess` and `current_excess`, the worst over the trees, which the spec rows hold at 1 or less, `reduction_bound_pct` (10), `reduction_errors`, the trees whose reduction ended on an error that names them, which is held at 0, and `cost_ratio`, the largest ratio of the reduction and playback time to the full tree's ngspice time over the 200-load trees, which does not gate. A tree that misses can be left out of the two figures only by a row `miss:island:reduction:NAME` that quotes its measured worst, and the bench fails when such a tree passes or misses by another figure. Each tree's pi models, Elmore delays, groups, settling times, island currents and times go to `run.log` (`build/island/reduction/` when the bench runs alone).
+
 The dropped-companion fault (`tests/faults/drop_companion.patch`) leaves the junctions' G out of the matrix and keeps I(v) - G v on the right-hand side, and the island current row must fail under it. Trees with rho above 1 end on the Newton limit under the fault and count as solver errors, which are not the catch, and so do the node-mix trees whose internal-node gain is above 1 (tree26 and tree28 end on a non-finite internal node). tree17, tree21 and tree23 complete under it. In the last `signoff run` their current figures were 9.1, 3.7 and 6.3 and their settling figures 6.3, 2.5 and 4.4. On tree15 (rho 3e-4) the fault stays inside every bound, because its error of G v per junction is below the 1 pA per load floor at the DC point, and that case is listed (`miss:island:fault_tree15`).
 
 The swapped-wells fault (`tests/faults/swap_wells.patch`) trades the two well sources in the bias fragment, and the buf_8 current row must fail under it. `gatebiasnet precheck-swap` shows first that the two wells of buf_8 differ in forward-current magnitude by more than twice the allowance in every state at 0.55 V and 25 C, so that the catch does not rest on a sign or a rail.
@@ -327,8 +400,8 @@ The swapped-wells fault (`tests/faults/swap_wells.patch`) trades the two well so
 | path | contents |
 |---|---|
 | `decks/` | the bias fragment, the DC, charge-difference and AC deck templates, the node laws of the B sources and the transistor-level island deck |
-| `src/gatebiasnet/` | kit access, ngspice runs, well measurement, element, fit, the comparison of rebuilds and the report, and in `island/` the trees, their netlist, the own solver, the agreement figures and the transistor-level islands |
-| `benches/` | the held-out bench of each cell, the class-bound bench and the two island benches, which signoff runs |
+| `src/gatebiasnet/` | kit access, ngspice runs, well measurement, element, fit, the comparison of rebuilds and the report, in `island/` the trees, their netlist, the own solver, the agreement figures and the transistor-level islands, and in `reduce/` the moments, pi models, load groups and playback |
+| `benches/` | the held-out bench of each cell, the class-bound bench and the three island benches, which signoff runs |
 | `scripts/cost.py` | the characterisation cost of `make` (`make cost`) |
 | `scripts/island_cost.py` | the own solver's wall time over ngspice's on the 200-load trees (`make island-cost`) |
 | `signoff/` | the sign-off configuration, its locked limits and the list of unmet figures |
