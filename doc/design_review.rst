@@ -319,7 +319,7 @@ Cases found at the first review of the project
      - serious
      - Summed nonlinear loads at a pi model's far node draw 16% less island current than the full tree when the taps are unequal, because the moments weight resistance by charge.
      - One series resistance cannot repair it (case X1). The loads are summed per group of similar path resistance, each group behind its own path resistance, and the summed elements carry the loads' capacitance, so the wire's pi model carries only the wires' own. The fixed tree set holds the unequal-tap tree (tree09: 200 buf_8, the first 100 on one well square and the rest on ten, behind 10 ohm at 0.5 V).
-     - The bench ``island_reduction``: tree09 holds 0.180 on settling and 0.116 on current, 1.2% of the full tree's island current, in the ``signoff run`` of this release. ``tests/test_reduce.py`` holds the wire's C1 + C2 to the wire capacitance.
+     - The bench ``island_reduction``: tree09 holds 0.180 on settling and 0.116 on current, 1.2% of the full tree's island current, in the ``signoff run`` of this release. ``tests/test_reduce.py`` holds the wire's C1 + C2 to the wire capacitance, and under ``tests/faults/double_load_charge.patch``, which leaves the loads' capacitance in the wire's pi model, finds the settling figure above 1 on tree07 and tree17 (8.3 and 4.6 in a run of the test).
    * - V5
      - moderate
      - A well near its bound passes on one host and misses on another (nor3_4 states at 1.01 and 1.04 in the first build), and locked bound rows on a cell's bench would fail when that cell has no model.

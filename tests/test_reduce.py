@@ -242,6 +242,30 @@ def test_step_capacitance_against_a_fine_sum(cell, state, net):
     assert gauss[1] > gauss[0]
 
 
+@pytest.mark.parametrize("cell, state, net", [("sky130_fd_sc_hd__buf_8", "1", "p"),
+                                              ("sky130_fd_sc_hd__nor2_1", "11", "n")])
+def test_operating_point_of_an_element_by_second_routes(cell, state, net):
+    print(f"[test] reduce: G of {cell} {state} against a central difference of its current, and "
+          f"the block's instant capacitance against its admittance far above its poles")
+    entries = tree.well_entries(cells.MODELS, cell, state, {})
+    element = model.element_of(entries[net]["elements"], state)
+    v = np.array([0.1, 0.3, 0.5])
+    current, conductance, capacitance = element.operating(v, 25.0)
+    assert np.allclose(current, element.current(v, 25.0), rtol=1e-12, atol=0)
+    step = 1e-5
+    difference = (element.current(v + step, 25.0) - element.current(v - step, 25.0)) / (2 * step)
+    assert np.allclose(conductance, difference, rtol=1e-5, atol=0)
+    fast = element.capacitance(v, 25.0)
+    if element.nodes is None:
+        assert np.array_equal(capacitance, fast)
+        return
+    linear_nodes = element.nodes.linearised(v, 25.0)
+    omega = np.full(len(v), 2 * np.pi * 1e15)
+    high = element.nodes.admittance(linear_nodes, omega).imag / omega
+    assert np.allclose(capacitance - fast, high, rtol=1e-6, atol=0)
+    assert np.all(capacitance > fast)
+
+
 def test_linearised_tree_holds_its_island_current(reduced17):
     lin = reduced17.linearised
     for net in netlists.NETS:
@@ -365,12 +389,18 @@ def test_playback_against_the_own_solver(tmp_path, tree17):
     reduced = outcome.reduction.netlist
     own = mna.transient(reduced)
     voltages, currents = mna.dc_point(reduced)
+    full = outcome.reduction.linearised.netlist
+    assert full.probes == reduced.probes
+    own_full = mna.transient(full)
     for net in netlists.NETS:
         root = reduced.generators[net].root
         rail = reduced.vdd if net == "n" else 0.0
-        final = own.voltages[root][-1]
-        own_time = settle.settling_time(own.time, own.voltages[root], final, final - rail)
-        assert own_time == pytest.approx(outcome.settling[net][0], rel=0.05)
+        for run, index in ((own, 0), (own_full, 1)):
+            final = run.voltages[root][-1]
+            own_time = settle.settling_time(run.time, run.voltages[root], final, final - rail)
+            print(f"[test]   {net}-well, {('reduced', 'full')[index]}: own "
+                  f"{own_time * 1e12:.5g} ps, ngspice {outcome.settling[net][index] * 1e12:.5g} ps")
+            assert own_time == pytest.approx(outcome.settling[net][index], rel=0.05)
         assert linear.sense(net) * currents[net] == pytest.approx(outcome.currents[net][0],
                                                                    rel=1e-4)
         assert outcome.half[net] < outcome.settling[net][1]
