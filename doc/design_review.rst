@@ -476,7 +476,7 @@ Cases of the reduction
      - serious
      - The slow branch as an RC leaf in the moments: one nor3_4 among 199 buf_8 on 1 kohm taps turns the pi model's R from 105 ohm into 1.29e10 ohm at 25 C, and the far-node load can no longer draw the tree's 39.7 uA.
      - The moments and the pi model take each load's capacitance above its internal poles only (``Element.operating``), and the internal nodes stay in the summed element of their group. The fixed set holds tree29, one nor3_4 in state 100 among 199 buf_8 behind 1 kohm at 0.5 V and 25 C.
-     - tree29 needs nor3_4's n-well and is listed (``miss:island:tree29``). With the n-well elements of the fit that misses (``tests/cases/nor3_4_nwell.json``), a script run of this session gave a pi R of 55.9 ohm on the n-well and 0.027 on settling and 0.019 on current. The node-mix trees tree26 to tree28, whose stack states carry internal nodes, run in the bench.
+     - tree29 needs nor3_4's n-well and is listed (``miss:island:tree29``). With the n-well elements of the fit that misses (``tests/cases/nor3_4_nwell.json``), a script run of the reduction with those elements (not committed) gave a pi R of 55.9 ohm on the n-well and 0.027 on settling and 0.019 on current. The node-mix trees tree26 to tree28, whose stack states carry internal nodes, run in the bench.
    * - X1
      - serious
      - The unequal-tap tree (100 buf_8 n-well loads on 950 ohm taps and 100 on 9.5 kohm behind 10 ohm, 0.5 V): the pi R is 72.8 ohm, and the series resistance that matches the full tree's 124.6 uA is -49 ohm. With 10 fF at the far node the reduced netlist has a pole at +8.4e11 /s and ran away to 1e285 V in ngspice. Refusing the negative value leaves a 14 to 16% DC miss.
@@ -484,12 +484,12 @@ Cases of the reduction
      - The bench ``island_reduction`` on tree09; ``tests/test_reduce.py`` (a reduced netlist with -49 ohm, zero, NaN or infinity fails naming the tree, and a group's path resistance on a two-tap tree against the hand value).
    * - B41
      - moderate
-     - Path resistances weighted by each load's DC current keep the island current exactly, but the groups then carry less of the driving point's second moment than the tree, because the wires' own charge does not enter them. Fitting the wire to what they leave gave no positive pi on tree07, tree08, tree09, tree22 and tree25 (C1 down to -2.6e-14 F), and the wire's own pi model left tree15, tree20 and tree22 at 2.20, 1.24 and 1.30 on settling.
+     - Path resistances weighted by each load's DC current keep the island current exactly, but the groups then carry less of the driving point's second moment than the tree, because the wires' own charge does not enter them. In script runs of the reduction bench's trees with such path resistances (not committed), fitting the wire to what they leave gave no positive pi on tree07, tree08, tree09, tree22 and tree25 (C1 down to -2.6e-14 F), and the wire's own pi model left tree15, tree20 and tree22 at 2.20, 1.24 and 1.30 on settling.
      - The path resistance is the load's Elmore delay from the driving point over its capacitance, which weighs each shared wire by the charge below it, and the wire is fitted to what the groups leave, so the reduced netlist keeps the tree's three moments. The cost is in current where cells share the wires in another ratio of current than of charge: tree20 (buf_8 and inv_1 at 0.5 V and -40 C behind 10 ohm) holds 0.78 on current.
      - The bench ``island_reduction``; ``tests/test_reduce.py`` holds the groups and the wire to the tree's three moments on tree17.
    * - B42
      - moderate
-     - On tree15 (10 loads behind 10 ohm at 0.25 V, 72 fF of wire against 33 fF of loads) the reduced netlist settled 11% late on the p-well (23.68 against 21.31 ps, 1.11 of the bound), with every load's capacitance taken at its final bias. Grouping every load apart gave 1.10, so the groups are not the cause: the wire and the 3 kohm taps act on one time scale, and three moments do not follow the tail of the 1% band.
+     - On tree15 (10 loads behind 10 ohm at 0.25 V, 72 fF of wire against 33 fF of loads) the reduced netlist settled 11% late on the p-well in a script run of the first build (not committed) (23.68 against 21.31 ps, 1.11 of the bound), with every load's capacitance taken at its final bias. Grouping every load apart gave 1.10, so the groups are not the cause: the wire and the 3 kohm taps act on one time scale, and three moments do not follow the tail of the 1% band.
      - The groups and the wire are weighed with the charge that the step delivers to each load, the mean of its capacitance from zero to its node voltage, because the depletion charge is smaller at low bias. tree15 then holds 0.96. The other structures that were run did worse on some tree (groups on current-weighted path resistances with the loads' capacitance taken out of C1 and C2 in proportion gave 2.15 on tree15, 1.11 on tree20 and 1.27 on tree22, and every capacitance of the tree, wires included, in groups of its own path resistance with no pi gave 0.83 on tree15 but 0.47 on tree22 and 0.45 on tree09), so tree15 stays the closest tree to the settling bound.
      - The settling row of the bench ``island_reduction``; ``tests/test_reduce.py`` holds the step's charge to a 4001-point trapezoid sum within 1e-6.
 

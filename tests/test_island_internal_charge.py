@@ -8,9 +8,9 @@ import sys
 import numpy as np
 import pytest
 
+from conftest import load_bench
 from gatebiasnet.island import netlist as netlists, transistor, tree
 from gatebiasnet.kit import get_kit
-from gatebiasnet.wells import cells
 
 FAULT = "drop_internal_charge.patch"
 CONDITIONS = ((125.0, 0.5), (125.0, 0.25))
@@ -38,25 +38,13 @@ print(json.dumps(outcomes))
 """
 
 
-def case_models(folder, cases):
-    """The published cell files, with nor3_4's n-well taken from the case file of its elements
-    in states 100 and 110. That well misses its bound at 0 C and is not published, so it stands
-    here only as the load of the island under test."""
-    folder.mkdir(parents=True)
-    for path in cells.MODELS.glob("*.json"):
-        shutil.copy(path, folder)
-    target = folder / "sky130_fd_sc_hd__nor3_4.json"
-    cell = json.loads(target.read_text())
-    case = json.loads((cases / "nor3_4_nwell.json").read_text())
-    cell["wells"]["n"] = {"elements": case["elements"], "status": "pass"}
-    target.write_text(json.dumps(cell))
-    return folder
-
-
 @pytest.fixture(scope="module")
-def island(tmp_path_factory, cases):
+def island(tmp_path_factory):
     base = tmp_path_factory.mktemp("nor34")
-    models = case_models(base / "models", cases)
+    # nor3_4's n-well misses its bound at 0 C and is not published, so the case file of its
+    # stack states stands in for it as the load of the island under test
+    (base / "models").mkdir()
+    models = load_bench("make_island_trees", "tests/cases").placing_models(base / "models")
     kit = get_kit()
     paths, runs = [], []
     for temp, fbb in CONDITIONS:
