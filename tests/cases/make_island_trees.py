@@ -56,6 +56,11 @@ TREES = [
     "--seed 27 --loads 50 --rth 10000 --fbb 0.25 --temp 125 --mix " + NODES,
     "--seed 28 --loads 50 --rth 10 --fbb 0.5 --temp 125 --mix " + NODES,
     "--seed 29 --loads 200 --rth 1000 --fbb 0.5 --temp 25 --mix buf_8:0*199,nor3_4:100",
+    "--seed 3 --loads 10 --rth 10 --fbb 0.25 --temp 25 --mix " + PUBLISHED,
+    "--seed 2 --loads 10 --rth 10 --fbb 0.5 --temp -40 --mix " + PUBLISHED,
+    "--seed 6 --loads 10 --rth 10 --fbb 0.25 --temp 25 --mix " + PUBLISHED,
+    "--seed 15 --loads 10 --rth 10 --fbb 0.5 --temp 25 --mix " + PUBLISHED,
+    "--seed 7 --loads 10 --rth 10 --fbb 0.25 --temp 25 --mix " + PUBLISHED,
 ]
 
 
