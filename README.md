@@ -39,7 +39,7 @@ Each cell is placed in a testbench with its own sources on VPWR, VGND, VPB, VNB 
 | FBB, current | 0 to 0.55 V in 25 mV steps | the 12.5 mV midpoints |
 | FBB, capacitance | 0 to 0.55 V in 50 mV steps | the 25 mV midpoints |
 | frequency, at every capacitance point | 1 Hz to 10 GHz, five points per decade | the geometric midpoints |
-| temperature | -40, 25 and 125 C | 0 and 85 C at every bias |
+| temperature | -40, 25 and 125 C | 0 and 85 C at every bias, and in the sign-off -25, -10, 10 and 55 C at every bias |
 | single well | none | each well alone at 0.25 and 0.55 V, the other at 0 V |
 | input state | every vector | every vector |
 
@@ -383,7 +383,9 @@ The planted fault `tests/faults/double_load_charge.patch` fits the wire to the d
 
 ## Sign-off
 
-`signoff run signoff/wells.toml` re-simulates the held-out points of each corner (-40, 0, 25, 85 and 125 C), with their AC sweeps, from the netlist and header that signoff supplies, with the same deck templates, and `benches/wells.py` prints `current_excess` and `capacitance_excess` per cell for the wells that passed. The capacitance figure is the worst over the charge difference and C(f) up to 1 GHz, and `run.log` gives the worst of each alone. The spec rows hold both at 1 or less. A cell of the CI sample is judged on the model that `make check` has just rebuilt, and every other cell on its committed model in `models/wells/plain/`. A cell whose wells all miss (fa_1 in this release) has no bench, and its wells stand in `signoff/pending`. The bench writes the worst point and a text histogram of the normalised errors to `run.log` in its folder under `build/signoff/wells/`. Another model file can be given as the bench's second argument.
+`signoff run signoff/wells.toml` re-simulates the held-out points of each corner of the locked limits (-40, -25, -10, 0, 10, 25, 55, 85 and 125 C), with their AC sweeps, from the netlist and header that signoff supplies, with the same deck templates, and `benches/wells.py` prints `current_excess` and `capacitance_excess` per cell for the wells that passed. The capacitance figure is the worst over the charge difference and C(f) up to 1 GHz, and `run.log` gives the worst of each alone. The spec rows hold both at 1 or less. A cell of the CI sample is judged on the model that `make check` has just rebuilt, and every other cell on its committed model in `models/wells/plain/`. A cell whose wells all miss (fa_1 in this release) has no bench, and its wells stand in `signoff/pending`. The bench writes the worst point and a text histogram of the normalised errors to `run.log` in its folder under `build/signoff/wells/`. Another model file can be given as the bench's second argument.
+
+The locked limits name -25, -10, 10 and 55 C as fit temperatures beside -40, 25 and 125 C, but the fit of this release uses the three only. The bench therefore holds out every bias at those four corners, and the seven-temperature fit stands in `signoff/pending`. In the `signoff run signoff/wells.toml` of this release every published well holds its bound there, the worst being 0.80 of the capacitance allowance (mux2i_2 and a2bb2o_1 at -25 C).
 
 The locked limits hold the class bounds as four spec rows on the bench `wells_bounds` (`benches/wells_bounds.py`). It prints `current_bound_pct`, `current_floor_pa`, `capacitance_bound_pct` and `capacitance_floor_af` from the constants in `src/gatebiasnet/wells/model.py` that every cell bench judges with, and it runs whether or not a cell has a model. The locked rows hold them at 5, 1, 5 and 50.
 
