@@ -96,8 +96,8 @@ Cases of the second review
    * - S1
      - serious
      - A pi model with the loads linearised into a constant conductance and a Norton source rests at about 0.23 V before the step on 200 buf_8 behind 1 kohm, and settles in 1.8 RC against about 3.0 RC for the nonlinear tree, 30 to 40% short of the 10% bound. Worked by calculation only, not simulated, because the reduction is not built.
-     - The reduced netlist carries the loads' own elements, summed per cell and state in groups of similar path resistance (case X1), and a pi model for the wires. The linearised moments and pi model serve small-signal figures only.
-     - The bench ``island_reduction``: tree07 holds 0.027 on settling and 0.047 on current, tree08 0.012 and 0.005, in the ``signoff run`` of this release. ``tests/test_reduce.py`` shows four loads of one state summed exactly into one element of count 4.
+     - The reduced netlist carries the loads' own elements, summed per cell and state in groups of similar Elmore delay (case X1), and a pi model for the wires. The linearised moments and pi model serve small-signal figures only.
+     - The bench ``island_reduction``: tree07 holds 0.001 on settling and 0.005 on current, tree08 0.002 and 0.000, in the ``signoff run`` of this release. ``tests/test_reduce.py`` shows four loads of one state summed into one element of count 4, the island currents within the own solver's Newton tolerance of 1e-6.
    * - S2
      - serious
      - The plan allowed a class bound up to twice as wide with a measured reason, and the locked wells limits hold no class bound, so a wider bound would pass unseen.
@@ -318,8 +318,8 @@ Cases found at the first review of the project
    * - V4
      - serious
      - Summed nonlinear loads at a pi model's far node draw 16% less island current than the full tree when the taps are unequal, because the moments weight resistance by charge.
-     - One series resistance cannot repair it (case X1). The loads are summed per group of similar path resistance, each group behind its own path resistance, and the summed elements carry the loads' capacitance, so the wire's pi model carries only the wires' own. The fixed tree set holds the unequal-tap tree (tree09: 200 buf_8, the first 100 on one well square and the rest on ten, behind 10 ohm at 0.5 V).
-     - The bench ``island_reduction``: tree09 holds 0.180 on settling and 0.116 on current, 1.2% of the full tree's island current, in the ``signoff run`` of this release. ``tests/test_reduce.py`` holds the wire's C1 + C2 to the wire capacitance, and under ``tests/faults/double_load_charge.patch``, which leaves the loads' capacitance in the wire's pi model, finds the settling figure above 1 on tree07 and tree17 (8.3 and 4.6 in a run of the test).
+     - One series resistance cannot repair it (case X1). The loads are summed per group of similar Elmore delay, each group behind the resistance that gives it its delay, and the summed elements carry the loads' capacitance, so the wire's pi model carries only the wires' own. The fixed tree set holds the unequal-tap tree (tree09: 200 buf_8, the first 100 on one well square and the rest on ten, behind 10 ohm at 0.5 V).
+     - The bench ``island_reduction``: tree09 holds 0.089 on settling and 0.016 on current, 0.16% of the full tree's island current, in the ``signoff run`` of this release. ``tests/test_reduce.py`` holds the wire's C1 + C2 to the wire capacitance, and under ``tests/faults/double_load_charge.patch``, which leaves the loads' capacitance in the wire's pi model, finds the settling figure above 1 on tree07 and tree17 (8.2 and 4.6 in a run of the test).
    * - V5
      - moderate
      - A well near its bound passes on one host and misses on another (nor3_4 states at 1.01 and 1.04 in the first build), and locked bound rows on a cell's bench would fail when that cell has no model.
@@ -476,20 +476,25 @@ Cases of the reduction
      - serious
      - The slow branch as an RC leaf in the moments: one nor3_4 among 199 buf_8 on 1 kohm taps turns the pi model's R from 105 ohm into 1.29e10 ohm at 25 C, and the far-node load can no longer draw the tree's 39.7 uA.
      - The moments and the pi model take each load's capacitance above its internal poles only (``Element.operating``), and the internal nodes stay in the summed element of their group. The fixed set holds tree29, one nor3_4 in state 100 among 199 buf_8 behind 1 kohm at 0.5 V and 25 C.
-     - tree29 needs nor3_4's n-well and is listed (``miss:island:tree29``). With the n-well elements of the fit that misses (``tests/cases/nor3_4_nwell.json``), a script run of the reduction with those elements (not committed) gave a pi R of 55.9 ohm on the n-well and 0.027 on settling and 0.019 on current. The node-mix trees tree26 to tree28, whose stack states carry internal nodes, run in the bench.
+     - tree29 needs nor3_4's n-well and is listed (``miss:island:tree29``). With the n-well elements of the fit that misses (``tests/cases/nor3_4_nwell.json``), a script run of the reduction with those elements (not committed) gave a pi R of 55.9 ohm on the n-well and 0.004 on settling and 0.001 on current in this release. The node-mix trees tree26 to tree28, whose stack states carry internal nodes, run in the bench.
    * - X1
      - serious
      - The unequal-tap tree (100 buf_8 n-well loads on 950 ohm taps and 100 on 9.5 kohm behind 10 ohm, 0.5 V): the pi R is 72.8 ohm, and the series resistance that matches the full tree's 124.6 uA is -49 ohm. With 10 fF at the far node the reduced netlist has a pole at +8.4e11 /s and ran away to 1e285 V in ngspice. Refusing the negative value leaves a 14 to 16% DC miss.
-     - Loads are summed per group of similar path resistance (within 10% of the group's least), each group behind the parallel combination of its members' path resistances from the driving point. A negative or non-finite resistance in a reduced netlist is an error that names the tree (``playback.check_resistances``). On tree09 the pi R is 72.07 ohm and the n-well has 10 groups.
-     - The bench ``island_reduction`` on tree09; ``tests/test_reduce.py`` (a reduced netlist with -49 ohm, zero, NaN or infinity fails naming the tree, and a group's path resistance on a two-tap tree against the hand value).
+     - Loads are summed per group of similar Elmore delay (within 10% of the group's least), each group behind the resistance that gives it its delay, from the driving point or from the wire's far node. A negative or non-finite resistance in a reduced netlist is an error that names the tree (``playback.check_resistances``). On tree09 the pi R is 72.07 ohm and the n-well has 10 groups.
+     - The bench ``island_reduction`` on tree09; ``tests/test_reduce.py`` (a reduced netlist with -49 ohm, zero, NaN or infinity fails naming the tree, and the loads' delays on a two-tap tree and the groups' places at the far node against hand values).
    * - B41
      - moderate
      - Path resistances weighted by each load's DC current keep the island current exactly, but the groups then carry less of the driving point's second moment than the tree, because the wires' own charge does not enter them. In script runs of the reduction bench's trees with such path resistances (not committed), fitting the wire to what they leave gave no positive pi on tree07, tree08, tree09, tree22 and tree25 (C1 down to -2.6e-14 F), and the wire's own pi model left tree15, tree20 and tree22 at 2.20, 1.24 and 1.30 on settling.
-     - The path resistance is the load's Elmore delay from the driving point over its capacitance, which weighs each shared wire by the charge below it, and the wire is fitted to what the groups leave, so the reduced netlist keeps the tree's three moments. The cost is in current where cells share the wires in another ratio of current than of charge: tree20 (buf_8 and inv_1 at 0.5 V and -40 C behind 10 ohm) holds 0.78 on current.
-     - The bench ``island_reduction``; ``tests/test_reduce.py`` holds the groups and the wire to the tree's three moments on tree17.
+     - Loads are grouped by their Elmore delay from the driving point, which weighs each shared wire by the charge below it, each group keeps its delay, and the wire is fitted to what the groups leave, so the reduced netlist keeps the tree's three moments. tree20 (buf_8 and inv_1 at 0.5 V and -40 C behind 10 ohm) holds 0.08 on current in the ``signoff run`` of this release.
+     - The bench ``island_reduction``; ``tests/test_reduce.py`` holds the reduced netlist to the tree's three moments and every group's delay on tree17 and tree30.
    * - B42
      - moderate
-     - On tree15 (10 loads behind 10 ohm at 0.25 V, 72 fF of wire against 33 fF of loads) the reduced netlist settled 11% late on the p-well in a script run of the first build (not committed) (23.68 against 21.31 ps, 1.11 of the bound), with every load's capacitance taken at its final bias. Grouping every load apart gave 1.10, so the groups are not the cause: the wire and the 3 kohm taps act on one time scale, and three moments do not follow the tail of the 1% band.
-     - The groups and the wire are weighed with the charge that the step delivers to each load, the mean of its capacitance from zero to its node voltage, because the depletion charge is smaller at low bias. tree15 then holds 0.96. The other structures that were run did worse on some tree (groups on current-weighted path resistances with the loads' capacitance taken out of C1 and C2 in proportion gave 2.15 on tree15, 1.11 on tree20 and 1.27 on tree22, and every capacitance of the tree, wires included, in groups of its own path resistance with no pi gave 0.83 on tree15 but 0.47 on tree22 and 0.45 on tree09), so tree15 stays the closest tree to the settling bound.
-     - The settling row of the bench ``island_reduction``; ``tests/test_reduce.py`` holds the step's charge to a 4001-point trapezoid sum within 1e-6.
+     - On tree15 (10 loads behind 10 ohm at 0.25 V, 72 fF of wire against 33 fF of loads) the reduced netlist settled 11% late on the p-well in a script run of the first build (not committed) (23.68 against 21.31 ps, 1.11 of the bound), with every load's capacitance taken at its final bias. Grouping every load apart gave 1.10, so the groups are not the cause: the wire and the 3 kohm taps act on one time scale.
+     - The groups and the wire are weighed with the charge that the step delivers to each load, the mean of its capacitance from zero to its node voltage, because the depletion charge is smaller at low bias, and the slower groups charge behind the wire (case B43).
+     - The settling row of the bench ``island_reduction``; ``tests/test_reduce.py`` holds the step's charge to a 100001-point trapezoid sum within 1e-6, off the grid and in the last interval.
+   * - B43
+     - moderate
+     - Ten loads behind 10 ohm, wire outweighing p-well loads (tree15, tree30 to tree34): groups at the driving point settled up to 1.92 of the bound.
+     - Groups slower than the wire's far node hang from it.
+     - Bench ``island_reduction``: 0.17 (tree33).
 

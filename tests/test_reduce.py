@@ -75,15 +75,15 @@ def test_ladder_moments_closed_form():
             48 * n ** 4 + 24 * n ** 3 * k + 96 * n ** 3 - 8 * n * n * k * k + 36 * n * n * k
             + 92 * n * n - 4 * n * k ** 3 - 8 * n * k * k + 28 * n * k + 44 * n + k ** 4
             - 2 * k ** 3 - 7 * k * k + 8 * k + 12) / 720
-        assert moments.elmore(rc)[node] == pytest.approx(elmore, rel=1e-12)
-        assert m[0][node] == pytest.approx(-elmore, rel=1e-12)
-        assert m[1][node] == pytest.approx(second, rel=1e-12)
-        assert m[2][node] == pytest.approx(third, rel=1e-12)
+        assert moments.elmore(rc)[node] == pytest.approx(elmore, rel=1e-12, abs=0)
+        assert m[0][node] == pytest.approx(-elmore, rel=1e-12, abs=0)
+        assert m[1][node] == pytest.approx(second, rel=1e-12, abs=0)
+        assert m[2][node] == pytest.approx(third, rel=1e-12, abs=0)
     y = moments.admittance_moments(rc)
-    assert y[0] == pytest.approx(n * C, rel=1e-12)
-    assert y[1] == pytest.approx(-R * C * C * n * (n + 1) * (2 * n + 1) / 6, rel=1e-12)
+    assert y[0] == pytest.approx(n * C, rel=1e-12, abs=0)
+    assert y[1] == pytest.approx(-R * C * C * n * (n + 1) * (2 * n + 1) / 6, rel=1e-12, abs=0)
     assert y[2] == pytest.approx(R * R * C ** 3 * n * (n + 1) * (2 * n + 1)
-                                 * (2 * n * n + 2 * n + 1) / 30, rel=1e-12)
+                                 * (2 * n * n + 2 * n + 1) / 30, rel=1e-12, abs=0)
 
 
 def test_branching_moments_against_a_dense_solve():
@@ -107,15 +107,16 @@ def test_branching_moments_against_a_dense_solve():
     for j in range(3):
         previous = np.linalg.solve(g, -cap @ previous)
         for node in nodes:
-            assert traced[j][rc.index(node)] == pytest.approx(previous[index[node]], rel=1e-10)
+            assert traced[j][rc.index(node)] == pytest.approx(previous[index[node]], rel=1e-10,
+                                                              abs=0)
 
 
 def test_pi_of_one_series_r_and_c():
     print("[test] reduce: the pi model of one series R and C gives back R, C2 = C and C1 = 0")
     rc = RCTree.from_edges("series", "s", [("s", "x", 1234.5)], {"x": 3.3e-15})
     pi = moments.pi_model(moments.admittance_moments(rc), "series driving point")
-    assert pi.r == pytest.approx(1234.5, rel=1e-12)
-    assert pi.c2 == pytest.approx(3.3e-15, rel=1e-12)
+    assert pi.r == pytest.approx(1234.5, rel=1e-12, abs=0)
+    assert pi.c2 == pytest.approx(3.3e-15, rel=1e-12, abs=0)
     assert pi.c1 == 0.0
 
 
@@ -123,9 +124,9 @@ def test_pi_of_a_ladder_keeps_its_moments():
     y = moments.admittance_moments(ladder(4))
     pi = moments.pi_model(y, "ladder")
     assert pi.c1 > 0 and pi.c2 > 0 and pi.r > 0
-    assert pi.c1 + pi.c2 == pytest.approx(y[0], rel=1e-12)
-    assert -pi.r * pi.c2 ** 2 == pytest.approx(y[1], rel=1e-12)
-    assert pi.r ** 2 * pi.c2 ** 3 == pytest.approx(y[2], rel=1e-12)
+    assert pi.c1 + pi.c2 == pytest.approx(y[0], rel=1e-12, abs=0)
+    assert -pi.r * pi.c2 ** 2 == pytest.approx(y[1], rel=1e-12, abs=0)
+    assert pi.r ** 2 * pi.c2 ** 3 == pytest.approx(y[2], rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("values", [(1e-15, -1e-24, 1e-34), (1e-15, 1e-24, 1e-33),
@@ -224,22 +225,31 @@ def test_linear_current_by_hand():
     j = [p.norton / (1 + p.tap * p.conductance) for p in points]
     slope, offset = sum(g), sum(j)
     total = (slope * fbb + offset) / (1 + (rth + rw) * slope)
-    assert linear.linear_current(data, "p", points) == pytest.approx(total, rel=1e-12)
+    assert linear.linear_current(data, "p", points) == pytest.approx(total, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("cell, state, net", [("sky130_fd_sc_hd__buf_8", "0", "n"),
                                               ("sky130_fd_sc_hd__nor2_1", "11", "n")])
 def test_step_capacitance_against_a_fine_sum(cell, state, net):
-    print(f"[test] reduce: the step's charge of {cell} {state} against a 4001-point trapezoid sum")
+    print(f"[test] reduce: the step's charge of {cell} {state} against a 100001-point trapezoid "
+          f"sum, off the grid and in its last interval")
     entries = tree.well_entries(cells.MODELS, cell, state, {})
     element = model.element_of(entries[net]["elements"], state)
-    v = np.array([0.25, 0.5])
-    gauss = linear.step_capacitance(element, v, 85.0)
-    for bias, value in zip(v, gauss):
-        grid = np.linspace(0.0, bias, 4001)
+    v = np.array([0.2371, 0.5 - 1e-6, 0.5])
+    running = linear.step_capacitance(element, v, 85.0)
+    for bias, value in zip(v, running):
+        grid = np.linspace(0.0, bias, 100001)
         fine = np.trapezoid(element.operating(grid, 85.0)[2], grid) / bias
-        assert value == pytest.approx(fine, rel=1e-6)
-    assert gauss[1] > gauss[0]
+        assert value == pytest.approx(fine, rel=1e-6, abs=0)
+    assert running[2] > running[0]
+
+
+@pytest.mark.parametrize("bias", [0.0, -0.1, math.nan])
+def test_step_capacitance_refuses_a_node_at_or_below_zero_bias(bias):
+    entries = tree.well_entries(cells.MODELS, "sky130_fd_sc_hd__buf_8", "0", {})
+    element = model.element_of(entries["n"]["elements"], "0")
+    with pytest.raises(ReduceError, match="above zero"):
+        linear.step_capacitance(element, np.array([0.3, bias]), 25.0)
 
 
 @pytest.mark.parametrize("cell, state, net", [("sky130_fd_sc_hd__buf_8", "1", "p"),
@@ -270,68 +280,129 @@ def test_linearised_tree_holds_its_island_current(reduced17):
     lin = reduced17.linearised
     for net in netlists.NETS:
         value = linear.linear_current(lin.tree, net, lin.loads[net])
-        assert value == pytest.approx(lin.island[net], rel=1e-6)
+        assert value == pytest.approx(lin.island[net], rel=1e-6, abs=0)
         for point in lin.loads[net]:
             assert point.conductance > 0 and point.capacitance > 0
-            assert point.norton == pytest.approx(point.current - point.conductance * point.v)
+            assert point.norton == pytest.approx(point.current - point.conductance * point.v,
+                                                 rel=1e-9, abs=0)
 
 
 # groups
-def test_path_resistance_of_a_two_tap_tree_by_hand():
-    print("[test] reduce: a group's path resistance on a two-tap tree against the hand value")
-    data, points = two_tap()
-    rw, cw = 40.0, 8e-15
-    (ra, rb), (ca, cb) = (950.0, 1200.0), (5e-15, 3e-15)
-    values = playback.path_resistances(data, "p", points)
-    assert values["a"] == pytest.approx(ra + rw * (ca + cb + cw / 2) / ca, rel=1e-12)
-    assert values["b"] == pytest.approx(rb + rw * (ca + cb + cw / 2) / cb, rel=1e-12)
+def two_tap_delays(rw=40.0, cw=8e-15, taps=(950.0, 1200.0), caps=(5e-15, 3e-15)):
+    """Elmore delays of the two-tap loads by hand: the wire carries both loads and the half of
+    its own capacitance at w1, each tap its own load."""
+    shared = rw * (caps[0] + caps[1] + cw / 2)
+    return shared + taps[0] * caps[0], shared + taps[1] * caps[1]
 
-    # apart by more than the spread: one group each, on its own path resistance
+
+def test_load_delays_of_a_two_tap_tree_by_hand():
+    print("[test] reduce: the loads' Elmore delays on a two-tap tree against the hand values")
+    data, points = two_tap()
+    delay_a, delay_b = two_tap_delays()
+    values = playback.load_delays(data, "p", points)
+    assert values["a"] == pytest.approx(delay_a, rel=1e-12, abs=0)
+    assert values["b"] == pytest.approx(delay_b, rel=1e-12, abs=0)
+
+    # apart by more than the spread: one group each, on its own delay
     grouped = playback.groups(data, "p", points, [{"p": "A"}, {"p": "B"}])
-    assert [g.members for g in grouped] == [["a"], ["b"]]
-    assert grouped[1].resistance == pytest.approx(values["b"])
-    assert grouped[1].capacitance == cb
+    assert [g.members for g in grouped] == [["b"], ["a"]]
+    assert grouped[0].delay == pytest.approx(delay_b, rel=1e-12, abs=0)
+    assert grouped[1].capacitance == 5e-15
+    assert grouped[0].elements == {("sky130_fd_sc_hd__buf_8", "0"): "B"}
 
 
 def test_groups_join_within_the_spread():
     print("[test] reduce: loads within the spread share one group, just past it they do not")
     rw, cw, ca, cb = 40.0, 8e-15, 5e-15, 3e-15
-    ra = 950.0
-    rho_a = ra + rw * (ca + cb + cw / 2) / ca
-    shared = rw * (ca + cb + cw / 2) / cb
+    delay_a = two_tap_delays(rw, cw, (950.0, 0.0), (ca, cb))[0]
+    shared = rw * (ca + cb + cw / 2)
     for factor, count in ((1.1 * (1 - 1e-9), 1), (1.1 * (1 + 1e-9), 2)):
-        data, points = two_tap(rw, cw, (ra, rho_a * factor - shared), (ca, cb))
-        grouped = playback.groups(data, "p", points, [{"p": "A"}, {"p": "B"}])
-        assert len(grouped) == count
-    data, points = two_tap(rw, cw, (ra, rho_a * 1.05 - shared), (ca, cb))
+        data, points = two_tap(rw, cw, (950.0, (delay_a * factor - shared) / cb), (ca, cb))
+        for ordered in (points, points[::-1]):
+            grouped = playback.groups(data, "p", ordered, [{"p": "A"}, {"p": "B"}])
+            assert len(grouped) == count
+    data, points = two_tap(rw, cw, (950.0, (delay_a * 1.05 - shared) / cb), (ca, cb))
     (single,) = playback.groups(data, "p", points, [{"p": "A"}, {"p": "B"}])
-    values = playback.path_resistances(data, "p", points)
-    assert single.resistance == pytest.approx(1 / (1 / values["a"] + 1 / values["b"]))
+    expected = (ca * delay_a + cb * delay_a * 1.05) / (ca + cb)
+    assert single.delay == pytest.approx(expected, rel=1e-9, abs=0)
+    assert single.capacitance == pytest.approx(ca + cb, rel=1e-12, abs=0)
     assert single.counts == {("sky130_fd_sc_hd__buf_8", "0"): 2}
 
 
-def test_path_resistance_refuses_a_load_without_capacitance():
+def test_delay_refuses_a_load_without_capacitance():
     data, points = two_tap()
     points[1] = replace(points[1], capacitance=0.0)
     with pytest.raises(ReduceError, match="tree twotap: load b"):
-        playback.path_resistances(data, "n", points)
+        playback.load_delays(data, "n", points)
+    points[1] = replace(points[1], capacitance=math.nan)
+    with pytest.raises(ReduceError, match="tree twotap, n-well net: capacitance nan F on node b"):
+        playback.load_delays(data, "n", points)
+
+
+def group(name, delay, capacitance):
+    return playback.Group("p", name, [name], delay, capacitance,
+                          {("sky130_fd_sc_hd__buf_8", "0"): 1}, {})
+
+
+def test_place_by_hand():
+    print("[test] reduce: groups beyond the far node's delay hang from it, the others from the "
+          "driving point, with the wire's R shrunk by hand")
+    alone = moments.Pi(2e-15, 100.0, 30e-15)
+    far_delay = 3e-12
+    slow, fast = group("g1", 10e-12, 7e-15), group("g2", 1e-12, 1e-15)
+    for grouped in ([slow, fast], [fast, slow]):
+        wire, hung = playback.place(alone, grouped)
+        placed = {g.name: g for g in hung}
+        assert placed["g1"].hang == "far" and placed["g2"].hang == "root"
+        assert placed["g1"].resistance == pytest.approx(7e-12 / 7e-15, rel=1e-12, abs=0)
+        assert placed["g2"].resistance == pytest.approx(1e-12 / 1e-15, rel=1e-12, abs=0)
+        assert wire.r == pytest.approx(far_delay / 37e-15, rel=1e-12, abs=0)
+        assert (wire.c1, wire.c2) == (alone.c1, alone.c2)
+
+    # a group at exactly the far node's delay stays at the driving point, just past it not
+    at = alone.r * alone.c2
+    _, (level,) = playback.place(alone, [group("g3", at, 2e-15)])
+    assert level.hang == "root"
+    _, (past,) = playback.place(alone, [group("g3", at * (1 + 1e-9), 2e-15)])
+    assert past.hang == "far" and 0 < past.resistance < 1e-2
+
+
+def reduced_rc(wire, hung):
+    """The reduced netlist of one net as an RC tree from its driving point."""
+    edges = [("root", "far", wire.r)] + [(g.hang, g.name, g.resistance) for g in hung]
+    caps = {"root": wire.c1, "far": wire.c2, **{g.name: g.capacitance for g in hung}}
+    return RCTree.from_edges("reduced", "root", edges, caps)
 
 
 # reduced netlist
-def test_reduced_netlist_carries_every_load_once(reduced17, tree17):
-    wire = sum(w["c"] for w in tree17["wires"])
+@pytest.mark.parametrize("name", ["tree17", "tree30"])
+def test_reduced_netlist_keeps_the_moments_and_delays(name, cases):
+    print(f"[test] reduce: the reduced netlist of {name} carries every load once and keeps the "
+          f"driving point's three moments and every group's delay")
+    loaded = tree.load(cases / "island" / f"{name}.json")
+    reduction = playback.reduce(loaded)
+    wire_c = sum(w["c"] for w in loaded["wires"])
     for net in netlists.NETS:
-        counted = sum(sum(g.counts.values()) for g in reduced17.groups[net])
-        assert counted == len(tree17["loads"])
-        pi = reduced17.wires[net]
-        assert pi.c1 + pi.c2 == pytest.approx(wire, rel=1e-9)
+        hung = reduction.groups[net]
+        assert sum(sum(g.counts.values()) for g in hung) == len(loaded["loads"])
+        pi = reduction.wires[net]
+        assert pi.c1 + pi.c2 == pytest.approx(wire_c, rel=1e-9, abs=0)
+        assert {g.hang for g in hung} == {"root", "far"}
 
-        # the groups and the wire keep the driving point's three moments of the step's charge
-        stepped = [point.stepped() for point in reduced17.linearised.loads[net]]
-        expected = moments.admittance_moments(linear.rc_tree(tree17, net, stepped, False))
-        total = sum(playback.group_moments(g) for g in reduced17.groups[net])
-        total = total + np.array([pi.c1 + pi.c2, -pi.r * pi.c2 ** 2, pi.r ** 2 * pi.c2 ** 3])
-        assert np.allclose(total, expected, rtol=1e-9, atol=0)
+        # path tracing on the reduced tree against the full tree's moments of the step's charge
+        stepped = [point.stepped() for point in reduction.linearised.loads[net]]
+        expected = moments.admittance_moments(linear.rc_tree(loaded, net, stepped, False))
+        rc = reduced_rc(pi, hung)
+        assert np.allclose(moments.admittance_moments(rc), expected, rtol=1e-9, atol=0)
+        delays = moments.elmore(rc)
+        for g in hung:
+            assert delays[rc.index(g.name)] == pytest.approx(g.delay, rel=1e-9, abs=0)
+
+        # the netlist hangs each group where the reduction put it
+        ends = {r.name: (r.a, r.b) for r in reduction.netlist.resistors}
+        for g in hung:
+            assert ends[f"r{net}_{g.name}"] == (netlists.node_name(net, g.hang),
+                                                netlists.node_name(net, g.name))
 
 
 @pytest.mark.parametrize("value", [-49.0, 0.0, math.nan, math.inf])
@@ -374,10 +445,11 @@ def test_summed_element_equals_its_loads():
             built.order.append(g.root)
         return built
 
+    # both DC points hold the own solver's Newton tolerance of 1e-6 on every current
     apart = mna.dc_point(island(False))
     summed = mna.dc_point(island(True))
     for net in netlists.NETS:
-        assert summed[1][net] == pytest.approx(apart[1][net], rel=1e-9)
+        assert summed[1][net] == pytest.approx(apart[1][net], rel=1e-6, abs=0)
         assert summed[0][netlists.node_name(net, "x0")] == pytest.approx(
             apart[0][netlists.node_name(net, "x3")], abs=1e-9)
 
@@ -400,9 +472,9 @@ def test_playback_against_the_own_solver(tmp_path, tree17):
             own_time = settle.settling_time(run.time, run.voltages[root], final, final - rail)
             print(f"[test]   {net}-well, {('reduced', 'full')[index]}: own "
                   f"{own_time * 1e12:.5g} ps, ngspice {outcome.settling[net][index] * 1e12:.5g} ps")
-            assert own_time == pytest.approx(outcome.settling[net][index], rel=0.05)
+            assert own_time == pytest.approx(outcome.settling[net][index], rel=0.05, abs=0)
         assert linear.sense(net) * currents[net] == pytest.approx(outcome.currents[net][0],
-                                                                   rel=1e-4)
+                                                                   rel=1e-4, abs=0)
         assert outcome.half[net] < outcome.settling[net][1]
     assert outcome.settling_excess[0] <= 1 and outcome.current_excess[0] <= 1
 
@@ -419,7 +491,8 @@ def test_half_time_between_points():
                                                       "n_root": 1.8 - np.array(volts)},
                                  operating={"p_root": 0.5, "n_root": 1.3})
         for net in netlists.NETS:
-            assert playback.half_time(built, result, net, "test") == pytest.approx(expected)
+            assert playback.half_time(built, result, net, "test") == pytest.approx(
+                expected, rel=1e-9, abs=0)
     result.voltages["p_root"] = np.array([0.3, 0.4, 0.45, 0.5])
     with pytest.raises(ReduceError, match="no crossing"):
         playback.half_time(built, result, "p", "test")

@@ -14,8 +14,8 @@ GENERATOR = "generator"
 CURRENT_BOUND = 0.05
 CURRENT_FLOOR = 1e-12
 
-# Gauss-Legendre points of the charge that a step from zero bias delivers to a load
-STEP_POINTS = 16
+# uniform grid on which the charge that a step from zero bias delivers to a load is summed
+STEP_POINTS = 20001
 
 
 @dataclass(frozen=True)
@@ -106,7 +106,11 @@ def linearise(tree, models=None):
             v = np.array([mirrored(net, netlist.vdd,
                                    voltages[netlists.node_name(net, tree["loads"][k]["name"])])
                           for k in indices])
-            values = zip(v, *element.operating(v, temp), step_capacitance(element, v, temp))
+            try:
+                stepped = step_capacitance(element, v, temp)
+            except ReduceError as error:
+                raise ReduceError(f"tree {tree['name']}, {net}-well net: {error}") from None
+            values = zip(v, *element.operating(v, temp), stepped)
             for k, row in zip(indices, values):
                 figures[net, k] = tuple(float(value) for value in row)
     loads = {net: [LoadPoint(load["name"], load["cell"], load["state"], load["at"],
@@ -122,12 +126,20 @@ def linearise(tree, models=None):
 
 def step_capacitance(element, v, temp, points=STEP_POINTS):
     """Charge that a step from zero bias to v delivers into each load above its internal
-    poles, over v: the mean of its capacitance over 0..v by a Gauss-Legendre rule."""
+    poles, over v: the running trapezoidal sum of its capacitance on a uniform grid up to the
+    largest v, read off by linear interpolation."""
     v = np.asarray(v, dtype=float)
-    nodes, weights = np.polynomial.legendre.leggauss(points)
-    biases = 0.5 * v[:, None] * (nodes[None, :] + 1)
-    capacitance = element.operating(biases.ravel(), temp)[2].reshape(biases.shape)
-    return 0.5 * capacitance @ weights
+    if not np.all(np.isfinite(v) & (v > 0)):
+        raise ReduceError(f"the step's charge needs node FBBs above zero, not "
+                          f"{v[~(np.isfinite(v) & (v > 0))][0]!r} V")
+
+    # An internal node's junction steps the capacitance where the node crosses zero bias
+    # (nor2_1's n-well in state 11 by 1% at 66 mV), which a Gauss rule would straddle.
+    grid = np.linspace(0.0, float(v.max()), points)
+    capacitance = element.operating(grid, temp)[2]
+    charge = np.concatenate([[0.0], np.cumsum(0.5 * (capacitance[1:] + capacitance[:-1])
+                                              * np.diff(grid))])
+    return np.interp(v, grid, charge) / v
 
 
 def rc_tree(tree, net, points, generator=True):

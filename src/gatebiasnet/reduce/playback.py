@@ -1,37 +1,43 @@
 # Reduced netlists and their playback against the full tree
 import math
 import time as clock
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
 
 from gatebiasnet.island import netlist as netlists, settle, tree as trees
 from gatebiasnet.reduce import linear
-from gatebiasnet.reduce.moments import MOMENTS, ReduceError, admittance_moments, pi_model
+from gatebiasnet.reduce.moments import MOMENTS, Pi, ReduceError, admittance_moments, pi_model
 from gatebiasnet.wells import model
 
 NETS = netlists.NETS
 
-# loads join a group while their path resistance stays within this share above its least
+# loads join a group while their Elmore delays stay within this share above its least
 SPREAD = 0.1
 
 # the specification's playback bound on settling time and island current
 PLAYBACK_BOUND = 0.10
 
+# where a group hangs: the driving point, or the far node of the wire's pi model
+ROOT, FAR = "root", "far"
+
 
 @dataclass
 class Group:
-    """Loads of similar path resistance from the driving point, summed per cell and state
-    behind the parallel combination of their own path resistances."""
+    """Loads of similar Elmore delay from the driving point, summed per cell and state at one
+    node, with their capacitance and its charge-weighted mean delay. Where the group hangs and
+    the resistance that gives it that delay are set once the wire is fitted."""
 
     net: str
     name: str
     members: list
-    resistance: float
+    delay: float
     capacitance: float
     counts: dict
     elements: dict
+    hang: str = ROOT
+    resistance: float = math.nan
 
 
 @dataclass
@@ -59,37 +65,36 @@ class Outcome:
 
 
 # groups
-def path_resistances(tree, net, points):
-    """The resistance that each load's charge takes from the driving point: its Elmore delay
-    from there over its own capacitance, R_tap + sum(R_e C_e) / C_k over the wires on its path,
-    each with the capacitance below it."""
+def load_delays(tree, net, points):
+    """Elmore delay of each load node from the driving point, sum(R_e C_e) over the wires and
+    the tap on its path, each with the capacitance below it."""
     rc = linear.rc_tree(tree, net, points, generator=False)
     delay = rc.along(rc.resistance * rc.below(rc.capacitance))
     values = {}
     for point in points:
-        value = (delay[rc.index(point.name)] / point.capacitance if point.capacitance > 0
-                 else math.inf)
-        if not (math.isfinite(value) and value > 0):
-            raise ReduceError(f"tree {tree['name']}: load {point.name} on the {net}-well net "
-                              f"has a path resistance of {value:.6g} ohm (capacitance "
-                              f"{point.capacitance:.6g} F), which no resistor of a reduced "
-                              f"netlist can carry")
-        values[point.name] = float(value)
+        value = float(delay[rc.index(point.name)])
+        if not (point.capacitance > 0 and math.isfinite(value) and value > 0):
+            raise ReduceError(f"tree {tree['name']}: load {point.name} on the {net}-well net has "
+                              f"an Elmore delay of {value:.6g} s on a capacitance of "
+                              f"{point.capacitance:.6g} F, which no resistor of a reduced "
+                              f"netlist can give it")
+        values[point.name] = value
     return values
 
 
 def groups(tree, net, points, elements, spread=SPREAD):
-    """Groups of loads whose path resistances lie within spread of the group's least, each with
-    the parallel combination of its members' path resistances and their summed capacitance."""
-    resistance = path_resistances(tree, net, points)
+    """Groups of loads whose Elmore delays lie within spread of the group's least. A group's
+    delay is its members' mean weighted by capacitance, so that the groups keep the loads' share
+    of the driving point's second moment."""
+    delays = load_delays(tree, net, points)
     element = {load["name"]: pair[net] for load, pair in zip(tree["loads"], elements)}
-    ordered = sorted(points, key=lambda point: (resistance[point.name], point.name))
+    ordered = sorted(points, key=lambda point: (delays[point.name], point.name))
     result = []
     start = 0
     while start < len(ordered):
-        least = resistance[ordered[start].name]
+        least = delays[ordered[start].name]
         end = start
-        while end < len(ordered) and resistance[ordered[end].name] <= least * (1 + spread):
+        while end < len(ordered) and delays[ordered[end].name] <= least * (1 + spread):
             end += 1
         members = ordered[start:end]
         counts, kinds = {}, {}
@@ -97,35 +102,53 @@ def groups(tree, net, points, elements, spread=SPREAD):
             key = (point.cell, point.state)
             counts[key] = counts.get(key, 0) + 1
             kinds.setdefault(key, element[point.name])
-        combined = 1.0 / sum(1.0 / resistance[point.name] for point in members)
+        capacitance = sum(point.capacitance for point in members)
+        delay = sum(point.capacitance * delays[point.name] for point in members) / capacitance
         result.append(Group(net, f"g{len(result) + 1}", [point.name for point in members],
-                            combined, sum(point.capacitance for point in members), counts,
-                            kinds))
+                            delay, capacitance, counts, kinds))
         start = end
     return result
 
 
 # reduced netlist
 def group_moments(group):
-    """Admittance moments of one group as its resistance and its capacitance in series."""
-    r, c = group.resistance, group.capacitance
-    return np.array([c, -r * c * c, r * r * c ** 3])
+    """Admittance moments of one group, a single pole at its own Elmore delay."""
+    c, delay = group.capacitance, group.delay
+    return np.array([c, -c * delay, c * delay * delay])
 
 
-def wire_pi(tree, net, points, grouped):
-    """The pi model of what the groups leave of the driving point's admittance moments. It
-    carries the wires' own capacitance, because the summed elements carry the loads', and the
-    reduced netlist keeps the tree's first three moments."""
+def hang(tree, net, points, grouped):
+    """The wire's pi model and the groups hung from it. The pi takes what the groups leave of
+    the driving point's three admittance moments, so C1 + C2 is the wires' own capacitance."""
     below = linear.rc_tree(tree, net, points, generator=False)
     remainder = (admittance_moments(below, MOMENTS)
                  - sum(group_moments(group) for group in grouped))
-    return pi_model(remainder, f"tree {tree['name']}, {net}-well driving point after its "
-                               f"{len(grouped)} load groups")
+    return place(pi_model(remainder, f"tree {tree['name']}, {net}-well driving point after "
+                                     f"its {len(grouped)} load groups"), grouped)
+
+
+def place(alone, grouped):
+    """Groups whose delay lies beyond the far node's (R C2 of the wire's own pi) hang from the
+    far node and charge through the wire, as the tree's outer loads do, behind their delay
+    beyond it over their capacitance; the others hang from the driving point. The wire's R
+    shrinks so that the far node keeps its delay. Every group keeps its own Elmore delay, and
+    the reduced netlist the tree's three moments, wherever the groups hang."""
+    far_delay = alone.r * alone.c2
+    hung = []
+    for group in grouped:
+        if group.delay > far_delay:
+            hung.append(replace(group, hang=FAR,
+                                resistance=(group.delay - far_delay) / group.capacitance))
+        else:
+            hung.append(replace(group, hang=ROOT, resistance=group.delay / group.capacitance))
+    outer = sum(group.capacitance for group in hung if group.hang == FAR)
+    return Pi(alone.c1, far_delay / (alone.c2 + outer), alone.c2), hung
 
 
 def reduced_netlist(tree, linearised, wires, grouped):
-    """Per net: the generator behind R_th, the pi model's wire without the loads' capacitance,
-    and each group's summed elements behind its path resistance from the driving point."""
+    """Per net: the generator behind R_th, the wire's pi model without the loads' capacitance,
+    and each group's summed elements behind its resistance from the driving point or the far
+    node."""
     full = linearised.netlist
     netlist = netlists.Netlist(f"{tree['name']}_reduced", full.temp, full.vdd, full.fbb,
                                dict(full.generators))
@@ -142,8 +165,9 @@ def reduced_netlist(tree, linearised, wires, grouped):
         netlist.loads[net] = []
         for group in grouped[net]:
             node = netlists.node_name(net, group.name)
-            netlist.resistors.append(netlists.Resistor(f"r{net}_{group.name}", root, node,
-                                                       group.resistance))
+            netlist.resistors.append(netlists.Resistor(f"r{net}_{group.name}",
+                                                       far if group.hang == FAR else root,
+                                                       node, group.resistance))
             for index, (key, count) in enumerate(group.counts.items()):
                 own = netlists.add_element(netlist, net, f"{group.name}e{index + 1}", node,
                                            group.elements[key], full.temp, count)
@@ -174,11 +198,13 @@ def reduce(tree, models=None):
     linearised = linear.linearise(tree, models)
     driving = {net: linear.driving_point(tree, net, linearised.loads[net]) for net in NETS}
 
-    # A step charges each load from zero bias, so its charge path and the wire that the groups
-    # leave are weighed with the charge that the step delivers, not the capacitance at the end.
-    stepped = {net: [point.stepped() for point in linearised.loads[net]] for net in NETS}
-    grouped = {net: groups(tree, net, stepped[net], linearised.elements) for net in NETS}
-    wires = {net: wire_pi(tree, net, stepped[net], grouped[net]) for net in NETS}
+    # A step charges each load from zero bias, so its delay and the wire that the groups leave
+    # are weighed with the charge that the step delivers, not the capacitance at the end.
+    wires, grouped = {}, {}
+    for net in NETS:
+        stepped = [point.stepped() for point in linearised.loads[net]]
+        wires[net], grouped[net] = hang(tree, net, stepped,
+                                        groups(tree, net, stepped, linearised.elements))
     netlist = reduced_netlist(tree, linearised, wires, grouped)
     return Reduction(tree["name"], linearised, driving, grouped, wires, netlist,
                      clock.perf_counter() - started)
@@ -287,7 +313,8 @@ def describe_reduction(reduction, outcome=None):
             kinds = ", ".join(f"{count} {cell.split('__')[-1]}:{state}"
                               for (cell, state), count in group.counts.items())
             lines.append(f"[reduce] {reduction.name} {net}-well group {group.name}: "
-                         f"{group.resistance:.5g} ohm, {kinds}")
+                         f"{group.resistance:.5g} ohm from the {group.hang} node, Elmore "
+                         f"{group.delay * 1e12:.5g} ps, {kinds}")
     return lines
 
 

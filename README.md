@@ -246,7 +246,7 @@ The loop gain rho of a net is the spectral radius of the iteration that a solver
 
 The output times are time zero and 100 per decade from a tenth of the generator's rise to the end of the run, so that a settling time of a few picoseconds and an internal pole of a millisecond are both resolved. Both simulators' stored points are interpolated onto them. The island current is compared at the DC point, not at the end of the run, because an internal charge can still flow there (ten nor3_4 in state 100 at 125 C still draw 62 nA at 0.4 us against 43 nA at the DC point).
 
-The fixed tree set is in `tests/cases/island/`, written by `tests/cases/make_island_trees.py` with `gatebiasnet tree`. The first mix holds buf_8 (0), nor3_4 (101), nand2_1 (10), nor2_1 (01) and inv_1 (1), the second buf_8 (1), nor3_4 (011), nand2_1 (00), nor2_1 (11) and inv_1 (0), the third buf_8 (0), inv_1 (1), nand2_1 (01), nor2_1 (00) and nor3_4 (100), the published mix buf_8 (0), inv_1 (1), buf_8 (1) and inv_1 (0), and the node mix nand2_1 (10), nor2_1 (10), nand2_1 (00), nor2_1 (11) and buf_8 (0), whose four stack states have internal nodes. tree01 to tree06, tree10 to tree14 and tree29 need nor3_4's n-well, which is not in `models/`, so the island benches do not run them and they are listed in `signoff/pending`. The figures below are from one run of `benches/island_trees.py` on this host, each as a fraction of its bound.
+The fixed tree set is in `tests/cases/island/`, written by `tests/cases/make_island_trees.py` with `gatebiasnet tree`. The first mix holds buf_8 (0), nor3_4 (101), nand2_1 (10), nor2_1 (01) and inv_1 (1), the second buf_8 (1), nor3_4 (011), nand2_1 (00), nor2_1 (11) and inv_1 (0), the third buf_8 (0), inv_1 (1), nand2_1 (01), nor2_1 (00) and nor3_4 (100), the published mix buf_8 (0), inv_1 (1), buf_8 (1) and inv_1 (0), and the node mix nand2_1 (10), nor2_1 (10), nand2_1 (00), nor2_1 (11) and buf_8 (0), whose four stack states have internal nodes. tree01 to tree06, tree10 to tree14 and tree29 need nor3_4's n-well, which is not in `models/`, so the island benches do not run them and they are listed in `signoff/pending`. The figures below are from the bench `island_trees` in the `signoff run signoff/island.toml` of this release, each as a fraction of its bound.
 
 | tree | loads | R_th | FBB | temperature | loads' mix | rho | slowest settling, own / ngspice | voltage | settling | current |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -267,8 +267,13 @@ The fixed tree set is in `tests/cases/island/`, written by `tests/cases/make_isl
 | tree26 | 10 | 1 kohm | 0.5 V | 85 C | node mix | 0.0944 | 468.79 / 469.04 ps | 0.029 | 0.115 | 0.000 |
 | tree27 | 50 | 10 kohm | 0.25 V | 125 C | node mix | 0.00108 | 9883.4 / 9909.4 ps | 0.024 | 0.058 | 0.000 |
 | tree28 | 50 | 10 ohm | 0.5 V | 125 C | node mix | 0.0131 | 125.36 / 126.01 ps | 0.023 | 0.121 | 0.000 |
+| tree30 | 10 | 10 ohm | 0.25 V | 25 C | published | 0.000266 | 101.84 / 101.83 ps | 0.013 | 0.005 | 0.000 |
+| tree31 | 10 | 10 ohm | 0.5 V | -40 C | published | 24.4 | 79.041 / 79.018 ps | 0.021 | 0.012 | 0.000 |
+| tree32 | 10 | 10 ohm | 0.25 V | 25 C | published | 0.000259 | 97.329 / 97.317 ps | 0.011 | 0.003 | 0.000 |
+| tree33 | 10 | 10 ohm | 0.5 V | 25 C | published | 0.99 | 134.62 / 134.61 ps | 0.010 | 0.003 | 0.000 |
+| tree34 | 10 | 10 ohm | 0.25 V | 25 C | published | 0.000271 | 111.27 / 111.26 ps | 0.021 | 0.007 | 0.000 |
 
-tree09 puts the first 100 loads on one well square and the other 100 on ten, behind 10 ohm. tree17, tree21, tree23 and tree24 have rho between 0.1 and 0.5, and tree25 runs near 1 as a control. Both simulators solve the same DC equations, so the current figures stay near 1e-6 of their bound. The trees of the node mix run 12 times their slowest internal pole, 1.0 ms at 85 C and 0.1 ms at 125 C, on about 1000 output times.
+tree09 puts the first 100 loads on one well square and the other 100 on ten, behind 10 ohm. tree30 to tree34 take tree15's options with other seeds, FBB or temperatures. tree17, tree21, tree23 and tree24 have rho between 0.1 and 0.5, and tree25 runs near 1 as a control. Both simulators solve the same DC equations, so the current figures stay near 1e-6 of their bound. The trees of the node mix run 12 times their slowest internal pole, 1.0 ms at 85 C and 0.1 ms at 125 C, on about 1000 output times.
 
 `make island-cost` (`scripts/island_cost.py`) runs ngspice and the own solver one after the other on each 200-load tree and prints the ratio of their wall times. ngspice's time is that of its process, with the deck read and the data written. In one run on this host the own solver took 0.73 to 1.26 times ngspice's time per tree and 0.89 times over the five trees, against the bound of 2. ngspice took 0.6 to 1.5 s and about 600 Newton iterations per tree with the tolerances above.
 
@@ -333,12 +338,15 @@ A linearised load cannot be played back against a conducting island: 200 buf_8 b
 | part | reduced netlist |
 |---|---|
 | generator | the tree's own, the same step behind the same R_th |
-| load groups | loads whose path resistances lie within 10% of the group's least; each group hangs from the driving point behind the parallel combination of its members' path resistances, with one element per cell and state scaled by its count (every current, charge and capacitance times the count, every series resistance over it) |
+| load groups | loads whose Elmore delays from the driving point lie within 10% of the group's least, with one element per cell and state scaled by its count (every current, charge and capacitance times the count, every series resistance over it) |
 | wire | a pi model fitted to what the groups leave of the driving point's three admittance moments |
+| hanging | a group whose delay lies beyond the wire's far node hangs from that node, every other group from the driving point, each behind the resistance that gives it its own delay |
 
-The path resistance of a load is its Elmore delay from the driving point over its own capacitance, R_tap + sum(R_e C_e) / C_k over the wires on its path, each with the capacitance below it, so that its charge takes the path it takes in the tree. Grouping by path resistance is what keeps the current of unequal taps: with 100 buf_8 n-well loads on 950 ohm taps and 100 on 9.5 kohm behind 10 ohm (tree09), one summed load behind the pi model draws 16% too little, and the series resistance that would match the DC current is negative (cases V4 and X1). A negative or non-finite resistance anywhere in a reduced netlist is an error that names the tree, never a clamped value. Because the summed elements carry the loads' capacitance, the wire's pi model carries only the wires' own (its C1 + C2 is the wire capacitance), and the reduced netlist keeps the tree's first three admittance moments.
+A group's delay is the mean of its members' Elmore delays weighted by their capacitance, and the Elmore delay of a load is sum(R_e C_e) over the wires and the tap on its path, each with the capacitance below it. Loads are grouped by delay, not by the delay over each load's own capacitance, because that resistance would put a 0.5 fF inv_1 and a 6 fF buf_8 at one place of the tree into one group on two time scales.
 
-A step charges every load from zero bias, so the groups and the wire are weighed with the charge that the step delivers to each load over its final FBB, the mean of its capacitance from zero to its node voltage (a 16-point Gauss-Legendre rule), and not with the capacitance at the final bias, which is larger. On tree15, whose wires carry 72 fF against 33 fF of loads, this brings the p-well's settling figure from 1.11 to 0.96 of its bound (case B42).
+Because the summed elements carry the loads' capacitance, the wire's pi model carries only the wires' own (its C1 + C2 is the wire capacitance), and its far node has the delay R C2. On a small island behind 10 ohm the wire can hold more charge than the loads (43 to 72 fF of wire against 31 to 34 fF of p-well loads on tree15 and tree30 to tree34), and the outer loads charge behind the wire, not beside it. A group whose delay D exceeds R C2 therefore hangs from the far node behind (D - R C2) / C, and the wire's R becomes R C2 / (C2 + C_far), where C_far is the capacitance of the groups at the far node, so that the far node keeps its delay. The other groups hang from the driving point behind D / C. Every group keeps its own Elmore delay, and the reduced netlist keeps the tree's first three admittance moments wherever the groups hang. Grouping also keeps the current of unequal taps: with 100 buf_8 n-well loads on 950 ohm taps and 100 on 9.5 kohm behind 10 ohm (tree09), one summed load behind the pi model draws 16% too little, and the series resistance that would match the DC current is negative (cases V4 and X1). A negative or non-finite resistance anywhere in a reduced netlist is an error that names the tree, never a clamped value.
+
+A step charges every load from zero bias, so the groups and the wire are weighed with the charge that the step delivers to each load over its final FBB, the mean of its capacitance from zero to its node voltage, and not with the capacitance at the final bias, which is larger. The charge is the running trapezoidal sum on 20001 points up to the highest node voltage of the cell and state, because an internal node's junction steps the capacitance where the node crosses zero bias (nor2_1's n-well in state 11 by 1% at 66 mV), which a Gauss rule would straddle.
 
 The reduced netlist and the full tree run in ngspice from the same generator step, each for its own run length, and both write the driving points.
 
@@ -353,33 +361,38 @@ The Elmore delay of each driving point is printed beside the settling times, wit
 
 The figures below are from the `signoff run signoff/island.toml` of this release, each excess as a fraction of its bound. The settling figure is the worse of the two nets, and the pi model and Elmore delay are the n-well's.
 
-| tree | groups n / p | pi model, n-well (C1, R, C2) | Elmore delay, n-well | settling, n-well, reduced / full | settling, p-well, reduced / full | settling | current |
+| tree | groups n / p (at the far node) | pi model, n-well (C1, R, C2) | Elmore delay, n-well | settling, n-well, reduced / full | settling, p-well, reduced / full | settling | current |
 |---|---|---|---|---|---|---|---|
-| tree07 | 7 / 7 | 230.1 fF, 79.53 ohm, 2171 fF | 2400.7 ps | 6809.1 / 6795.3 ps | 4933.3 / 4920.1 ps | 0.027 | 0.047 |
-| tree08 | 7 / 7 | 197.1 fF, 66.43 ohm, 2085 fF | 22820 ps | 44241 / 44187 ps | 31449 / 31453 ps | 0.012 | 0.005 |
-| tree09 | 10 / 8 | 508.1 fF, 72.07 ohm, 1961 fF | 24.689 ps | 336.07 / 342.22 ps | 275.83 / 275.7 ps | 0.180 | 0.116 |
-| tree15 | 6 / 5 | 27.02 fF, 179.1 ohm, 95.71 fF | 1.2273 ps | 28.506 / 28.564 ps | 23.351 / 21.309 ps | 0.958 | 0.000 |
-| tree16 | 5 / 5 | 27.42 fF, 173.5 ohm, 74.28 fF | 101.7 ps | 295.38 / 292.11 ps | 268.02 / 264.71 ps | 0.125 | 0.214 |
-| tree17 | 5 / 5 | 27.36 fF, 163.1 ohm, 82.97 fF | 1103.3 ps | 4878.5 / 4879.3 ps | 4141.9 / 4142.6 ps | 0.002 | 0.000 |
-| tree18 | 13 / 12 | 31.48 fF, 66.55 ohm, 296.7 fF | 328.23 ps | 1550.6 / 1550.8 ps | 1192.9 / 1192.5 ps | 0.003 | 0.000 |
-| tree19 | 9 / 8 | 21.79 fF, 83.63 ohm, 340.4 fF | 3621.9 ps | 9285.7 / 9282 ps | 7283.5 / 7273.3 ps | 0.014 | 0.009 |
-| tree20 | 14 / 11 | 29.01 fF, 85.06 ohm, 310 fF | 3.3899 ps | 53.585 / 52.704 ps | 45.611 / 45.94 ps | 0.167 | 0.779 |
-| tree21 | 14 / 13 | 139.8 fF, 37.61 ohm, 1107 fF | 1247.3 ps | 5673.5 / 5673 ps | 4036.8 / 4036.5 ps | 0.001 | 0.001 |
-| tree22 | 15 / 17 | 136.7 fF, 74.61 ohm, 1014 fF | 11.504 ps | 205.74 / 209.23 ps | 157 / 159.22 ps | 0.167 | 0.000 |
-| tree23 | 6 / 4 | 24.94 fF, 71.3 ohm, 174.2 fF | 1991.3 ps | 8867.6 / 8868 ps | 6454.6 / 6455 ps | 0.001 | 0.000 |
-| tree24 | 12 / 9 | 30.69 fF, 59.41 ohm, 285.5 fF | 3162 ps | 13945 / 13943 ps | 9963.2 / 9965.4 ps | 0.002 | 0.000 |
-| tree25 | 15 / 13 | 111.5 fF, 58.07 ohm, 875.3 fF | 9867.8 ps | 41620 / 41620 ps | 28881 / 28881 ps | 0.000 | 0.000 |
-| tree26 | 7 / 4 | 25.51 fF, 147.9 ohm, 68.3 fF | 93.806 ps | 452.01 / 449.09 ps | 404.79 / 402.99 ps | 0.065 | 0.005 |
-| tree27 | 10 / 9 | 38.44 fF, 70.56 ohm, 179.5 fF | 2179.3 ps | 9842.2 / 9892.7 ps | 7860.6 / 7868.5 ps | 0.051 | 0.000 |
-| tree28 | 12 / 10 | 43.43 fF, 58.78 ohm, 222.4 fF | 2.6585 ps | 40.989 / 42.434 ps | 34.415 / 35.387 ps | 0.341 | 0.001 |
+| tree07 | 7 (2) / 7 (3) | 230.1 fF, 79.53 ohm, 2171 fF | 2400.7 ps | 6796.1 / 6795.3 ps | 4920.7 / 4920.1 ps | 0.001 | 0.005 |
+| tree08 | 7 (3) / 7 (4) | 197.1 fF, 66.43 ohm, 2085 fF | 22820 ps | 44178 / 44187 ps | 31457 / 31453 ps | 0.002 | 0.000 |
+| tree09 | 10 (6) / 8 (5) | 508.1 fF, 72.07 ohm, 1961 fF | 24.689 ps | 339.18 / 342.22 ps | 276.62 / 275.7 ps | 0.089 | 0.016 |
+| tree15 | 6 (4) / 5 (4) | 27.02 fF, 179.1 ohm, 95.71 fF | 1.2273 ps | 28.361 / 28.564 ps | 21.553 / 21.309 ps | 0.114 | 0.000 |
+| tree16 | 6 (4) / 5 (3) | 27.42 fF, 173.5 ohm, 74.28 fF | 101.7 ps | 291.52 / 292.11 ps | 264.42 / 264.71 ps | 0.020 | 0.022 |
+| tree17 | 6 (4) / 6 (4) | 27.36 fF, 163.1 ohm, 82.97 fF | 1103.3 ps | 4879.1 / 4879.3 ps | 4142.5 / 4142.6 ps | 0.000 | 0.000 |
+| tree18 | 10 (6) / 11 (7) | 31.48 fF, 66.55 ohm, 296.7 fF | 328.23 ps | 1550.5 / 1550.8 ps | 1192.8 / 1192.5 ps | 0.003 | 0.000 |
+| tree19 | 7 (5) / 8 (6) | 21.79 fF, 83.63 ohm, 340.4 fF | 3621.9 ps | 9279.2 / 9282 ps | 7276.4 / 7273.3 ps | 0.004 | 0.001 |
+| tree20 | 9 (5) / 8 (5) | 29.01 fF, 85.06 ohm, 310 fF | 3.3899 ps | 52.468 / 52.704 ps | 45.94 / 45.94 ps | 0.045 | 0.084 |
+| tree21 | 10 (3) / 8 (5) | 139.8 fF, 37.61 ohm, 1107 fF | 1247.3 ps | 5673.4 / 5673 ps | 4035.9 / 4036.5 ps | 0.001 | 0.000 |
+| tree22 | 11 (3) / 11 (5) | 136.7 fF, 74.61 ohm, 1014 fF | 11.504 ps | 206.63 / 209.23 ps | 158.31 / 159.22 ps | 0.124 | 0.000 |
+| tree23 | 5 (5) / 5 (5) | 24.94 fF, 71.3 ohm, 174.2 fF | 1991.3 ps | 8868.7 / 8868 ps | 6455.8 / 6455 ps | 0.001 | 0.000 |
+| tree24 | 8 (6) / 8 (7) | 30.69 fF, 59.41 ohm, 285.5 fF | 3162 ps | 13943 / 13943 ps | 9965.8 / 9965.4 ps | 0.000 | 0.000 |
+| tree25 | 11 (3) / 10 (5) | 111.5 fF, 58.07 ohm, 875.3 fF | 9867.8 ps | 41617 / 41620 ps | 28879 / 28881 ps | 0.001 | 0.000 |
+| tree26 | 5 (4) / 5 (5) | 25.51 fF, 147.9 ohm, 68.3 fF | 93.806 ps | 452.01 / 449.09 ps | 404.95 / 402.99 ps | 0.065 | 0.000 |
+| tree27 | 8 (4) / 8 (6) | 38.44 fF, 70.56 ohm, 179.5 fF | 2179.3 ps | 9830.6 / 9892.7 ps | 7840.1 / 7868.5 ps | 0.063 | 0.000 |
+| tree28 | 11 (7) / 12 (10) | 43.43 fF, 58.78 ohm, 222.4 fF | 2.6585 ps | 42.709 / 42.434 ps | 35.732 / 35.387 ps | 0.097 | 0.000 |
+| tree30 | 6 (3) / 6 (4) | 25.79 fF, 147.3 ohm, 76.26 fF | 1.0206 ps | 21.189 / 21.093 ps | 14.633 / 14.659 ps | 0.046 | 0.000 |
+| tree31 | 3 (3) / 3 (3) | 24.08 fF, 170.1 ohm, 76.95 fF | 1.0102 ps | 19.706 / 19.814 ps | 13.462 / 13.333 ps | 0.097 | 0.035 |
+| tree32 | 7 (6) / 6 (5) | 26.97 fF, 148.4 ohm, 66.74 fF | 0.93713 ps | 18.889 / 18.68 ps | 12.383 / 12.326 ps | 0.112 | 0.000 |
+| tree33 | 6 (4) / 5 (4) | 28.89 fF, 192.7 ohm, 103.8 fF | 1.3271 ps | 28.958 / 29.132 ps | 21.804 / 21.444 ps | 0.168 | 0.007 |
+| tree34 | 7 (3) / 7 (4) | 29.55 fF, 169.1 ohm, 81.78 fF | 1.1133 ps | 23.877 / 24.048 ps | 17.199 / 17.027 ps | 0.101 | 0.000 |
 
-Two trees come close to a bound. tree15 (10 loads behind 10 ohm at 0.25 V) holds 0.96 on settling, because its p-well driving point settles within the 1% band at 21 ps, where the distributed wire and the loads' taps act on one time scale, and three moments of the wire do not follow that tail (case B42). tree20 (50 loads behind 10 ohm at 0.5 V and -40 C) holds 0.78 on current, because the path resistance weighs the shared wires by charge, while inv_1 and buf_8 share current in another ratio (case B41). The other trees hold their island current within 2.2% of the full tree's (tree16, p-well).
+The closest tree to a bound is tree33 (10 loads behind 10 ohm at 0.5 V and 25 C), which holds 0.17 on settling at its p-well driving point. The trees of ten loads behind 10 ohm hold 0.05 to 0.17, the larger trees behind 10 ohm 0.05 to 0.12, and every tree behind 1 or 10 kohm 0.07 or less. Every tree holds its island current within 0.9% of the full tree's (tree20, n-well).
 
-tree29 puts one nor3_4 in state 100 among 199 buf_8 behind 1 kohm (case V7). It needs nor3_4's n-well, which is not in `models/`, so neither the solver bench nor the reduction bench runs it, and it is listed in `signoff/pending`. With the n-well elements of the fit that misses (`tests/cases/nor3_4_nwell.json`), a script run gave a pi R of 55.9 ohm on the n-well, where case V7 found 1.29e10 ohm with the slow branch in the moments, and 0.027 on settling and 0.019 on current. tree01 to tree06 and tree10 to tree14 are listed for the same reason.
+tree29 puts one nor3_4 in state 100 among 199 buf_8 behind 1 kohm (case V7). It needs nor3_4's n-well, which is not in `models/`, so neither the solver bench nor the reduction bench runs it, and it is listed in `signoff/pending`. With the n-well elements of the fit that misses (`tests/cases/nor3_4_nwell.json`), a script run of this release gave a pi R of 55.9 ohm on the n-well, where case V7 found 1.29e10 ohm with the slow branch in the moments, and 0.004 on settling and 0.001 on current. tree01 to tree06 and tree10 to tree14 are listed for the same reason.
 
-The reduction of a 200-load tree, with its own DC solution of the full tree, and the reduced netlist's ngspice run take less time than the full tree's ngspice run: at most 0.30 of it over the five 200-load trees in the run above (tree22), with the bench's other workers sharing the cores, and at most 0.63 in the `.ci/run` of the same code on two cores (tree22).
+The reduction of a 200-load tree, with its own DC solution of the full tree, and the reduced netlist's ngspice run take less time than the full tree's ngspice run: at most 0.48 of it over the five 200-load trees in the run above (tree21), with the bench's other workers sharing the cores, and at most CIRATIO in the `.ci/run` of the same code on two cores (CITREE).
 
-The planted fault `tests/faults/double_load_charge.patch` fits the wire to the driving point's whole moments, so that its pi model carries the loads' capacitance beside the summed elements. `tests/test_reduce.py` applies it to a copy of the tree, where the settling figure reaches 8.3 on tree07 and 4.6 on tree17.
+The planted fault `tests/faults/double_load_charge.patch` fits the wire to the driving point's whole moments, so that its pi model carries the loads' capacitance beside the summed elements. `tests/test_reduce.py` applies it to a copy of the tree, where the settling figure reaches 8.2 on tree07 and 4.6 on tree17.
 
 ## Sign-off
 
