@@ -55,7 +55,7 @@ Each well and input state gets one element between the well node and its rail:
 | capacitor | C0, TC0 | the bias-free capacitance |
 | leakage | IR, EA, VR | I_r = IR (1 - V / VR), opposite to the forward current |
 
-IS and IS2 follow SPICE's diode law with TNOM at 25 C. CJO and VJ follow the linear law (tlevc=1), C0 a linear coefficient, and IR an Arrhenius law. The fast part's terminal capacitance is TT g1 / (1 + RS g1)^2 + Cj(Vj2) / (1 + RS2 g2)^2 + C0, where g1 and g2 are the two junction conductances. The second diode lets the well capacitance roll off where the conduction grows, which the plain view shows at -40 C and 0 C above 0.45 V, without forcing the RS that the current needs. On the plain view EG and EA are fitting parameters and may be negative, because the junction current falls with temperature.
+IS and IS2 follow SPICE's diode law with TNOM at 25 C. With T0 = 25 C, CJO and VJ follow the linear law (tlevc=1), CJO_T = CJO (1 + CTA (T - T0)) and VJ_T = VJ - TPB (T - T0), C0 the relative law C0_T = C0 (1 + TC0 (T - T0)), and IR the Arrhenius law IR_T = IR exp((EA / k) (1 / T0 - 1 / T)), with T and T0 in kelvin and EA in eV. The fast part's terminal capacitance is TT g1 / (1 + RS g1)^2 + Cj(Vj2) / (1 + RS2 g2)^2 + C0, where g1 and g2 are the two junction conductances. The second diode lets the well capacitance roll off where the conduction grows, which the plain view shows at -40 C and 0 C above 0.45 V, without forcing the RS that the current needs. On the plain view EG and EA are fitting parameters and may be negative, because the junction current falls with temperature.
 
 ### Internal nodes
 
@@ -66,7 +66,7 @@ The node block works in mirrored volts: u is a node's distance from the well's o
 | part | law | source |
 |---|---|---|
 | junctions of a node | SPICE's diode law per junction (IS 1e-14 A and N 1.2556 for the pfet, 1.2928 for the nfet, the same at every temperature), times their count; the depletion charge per metre of width on both sides of zero bias, times their width, with the kit's step at zero spread over 10 uV | `models/devices.json`, measured once per device type by `scripts/device_laws.py` on `decks/device_laws.sp` |
-| channel of a device group (parallel devices with one gate between the same two nodes) | I = IS_T (F((VP - ua + V) / V_T) - F((VP - ub + V) / V_T)), F(x) = ln(1 + e^(x/2))^2, VP = (g - V - VTO_T - GAMMA (sqrt(PHI - V) - sqrt(PHI)) + SIGMA abs(ub - ua)) / NSUB, with an Arrhenius law on ISP (EAI) and a linear one on VTO (TCV) | fitted per state and group to BSIM4's current, gm, gds and gmbs at every DC fit point |
+| channel of a device group (parallel devices with one gate between the same two nodes) | I = IS_T (F((VP - ua + V) / V_T) - F((VP - ub + V) / V_T)), F(x) = ln(1 + e^(x/2))^2, VP = (g - V - VTO_T - GAMMA (sqrt(PHI - V) - sqrt(PHI)) + SIGMA abs(ub - ua)) / NSUB, with IS_T = ISP exp((EAI / k) (1 / T0 - 1 / T)) and VTO_T = VTO - TCV (T - T0), T0 = 25 C (T and T0 in kelvin in the exponent, EAI in eV, k in eV/K) | fitted per state and group to BSIM4's current, gm, gds and gmbs at every DC fit point |
 | GIDL of every device end on a node | BSIM4's form, W AG x exp(-BG / x) vdb^3 / (CG + vdb^3) with x = vdg - EGIDL, one AG per device width because the kit bins it by width; zero on the nfet | `models/devices.json` |
 | charges | a linear capacitance from each node to AC ground and to the well, and one between two internal nodes that a channel joins | fitted to the charge difference and the sweep |
 
@@ -312,6 +312,8 @@ On this host a session of one buf8 tree took about 10 s and the session of all s
 | buf8_t125_f050 | 6577.6 / 6576.5 ps | 0.040 | 0.024 | 0.006 | 0.039 |
 
 `mix` and `nor34` need nor3_4's n-well, which is not in `models/`, so neither is drawn yet and both are listed in `signoff/pending`. With the n-well elements of the fit that misses (`tests/cases/nor3_4_nwell.json`, states 100 and 110), ten nor3_4 at 125 C held 0.043 and 0.061 on voltage, 0.033 and 0.147 on settling, 0.027 and 0.017 on current and 0.134 and 0.152 on charge at 0.5 and 0.25 V in `tests/test_island_internal_charge.py`. There the stack nodes carry a charge that arrives after 10 ns: 10.3 fC on the n-well net at 0.5 V and 4.7 fC at 0.25 V by the end of the transistor-level run, beyond what the DC current delivers, which is 2.1 and 2.7 times the charge allowance at its worst time. The test's fault (`tests/faults/drop_internal_charge.patch`) leaves the internal nodes' charges out of the netlist and the own solver, and the charge figure then reaches 3.0 and 3.9.
+
+The elements are judged up to 1 GHz, and the transistor-level set runs only behind 10 kohm. Put in place of the elements on trees behind 10 ohm, the cells fail the island bounds. In runs of tree09, tree15, tree20, tree22 and tree28 with the kit's cells on the same wires, taps and generator (not a bench of this release, and tree30 to tree34 were not run so), the node voltage misses its bound while the loads charge on all five, and on tree28 the n-well loads also settle late, while the trees behind 1 and 10 kohm hold every bound. buf_8's n-well element keeps part of its depletion charge behind RS2, a time constant of a few picoseconds that the cell does not show above 10 GHz, so on trees behind 10 ohm the island figures are those of the elements, not of the cells.
 
 ## Reduction
 
