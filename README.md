@@ -392,7 +392,7 @@ The closest tree to a bound is tree33 (10 loads behind 10 ohm at 0.5 V and 25 C)
 
 tree29 puts one nor3_4 in state 100 among 199 buf_8 behind 1 kohm (case V7). It needs nor3_4's n-well, which is not in `models/`, so neither the solver bench nor the reduction bench runs it, and it is listed in `signoff/pending`. With the n-well elements of the fit that misses (`tests/cases/nor3_4_nwell.json`), a script run of this release gave a pi R of 55.9 ohm on the n-well, where case V7 found 1.29e10 ohm with the slow branch in the moments, and 0.004 on settling and 0.001 on current. tree01 to tree06 and tree10 to tree14 are listed for the same reason.
 
-The reduction of a 200-load tree, with its own DC solution of the full tree, and the reduced netlist's ngspice run take less time than the full tree's ngspice run: at most 0.48 of it over the five 200-load trees in the run above (tree21), with the bench's other workers sharing the cores, and at most CIRATIO in the `.ci/run` of the same code on two cores (CITREE).
+The reduction of a 200-load tree, with its own DC solution of the full tree, and the reduced netlist's ngspice run take less time than the full tree's ngspice run: at most 0.48 of it over the five 200-load trees in the run above (tree21), with the bench's other workers sharing the cores, and at most 0.76 in a `.ci/run` of the same code held to two cores of this host (tree21).
 
 The planted fault `tests/faults/double_load_charge.patch` fits the wire to the driving point's whole moments, so that its pi model carries the loads' capacitance beside the summed elements. `tests/test_reduce.py` applies it to a copy of the tree, where the settling figure reaches 8.2 on tree07 and 4.6 on tree17.
 
